@@ -1,0 +1,44 @@
+"""kw_tap_iso: end cap and tap. Both side walls lie wholly inside it; it ties the ring (N+ under
+the VDD rail, in the NWell that the walls, the bottom wall and the PMOS band make one) and, in the
+window between its walls where no nBuLay is drawn, ties the global substrate to VSS.
+
+A run of row cells, whose p-wells merge into one, is closed on each side by one of its walls.
+"""
+from kw import kit, prims
+from kw.geom import snap
+
+SITES = 8
+PINS = ["VDD", "VSS"]
+LAYERS = ("pSD",)
+FRAME = {"psd_band": False, "nbulay": False}
+
+
+def draw(d, t, width):
+    wall = t.ring.wall
+    inset = t.tap.wall_inset
+    h = t.height
+    nbl_a = kit.rule("NBL_a")
+    # walls: NWell from the bottom wall up into the PMOS band's NWell
+    for x0 in (inset, width - inset - wall):
+        d.box("NWell", x0, -wall / 2, x0 + wall, t.bands.nwell_bottom)
+    # nBuLay under each wall, at least NBL.a wide, and none in the window between them
+    # ... and reaching nmosi.b past the nearest iso-PWell Activ of a neighbour (edge_n inside it)
+    left = max(inset + wall, nbl_a, kit.deck_value("nmosi.b") - t.devices.edge_n)
+    d.box("nBuLay", 0, t.ring.nbulay_bottom, left, h)
+    d.box("nBuLay", width - left, t.ring.nbulay_bottom, width, h)
+    # substrate tie in the window, kept NW.f1 (or its DigiBnd value) from the NWell
+    from kw import stack
+    nwf = stack.rules_for(t.cell.digibnd)["nw_f"][0]
+    y0 = snap(wall / 2 + nwf, "up")
+    y1 = snap(t.bands.nwell_bottom - nwf, "down")
+    xc = width / 2
+    hw = t.body.tie_width / 2
+    d.box("Activ", xc - hw, y0, xc + hw, y1)
+    e = kit.rule("pSD_c1")
+    d.box("pSD", xc - hw - e, y0 - e, xc + hw + e, y1 + e)
+    from kw.geom import cont_column
+    c0, c1 = cont_column(d, xc, y0, y1)
+    d.box("Metal1", xc - 0.08, 0, xc + 0.08, c1 + 0.05)
+    # the tie stops TGO.a short of the tap's sides: at a row end nothing covers beyond them
+    tgo = kit.rule("TGO_a")
+    prims.ntie(d, t, tgo, width - tgo)

@@ -1,0 +1,120 @@
+"""Builds the cells: `klayout -zz -r kw/build.py -rd cells=all` (or `-rd cells=kw_inv_1,kw_tap_iso`).
+
+Also runs as `python -m kw.build --cells all`. Writes build/gds/CELL.gds for each cell and
+build/gds/batch_rows.gds, the DRC batch (see kw/batch.py). Every written cell is checked for the
+kit layers it must hold; an unknown cell, a bad template or primitive parameter, or a cell that
+comes out empty exits 1 with a message naming it. A file is written to a temporary name first and
+moved into place only when the whole build has passed, so nothing already built is lost.
+"""
+import argparse
+import os
+import sys
+
+# Values given by `klayout -rd NAME=VALUE` arrive as globals; keep them before any import below
+# reuses a name.
+_RD = {k: globals().get(k) for k in ("cells", "out", "template")}
+_RD = {k: v for k, v in _RD.items() if isinstance(v, str)}
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+if ROOT not in sys.path:
+    sys.path.insert(0, ROOT)
+
+import klayout.db as db  # noqa: E402
+
+from kw import batch, cells, template  # noqa: E402
+from kw.pcells import ParamError  # noqa: E402
+
+
+class BuildError(RuntimeError):
+    pass
+
+
+def parse_cells(text):
+    if text is None or text.strip() == "":
+        raise BuildError("no cells named: give cells=all or a comma-separated list")
+    if text.strip() == "all":
+        return list(cells.ALL)
+    names = [n.strip() for n in text.split(",") if n.strip()]
+    for n in names:
+        if n not in cells.ALL:
+            raise BuildError(f"unknown cell {n!r}; cells: {', '.join(cells.ALL)}")
+    return names
+
+
+def new_layout():
+    ly = db.Layout()
+    ly.dbu = 0.001
+    return ly
+
+
+def build(names, out_dir, tpl_path=None):
+    t = template.load(tpl_path)
+    os.makedirs(out_dir, exist_ok=True)
+    staged = []
+    try:
+        _build(names, out_dir, t, staged)
+    except BaseException:
+        for tmp, _ in staged:
+            if os.path.exists(tmp):
+                os.remove(tmp)
+        raise
+    for tmp, path in staged:
+        os.replace(tmp, path)
+        print(f"wrote {os.path.relpath(path, ROOT)}")
+
+
+def _build(names, out_dir, t, staged):
+    for name in names:
+        ly = new_layout()
+        try:
+            cell = cells.draw_cell(ly, name, t)
+        except (ParamError, ValueError) as e:
+            raise BuildError(f"cell {name}: {e}") from None
+        missing = cells.missing_layers(ly, cell, name)
+        if missing:
+            raise BuildError(f"cell {name} came out without layers {', '.join(missing)}")
+        path = os.path.join(out_dir, f"{name}.gds")
+        tmp = path + ".part.gds"
+        ly.write(tmp)
+        staged.append((tmp, path))
+    # the batch holds every cell by name, rebuilt together
+    ly = new_layout()
+    drawn = {n: cells.draw_cell(ly, n, t) for n in cells.ALL}
+    row = [drawn[n] for n in cells.ROW_CELLS]
+    batch.make(ly, "batch_rows", row, drawn[cells.TAP], t)
+    path = os.path.join(out_dir, "batch_rows.gds")
+    ly.write(path + ".part.gds")
+    staged.append((path + ".part.gds", path))
+
+
+def main(argv=None, cells_arg=None):
+    ap = argparse.ArgumentParser(prog="python -m kw.build")
+    ap.add_argument("--cells", default=cells_arg)
+    ap.add_argument("--out", default=os.path.join(ROOT, "build", "gds"))
+    ap.add_argument("--template", default=None)
+    a = ap.parse_args(argv)
+    try:
+        build(parse_cells(a.cells), a.out, a.template)
+    except (BuildError, template.TemplateError, cells.CellError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def _klayout_entry():
+    """Under `klayout -zz -r kw/build.py -rd cells=...`, KLayout sets the global `cells`."""
+    argv = ["--out", _RD["out"]] if "out" in _RD else []
+    if "template" in _RD:
+        argv += ["--template", _RD["template"]]
+    rc = main(argv, cells_arg=_RD.get("cells", ""))
+    sys.stdout.flush()
+    sys.stderr.flush()
+    if rc:
+        os._exit(rc)
+
+
+if "cells" in _RD:
+    _klayout_entry()
+elif __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,83 @@
+"""The cell list and the common steps of drawing one cell from its cells/CELL/CELL.py.
+
+A cell module defines SITES (width in sites), PINS (the LEF's port order, also the schematic's),
+LAYERS (the kit layers its layout must hold) and draw(d, t), which places primitives and wires.
+"""
+import importlib.util
+import os
+
+import klayout.db as db
+
+from kw import geom, prims
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CELLS_DIR = os.path.join(ROOT, "cells")
+
+# Row cells built so far, in the order the batches place them; the tap closes every run.
+ROW_CELLS = ["kw_inv_1", "kw_nand2_1"]
+TAP = "kw_tap_iso"
+ALL = ROW_CELLS + [TAP]
+
+BASE_LAYERS = ("Activ", "Cont", "Metal1", "NWell", "nBuLay", "ThickGateOx", "prBoundary")
+
+
+class CellError(ValueError):
+    """A cell name or a cell's source is wrong."""
+
+
+def module(name):
+    if name not in ALL:
+        raise CellError(f"unknown cell {name!r}; cells: {', '.join(ALL)}")
+    path = os.path.join(CELLS_DIR, name, f"{name}.py")
+    if not os.path.isfile(path):
+        raise CellError(f"cell {name}: source {path} is missing")
+    spec = importlib.util.spec_from_file_location(f"kw_cell_{name}", path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    for attr in ("SITES", "PINS", "draw"):
+        if not hasattr(mod, attr):
+            raise CellError(f"cell {name}: {path} defines no {attr}")
+    return mod
+
+
+def draw_cell(layout, name, t):
+    """Draws one cell into layout (a new top cell of that name) and returns it, flat and merged."""
+    mod = module(name)
+    cell = layout.create_cell(name)
+    d = geom.Drawer(layout, cell)
+    width = t.width(mod.SITES)
+    prims.frame(d, t, width, **getattr(mod, "FRAME", {}))
+    mod.draw(d, t, width)
+    prims.rail_pins(d, t, width)
+    merge(layout, cell)
+    return cell
+
+
+def merge(layout, cell):
+    """Flattens the cell and merges every drawing layer, so that overlapping pieces of the
+    primitives become one shape each (labels are kept as they are)."""
+    cell.flatten(True)
+    for li in layout.layer_indexes():
+        shapes = cell.shapes(li)
+        if shapes.is_empty():
+            continue
+        texts = [s.text for s in shapes.each() if s.is_text()]
+        r = db.Region(shapes)
+        if r.is_empty():
+            continue
+        r.merge()
+        shapes.clear()
+        shapes.insert(r)
+        for tx in texts:
+            shapes.insert(tx)
+
+
+def expected_layers(name):
+    mod = module(name)
+    return tuple(BASE_LAYERS) + tuple(getattr(mod, "LAYERS", ()))
+
+
+def missing_layers(layout, cell, name):
+    """Kit layers the cell should hold but does not (an empty or broken build)."""
+    d = geom.Drawer(layout, cell)
+    return [key for key in expected_layers(name) if d.region(key).is_empty()]

@@ -1,0 +1,278 @@
+"""The four primitives as drawing functions, shared by the PCell library KW and by the cells.
+
+Coordinates are the cell's: the VSS edge at y = 0, the VDD edge at the template height. x0 is where
+the primitive starts; each function returns what the cell needs to wire it (contact columns, gate
+spans, its right end).
+"""
+from kw import geom, kit, pcells
+from kw.geom import cont_column, cont_row, finger_row, snap
+
+RINGS = ("full", "shared_left", "shared_right", "shared_both")
+
+
+def _gate_list(l, nf, stack, series_gap=None):
+    """(l, contacted_after) for nf fingers; a series stack leaves the inner diffusions uncontacted."""
+    return [(l, stack != "series") for _ in range(nf)]
+
+
+def wall_room(t):
+    """Width a side wall takes from a primitive's extent: the wall and the space from it to the
+    nearest iso-PWell Activ (nmosi.c, NW.d1 or NW.d1.dig, NW.f1 by the template's DigiBnd choice)."""
+    from kw import stack
+    r = stack.rules_for(t.cell.digibnd)
+    gap = max(r["nw_d"][0], r["nmosi_c"][0], r["nw_f"][0])
+    return t.ring.wall, gap
+
+
+def tie_beside_room(t):
+    """x from a primitive's left end to its first N+ Activ when the body tie sits beside the NMOS."""
+    half_psd = kit.rule("pSD_b") / 2
+    a0 = half_psd + kit.rule("pSD_c1")
+    a1 = a0 + t.body.tie_width
+    psd1 = a1 + kit.rule("pSD_c1")
+    n0 = max(a1 + kit.rule("Act_b"), psd1 + kit.rule("pSD_d"))
+    return snap(a0), snap(a1), snap(psd1), snap(n0, "up")
+
+
+def draw_body_tie(d, t, x0, x1, y0, y1):
+    """P+ tie in the p-well: Activ, pSD over it (pSD.c1, and at least pSD.k in area), contacts and
+    Metal1 over them. Returns the contact column's x (beside) or the row's y (strip)."""
+    d.box("Activ", x0, y0, x1, y1)
+    e = kit.rule("pSD_c1")
+    px0, px1, py0, py1 = x0 - e, x1 + e, y0 - e, y1 + e
+    need = kit.rule("pSD_k")
+    if (px1 - px0) * (py1 - py0) < need:
+        py0 = snap(py1 - need / (px1 - px0), "down")
+    d.box("pSD", px0, py0, px1, py1)
+    if (x1 - x0) <= (y1 - y0):
+        xc = (x0 + x1) / 2
+        c0, c1 = cont_column(d, xc, y0, y1)
+        m = kit.rule("M1_c1")
+        a = geom.cont_size() / 2
+        m0, m1 = _min_area_span(c0 - m, c1 + m, 2 * a)
+        d.box("Metal1", xc - a, m0, xc + a, m1)
+        return xc, (m0, m1)
+    yc = (y0 + y1) / 2
+    c0, c1 = cont_row(d, yc, x0, x1)
+    m = kit.rule("M1_c1")
+    a = geom.cont_size() / 2
+    d.box("Metal1", c0 - m, yc - a, c1 + m, yc + a)
+    return yc, (c0 - m, c1 + m)
+
+
+def sd_metal(d, xc, y0, y1):
+    """Metal1 over a contact column of an Activ strip from y0 to y1, at least M1.d in area."""
+    m = kit.rule("M1_c1")
+    a = geom.cont_size() / 2
+    c0, c1 = _column_span(y0, y1)
+    m0, m1 = _min_area_span(c0 - m, c1 + m, 2 * a)
+    d.box("Metal1", xc - a, m0, xc + a, m1)
+    return m0, m1
+
+
+def _min_area_span(y0, y1, w):
+    need = kit.rule("M1_d") / w
+    if y1 - y0 >= need:
+        return y0, y1
+    grow = snap((need - (y1 - y0)) / 2, "up")
+    return y0 - grow, y1 + grow
+
+
+def _column_span(y0, y1):
+    a = geom.cont_size()
+    s = kit.rule("Cnt_b")
+    enc = kit.rule("Cnt_c")
+    import math
+    n = max(1, int(math.floor(((y1 - y0) - 2 * enc + s) / (a + s) + 1e-9)))
+    span = n * a + (n - 1) * s
+    ys = snap(y0 + ((y1 - y0) - span) / 2, "down")
+    return ys, ys + span
+
+
+def gate_contact(d, t, xc):
+    """Poly contact on a gate column at the template's gate_y, with its Metal1 pad."""
+    a = geom.cont_size()
+    enc = kit.rule("Cnt_d")
+    gy = t.bands.gate_y
+    d.box("GatPoly", xc - a / 2 - enc, gy - a / 2 - enc, xc + a / 2 + enc, gy + a / 2 + enc)
+    d.box("Cont", xc - a / 2, gy - a / 2, xc + a / 2, gy + a / 2)
+    m = kit.rule("M1_c1")
+    area = kit.rule("M1_d")
+    w = a + 2 * m
+    h = max(a, snap(area / w, "up"))
+    d.box("Metal1", xc - w / 2, gy - h / 2, xc + w / 2, gy + h / 2)
+    return gy
+
+
+def iso_nmos(d, t, x0, l, w, nf, ring="shared_both", stack="parallel", tie=True, series_gap=None,
+             gate_to="contact"):
+    """hv NMOS fingers in the isolated p-well, with the body tie and walls as `ring` says.
+
+    Activ top at the template's nmos_top (the gate side); gates run up to gate_y and end in a
+    contact unless gate_to is 'none' (the cell wires them). Returns a dict of positions."""
+    pcells.check("kw_iso_nmos", {"l": f"{l}u", "w": f"{w}u", "nf": str(nf), "ring": ring,
+                                 "stack": stack})
+    wall, gap = wall_room(t)
+    x = x0
+    walls = []
+    if ring in ("full", "shared_right"):
+        pass
+    if ring in ("full", "shared_left"):
+        walls.append((x, x + wall))
+        x += wall + gap
+    info = {"walls": walls}
+    yt = t.bands.nmos_top
+    yb = snap(yt - w)
+    if yb < t.bands.nmos_bottom - 1e-9:
+        raise ValueError(f"NMOS width {w} um does not fit the template's NMOS band")
+    if tie and t.body.tie == "beside":
+        a0, a1, p1, n0 = tie_beside_room(t)
+        ty0 = t.bands.nmos_bottom
+        tx, span = draw_body_tie(d, t, x + a0, x + a1, ty0, ty0 + max(w, t.body.tie_width))
+        info["tie_x"] = tx
+        info["tie_m1"] = span
+        x += n0
+    gates = _gate_list(l, nf, stack)
+    if stack == "series" and series_gap:
+        gl = [(l, False) for _ in range(nf)]
+    else:
+        gl = gates
+    row = _finger_row(d, x, yb, w, gl, series_gap)
+    info.update(row)
+    info["y0"], info["y1"] = yb, yt
+    endcap = kit.rule("Gat_c")
+    gy = t.bands.gate_y
+    for (gx0, gx1) in row["gates"]:
+        ytop = gy if gate_to != "none" else yt + endcap
+        d.box("GatPoly", gx0, yb - endcap, gx1, max(ytop, yt + endcap))
+        if gate_to == "contact":
+            gate_contact(d, t, (gx0 + gx1) / 2)
+    for xc in row["diff"]:
+        if xc is not None:
+            sd_metal(d, xc, yb, yt)
+    x = row["x1"]
+    if ring in ("full", "shared_right"):
+        x += gap
+        walls.append((x, x + wall))
+        x += wall
+    info["x1"] = x
+    return info
+
+
+def _finger_row(d, x, y0, w, gl, series_gap):
+    if not series_gap:
+        return finger_row(d, x, y0, w, gl, "n")
+    # a series stack with a given uncontacted gap between gates
+    ce = geom.diff_end()
+    xs = x
+    diffs = [x + kit.rule("Cnt_c") + geom.cont_size() / 2]
+    x += ce
+    spans = []
+    for i, (l, _) in enumerate(gl):
+        spans.append((x, x + l))
+        x += l
+        if i < len(gl) - 1:
+            diffs.append(None)
+            x += series_gap
+    diffs.append(x + kit.rule("Cnt_f") + geom.cont_size() / 2)
+    x += ce
+    d.box("Activ", xs, y0, x, y0 + w)
+    for xc in diffs:
+        if xc is not None:
+            cont_column(d, xc, y0, y0 + w)
+    return {"diff": diffs, "gates": spans, "x1": x}
+
+
+def hv_pmos(d, t, x0, l, w, nf, stack="parallel", gate_to="contact"):
+    """hv PMOS fingers in the top NWell band, Activ bottom at pmos_bottom (the gate side)."""
+    pcells.check("kw_hv_pmos", {"l": f"{l}u", "w": f"{w}u", "nf": str(nf), "stack": stack})
+    yb = t.bands.pmos_bottom
+    yt = snap(yb + w)
+    if yt > t.bands.pmos_top + 1e-9:
+        raise ValueError(f"PMOS width {w} um does not fit the template's PMOS band")
+    gl = _gate_list(l, nf, stack)
+    row = finger_row(d, x0, yb, w, gl, "p")
+    endcap = kit.rule("Gat_c")
+    gy = t.bands.gate_y
+    for (gx0, gx1) in row["gates"]:
+        ybot = gy if gate_to != "none" else yb - endcap
+        d.box("GatPoly", gx0, min(ybot, yb - endcap), gx1, yt + endcap)
+        if gate_to == "contact":
+            gate_contact(d, t, (gx0 + gx1) / 2)
+    for xc in row["diff"]:
+        if xc is not None:
+            sd_metal(d, xc, yb, yt)
+    # NWell band and pSD over the PMOS (the cell frame draws them across the whole cell too)
+    ps = kit.rule("pSD_i1")
+    d.box("pSD", x0 - ps, t.bands.psd_bottom, row["x1"] + ps, t.bands.psd_top)
+    d.box("NWell", x0 - ps, t.bands.nwell_bottom, row["x1"] + ps, t.bands.nwell_top)
+    row["y0"], row["y1"] = yb, yt
+    return row
+
+
+def ntie(d, t, x0, x1):
+    """N+ tie centred on the VDD edge (kind nwell), contacts under the VDD rail.
+
+    Contacts sit on the site centres, so that the ties of two rows sharing the rail, and of cells
+    side by side in any flip, put their contacts on the same spots."""
+    h = t.height
+    hw = t.body.tie_width / 2
+    d.box("Activ", x0, h - hw, x1, h + hw)
+    a = geom.cont_size()
+    enc = kit.rule("Cnt_c")
+    site = t.grid.site
+    k = 0
+    while True:
+        xc = (k + 0.5) * site
+        if xc + a / 2 + enc > x1 + 1e-9:
+            break
+        if xc - a / 2 - enc >= x0 - 1e-9:
+            d.box("Cont", xc - a / 2, h - a / 2, xc + a / 2, h + a / 2)
+        k += 1
+
+
+def ptie_sub(d, t, x0, x1, yc):
+    """P+ tie in the global substrate (kind sub), contacts on one row at yc."""
+    hw = t.body.tie_width / 2
+    d.box("Activ", x0, yc - hw, x1, yc + hw)
+    e = kit.rule("pSD_c1")
+    d.box("pSD", x0 - e, yc - hw - e, x1 + e, yc + hw + e)
+    cont_row(d, yc, x0, x1)
+
+
+def frame(d, t, width, psd_band=True, nbulay=True):
+    """The row's continuous layers over [0, width]: the bottom wall, nBuLay, the NWell band, the PMOS
+    pSD band, ThickGateOx, DigiBnd (by the template), the prBoundary, and the two rails."""
+    h = t.height
+    hw = t.ring.wall / 2
+    d.box("NWell", 0, -hw, width, hw)
+    if nbulay:
+        d.box("nBuLay", 0, t.ring.nbulay_bottom, width, h)
+    d.box("NWell", 0, t.bands.nwell_bottom, width, t.bands.nwell_top)
+    if psd_band:
+        d.box("pSD", 0, t.bands.psd_bottom, width, t.bands.psd_top)
+    d.box("ThickGateOx", 0, t.ring.tgo_bottom, width, t.ring.tgo_top)
+    if t.cell.digibnd:
+        d.box("DigiBnd", 0, t.ring.tgo_bottom, width, t.ring.tgo_top)
+    d.box("prBoundary", 0, 0, width, h)
+    rw = t.rails.width / 2
+    d.box("Metal1", 0, -rw, width, rw)
+    d.box("Metal1", 0, h - rw, width, h + rw)
+
+
+def rail_pins(d, t, width):
+    rw = t.rails.width / 2
+    h = t.height
+    d.pin("Metal1", "VSS", 0, -rw, width, rw)
+    d.pin("Metal1", "VDD", 0, h - rw, width, h + rw)
+
+
+def vpw_pin(d, t, xc):
+    """The body pin: a Via1 on the tie's Metal1 column and a Metal2 pin centred on the template's
+    body track (body.track_y), tall enough for the Metal2 area rule."""
+    yc = t.body.track_y
+    geom.via1(d, xc, yc)
+    a = kit.rule("V1_a")
+    w = a + 2 * kit.deck_value("M2.c1")
+    h = max(a + 2 * kit.rule("Mn_c"), snap(kit.rule("Mn_d") / w, "up"))
+    d.pin("Metal2", "VPW", xc - w / 2, yc - h / 2, xc + w / 2, yc + h / 2)
