@@ -35,7 +35,9 @@ def data_for(variant, tracks=None):
     from kw import kit
     # The tap: walls inset from its sides so that a neighbour's Activ keeps its space to the wall.
     r = stack.rules_for(dig)
-    inset = round(max(r["nw_d"][0], r["nmosi_c"][0], r["nw_f"][0]) - kit.rule("Act_b") / 2, 3)
+    # ... and at least half of NW.b, so that two taps side by side keep their walls NW.b apart.
+    inset = round(max(max(r["nw_d"][0], r["nmosi_c"][0], r["nw_f"][0]) - kit.rule("Act_b") / 2,
+                      kit.rule("NW_b") / 2), 3)
     data = {
         "grid": {"track": stack.TRACK, "site": stack.SITE},
         "cell": {"height_tracks": int(v["cell.height_tracks"]), "digibnd": dig},

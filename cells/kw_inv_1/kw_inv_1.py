@@ -26,8 +26,8 @@ def draw(d, t, width):
     # sources to the rails
     xs_n, xs_p = n["diff"][0], p["diff"][0]
     a = 0.08
-    d.box("Metal1", xs_n - a, 0, xs_n + a, n["y1"])
-    d.box("Metal1", xs_p - a, p["y0"], xs_p + a, h)
+    d.pin("Metal1", "VSS", xs_n - a, 0, xs_n + a, n["y1"])
+    d.pin("Metal1", "VDD", xs_p - a, p["y0"], xs_p + a, h)
     # output: both drains joined by one strip
     xd_n, xd_p = n["diff"][1], p["diff"][1]
     x0, x1 = min(xd_n, xd_p) - a, max(xd_n, xd_p) + a

@@ -27,15 +27,15 @@ def draw(d, t, width):
     a = 0.08
     # NMOS source (left) to VSS; PMOS outer diffusions to VDD
     xs = n["diff"][0]
-    d.box("Metal1", xs - a, 0, xs + a, n["y1"])
+    d.pin("Metal1", "VSS", xs - a, 0, xs + a, n["y1"])
     for xc in (p["diff"][0], p["diff"][2]):
-        d.box("Metal1", xc - a, p["y0"], xc + a, h)
+        d.pin("Metal1", "VDD", xc - a, p["y0"], xc + a, h)
     # output: PMOS middle diffusion down between the gate pads, across to the NMOS drain
     xm, xd = p["diff"][1], n["diff"][2]
     yj = n["y1"] - 0.16
     d.pin("Metal1", "Y", xm - a, yj, xm + a, p["y1"] - 0.02)
-    d.box("Metal1", xm - a, yj, xd + a, yj + 0.16)
-    d.box("Metal1", xd - a, n["y0"] + 0.02, xd + a, yj + 0.16)
+    d.pin("Metal1", "Y", xm - a, yj, xd + a, yj + 0.16)
+    d.pin("Metal1", "Y", xd - a, n["y0"] + 0.02, xd + a, yj + 0.16)
     gy = t.bands.gate_y
     d.pin("Metal1", "A", xa - 0.13, gy - 0.175, xa + 0.13, gy + 0.175)
     d.pin("Metal1", "B", xb - 0.13, gy - 0.175, xb + 0.13, gy + 0.175)

@@ -26,19 +26,30 @@ def draw(d, t, width):
     left = max(inset + wall, nbl_a, kit.deck_value("nmosi.b") - t.devices.edge_n)
     d.box("nBuLay", 0, t.ring.nbulay_bottom, left, h)
     d.box("nBuLay", width - left, t.ring.nbulay_bottom, width, h)
+    # The band that every cell's nBuLay makes across the VSS edge (nbulay_bottom on both sides of
+    # it, the row below mirroring this one) runs on through the window: the window's edges never
+    # face another row's nBuLay across a notch.
+    band = -t.ring.nbulay_bottom
+    d.box("nBuLay", 0, t.ring.nbulay_bottom, width, band)
     # substrate tie in the window, kept NW.f1 (or its DigiBnd value) from the NWell
     from kw import stack
     nwf = stack.rules_for(t.cell.digibnd)["nw_f"][0]
-    y0 = snap(wall / 2 + nwf, "up")
+    y0 = snap(max(wall / 2 + nwf, band + kit.rule("NBL_f")), "up")
     y1 = snap(t.bands.nwell_bottom - nwf, "down")
+    # The window is a hole in the nBuLay: closed above too, inside the NWell band, so that the
+    # ring's NWell and nBuLay run unbroken along the VDD edge (nmosi.d) whatever stands above.
+    top = snap(max(band + kit.rule("NBL_b"), y1 + kit.rule("NBL_f")), "up")
+    d.box("nBuLay", 0, top, width, h)
     xc = width / 2
-    hw = t.body.tie_width / 2
-    d.box("Activ", xc - hw, y0, xc + hw, y1)
+    # the tie wide enough for its pSD to reach pSD.k in area
     e = kit.rule("pSD_c1")
+    wt = max(t.body.tie_width, snap(kit.rule("pSD_k") / (y1 - y0 + 2 * e) - 2 * e, "up"))
+    hw = wt / 2
+    d.box("Activ", xc - hw, y0, xc + hw, y1)
     d.box("pSD", xc - hw - e, y0 - e, xc + hw + e, y1 + e)
     from kw.geom import cont_column
     c0, c1 = cont_column(d, xc, y0, y1)
-    d.box("Metal1", xc - 0.08, 0, xc + 0.08, c1 + 0.05)
+    d.pin("Metal1", "VSS", xc - 0.08, 0, xc + 0.08, c1 + 0.05)
     # the tie stops TGO.a short of the tap's sides: at a row end nothing covers beyond them
     tgo = kit.rule("TGO_a")
     prims.ntie(d, t, tgo, width - tgo)

@@ -1,0 +1,37 @@
+# kauri-wells: targets named after what users do.
+#   make cells   rebuild every cell (build/gds/)
+#   make lef     regenerate the committed LEF views from the built cells
+#   make area    regenerate reports/area.md
+#   make test    the project's tests, then `signoff run signoff/kw.toml`; signoff/pending last
+PYTHON ?= python3
+KLAYOUT ?= klayout
+CELLS ?= all
+
+.PHONY: cells lef area views pytest signoff test study
+
+cells:
+	$(KLAYOUT) -zz -r kw/build.py -rd cells=$(CELLS)
+
+lef: cells
+	$(PYTHON) -m kw.lef
+
+area: cells
+	$(PYTHON) -m kw.report area
+
+views: lef area
+
+study:
+	$(PYTHON) -m kw.sketch --out build/study
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: cells
+	signoff run signoff/kw.toml
+
+test: cells
+	@status=0; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	signoff run signoff/kw.toml || status=1; \
+	echo "== signoff/pending (what is not yet met) =="; cat signoff/pending; \
+	exit $$status

@@ -1,0 +1,246 @@
+"""The PCell library KW: the four primitives as KLayout PCells (klayout.db PCellDeclarationHelper).
+
+    from kw.pcells.library import register
+    lib = register()
+    cell = lib.layout().create_cell("kw_iso_nmos", {"l": "0.45u", "nf": "4", "ring": "shared_left"})
+
+Every parameter is a string with a unit, as in the kit's own PCells ("0.6u", "450n"); a parameter
+left out takes its default. produce_impl first calls kw.pcells.check(name, params): KLayout swallows
+an exception raised inside a PCell, so a refused value is logged instead (to stderr, and to KLayout's
+Logger where there is one) with the message of the check, and the cell is left empty.
+
+The drawing is kw.prims's, the same functions the cells call, in the cell's coordinates (the VSS edge
+at y = 0 for the devices). On top of what kw.prims draws, a PCell adds what a primitive needs when it
+stands alone: ThickGateOx over every device and tie (every diffusion of the library is thick-oxide),
+the side walls (NWell) that kw_iso_nmos's `ring` asks for, and for kw_tap the Metal1 over its
+contacts and, for kind nwell, the NWell around the tie. kw_iso_ring is drawn by kw.pcells.ring.
+"""
+import importlib
+import sys
+
+import klayout.db as db
+
+from kw import geom, kit, pcells, prims, template
+from kw.geom import snap, to_dbu
+from kw.pcells import ring as ring_draw
+
+LIB_NAME = "KW"
+DESCRIPTION = "kauri-wells primitives: isolated hv NMOS, hv PMOS, isolation ring, ties"
+
+_LIB = None
+
+
+def _logger():
+    """KLayout's Logger: in klayout.db if it is there, else klayout.tl (the Python package) or pya
+    (inside KLayout)."""
+    for name in ("klayout.db", "klayout.tl", "pya"):
+        try:
+            mod = importlib.import_module(name)
+        except ImportError:
+            continue
+        lg = getattr(mod, "Logger", None)
+        if lg is not None and hasattr(lg, "error"):
+            return lg
+    return None
+
+
+def log_error(message):
+    """The message of a refused PCell, to stderr and to KLayout's Logger."""
+    print(f"error: {message}", file=sys.stderr, flush=True)
+    lg = _logger()
+    if lg is not None:
+        try:
+            lg.error(message)
+        except Exception:  # a logger that cannot log must not hide the message printed above
+            pass
+
+
+def _um(v):
+    """0.68 -> '0.68u'."""
+    return f"{round(v, 6):g}u"
+
+
+def _box_um(box):
+    return (box.left * geom.DBU, box.bottom * geom.DBU, box.right * geom.DBU, box.top * geom.DBU)
+
+
+def _cover_tgo(d, enclosure):
+    """ThickGateOx over the bounding box of Activ and GatPoly, by `enclosure`."""
+    r = d.region("Activ") + d.region("GatPoly")
+    if r.is_empty():
+        return
+    x0, y0, x1, y1 = _box_um(r.bbox())
+    d.box("ThickGateOx", x0 - enclosure, y0 - enclosure, x1 + enclosure, y1 + enclosure)
+
+
+class _Primitive(db.PCellDeclarationHelper):
+    """One primitive: NAME, and PARAMS as (name, description with its unit, default, choices)."""
+
+    NAME = None
+
+    def __init__(self):
+        super().__init__()
+        self._names = []
+        for name, desc, default, choices in self.params(template.load()):
+            kw = {"default": default}
+            if choices:
+                kw["choices"] = [(c, c) for c in choices]
+            self.param(name, self.TypeString, desc, **kw)
+            self._names.append(name)
+
+    @classmethod
+    def params(cls, t):
+        raise NotImplementedError
+
+    def values(self):
+        return {n: getattr(self, n) for n in self._names}
+
+    def display_text_impl(self):
+        return f"{self.NAME}(" + ",".join(f"{n}={getattr(self, n)}" for n in self._names) + ")"
+
+    def produce_impl(self):
+        try:
+            p = pcells.check(self.NAME, self.values())
+            t = template.load()
+            d = geom.Drawer(self.layout, self.cell)
+            self.draw(d, t, p)
+        except Exception as e:  # noqa: BLE001 - KLayout would swallow it; log it and draw nothing
+            self.cell.clear_shapes()
+            msg = str(e)
+            if not msg.startswith(self.NAME):
+                msg = f"{self.NAME}: {msg}"
+            log_error(msg)
+
+    def draw(self, d, t, p):
+        raise NotImplementedError
+
+
+class IsoNmos(_Primitive):
+    NAME = "kw_iso_nmos"
+
+    @classmethod
+    def params(cls, t):
+        band = t.bands.nmos_top - t.bands.nmos_bottom
+        return [
+            ("l", "Gate length, with unit (u or n)", _um(t.devices.l_nmos), None),
+            ("w", "Finger width, with unit (u or n)", _um(band), None),
+            ("nf", "Number of fingers (no unit)", "1", None),
+            ("ring", "Isolation ring walls (no unit)", "shared_both", pcells.RINGS),
+            ("stack", "Fingers parallel or in series (no unit)", "parallel", pcells.STACKS),
+        ]
+
+    def draw(self, d, t, p):
+        info = prims.iso_nmos(d, t, 0.0, p["l"], p["w"], p["nf"], ring=p["ring"], stack=p["stack"])
+        # the side walls kw.prims leaves room for: NWell from the bottom wall up to the NWell band
+        for x0, x1 in info["walls"]:
+            d.box("NWell", x0, -t.ring.wall / 2, x1, t.bands.nwell_bottom)
+        _cover_tgo(d, kit.rule("TGO_c"))
+
+
+class HvPmos(_Primitive):
+    NAME = "kw_hv_pmos"
+
+    @classmethod
+    def params(cls, t):
+        band = t.bands.pmos_top - t.bands.pmos_bottom
+        return [
+            ("l", "Gate length, with unit (u or n)", _um(t.devices.l_pmos), None),
+            ("w", "Finger width, with unit (u or n)", _um(band), None),
+            ("nf", "Number of fingers (no unit)", "1", None),
+            ("stack", "Fingers parallel or in series (no unit)", "parallel", pcells.STACKS),
+        ]
+
+    def draw(self, d, t, p):
+        prims.hv_pmos(d, t, 0.0, p["l"], p["w"], p["nf"], stack=p["stack"])
+        _cover_tgo(d, kit.rule("TGO_c"))
+
+
+class IsoRing(_Primitive):
+    NAME = "kw_iso_ring"
+
+    @classmethod
+    def params(cls, t):
+        return [
+            ("w", "Inner width of the ring, with unit (u or n)", "4u", None),
+            ("h", "Inner height of the ring, with unit (u or n)", "3u", None),
+        ]
+
+    def draw(self, d, t, p):
+        ring_draw.draw_ring(d, t, p["w"], p["h"])
+
+
+class Tap(_Primitive):
+    NAME = "kw_tap"
+
+    @classmethod
+    def params(cls, t):
+        return [
+            ("kind", "Tie: N+ in NWell, P+ in an isolated p-well, P+ in the substrate (no unit)",
+             "nwell", pcells.TAP_KINDS),
+            ("length", "Length of the tie along x, with unit (u or n)", "1u", None),
+        ]
+
+    def draw(self, d, t, p):
+        draw_tap(d, t, p["kind"], p["length"])
+
+
+def draw_tap(d, t, kind, length):
+    """A tie of the template's tie width from x = 0 to length, centred on y = 0."""
+    hw = t.body.tie_width / 2
+    if kind == "nwell":
+        # kw.prims.ntie centres it on the VDD edge and puts its contacts on site centres: start it
+        # where the first site's contact just fits, then move it to the origin.
+        s = snap(t.grid.site / 2 - geom.cont_size() / 2 - kit.rule("Cnt_c"))
+        prims.ntie(d, t, s, s + length)
+        d.cell.transform(db.Trans(-to_dbu(s), -to_dbu(t.height)))
+    elif kind == "iso":
+        prims.draw_body_tie(d, t, 0.0, length, -hw, hw)
+    else:
+        prims.ptie_sub(d, t, 0.0, length, 0.0)
+    cont = d.region("Cont")
+    if cont.is_empty():
+        raise ValueError(f"kw_tap: no contact fits a tie of length {_um(length)}")
+    # Metal1 over the contacts (ntie and ptie_sub draw none), M1.c1 at the ends, M1.d in area
+    c0, cy0, c1, cy1 = _box_um(cont.bbox())
+    x0, y0, x1, y1 = ring_draw._metal_over(d, c0, c1, (cy0 + cy1) / 2)
+    d.box("Metal1", x0, y0, x1, y1)
+    act = _box_um(d.region("Activ").bbox())
+    if kind != "nwell":
+        # pSD at least pSD.k in area (ptie_sub does not grow it), grown in y about the tie
+        psd = _box_um(d.region("pSD").bbox())
+        need = kit.rule("pSD_k")
+        wx = psd[2] - psd[0]
+        if wx * (psd[3] - psd[1]) < need:
+            hy = snap(need / wx / 2, "up")
+            d.box("pSD", psd[0], -hy, psd[2], hy)
+    else:
+        e1 = kit.rule("NW_e1")
+        d.box("NWell", act[0] - e1, act[1] - e1, act[2] + e1, act[3] + e1)
+    d.box("ThickGateOx", act[0] - kit.rule("TGO_a"), act[1] - kit.rule("TGO_a"),
+          act[2] + kit.rule("TGO_a"), act[3] + kit.rule("TGO_a"))
+
+
+PCELLS = (IsoNmos, HvPmos, IsoRing, Tap)
+
+
+class KWLibrary(db.Library):
+    def __init__(self):
+        super().__init__()
+        self.description = DESCRIPTION
+        self.layout().dbu = geom.DBU
+        for cls in PCELLS:
+            self.layout().register_pcell(cls.NAME, cls())
+        self.register(LIB_NAME)
+
+
+def register():
+    """Creates and registers the library KW, once; later calls return the same library."""
+    global _LIB
+    if _LIB is None:
+        existing = db.Library.library_by_name(LIB_NAME)
+        if existing is not None and all(existing.layout().pcell_declaration(c.NAME) is not None
+                                        for c in PCELLS):
+            _LIB = existing
+        else:
+            _LIB = KWLibrary()
+    return _LIB

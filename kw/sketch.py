@@ -1,0 +1,305 @@
+"""Sketches for the template study: kw_inv_1, kw_nand2_1 and kw_xor2_1 drawn with each variant's
+template, placed as a row places them, and judged by the kit's DRC.
+
+    python -m kw.sketch --out build/study          templates, sketches and batches of all variants
+    python -m kw.sketch --out build/study --drc    the same, then the kit's DRC on every batch
+
+For each variant of kw.study (DigiBnd or not, body tie beside the NMOS or as a strip) this writes
+OUT/VARIANT/kw_template.toml (kw.study's writer), OUT/VARIANT/batch.gds (top cell `batch`: the three
+sketches in one run of two flipped rows, then each sketch alone between two kw_tap_iso in two
+flipped rows) and OUT/summary.json (sites, areas, DRC markers per rule, the least-area clean variant).
+
+A sketch holds what sets a cell's size: Activ, GatPoly with its contact at the template's gate_y,
+source/drain contacts with their Metal1, the body tie, the N+ tie under the VDD rail, and the row's
+frame (wells, nBuLay, ThickGateOx, DigiBnd by the template, rails). No signal wiring. Device widths
+fill the template's bands; gate lengths are the template's (3.3 V ratings). The NMOS and PMOS gates
+of one column share a centre, one poly column per gate, as kw_nand2_1 does; the pitch of two
+columns is the larger of what the NMOS and the PMOS row need there.
+
+The beside tie is drawn by the primitive's own code (prims.tie_beside_room, prims.draw_body_tie, as
+prims.iso_nmos places it). The strip tie is drawn here: P+ Activ across the cell, devices.edge_n in
+from each side, centred on the template's body.track_y (kw.study puts the body track on the strip's
+middle) with body.tie_width, pSD over it to both sides of the cell so that abutted cells merge it.
+"""
+import argparse
+import concurrent.futures
+import datetime
+import glob
+import json
+import math
+import os
+import subprocess
+import sys
+
+import klayout.db as db
+
+from kw import batch, cells, geom, kit, prims, study, template
+from kw.geom import cont_column, cont_row, snap
+
+# Gates left to right, and the joint between two neighbours: "c" a contacted diffusion, "s" an
+# uncontacted series diffusion, "b" a break in the Activ (two diffusion ends and Act.b).
+# Terminals, for reading: NMOS and PMOS nets between the gates.
+SKETCHES = {
+    "kw_inv_1": {
+        "n": (["A"], []), "p": (["A"], []),
+        "nets_n": "VSS A Y", "nets_p": "VDD A Y",
+    },
+    "kw_nand2_1": {
+        "n": (["A", "B"], ["s"]), "p": (["A", "B"], ["c"]),
+        "nets_n": "VSS A (n1) B Y", "nets_p": "VDD A Y B VDD",
+    },
+    # Y = NOR(A&B, NOR(A, B)): NOR2 giving N1, then AOI21 with C = N1.
+    "kw_xor2_1": {
+        "n": (["A", "B", "C", "A", "B"], ["c", "c", "c", "s"]),
+        "p": (["A", "B", "C", "A", "B"], ["s", "b", "c", "c"]),
+        "nets_n": "VSS A N1 B VSS C Y A (m) B VSS",
+        "nets_p": "VDD A (p1) B N1 | Y C q A VDD B q",
+    },
+}
+ORDER = ["kw_inv_1", "kw_nand2_1", "kw_xor2_1"]
+DRC_PARALLEL = 2   # DRC runs at once
+DRC_MP = 2         # --mp of each run
+
+
+def joint_min(kind):
+    if kind == "c":
+        return geom.diff_shared()
+    if kind == "s":
+        return geom.diff_series()
+    if kind == "b":
+        return 2 * geom.diff_end() + kit.rule("Act_b")
+    raise ValueError(f"unknown joint {kind!r}")
+
+
+def band_widths(t):
+    return (round(t.bands.nmos_top - t.bands.nmos_bottom, 3),
+            round(t.bands.pmos_top - t.bands.pmos_bottom, 3))
+
+
+def plan(t, name):
+    """Positions and width of one sketch, without drawing: gate column centres, the NMOS and PMOS
+    Activ ends, and the width in whole sites."""
+    spec = SKETCHES[name]
+    (gn, jn), (gp, jp) = spec["n"], spec["p"]
+    if len(gn) != len(gp):
+        raise ValueError(f"{name}: NMOS and PMOS rows need the same number of gate columns")
+    ln, lp = t.devices.l_nmos, t.devices.l_pmos
+    de = geom.diff_end()
+    pitches = [snap(max(ln + joint_min(a), lp + joint_min(b)), "up") for a, b in zip(jn, jp)]
+    rel = [0.0]
+    for p in pitches:
+        rel.append(round(rel[-1] + p, 6))
+    if t.body.tie == "beside":
+        n_left = prims.tie_beside_room(t)[3]
+    else:
+        n_left = t.devices.edge_n
+    p_left = t.devices.edge_p
+    c0 = snap(max(n_left + de + ln / 2, p_left + de + lp / 2), "up")
+    centres = [round(c0 + r, 6) for r in rel]
+    n_x = (round(centres[0] - ln / 2 - de, 6), round(centres[-1] + ln / 2 + de, 6))
+    p_x = (round(centres[0] - lp / 2 - de, 6), round(centres[-1] + lp / 2 + de, 6))
+    need = max(n_x[1] + t.devices.edge_n, p_x[1] + t.devices.edge_p)
+    sites = int(math.ceil(need / t.grid.site - 1e-9))
+    return {"centres": centres, "n_x": n_x, "p_x": p_x, "need": round(need, 3), "sites": sites,
+            "width": t.width(sites)}
+
+
+def _row(d, t, joints, centres, l, y0, y1):
+    """One Activ row of gates at the given centres: Activ pieces, contact columns with Metal1.
+    Returns the Activ pieces."""
+    de = geom.diff_end()
+    a = geom.cont_size()
+    cc, cf = kit.rule("Cnt_c"), kit.rule("Cnt_f")
+    pieces, conts = [], []
+    xs = centres[0] - l / 2 - de
+    conts.append(xs + cc + a / 2)
+    for i, j in enumerate(joints):
+        gr, gl = centres[i] + l / 2, centres[i + 1] - l / 2
+        if j == "c":
+            conts.append(snap((gr + gl) / 2))
+        elif j == "b":
+            pieces.append((xs, gr + de))
+            conts += [gr + cf + a / 2, gl - cf - a / 2]
+            xs = gl - de
+    xe = centres[-1] + l / 2 + de
+    conts.append(xe - cc - a / 2)
+    pieces.append((xs, xe))
+    for x0, x1 in pieces:
+        d.box("Activ", x0, y0, x1, y1)
+    for xc in conts:
+        cont_column(d, xc, y0, y1)
+        prims.sd_metal(d, xc, y0, y1)
+    return pieces
+
+
+def strip_tie(d, t, width):
+    """The strip body tie: P+ Activ from edge_n to width - edge_n, contacts in one row with Metal1
+    over them, pSD over it across the whole cell (pSD.c1 above and below)."""
+    yc = t.body.track_y
+    hw = t.body.tie_width / 2
+    e = t.devices.edge_n
+    d.box("Activ", e, yc - hw, width - e, yc + hw)
+    c1 = kit.rule("pSD_c1")
+    d.box("pSD", 0, yc - hw - c1, width, yc + hw + c1)
+    x0, x1 = cont_row(d, yc, e, width - e)
+    m = kit.rule("M1_c1")
+    a = geom.cont_size() / 2
+    d.box("Metal1", x0 - m, yc - a, x1 + m, yc + a)
+
+
+def draw_sketch(layout, name, t, cell_name=None):
+    """Draws the sketch of one cell as a new top cell (flat, merged); returns (cell, plan)."""
+    pl = plan(t, name)
+    spec = SKETCHES[name]
+    cell = layout.create_cell(cell_name or f"{name}_sketch")
+    d = geom.Drawer(layout, cell)
+    width = pl["width"]
+    prims.frame(d, t, width)
+    wn, wp = band_widths(t)
+    ln, lp = t.devices.l_nmos, t.devices.l_pmos
+    nb, nt = t.bands.nmos_bottom, t.bands.nmos_top
+    pb, pt = t.bands.pmos_bottom, t.bands.pmos_top
+    if t.body.tie == "beside":
+        a0, a1, _, _ = prims.tie_beside_room(t)
+        prims.draw_body_tie(d, t, a0, a1, nb, nb + max(wn, t.body.tie_width))
+    else:
+        strip_tie(d, t, width)
+    _row(d, t, spec["n"][1], pl["centres"], ln, nb, nt)
+    pieces = _row(d, t, spec["p"][1], pl["centres"], lp, pb, pt)
+    endcap = kit.rule("Gat_c")
+    gy = t.bands.gate_y
+    for xc in pl["centres"]:
+        d.box("GatPoly", xc - ln / 2, nb - endcap, xc + ln / 2, max(gy, nt + endcap))
+        d.box("GatPoly", xc - lp / 2, min(gy, pb - endcap), xc + lp / 2, pt + endcap)
+        prims.gate_contact(d, t, xc)
+    # pSD and NWell over the PMOS row as prims.hv_pmos draws them
+    ps = kit.rule("pSD_i1")
+    x0, x1 = pieces[0][0], pieces[-1][1]
+    d.box("pSD", x0 - ps, t.bands.psd_bottom, x1 + ps, t.bands.psd_top)
+    d.box("NWell", x0 - ps, t.bands.nwell_bottom, x1 + ps, t.bands.nwell_top)
+    prims.ntie(d, t, 0.0, width)
+    prims.rail_pins(d, t, width)
+    cells.merge(layout, cell)
+    return cell, pl
+
+
+def build_batch(t, path):
+    """OUT/VARIANT/batch.gds: top cell `batch`, the three sketches in one run of two flipped rows,
+    then each sketch alone between two kw_tap_iso in two flipped rows. Returns the plans."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    tap = cells.draw_cell(ly, cells.TAP, t)
+    drawn, plans = [], {}
+    for name in ORDER:
+        c, pl = draw_sketch(ly, name, t)
+        drawn.append(c)
+        plans[name] = pl
+    top = ly.create_cell("batch")
+    pitch = 4 * t.height + 6.0
+    y = 0.0
+    batch.rows_pair(ly, top, drawn, tap, t, 0.0, y)
+    for c in drawn:
+        y += pitch
+        batch.rows_pair(ly, top, [c], tap, t, 0.0, y)
+    ly.write(path)
+    return plans
+
+
+def drc_command(gds, run_dir):
+    script = os.path.join(kit.klayout_tech(), "drc", "run_drc.py")
+    return [sys.executable, script, f"--path={gds}", "--topcell=batch", f"--run_dir={run_dir}",
+            "--no_density", f"--mp={DRC_MP}"]
+
+
+def read_markers(run_dir):
+    """Markers per rule from the run's results database (the merged *_full.lyrdb when the kit's
+    script split the run). Raises if there is none."""
+    import klayout.rdb as rdb
+    files = sorted(glob.glob(os.path.join(run_dir, "*_full.lyrdb"))) or \
+        sorted(glob.glob(os.path.join(run_dir, "*.lyrdb")))
+    if not files:
+        raise RuntimeError(f"the kit's DRC wrote no results database in {run_dir}")
+    counts = {}
+    for f in files:
+        r = rdb.ReportDatabase("drc")
+        r.load(f)
+        for item in r.each_item():
+            name = r.category_by_id(item.category_id()).name()
+            counts[name] = counts.get(name, 0) + 1
+    return dict(sorted(counts.items()))
+
+
+def run_drc(variant, gds, run_dir):
+    os.makedirs(run_dir, exist_ok=True)
+    for f in glob.glob(os.path.join(run_dir, "*.lyrdb")):
+        os.remove(f)
+    cmd = drc_command(gds, run_dir)
+    with open(os.path.join(run_dir, "run_drc.out"), "w") as log:
+        proc = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT)
+    markers = read_markers(run_dir)
+    if proc.returncode != 0 and not markers:
+        raise RuntimeError(f"{variant}: the kit's DRC exited {proc.returncode} with no markers; "
+                           f"see {os.path.join(run_dir, 'run_drc.out')}")
+    return markers
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python -m kw.sketch")
+    ap.add_argument("--out", default=os.path.join("build", "study"))
+    ap.add_argument("--drc", action="store_true", help="run the kit's DRC on every batch")
+    ap.add_argument("--variants", default=",".join(study.VARIANTS))
+    a = ap.parse_args(argv)
+    names = [v.strip() for v in a.variants.split(",") if v.strip()]
+    for v in names:
+        if v not in study.VARIANTS:
+            print(f"error: variant {v!r} is not one of {', '.join(study.VARIANTS)}", file=sys.stderr)
+            return 1
+    summary = {
+        "generated_by": "python -m kw.sketch " + " ".join(argv if argv is not None else sys.argv[1:]),
+        "date": datetime.date.today().isoformat(),
+        "variants": {},
+    }
+    gds = {}
+    for v in names:
+        vdir = os.path.join(a.out, v)
+        os.makedirs(vdir, exist_ok=True)
+        tpath = os.path.join(vdir, "kw_template.toml")
+        if study.main(["--variant", v, "--out", tpath]) != 0:
+            return 1
+        t = template.load(tpath)
+        gds[v] = os.path.join(vdir, "batch.gds")
+        plans = build_batch(t, gds[v])
+        sk = {n: {"sites": p["sites"], "width": p["width"],
+                  "area": round(p["width"] * t.height, 4), "need": p["need"]}
+              for n, p in plans.items()}
+        summary["variants"][v] = {
+            "digibnd": t.cell.digibnd, "tie": t.body.tie, "tracks": t.cell.height_tracks,
+            "height": t.height, "sketches": sk,
+            "area_sum": round(sum(s["area"] for s in sk.values()), 4), "drc": None,
+        }
+        print(f"{v}: {t.cell.height_tracks} tracks ({t.height} um); "
+              + ", ".join(f"{n} {s['sites']} sites {s['area']} um2" for n, s in sk.items())
+              + f"; sum {summary['variants'][v]['area_sum']} um2; wrote {gds[v]}")
+    if a.drc:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=DRC_PARALLEL) as ex:
+            futs = {v: ex.submit(run_drc, v, os.path.abspath(gds[v]),
+                                 os.path.abspath(os.path.join(a.out, v, "drc"))) for v in names}
+            for v in names:
+                m = futs[v].result()
+                summary["variants"][v]["drc"] = m
+                print(f"{v}: kit DRC " + (", ".join(f"{k} {n}" for k, n in m.items()) or "no markers"))
+        clean = {v: s for v, s in summary["variants"].items() if s["drc"] == {}}
+        summary["least_area_clean"] = min(clean, key=lambda v: clean[v]["area_sum"]) if clean else None
+        summary["least_area"] = min(summary["variants"],
+                                    key=lambda v: summary["variants"][v]["area_sum"])
+        print(f"least summed area: {summary['least_area']}; among DRC-clean variants: "
+              f"{summary['least_area_clean']}; kw.study.CHOSEN = {study.CHOSEN}")
+    path = os.path.join(a.out, "summary.json")
+    with open(path, "w") as f:
+        json.dump(summary, f, indent=1)
+    print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

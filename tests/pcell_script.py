@@ -1,0 +1,109 @@
+"""Writes a GDS of PCells from the library KW for the kit's DRC.
+
+    klayout -zz -r tests/pcell_script.py -rd out=FILE.gds [-rd case=ring_tap]
+    python3 tests/pcell_script.py --out FILE.gds [--case ring_tap]
+
+Cases (top cell TOP):
+  ring_tap  one kw_iso_ring of inner 4u x 3u with a kw_tap of kind iso in the middle of its hole
+  all       the ring_tap case, and apart from it each primitive with its defaults and a few variants
+
+Then, for instance:
+  python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=FILE.gds --topcell=TOP \
+      --run_dir=DIR --no_density --mp=2
+
+Exits 1 if a PCell comes out empty (a refused parameter or a broken drawing).
+"""
+import argparse
+import os
+import sys
+
+_RD = {k: globals().get(k) for k in ("out", "case")}
+_RD = {k: v for k, v in _RD.items() if isinstance(v, str)}
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+if ROOT not in sys.path:
+    sys.path.insert(0, ROOT)
+
+import klayout.db as db  # noqa: E402
+
+from kw.geom import to_dbu  # noqa: E402
+from kw.pcells.library import LIB_NAME, register  # noqa: E402
+
+class ScriptError(Exception):
+    pass
+
+
+RING = {"w": "4u", "h": "3u"}
+TAP_ISO = {"kind": "iso", "length": "1u"}
+
+# further cases of the 'all' set: (pcell, params), each placed alone, far from the others
+VARIANTS = [
+    ("kw_iso_ring", {"w": "0.62u", "h": "0.62u"}),
+    ("kw_iso_ring", {"w": "10u", "h": "2u"}),
+    ("kw_tap", {"kind": "nwell", "length": "0.41u"}),
+    ("kw_tap", {"kind": "nwell", "length": "2u"}),
+    ("kw_tap", {"kind": "iso", "length": "0.41u"}),
+    ("kw_tap", {"kind": "sub", "length": "0.41u"}),
+    ("kw_tap", {"kind": "sub", "length": "3u"}),
+]
+
+
+def place(ly, top, name, params, x, y):
+    c = ly.create_cell(name, LIB_NAME, params)
+    if c is None:
+        raise ScriptError(f"library {LIB_NAME} has no PCell {name}")
+    if c.bbox().empty():
+        raise ScriptError(f"{name} {params} came out empty")
+    top.insert(db.CellInstArray(c.cell_index(), db.Trans(to_dbu(x), to_dbu(y))))
+    return c
+
+
+def ring_tap(ly, top, x, y):
+    """The ring with its inner lower-left corner at (x, y), the iso tap centred in its hole."""
+    place(ly, top, "kw_iso_ring", RING, x, y)
+    w, h = 4.0, 3.0
+    length = 1.0
+    place(ly, top, "kw_tap", TAP_ISO, x + (w - length) / 2, y + h / 2)
+
+
+def make(case):
+    register()
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("TOP")
+    ring_tap(ly, top, 0.0, 0.0)
+    if case == "all":
+        x = 12.0
+        for name, params in VARIANTS:
+            place(ly, top, name, params, x, 0.0)
+            x += 16.0
+    elif case != "ring_tap":
+        raise ScriptError(f"unknown case {case!r}; cases: ring_tap, all")
+    return ly
+
+
+def main(argv=None, out=None, case=None):
+    ap = argparse.ArgumentParser(prog="tests/pcell_script.py")
+    ap.add_argument("--out", default=out)
+    ap.add_argument("--case", default=case or "ring_tap")
+    a = ap.parse_args(argv)
+    if not a.out:
+        print("error: no output file given (-rd out=FILE.gds or --out FILE.gds)", file=sys.stderr)
+        return 1
+    try:
+        ly = make(a.case)
+    except ScriptError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+    ly.write(a.out)
+    print(f"wrote {a.out}")
+    return 0
+
+
+if "out" in _RD or "case" in _RD:
+    rc = main([], out=_RD.get("out"), case=_RD.get("case"))
+    sys.stdout.flush()
+    if rc:
+        os._exit(rc)
+elif __name__ == "__main__":
+    sys.exit(main())
