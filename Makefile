@@ -7,7 +7,7 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 CELLS ?= all
 
-.PHONY: cells lef area views pytest signoff test study
+.PHONY: cells lef area views pytest signoff test study build/lef
 
 cells:
 	$(KLAYOUT) -zz -r kw/build.py -rd cells=$(CELLS)
@@ -26,10 +26,13 @@ study:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells
+build/lef: cells
+	$(PYTHON) -m kw.lef --out build/lef
+
+signoff: cells build/lef
 	signoff run signoff/kw.toml
 
-test: cells
+test: cells build/lef
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	signoff run signoff/kw.toml || status=1; \

@@ -56,8 +56,9 @@ def draw_body_tie(d, t, x0, x1, y0, y1):
     c0, c1 = cont_row(d, yc, x0, x1)
     m = kit.rule("M1_c1")
     a = geom.cont_size() / 2
-    d.box("Metal1", c0 - m, yc - a, c1 + m, yc + a)
-    return yc, (c0 - m, c1 + m)
+    m0, m1 = _min_area_span(c0 - m, c1 + m, 2 * a)
+    d.box("Metal1", m0, yc - a, m1, yc + a)
+    return yc, (m0, m1)
 
 
 def sd_metal(d, xc, y0, y1):
@@ -115,8 +116,6 @@ def iso_nmos(d, t, x0, l, w, nf, ring="shared_both", stack="parallel", tie=True,
     wall, gap = wall_room(t)
     x = x0
     walls = []
-    if ring in ("full", "shared_right"):
-        pass
     if ring in ("full", "shared_left"):
         walls.append((x, x + wall))
         x += wall + gap
@@ -155,8 +154,16 @@ def iso_nmos(d, t, x0, l, w, nf, ring="shared_both", stack="parallel", tie=True,
         x += gap
         walls.append((x, x + wall))
         x += wall
+    for (w0, w1) in walls:
+        side_wall(d, t, w0, w1)
     info["x1"] = x
     return info
+
+
+def side_wall(d, t, x0, x1):
+    """A side wall of the ring: NWell over nBuLay from the bottom wall up into the NWell band."""
+    d.box("NWell", x0, -t.ring.wall / 2, x1, t.bands.nwell_bottom)
+    d.box("nBuLay", x0, t.ring.nbulay_bottom, x1, t.height)
 
 
 def _finger_row(d, x, y0, w, gl, series_gap):
@@ -202,10 +209,13 @@ def hv_pmos(d, t, x0, l, w, nf, stack="parallel", gate_to="contact"):
     for xc in row["diff"]:
         if xc is not None:
             sd_metal(d, xc, yb, yt)
-    # NWell band and pSD over the PMOS (the cell frame draws them across the whole cell too)
+    # NWell band and pSD over the PMOS (the cell frame draws them across the whole cell too);
+    # NWell past the Activ's ends by NW.c1 (or its DigiBnd value, by the template)
+    from kw import stack
     ps = kit.rule("pSD_i1")
+    nwc = max(ps, stack.rules_for(t.cell.digibnd)["nw_c"][0])
     d.box("pSD", x0 - ps, t.bands.psd_bottom, row["x1"] + ps, t.bands.psd_top)
-    d.box("NWell", x0 - ps, t.bands.nwell_bottom, row["x1"] + ps, t.bands.nwell_top)
+    d.box("NWell", x0 - nwc, t.bands.nwell_bottom, row["x1"] + nwc, t.bands.nwell_top)
     row["y0"], row["y1"] = yb, yt
     return row
 
@@ -222,13 +232,17 @@ def ntie(d, t, x0, x1):
     enc = kit.rule("Cnt_c")
     site = t.grid.site
     k = 0
+    placed = 0
     while True:
         xc = (k + 0.5) * site
         if xc + a / 2 + enc > x1 + 1e-9:
             break
         if xc - a / 2 - enc >= x0 - 1e-9:
             d.box("Cont", xc - a / 2, h - a / 2, xc + a / 2, h + a / 2)
+            placed += 1
         k += 1
+    if not placed:
+        raise ValueError(f"N+ tie from {x0} to {x1} um holds no contact on the site centres")
 
 
 def ptie_sub(d, t, x0, x1, yc):
@@ -236,7 +250,9 @@ def ptie_sub(d, t, x0, x1, yc):
     hw = t.body.tie_width / 2
     d.box("Activ", x0, yc - hw, x1, yc + hw)
     e = kit.rule("pSD_c1")
-    d.box("pSD", x0 - e, yc - hw - e, x1 + e, yc + hw + e)
+    px0, px1 = x0 - e, x1 + e
+    py = snap(max(hw + e, kit.rule("pSD_k") / (px1 - px0) / 2), "up")
+    d.box("pSD", px0, yc - py, px1, yc + py)
     cont_row(d, yc, x0, x1)
 
 

@@ -1,8 +1,8 @@
 """Sketches for the template study: kw_inv_1, kw_nand2_1 and kw_xor2_1 drawn with each variant's
 template, placed as a row places them, and judged by the kit's DRC.
 
-    python -m kw.sketch --out build/study          templates, sketches and batches of all variants
-    python -m kw.sketch --out build/study --drc    the same, then the kit's DRC on every batch
+    python -m kw.sketch --out build/study            templates, sketches, batches, the kit's DRC
+    python -m kw.sketch --out build/study --no-drc   the same without the DRC (widths and areas only)
 
 For each variant of kw.study (DigiBnd or not, body tie beside the NMOS or as a strip) this writes
 OUT/VARIANT/kw_template.toml (kw.study's writer), OUT/VARIANT/batch.gds (top cell `batch`: the three
@@ -211,22 +211,56 @@ def drc_command(gds, run_dir):
             "--no_density", f"--mp={DRC_MP}"]
 
 
-def read_markers(run_dir):
-    """Markers per rule from the run's results database (the merged *_full.lyrdb when the kit's
-    script split the run). Raises if there is none."""
+def _marker_box(item):
+    for v in item.each_value():
+        for test, get in (("is_edge_pair", "edge_pair"), ("is_polygon", "polygon"), ("is_box", "box"),
+                          ("is_edge", "edge"), ("is_path", "path")):
+            if getattr(v, test)():
+                return getattr(v, get)().bbox()
+    return None
+
+
+def placements(gds):
+    """(cell name, prBoundary box in um) of every instance in the batch's top cell."""
+    ly = db.Layout()
+    ly.read(gds)
+    top = ly.cell("batch")
+    out = []
+    for inst in top.each_inst():
+        c = inst.cell
+        lay, dt = kit.layer("prBoundary.boundary")
+        b = db.Region(c.begin_shapes_rec(ly.find_layer(lay, dt))).bbox().to_dtype(ly.dbu)
+        out.append((c.name, b.transformed(inst.dcplx_trans)))
+    return out
+
+
+def read_markers(run_dir, gds=None):
+    """Markers per rule, and per rule and cell, from the run's results database (the merged
+    *_full.lyrdb when the kit's script split the run). A marker that the deck reports in the top
+    cell is given to the cells whose outline holds its centre. Raises if there is no database."""
     import klayout.rdb as rdb
     files = sorted(glob.glob(os.path.join(run_dir, "*_full.lyrdb"))) or \
         sorted(glob.glob(os.path.join(run_dir, "*.lyrdb")))
     if not files:
         raise RuntimeError(f"the kit's DRC wrote no results database in {run_dir}")
-    counts = {}
+    where = placements(gds) if gds else []
+    counts, by_cell = {}, {}
     for f in files:
         r = rdb.ReportDatabase("drc")
         r.load(f)
         for item in r.each_item():
             name = r.category_by_id(item.category_id()).name()
             counts[name] = counts.get(name, 0) + 1
-    return dict(sorted(counts.items()))
+            cell = r.cell_by_id(item.cell_id()).name().split(":")[0]
+            if cell == "batch":
+                b = _marker_box(item)
+                if b is not None:
+                    c = b.center()
+                    hit = sorted({n for n, box in where if box.enlarged(0.001, 0.001).contains(c)})
+                    cell = "/".join(hit) or "batch"
+            key = f"{name} in {cell}"
+            by_cell[key] = by_cell.get(key, 0) + 1
+    return dict(sorted(counts.items())), dict(sorted(by_cell.items()))
 
 
 def run_drc(variant, gds, run_dir):
@@ -236,18 +270,55 @@ def run_drc(variant, gds, run_dir):
     cmd = drc_command(gds, run_dir)
     with open(os.path.join(run_dir, "run_drc.out"), "w") as log:
         proc = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT)
-    markers = read_markers(run_dir)
+    markers, by_cell = read_markers(run_dir, gds)
     if proc.returncode != 0 and not markers:
         raise RuntimeError(f"{variant}: the kit's DRC exited {proc.returncode} with no markers; "
                            f"see {os.path.join(run_dir, 'run_drc.out')}")
-    return markers
+    return markers, by_cell
+
+
+def source_state(path):
+    """The committed state of a source file: 'COMMIT' when it matches HEAD, 'COMMIT + changes'
+    when the work tree differs, or 'unknown' outside git."""
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    try:
+        head = subprocess.run(["git", "-C", root, "log", "-1", "--format=%h", "--", path],
+                              capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "-C", root, "diff", "--quiet", "HEAD", "--", path]).returncode
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return f"{head}{' + changes' if dirty else ''}" if head else "not committed"
+
+
+def _override(path, sets):
+    """Rewrites KEY = VALUE lines of a written template (diagnostic runs only: --set)."""
+    with open(path) as f:
+        lines = f.read().split("\n")
+    for item in sets:
+        key, val = item.split("=", 1)
+        sec, name = key.strip().split(".")
+        cur, done = None, False
+        for i, line in enumerate(lines):
+            if line.startswith("["):
+                cur = line.strip("[] ")
+            elif cur == sec and line.split("=")[0].strip() == name:
+                lines[i] = f"{name} = {val.strip()}"
+                done = True
+        if not done:
+            raise ValueError(f"--set: key {key} is not in {path}")
+    lines.insert(3, "# DIAGNOSTIC COPY, not kw.study's output: " + ", ".join(sets))
+    with open(path, "w") as f:
+        f.write("\n".join(lines))
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m kw.sketch")
     ap.add_argument("--out", default=os.path.join("build", "study"))
-    ap.add_argument("--drc", action="store_true", help="run the kit's DRC on every batch")
+    ap.add_argument("--no-drc", dest="drc", action="store_false",
+                    help="skip the kit's DRC (summary.json then records no markers)")
     ap.add_argument("--variants", default=",".join(study.VARIANTS))
+    ap.add_argument("--set", action="append", default=[], metavar="SECTION.KEY=VALUE",
+                    help="diagnostic: change a key of the written templates (marked in the file)")
     a = ap.parse_args(argv)
     names = [v.strip() for v in a.variants.split(",") if v.strip()]
     for v in names:
@@ -257,6 +328,10 @@ def main(argv=None):
     summary = {
         "generated_by": "python -m kw.sketch " + " ".join(argv if argv is not None else sys.argv[1:]),
         "date": datetime.date.today().isoformat(),
+        "tap_source": "cells/kw_tap_iso/kw_tap_iso.py at "
+                      + source_state("cells/kw_tap_iso/kw_tap_iso.py"),
+        "stack_source": "kw/stack.py at " + source_state("kw/stack.py"),
+        "overrides": a.set,
         "variants": {},
     }
     gds = {}
@@ -266,6 +341,8 @@ def main(argv=None):
         tpath = os.path.join(vdir, "kw_template.toml")
         if study.main(["--variant", v, "--out", tpath]) != 0:
             return 1
+        if a.set:
+            _override(tpath, a.set)
         t = template.load(tpath)
         gds[v] = os.path.join(vdir, "batch.gds")
         plans = build_batch(t, gds[v])
@@ -276,6 +353,7 @@ def main(argv=None):
             "digibnd": t.cell.digibnd, "tie": t.body.tie, "tracks": t.cell.height_tracks,
             "height": t.height, "sketches": sk,
             "area_sum": round(sum(s["area"] for s in sk.values()), 4), "drc": None,
+            "drc_by_cell": None,
         }
         print(f"{v}: {t.cell.height_tracks} tracks ({t.height} um); "
               + ", ".join(f"{n} {s['sites']} sites {s['area']} um2" for n, s in sk.items())
@@ -285,9 +363,11 @@ def main(argv=None):
             futs = {v: ex.submit(run_drc, v, os.path.abspath(gds[v]),
                                  os.path.abspath(os.path.join(a.out, v, "drc"))) for v in names}
             for v in names:
-                m = futs[v].result()
+                m, by_cell = futs[v].result()
                 summary["variants"][v]["drc"] = m
-                print(f"{v}: kit DRC " + (", ".join(f"{k} {n}" for k, n in m.items()) or "no markers"))
+                summary["variants"][v]["drc_by_cell"] = by_cell
+                print(f"{v}: kit DRC " + (", ".join(f"{k} {n}" for k, n in by_cell.items())
+                                          or "no markers"))
         clean = {v: s for v, s in summary["variants"].items() if s["drc"] == {}}
         summary["least_area_clean"] = min(clean, key=lambda v: clean[v]["area_sum"]) if clean else None
         summary["least_area"] = min(summary["variants"],

@@ -5,7 +5,9 @@
 
 Cases (top cell TOP):
   ring_tap  one kw_iso_ring of inner 4u x 3u with a kw_tap of kind iso in the middle of its hole
-  all       the ring_tap case, and apart from it each primitive with its defaults and a few variants
+  all       the ring_tap case, and apart from it each primitive with its defaults and a few variants;
+            the devices under DigiBnd when the template's rows carry it (they are sized for it).
+            A lone PMOS has no NWell tie beside it, so LU.a is expected on it.
 
 Then, for instance:
   python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=FILE.gds --topcell=TOP \
@@ -26,6 +28,7 @@ if ROOT not in sys.path:
 
 import klayout.db as db  # noqa: E402
 
+from kw import kit, template  # noqa: E402
 from kw.geom import to_dbu  # noqa: E402
 from kw.pcells.library import LIB_NAME, register  # noqa: E402
 
@@ -36,8 +39,14 @@ class ScriptError(Exception):
 RING = {"w": "4u", "h": "3u"}
 TAP_ISO = {"kind": "iso", "length": "1u"}
 
+DEVICES = ("kw_iso_nmos", "kw_hv_pmos")
+
 # further cases of the 'all' set: (pcell, params), each placed alone, far from the others
 VARIANTS = [
+    ("kw_iso_nmos", {}),
+    ("kw_iso_nmos", {"l": "0.45u", "nf": "4", "ring": "full"}),
+    ("kw_hv_pmos", {}),
+    ("kw_hv_pmos", {"l": "0.4u", "nf": "3", "stack": "series"}),
     ("kw_iso_ring", {"w": "0.62u", "h": "0.62u"}),
     ("kw_iso_ring", {"w": "10u", "h": "2u"}),
     ("kw_tap", {"kind": "nwell", "length": "0.41u"}),
@@ -73,9 +82,15 @@ def make(case):
     top = ly.create_cell("TOP")
     ring_tap(ly, top, 0.0, 0.0)
     if case == "all":
+        t = template.load()
+        digibnd = ly.layer(*kit.layer("DigiBnd.drawing"))
         x = 12.0
         for name, params in VARIANTS:
-            place(ly, top, name, params, x, 0.0)
+            c = place(ly, top, name, params, x, 0.0)
+            if name in DEVICES and t.cell.digibnd:
+                # the devices are sized for the template's DigiBnd choice; a row cell's frame
+                # draws DigiBnd over them, so this stands in for it
+                top.shapes(digibnd).insert(c.bbox().moved(to_dbu(x), 0).enlarged(to_dbu(1.0)))
             x += 16.0
     elif case != "ring_tap":
         raise ScriptError(f"unknown case {case!r}; cases: ring_tap, all")

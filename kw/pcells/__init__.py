@@ -5,6 +5,7 @@ exits 0), so every caller checks parameters first with check(name, params), whic
 value with a message naming the parameter, the value and the limit. The PCell classes themselves
 live in kw.pcells.library (they need KLayout's pya).
 """
+import math
 import re
 
 from kw import kit
@@ -15,9 +16,6 @@ STACKS = ("parallel", "series")
 TAP_KINDS = ("nwell", "iso", "sub")
 NF_MAX = 64
 LENGTH_MAX = 100.0  # um: a sanity bound on any length parameter
-
-_UNITS = {"u": 1.0, "um": 1.0, "n": 1e-3, "nm": 1e-3, "m": 1e-3, "": None}
-
 
 class ParamError(ValueError):
     """A primitive parameter is missing, unreadable or past its limit."""
@@ -99,9 +97,14 @@ def check(name, params):
     elif name == "kw_iso_ring":
         w = parse_length("w", need("w"))
         h = parse_length("h", need("h"))
+        # the ring's hole is a notch of its NWell: NW.b (NWell space or notch) bounds it below
+        hole_min = kit.rule("NW_b")
         for k, v in (("w", w), ("h", h)):
             if v <= 0 or v > LENGTH_MAX:
                 raise ParamError(f"{name}: parameter {k} = {v}u is outside (0, {LENGTH_MAX}]u")
+            if v < hole_min - 1e-9:
+                raise ParamError(f"{name}: parameter {k} = {v}u is under the minimum {hole_min}u "
+                                 f"(NW.b, the ring's hole is an NWell notch)")
             _on_grid(k, v)
         out.update(w=w, h=h)
     elif name == "kw_tap":
@@ -110,8 +113,13 @@ def check(name, params):
             raise ParamError(f"{name}: parameter kind = {kind!r} is not one of {', '.join(TAP_KINDS)}")
         length = parse_length("length", need("length", "1u"))
         wmin = round(kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c"), 6)
-        if length < wmin - 1e-9:
-            raise ParamError(f"{name}: parameter length = {length}u is under the minimum {wmin}u")
+        # one contact long, and a tie one contact wide at least Act.d in area
+        g = kit.rule("grid")
+        amin = round(math.ceil(kit.rule("Act_d") / wmin / g - 1e-6) * g, 6)
+        lmin = max(wmin, amin)
+        if length < lmin - 1e-9:
+            raise ParamError(f"{name}: parameter length = {length}u is under the minimum {lmin}u "
+                             f"(one contact, and Act.d for a tie {wmin}u wide)")
         if length > LENGTH_MAX:
             raise ParamError(f"{name}: parameter length = {length}u is over the maximum {LENGTH_MAX}u")
         _on_grid("length", length)

@@ -64,13 +64,25 @@ def _box_um(box):
     return (box.left * geom.DBU, box.bottom * geom.DBU, box.right * geom.DBU, box.top * geom.DBU)
 
 
+def _tgo(d, x0, y0, x1, y1):
+    """ThickGateOx over (x0, y0, x1, y1), grown about its centre to TGO.f (its minimum width)."""
+    f = kit.rule("TGO_f")
+    if x1 - x0 < f:
+        g = snap((f - (x1 - x0)) / 2, "up")
+        x0, x1 = x0 - g, x1 + g
+    if y1 - y0 < f:
+        g = snap((f - (y1 - y0)) / 2, "up")
+        y0, y1 = y0 - g, y1 + g
+    d.box("ThickGateOx", x0, y0, x1, y1)
+
+
 def _cover_tgo(d, enclosure):
     """ThickGateOx over the bounding box of Activ and GatPoly, by `enclosure`."""
     r = d.region("Activ") + d.region("GatPoly")
     if r.is_empty():
         return
     x0, y0, x1, y1 = _box_um(r.bbox())
-    d.box("ThickGateOx", x0 - enclosure, y0 - enclosure, x1 + enclosure, y1 + enclosure)
+    _tgo(d, x0 - enclosure, y0 - enclosure, x1 + enclosure, y1 + enclosure)
 
 
 class _Primitive(db.PCellDeclarationHelper):
@@ -216,8 +228,7 @@ def draw_tap(d, t, kind, length):
     else:
         e1 = kit.rule("NW_e1")
         d.box("NWell", act[0] - e1, act[1] - e1, act[2] + e1, act[3] + e1)
-    d.box("ThickGateOx", act[0] - kit.rule("TGO_a"), act[1] - kit.rule("TGO_a"),
-          act[2] + kit.rule("TGO_a"), act[3] + kit.rule("TGO_a"))
+    _cover_tgo(d, kit.rule("TGO_a"))
 
 
 PCELLS = (IsoNmos, HvPmos, IsoRing, Tap)

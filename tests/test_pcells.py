@@ -1,0 +1,437 @@
+"""Tests of the PCell library KW: kw.pcells.check at and just past each limit, and the PCells.
+
+Run with `python3 -m pytest tests/test_pcells.py`. Needs PDK_ROOT (the kit's rule table and layer
+properties) and klayout.db. A test that fails for a real fault of the library is not deleted: it is
+listed in KNOWN_MISSES with its reason and marked xfail(strict=True), so that a fix shows up too.
+"""
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+if ROOT not in sys.path:
+    sys.path.insert(0, ROOT)
+
+db = pytest.importorskip("klayout.db")
+
+from kw import kit  # noqa: E402
+from kw.pcells import ParamError, check  # noqa: E402
+
+# test name -> why it fails today (none at present)
+KNOWN_MISSES = {}
+
+
+def known_miss(name):
+    if name in KNOWN_MISSES:
+        return pytest.mark.xfail(reason=KNOWN_MISSES[name], strict=True)
+    return lambda f: f
+
+
+NMOS = {"l": "0.6u", "w": "0.68u"}
+PMOS = {"l": "0.5u", "w": "1.02u"}
+
+
+def refused(name, params, *words):
+    with pytest.raises(ParamError) as e:
+        check(name, params)
+    msg = str(e.value)
+    for w in words:
+        assert w in msg, f"message {msg!r} does not name {w!r}"
+    return msg
+
+
+# --- check(): lengths --------------------------------------------------------------------------
+
+def test_nmos_l_at_limit_accepted():
+    assert check("kw_iso_nmos", {**NMOS, "l": "0.45u"})["l"] == pytest.approx(0.45)
+
+
+def test_nmos_l_past_limit_refused():
+    refused("kw_iso_nmos", {**NMOS, "l": "0.44u"}, "l", "0.44", "0.45")
+
+
+def test_nmos_l_limit_is_the_kits():
+    assert kit.rule("Gat_a3") == pytest.approx(0.45)
+    assert kit.rule("Gat_a4") == pytest.approx(0.40)
+
+
+def test_pmos_l_at_limit_accepted():
+    assert check("kw_hv_pmos", {**PMOS, "l": "0.40u"})["l"] == pytest.approx(0.40)
+
+
+def test_pmos_l_past_limit_refused():
+    refused("kw_hv_pmos", {**PMOS, "l": "0.39u"}, "l", "0.39", "0.4")
+
+
+def test_l_in_nm_accepted():
+    assert check("kw_iso_nmos", {**NMOS, "l": "450n"})["l"] == pytest.approx(0.45)
+
+
+@pytest.mark.parametrize("bad", ["abc", "", "0.6", "0.6 mm", "-0.6u", "u"])
+def test_l_garbled_or_without_unit_refused(bad):
+    refused("kw_iso_nmos", {**NMOS, "l": bad}, "l")
+
+
+def test_l_not_a_string_refused():
+    refused("kw_iso_nmos", {**NMOS, "l": 0.6}, "l")
+
+
+def test_missing_l_refused():
+    refused("kw_iso_nmos", {"w": "0.68u"}, "l", "missing")
+
+
+def test_missing_w_refused():
+    refused("kw_hv_pmos", {"l": "0.5u"}, "w", "missing")
+
+
+def test_w_one_contact_accepted():
+    assert check("kw_iso_nmos", {**NMOS, "w": "0.30u"})["w"] == pytest.approx(0.30)
+
+
+def test_w_under_one_contact_refused():
+    refused("kw_iso_nmos", {**NMOS, "w": "0.295u"}, "w", "0.295", "0.3")
+
+
+def test_l_at_max_accepted_past_refused():
+    assert check("kw_hv_pmos", {**PMOS, "l": "100u"})["l"] == pytest.approx(100.0)
+    refused("kw_hv_pmos", {**PMOS, "l": "100.005u"}, "l", "100")
+
+
+def test_l_off_grid_refused():
+    refused("kw_iso_nmos", {**NMOS, "l": "0.602u"}, "l", "grid")
+
+
+# --- check(): nf, ring, stack, names -----------------------------------------------------------
+
+def test_nf_zero_refused():
+    refused("kw_iso_nmos", {**NMOS, "nf": "0"}, "nf", "0", "64")
+
+
+def test_nf_64_accepted():
+    assert check("kw_iso_nmos", {**NMOS, "nf": "64"})["nf"] == 64
+
+
+def test_nf_65_refused():
+    refused("kw_iso_nmos", {**NMOS, "nf": "65"}, "nf", "65", "64")
+
+
+@pytest.mark.parametrize("bad", ["1.5", "-1", "", "two"])
+def test_nf_garbled_refused(bad):
+    refused("kw_hv_pmos", {**PMOS, "nf": bad}, "nf")
+
+
+def test_ring_left_refused():
+    refused("kw_iso_nmos", {**NMOS, "ring": "left"}, "ring", "left", "shared_left")
+
+
+@pytest.mark.parametrize("ring", ["full", "shared_left", "shared_right", "shared_both"])
+def test_ring_values_accepted(ring):
+    assert check("kw_iso_nmos", {**NMOS, "ring": ring})["ring"] == ring
+
+
+def test_ring_is_not_a_pmos_parameter():
+    refused("kw_hv_pmos", {**PMOS, "ring": "full"}, "unknown parameter ring")
+
+
+def test_stack_bogus_refused():
+    refused("kw_iso_nmos", {**NMOS, "stack": "stacked"}, "stack", "stacked")
+
+
+def test_unknown_parameter_refused():
+    refused("kw_iso_nmos", {**NMOS, "m": "2"}, "unknown parameter m")
+
+
+def test_unknown_primitive_refused():
+    with pytest.raises(ParamError, match="unknown primitive"):
+        check("kw_iso_pmos", dict(PMOS))
+
+
+def test_params_not_a_dict_refused():
+    with pytest.raises(ParamError, match="dict"):
+        check("kw_iso_nmos", [("l", "0.6u")])
+
+
+def test_defaults_filled():
+    p = check("kw_iso_nmos", dict(NMOS))
+    assert (p["nf"], p["ring"], p["stack"]) == (1, "shared_both", "parallel")
+
+
+# --- check(): kw_tap and kw_iso_ring -----------------------------------------------------------
+
+def test_tap_kind_bogus_refused():
+    refused("kw_tap", {"kind": "bogus", "length": "1u"}, "kind", "bogus", "nwell")
+
+
+@pytest.mark.parametrize("kind", ["nwell", "iso", "sub"])
+def test_tap_kinds_accepted(kind):
+    assert check("kw_tap", {"kind": kind, "length": "1u"})["kind"] == kind
+
+
+def test_tap_length_off_grid_refused():
+    refused("kw_tap", {"kind": "iso", "length": "1.002u"}, "length", "grid")
+
+
+def test_tap_length_at_limit_accepted():
+    # one contact long, and Act.d in area for a tie one contact wide: 0.122 / 0.3 -> 0.41 um
+    assert check("kw_tap", {"kind": "sub", "length": "0.41u"})["length"] == pytest.approx(0.41)
+
+
+def test_tap_length_past_limit_refused():
+    refused("kw_tap", {"kind": "sub", "length": "0.405u"}, "length", "0.405", "0.41")
+
+
+def test_tap_length_bare_number_refused():
+    refused("kw_tap", {"kind": "iso", "length": "1"}, "length")
+
+
+def test_ring_size_at_limit_accepted():
+    assert check("kw_iso_ring", {"w": "0.62u", "h": "0.62u"}) == {"w": 0.62, "h": 0.62}
+
+
+def test_ring_size_past_limit_refused():
+    refused("kw_iso_ring", {"w": "0.615u", "h": "3u"}, "w", "0.615", "0.62")
+    refused("kw_iso_ring", {"w": "3u", "h": "0.615u"}, "h", "0.615", "0.62")
+
+
+def test_ring_missing_h_refused():
+    refused("kw_iso_ring", {"w": "4u"}, "h", "missing")
+
+
+def test_ring_off_grid_refused():
+    refused("kw_iso_ring", {"w": "4.001u", "h": "3u"}, "w", "grid")
+
+
+# --- the library -------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def lib():
+    from kw.pcells.library import register
+    return register()
+
+
+def region(layout, cell, layer, datatype=0):
+    li = layout.find_layer(layer, datatype)
+    if li is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(li)).merged()
+
+
+def L(name):
+    return kit.layer(name)
+
+
+GOOD = [
+    ("kw_iso_nmos", {"l": "0.45u", "nf": "4", "ring": "shared_left"}),
+    ("kw_iso_nmos", {}),
+    ("kw_iso_nmos", {"ring": "full", "nf": "2", "stack": "series"}),
+    ("kw_hv_pmos", {"l": "0.4u", "w": "0.5u", "nf": "3"}),
+    ("kw_hv_pmos", {}),
+    ("kw_iso_ring", {"w": "4u", "h": "3u"}),
+    ("kw_tap", {"kind": "nwell", "length": "1u"}),
+    ("kw_tap", {"kind": "iso", "length": "1u"}),
+    ("kw_tap", {"kind": "sub", "length": "0.41u"}),
+]
+
+
+def test_register_idempotent(lib):
+    from kw.pcells.library import register
+    assert register() is lib
+    assert db.Library.library_by_name("KW") is not None
+    for name in ("kw_iso_nmos", "kw_hv_pmos", "kw_iso_ring", "kw_tap"):
+        assert lib.layout().pcell_declaration(name) is not None, name
+
+
+def test_params_are_strings_with_units(lib):
+    for name in ("kw_iso_nmos", "kw_hv_pmos", "kw_iso_ring", "kw_tap"):
+        decl = lib.layout().pcell_declaration(name)
+        for p in decl.get_parameters():
+            assert p.type == db.PCellParameterDeclaration.TypeString, (name, p.name)
+            assert "unit" in p.description, (name, p.name, p.description)
+            if p.name in ("l", "w", "h", "length"):
+                assert p.default.endswith("u"), (name, p.name, p.default)
+
+
+def test_defaults(lib):
+    decl = lib.layout().pcell_declaration("kw_iso_nmos")
+    d = {p.name: p.default for p in decl.get_parameters()}
+    assert d == {"l": "0.6u", "w": "0.68u", "nf": "1", "ring": "shared_both", "stack": "parallel"}
+
+
+@pytest.mark.parametrize("name,params", GOOD, ids=[f"{n}-{i}" for i, (n, _) in enumerate(GOOD)])
+def test_good_cell_drawn(lib, name, params):
+    ly = lib.layout()
+    c = ly.create_cell(name, params)
+    assert c is not None
+    assert not c.bbox().empty()
+    assert not region(ly, c, *L("Activ.drawing")).is_empty()
+    assert not region(ly, c, *L("Cont.drawing")).is_empty()
+    assert not region(ly, c, *L("ThickGateOx.drawing")).is_empty()
+
+
+def test_bad_param_draws_nothing_and_logs(lib, capfd):
+    ly = lib.layout()
+    c = ly.create_cell("kw_iso_nmos", {"l": "0.3u", "nf": "3"})
+    err = capfd.readouterr().err
+    assert c.bbox().empty()
+    assert region(ly, c, *L("Activ.drawing")).is_empty()
+    assert "parameter l = 0.3u is under the kit's minimum 0.45u" in err
+
+
+def test_bad_ring_draws_nothing_and_logs(lib, capfd):
+    c = lib.layout().create_cell("kw_iso_nmos", {"ring": "left", "nf": "5"})
+    assert c.bbox().empty()
+    assert "ring = 'left'" in capfd.readouterr().err
+
+
+def test_width_past_template_band_draws_nothing_and_logs(lib, capfd):
+    ly = lib.layout()
+    ok = ly.create_cell("kw_iso_nmos", {"w": "0.68u", "nf": "6"})
+    assert not ok.bbox().empty()
+    c = ly.create_cell("kw_iso_nmos", {"w": "0.685u", "nf": "6"})
+    assert c.bbox().empty()
+    assert "does not fit the template's NMOS band" in capfd.readouterr().err
+
+
+def test_garbled_template_draws_nothing_and_logs(lib, capfd, monkeypatch, tmp_path):
+    bad = tmp_path / "garbled.toml"
+    bad.write_text("[grid]\ntrack = \n")
+    monkeypatch.setenv("KW_TEMPLATE", str(bad))
+    c = lib.layout().create_cell("kw_tap", {"kind": "iso", "length": "1.235u"})
+    assert c.bbox().empty()
+    assert "garbled.toml" in capfd.readouterr().err
+
+
+def test_missing_template_draws_nothing_and_logs(lib, capfd, monkeypatch, tmp_path):
+    monkeypatch.setenv("KW_TEMPLATE", str(tmp_path / "none.toml"))
+    c = lib.layout().create_cell("kw_tap", {"kind": "sub", "length": "1.245u"})
+    assert c.bbox().empty()
+    assert "none.toml" in capfd.readouterr().err
+
+
+def test_instance_in_another_layout(lib):
+    ly = db.Layout()
+    ly.dbu = 0.001
+    c = ly.create_cell("kw_iso_ring", "KW", {"w": "4u", "h": "3u"})
+    assert c is not None and c.is_proxy()
+    assert not region(ly, c, *L("NWell.drawing")).is_empty()
+
+
+def test_nmos_walls_by_ring(lib):
+    ly = lib.layout()
+    nw = L("NWell.drawing")
+    counts = {r: region(ly, ly.create_cell("kw_iso_nmos", {"ring": r, "nf": "7"}), *nw).count()
+              for r in ("full", "shared_left", "shared_right", "shared_both")}
+    assert counts == {"full": 2, "shared_left": 1, "shared_right": 1, "shared_both": 0}
+
+
+def test_tap_kinds_layers(lib):
+    ly = lib.layout()
+    nwell = ly.create_cell("kw_tap", {"kind": "nwell", "length": "2u"})
+    assert not region(ly, nwell, *L("NWell.drawing")).is_empty()
+    assert region(ly, nwell, *L("pSD.drawing")).is_empty()
+    for kind in ("iso", "sub"):
+        c = ly.create_cell("kw_tap", {"kind": kind, "length": "2u"})
+        assert not region(ly, c, *L("pSD.drawing")).is_empty()
+        assert region(ly, c, *L("NWell.drawing")).is_empty()
+        act = region(ly, c, *L("Activ.drawing"))
+        assert (act.bbox().left, act.bbox().right) == (0, 2000)
+
+
+# --- kw_iso_ring -------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def ring(lib):
+    ly = lib.layout()
+    return ly, ly.create_cell("kw_iso_ring", {"w": "4u", "h": "3u"})
+
+
+def test_ring_has_nwell_and_nbulay(ring):
+    ly, c = ring
+    assert not region(ly, c, *L("NWell.drawing")).is_empty()
+    assert not region(ly, c, *L("nBuLay.drawing")).is_empty()
+
+
+def test_ring_nwell_one_ring_one_hole(ring):
+    ly, c = ring
+    nw = region(ly, c, *L("NWell.drawing"))
+    assert nw.count() == 1
+    poly = next(iter(nw.each()))
+    assert poly.holes() == 1
+    hole = db.Polygon(list(poly.each_point_hole(0)))
+    assert hole.bbox() == db.Box(0, 0, 4000, 3000)
+
+
+def test_ring_walls_at_least_nmosi_d(ring):
+    ly, c = ring
+    wall = kit.deck_value("nmosi.d")
+    walls = region(ly, c, *L("NWell.drawing")) & region(ly, c, *L("nBuLay.drawing"))
+    assert walls.width_check(int(round(wall * 1000))).is_empty()
+    assert walls.count() == 1 and next(iter(walls.each())).holes() == 1
+
+
+def test_ring_nbulay_covers_inside_by_nmosi_b(ring):
+    ly, c = ring
+    nbl = region(ly, c, *L("nBuLay.drawing"))
+    assert nbl.count() == 1
+    ext = kit.deck_value("nmosi.b") - kit.deck_value("nmosi.c")
+    inner = db.Box(0, 0, 4000, 3000).enlarged(int(round(ext * 1000)))
+    assert (db.Region(inner) - nbl).is_empty()
+
+
+def test_ring_tgo_over_all(ring):
+    ly, c = ring
+    tgo = region(ly, c, *L("ThickGateOx.drawing"))
+    for name in ("NWell.drawing", "nBuLay.drawing", "Activ.drawing"):
+        assert (region(ly, c, *L(name)) - tgo).is_empty(), name
+
+
+def test_ring_tie_vdd_pin(ring):
+    ly, c = ring
+    act = region(ly, c, *L("Activ.drawing"))
+    assert act.count() == 1
+    assert (act - region(ly, c, *L("NWell.drawing"))).is_empty()
+    assert region(ly, c, *L("pSD.drawing")).is_empty()
+    cont = region(ly, c, *L("Cont.drawing"))
+    assert cont.count() >= 2 and (cont - act).is_empty()
+    assert (cont - region(ly, c, *L("Metal1.drawing"))).is_empty()
+    pin = region(ly, c, *L("Metal1.pin"))
+    assert not pin.is_empty()
+    li = ly.find_layer(*L("Metal1.text"))
+    texts = [s.text.string for s in c.shapes(li).each() if s.is_text()]
+    assert texts == ["VDD"]
+
+
+# --- the KLayout-run helper --------------------------------------------------------------------
+
+KLAYOUT = shutil.which("klayout")
+
+
+@pytest.mark.skipif(KLAYOUT is None, reason="klayout binary not on PATH")
+def test_script_under_klayout(tmp_path):
+    out = tmp_path / "ring_tap.gds"
+    r = subprocess.run([KLAYOUT, "-zz", "-r", os.path.join(ROOT, "tests", "pcell_script.py"),
+                        "-rd", f"out={out}"], capture_output=True, text=True, cwd=ROOT)
+    assert r.returncode == 0, r.stderr
+    ly = db.Layout()
+    ly.read(str(out))
+    top = ly.cell("TOP")
+    assert top is not None
+    names = sorted(ly.cell(i.cell_index).name.split("$")[0] for i in top.each_inst())
+    assert names == ["kw_iso_ring", "kw_tap"]
+
+
+def test_script_without_output_fails():
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "tests", "pcell_script.py")],
+                       capture_output=True, text=True, cwd=ROOT)
+    assert r.returncode == 1 and "no output file" in r.stderr
+
+
+def test_script_unknown_case_fails(tmp_path):
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "tests", "pcell_script.py"),
+                        "--out", str(tmp_path / "x.gds"), "--case", "bogus"],
+                       capture_output=True, text=True, cwd=ROOT)
+    assert r.returncode == 1 and "unknown case" in r.stderr
+    assert not (tmp_path / "x.gds").exists()

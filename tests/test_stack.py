@@ -1,0 +1,125 @@
+"""The template study: the stack arithmetic of kw.stack, the sketch widths of kw.sketch, and the
+choice kw.study.CHOSEN (least summed sketch area among the variants that are clean in the kit's DRC).
+
+Widths and areas are computed here without KLayout's DRC (kw.sketch.plan); whether a variant is clean
+is read from build/study/summary.json, which `python -m kw.sketch --out build/study` writes after
+running the kit's DRC on each variant's batch. Without that file the choice test fails.
+"""
+import json
+import math
+import os
+
+import pytest
+
+from kw import stack, study, template
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SUMMARY = os.path.join(ROOT, "build", "study", "summary.json")
+REF_N, REF_P = 0.6, 0.9  # reference device widths of kw.stack.derive
+
+
+def tmpl(variant):
+    data, _ = study.data_for(variant)
+    template.validate(data, variant)
+    return template.Template(data, f"variant {variant}")
+
+
+def areas():
+    """Sketch sites and areas per variant, from the arithmetic only."""
+    from kw import sketch
+    out = {}
+    for v in study.VARIANTS:
+        t = tmpl(v)
+        sk = {}
+        for name in sketch.ORDER:
+            pl = sketch.plan(t, name)
+            sk[name] = (pl["sites"], round(pl["width"] * t.height, 4))
+        out[v] = {"tracks": t.cell.height_tracks, "sketches": sk,
+                  "sum": round(sum(a for _, a in sk.values()), 4)}
+    return out
+
+
+@pytest.mark.parametrize("variant", list(study.VARIANTS))
+def test_height_is_whole_tracks_and_holds_the_stack(variant):
+    dig, tie = study.VARIANTS[variant]
+    s = stack.derive(dig, tie)
+    tracks = s["cell.height_tracks"][0]
+    assert tracks == int(tracks)
+    h = s["_h"][0]
+    assert h == pytest.approx(tracks * stack.TRACK)
+    need = s["_fixed"][0] + REF_N + REF_P
+    assert need <= h + 1e-9
+    assert need > h - stack.TRACK + 1e-9, "one track fewer would do: not the fewest tracks"
+    # the device bands hold at least the reference widths
+    assert s["bands.nmos_top"][0] - s["bands.nmos_bottom"][0] >= REF_N - 1e-9
+    assert s["bands.pmos_top"][0] - s["bands.pmos_bottom"][0] >= REF_P - 1e-9
+    # every number carries the rule that set it
+    assert all(why for _, why in s.values())
+
+
+@pytest.mark.parametrize("variant", list(study.VARIANTS))
+def test_one_track_too_few_is_refused(variant):
+    dig, tie = study.VARIANTS[variant]
+    tracks = stack.derive(dig, tie)["cell.height_tracks"][0]
+    stack.derive(dig, tie, tracks=tracks)  # the derived height itself is accepted
+    with pytest.raises(ValueError, match="cannot hold"):
+        stack.derive(dig, tie, tracks=tracks - 1)
+
+
+@pytest.mark.parametrize("tie", ["beside", "strip"])
+def test_digibnd_rows_are_lower(tie):
+    dig = stack.derive(True, tie)
+    nodig = stack.derive(False, tie)
+    assert dig["cell.height_tracks"][0] < nodig["cell.height_tracks"][0]
+    assert dig["_fixed"][0] < nodig["_fixed"][0]
+
+
+def test_chosen_sketches_match_the_cells_widths():
+    """With the chosen template, the sketches of the drawn cells are as wide as the cells."""
+    from kw import cells, sketch
+    t = tmpl(study.CHOSEN)
+    for name in ("kw_inv_1", "kw_nand2_1"):
+        assert sketch.plan(t, name)["sites"] == cells.module(name).SITES, name
+
+
+def test_dig_beside_sketches_draw_what_the_cells_draw():
+    """The sketch drawer puts Activ, GatPoly, contacts, pSD and wells where the real cells do (dig-beside,
+    the cells' own template): the sketches are the cells without their wiring."""
+    import klayout.db as db
+    from kw import cells, geom, sketch
+    t = tmpl("dig-beside")
+    ly = db.Layout()
+    ly.dbu = 0.001
+    for name in ("kw_inv_1", "kw_nand2_1"):
+        real = geom.Drawer(ly, cells.draw_cell(ly, name, t))
+        sk = geom.Drawer(ly, sketch.draw_sketch(ly, name, t)[0])
+        for layer in ("Activ", "GatPoly", "Cont", "pSD", "NWell", "nBuLay", "ThickGateOx"):
+            assert (real.region(layer) ^ sk.region(layer)).is_empty(), f"{name}: {layer} differs"
+
+
+def test_chosen_is_least_area_among_drc_clean():
+    if not os.path.isfile(SUMMARY):
+        pytest.fail(f"{os.path.relpath(SUMMARY, ROOT)} is missing: run `python -m kw.sketch --out "
+                    f"build/study` (it runs the kit's DRC on each variant's batch) first")
+    with open(SUMMARY) as f:
+        summary = json.load(f)
+    assert not summary.get("overrides"), \
+        f"{os.path.relpath(SUMMARY, ROOT)} comes from a diagnostic run (--set); rerun the study"
+    got = summary["variants"]
+    want = areas()
+    assert set(got) == set(want), "summary.json does not hold every variant of kw.study"
+    for v, w in want.items():
+        g = got[v]
+        stale = (g["tracks"] != w["tracks"]
+                 or any(g["sketches"][n]["sites"] != s for n, (s, _) in w["sketches"].items()))
+        assert not stale, (f"summary.json is stale for {v} (tracks or sites differ from kw.stack and "
+                           f"kw.sketch): rerun `python -m kw.sketch --out build/study`")
+        assert g["drc"] is not None, (f"summary.json holds no DRC result for {v}: rerun "
+                                      f"`python -m kw.sketch --out build/study` without --no-drc")
+        assert math.isclose(g["area_sum"], w["sum"], abs_tol=1e-3)
+    clean = [v for v in want if got[v]["drc"] == {}]
+    assert clean, "no variant is clean in the kit's DRC"
+    best = min(clean, key=lambda v: want[v]["sum"])
+    assert study.CHOSEN == best, (
+        f"kw.study.CHOSEN is {study.CHOSEN}, but the least summed sketch area among DRC-clean "
+        f"variants is {best} ({want[best]['sum']} um2 against {want[study.CHOSEN]['sum']} um2)")
