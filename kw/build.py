@@ -23,6 +23,7 @@ if ROOT not in sys.path:
 import klayout.db as db  # noqa: E402
 
 from kw import batch, cells, template  # noqa: E402
+from kw.files import Staged  # noqa: E402
 from kw.pcells import ParamError  # noqa: E402
 
 
@@ -51,41 +52,25 @@ def new_layout():
 def build(names, out_dir, tpl_path=None):
     t = template.load(tpl_path)
     os.makedirs(out_dir, exist_ok=True)
-    staged = []
-    try:
-        _build(names, out_dir, t, staged)
-    except BaseException:
-        for tmp, _ in staged:
-            if os.path.exists(tmp):
-                os.remove(tmp)
-        raise
-    for tmp, path in staged:
-        os.replace(tmp, path)
-        print(f"wrote {os.path.relpath(path, ROOT)}")
-
-
-def _build(names, out_dir, t, staged):
-    for name in names:
+    with Staged() as st:
+        for name in names:
+            ly = new_layout()
+            try:
+                cell = cells.draw_cell(ly, name, t)
+            except (ParamError, ValueError) as e:
+                raise BuildError(f"cell {name}: {e}") from None
+            missing = cells.missing_layers(ly, cell, name)
+            if missing:
+                raise BuildError(f"cell {name} came out without layers {', '.join(missing)}")
+            ly.write(st.add(os.path.join(out_dir, f"{name}.gds")))
+        # the batch holds every cell by name, rebuilt together
         ly = new_layout()
-        try:
-            cell = cells.draw_cell(ly, name, t)
-        except (ParamError, ValueError) as e:
-            raise BuildError(f"cell {name}: {e}") from None
-        missing = cells.missing_layers(ly, cell, name)
-        if missing:
-            raise BuildError(f"cell {name} came out without layers {', '.join(missing)}")
-        path = os.path.join(out_dir, f"{name}.gds")
-        tmp = path + ".part.gds"
-        ly.write(tmp)
-        staged.append((tmp, path))
-    # the batch holds every cell by name, rebuilt together
-    ly = new_layout()
-    drawn = {n: cells.draw_cell(ly, n, t) for n in cells.ALL}
-    row = [drawn[n] for n in cells.ROW_CELLS]
-    batch.make(ly, "batch_rows", row, drawn[cells.TAP], t)
-    path = os.path.join(out_dir, "batch_rows.gds")
-    ly.write(path + ".part.gds")
-    staged.append((path + ".part.gds", path))
+        drawn = {n: cells.draw_cell(ly, n, t) for n in cells.ALL}
+        row = [drawn[n] for n in cells.ROW_CELLS]
+        batch.make(ly, "batch_rows", row, drawn[cells.TAP], t)
+        ly.write(st.add(os.path.join(out_dir, "batch_rows.gds")))
+    for path in st.paths:
+        print(f"wrote {os.path.relpath(path, ROOT)}")
 
 
 def main(argv=None, cells_arg=None):

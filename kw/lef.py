@@ -18,6 +18,7 @@ import sys
 
 import klayout.db as db
 
+from kw.files import Staged
 from kw import cells, kit, template
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -255,22 +256,11 @@ def generate(names, gds_dir, out_dir, tpl_path=None):
         raise LefError("\n".join(errors))
     texts[f"{SITE}.lef"] = site_text(t)
     os.makedirs(out_dir, exist_ok=True)
-    staged = []
-    try:
+    with Staged() as st:
         for fname, text in texts.items():
-            path = os.path.join(out_dir, fname)
-            tmp = path + ".part"
-            with open(tmp, "w") as f:
+            with open(st.add(os.path.join(out_dir, fname)), "w") as f:
                 f.write(text)
-            staged.append((tmp, path))
-    except BaseException:
-        for tmp, _ in staged:
-            if os.path.exists(tmp):
-                os.remove(tmp)
-        raise
-    for tmp, path in staged:
-        os.replace(tmp, path)
-    return [p for _, p in staged]
+    return st.paths
 
 
 def main(argv=None):

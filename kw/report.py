@@ -15,6 +15,7 @@ import sys
 import klayout.db as db
 
 from kw import cells, kit, template
+from kw.files import Staged
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -98,6 +99,7 @@ def write_area(gds_dir, out):
     from kw import stack
     r = stack.rules_for(t.cell.digibnd)
     walls = 2 * (t.ring.wall + max(r["nw_d"][0], r["nmosi_c"][0], r["nw_f"][0]))
+    width_of = {row[0]: row[2] for row in rows}
     lines = [
         "# Cell area",
         "",
@@ -127,16 +129,14 @@ def write_area(gds_dir, out):
         f"of its own (four kw_tap_iso): {apart:.2f} um. The shared ring saves {saved:.2f} um2 for the pair.",
         f"A row cell drawing its own side walls (ring full) would be {walls:.2f} um wider (two walls of",
         f"{t.ring.wall} um, each with its space to the nearest iso-PWell Activ): for {a},",
-        f"{(by_w := {r_[0]: r_[2] for r_ in rows})[a] + walls:.2f} um instead of {by_w[a]:.2f} um.",
+        f"{width_of[a] + walls:.2f} um instead of {width_of[a]:.2f} um.",
         "Both structures are in the DRC batch build/gds/batch_rows.gds (see kw/batch.py).",
         "",
     ]
     text = "\n".join(lines)
-    tmp = out + ".part"
     os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
-    with open(tmp, "w") as f:
+    with Staged() as st, open(st.add(out), "w") as f:
         f.write(text)
-    os.replace(tmp, out)
     return text
 
 

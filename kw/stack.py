@@ -118,8 +118,10 @@ def derive(digibnd, tie, tracks=None, p_share=0.6):
     put("bands.ntie_bottom", pt + top_gap, f"PMOS top + {why_top}")
     put("bands.nwell_top", h + tie_w / 2 + v("nw_e"),
         f"N+ tie centred on the VDD edge, enclosed by {R['nw_e'][1]} (merges with the row above)")
-    put("ring.nbulay_bottom", min(-wall_top, nb - v("nmosi_b")),
-        "nmosi.b (nBuLay encloses iso-PWell Activ by 1.24 um), below the VSS edge")
+    lowest = out["strip.tie_bottom"][0] if tie == "strip" else nb  # lowest iso-PWell Activ
+    put("ring.nbulay_bottom", min(-wall_top, lowest - v("nmosi_b")),
+        "nmosi.b (nBuLay encloses iso-PWell Activ by 1.24 um) from the lowest iso-PWell Activ "
+        f"({'the body tie strip' if tie == 'strip' else 'the NMOS band'}), below the VSS edge")
     put("ring.tgo_bottom", -wall_top, "the bottom wall's lower edge (no Activ below the NMOS band)")
     put("ring.tgo_top", h + tie_w / 2 + v("tgo_a"), "TGO.a over the N+ tie on the VDD edge")
     out["_h"] = (_r(h), "height")

@@ -29,8 +29,8 @@ def draw(d, t, width):
     # The band that every cell's nBuLay makes across the VSS edge (nbulay_bottom on both sides of
     # it, the row below mirroring this one) runs on through the window: the window's edges never
     # face another row's nBuLay across a notch.
-    band = -t.ring.nbulay_bottom
-    d.box("nBuLay", 0, t.ring.nbulay_bottom, width, band)
+    band = max(-t.ring.nbulay_bottom, nbl_a / 2)
+    d.box("nBuLay", 0, -band, width, band)
     # substrate tie in the window, kept NW.f1 (or its DigiBnd value) from the NWell
     from kw import stack
     nwf = stack.rules_for(t.cell.digibnd)["nw_f"][0]
@@ -50,6 +50,8 @@ def draw(d, t, width):
     from kw.geom import cont_column
     c0, c1 = cont_column(d, xc, y0, y1)
     d.pin("Metal1", "VSS", xc - 0.08, 0, xc + 0.08, c1 + 0.05)
-    # the tie stops TGO.a short of the tap's sides: at a row end nothing covers beyond them
-    tgo = kit.rule("TGO_a")
-    prims.ntie(d, t, tgo, width - tgo)
+    # the tie stops short of the tap's sides by TGO.a and by NW.e1 (or its DigiBnd value): at a
+    # row end nothing covers beyond them
+    from kw import stack as _stack
+    inset_tie = max(kit.rule("TGO_a"), _stack.rules_for(t.cell.digibnd)["nw_e"][0])
+    prims.ntie(d, t, inset_tie, width - inset_tie)

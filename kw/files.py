@@ -1,0 +1,33 @@
+"""Writes that keep what is already built: every output goes to a temporary name first and is moved
+into place only when the whole run has succeeded; on any failure the temporaries are removed."""
+import os
+
+
+class Staged:
+    """with Staged() as st: path_tmp = st.add(path) ... -> all moved into place on success."""
+
+    def __init__(self):
+        self.items = []
+
+    def add(self, path, suffix=".part"):
+        root, ext = os.path.splitext(path)
+        tmp = f"{path}{suffix}{ext}"  # keeps the ending, for writers that choose a format by it
+        self.items.append((tmp, path))
+        return tmp
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, exc_type, exc, tb):
+        if exc_type is not None:
+            for tmp, _ in self.items:
+                if os.path.exists(tmp):
+                    os.remove(tmp)
+            return False
+        for tmp, path in self.items:
+            os.replace(tmp, path)
+        return False
+
+    @property
+    def paths(self):
+        return [p for _, p in self.items]
