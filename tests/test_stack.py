@@ -1,9 +1,12 @@
 """The template study: the stack arithmetic of kw.stack, the sketch widths of kw.sketch, and the
-choice kw.study.CHOSEN (least summed sketch area among the variants that are clean in the kit's DRC).
+choice kw.study.CHOSEN (least area summed over the sketches of kw.sketch.CHOICE_SET among the variants
+that are clean in the kit's DRC).
 
 Widths and areas are computed here without KLayout's DRC (kw.sketch.plan); whether a variant is clean
-is read from build/study/summary.json, which `python -m kw.sketch --out build/study` writes after
-running the kit's DRC on each variant's batch. Without that file the choice test fails.
+is read from reports/template_study.json, the committed copy of the summary that
+`python -m kw.sketch --out build/study` writes after running the kit's DRC on each variant's batch
+(CI runs the kit's DRC through signoff only, so the study's DRC is not run again here). Without that
+file, or with one that no longer matches the fresh widths, the choice test fails.
 """
 import json
 import math
@@ -14,7 +17,7 @@ import pytest
 from kw import stack, study, template
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SUMMARY = os.path.join(ROOT, "build", "study", "summary.json")
+SUMMARY = os.path.join(ROOT, "reports", "template_study.json")
 REF_N, REF_P = 0.6, 0.9  # reference device widths of kw.stack.derive
 
 
@@ -25,7 +28,8 @@ def tmpl(variant):
 
 
 def areas():
-    """Sketch sites and areas per variant, from the arithmetic only."""
+    """Sketch sites and areas per variant, from the arithmetic only; the area summed over
+    kw.sketch.CHOICE_SET ("choice") and over every sketch of kw.sketch.ORDER ("all")."""
     from kw import sketch
     out = {}
     for v in study.VARIANTS:
@@ -35,8 +39,17 @@ def areas():
             pl = sketch.plan(t, name)
             sk[name] = (pl["sites"], round(pl["width"] * t.height, 4))
         out[v] = {"tracks": t.cell.height_tracks, "sketches": sk,
-                  "sum": round(sum(a for _, a in sk.values()), 4)}
+                  "choice": round(sum(sk[n][1] for n in sketch.CHOICE_SET), 4),
+                  "all": round(sum(a for _, a in sk.values()), 4)}
     return out
+
+
+def test_choice_set_names_drawn_sketches():
+    from kw import sketch
+    assert sketch.CHOICE_SET, "CHOICE_SET is empty"
+    assert len(set(sketch.CHOICE_SET)) == len(sketch.CHOICE_SET)
+    assert set(sketch.CHOICE_SET) <= set(sketch.ORDER), "CHOICE_SET names a sketch that is not drawn"
+    assert set(sketch.ORDER) == set(sketch.SKETCHES)
 
 
 @pytest.mark.parametrize("variant", list(study.VARIANTS))
@@ -98,6 +111,7 @@ def test_dig_beside_sketches_draw_what_the_cells_draw():
 
 
 def test_chosen_is_least_area_among_drc_clean():
+    from kw import sketch
     if not os.path.isfile(SUMMARY):
         pytest.fail(f"{os.path.relpath(SUMMARY, ROOT)} is missing: run `python -m kw.sketch --out "
                     f"build/study` (it runs the kit's DRC on each variant's batch) first")
@@ -105,21 +119,30 @@ def test_chosen_is_least_area_among_drc_clean():
         summary = json.load(f)
     assert not summary.get("overrides"), \
         f"{os.path.relpath(SUMMARY, ROOT)} comes from a diagnostic run (--set); rerun the study"
+    rerun = "rerun `python -m kw.sketch --out build/study`"
+    assert summary.get("choice_set") == list(sketch.CHOICE_SET), (
+        f"summary.json was written for the set {summary.get('choice_set')}, kw.sketch.CHOICE_SET is "
+        f"{list(sketch.CHOICE_SET)}: {rerun}")
     got = summary["variants"]
     want = areas()
     assert set(got) == set(want), "summary.json does not hold every variant of kw.study"
     for v, w in want.items():
         g = got[v]
-        stale = (g["tracks"] != w["tracks"]
+        stale = (g["tracks"] != w["tracks"] or set(g["sketches"]) != set(w["sketches"])
                  or any(g["sketches"][n]["sites"] != s for n, (s, _) in w["sketches"].items()))
-        assert not stale, (f"summary.json is stale for {v} (tracks or sites differ from kw.stack and "
-                           f"kw.sketch): rerun `python -m kw.sketch --out build/study`")
-        assert g["drc"] is not None, (f"summary.json holds no DRC result for {v}: rerun "
-                                      f"`python -m kw.sketch --out build/study` without --no-drc")
-        assert math.isclose(g["area_sum"], w["sum"], abs_tol=1e-3)
+        assert not stale, (f"summary.json is stale for {v} (tracks, sketches or sites differ from "
+                           f"kw.stack and kw.sketch): {rerun}")
+        assert g["drc"] is not None, (f"summary.json holds no DRC result for {v}: {rerun} "
+                                      f"without --no-drc")
+        assert math.isclose(g["area_sum_choice_set"], w["choice"], abs_tol=1e-3)
+        assert math.isclose(g["area_sum_all"], w["all"], abs_tol=1e-3)
     clean = [v for v in want if got[v]["drc"] == {}]
     assert clean, "no variant is clean in the kit's DRC"
-    best = min(clean, key=lambda v: want[v]["sum"])
-    assert study.CHOSEN == best, (
-        f"kw.study.CHOSEN is {study.CHOSEN}, but the least summed sketch area among DRC-clean "
-        f"variants is {best} ({want[best]['sum']} um2 against {want[study.CHOSEN]['sum']} um2)")
+    best = min(clean, key=lambda v: want[v]["choice"])
+    assert summary["least_area_clean"] == best, (
+        f"summary.json reports {summary['least_area_clean']} as the least-area clean variant over "
+        f"{', '.join(sketch.CHOICE_SET)}, the fresh widths give {best}: {rerun}")
+    assert study.CHOSEN == summary["least_area_clean"], (
+        f"kw.study.CHOSEN is {study.CHOSEN}, but the least area over {', '.join(sketch.CHOICE_SET)} "
+        f"among DRC-clean variants is {best} ({want[best]['choice']} um2 against "
+        f"{want[study.CHOSEN]['choice']} um2)")
