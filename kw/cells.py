@@ -1,6 +1,6 @@
 """The cell list and the common steps of drawing one cell from its cells/CELL/CELL.py.
 
-A cell module defines SITES (width in sites), PINS (the LEF's port order, also the schematic's),
+A cell module defines SITES (width in sites, or a function of the template), PINS (the LEF's port order, also the schematic's),
 LAYERS (the kit layers its layout must hold) and draw(d, t), which places primitives and wires.
 """
 import importlib.util
@@ -45,7 +45,7 @@ def draw_cell(layout, name, t):
     mod = module(name)
     cell = layout.create_cell(name)
     d = geom.Drawer(layout, cell)
-    width = t.width(mod.SITES)
+    width = t.width(mod.SITES(t) if callable(mod.SITES) else mod.SITES)
     prims.frame(d, t, width, **getattr(mod, "FRAME", {}))
     mod.draw(d, t, width)
     prims.rail_pins(d, t, width)

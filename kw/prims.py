@@ -272,15 +272,15 @@ def frame(d, t, width, psd_band=True, nbulay=True):
         d.box("DigiBnd", 0, t.ring.tgo_bottom, width, t.ring.tgo_top)
     d.box("prBoundary", 0, 0, width, h)
     rw = t.rails.width / 2
-    d.box("Metal1", 0, -rw, width, rw)
-    d.box("Metal1", 0, h - rw, width, h + rw)
+    d.box(t.rails.layer, 0, -rw, width, rw)
+    d.box(t.rails.layer, 0, h - rw, width, h + rw)
 
 
 def rail_pins(d, t, width):
     rw = t.rails.width / 2
     h = t.height
-    d.pin("Metal1", "VSS", 0, -rw, width, rw)
-    d.pin("Metal1", "VDD", 0, h - rw, width, h + rw)
+    d.pin(t.rails.layer, "VSS", 0, -rw, width, rw)
+    d.pin(t.rails.layer, "VDD", 0, h - rw, width, h + rw)
 
 
 def vpw_pin(d, t, xc):
@@ -291,4 +291,4 @@ def vpw_pin(d, t, xc):
     a = kit.rule("V1_a")
     w = a + 2 * kit.deck_value("M2.c1")
     h = max(a + 2 * kit.rule("Mn_c"), snap(kit.rule("Mn_d") / w, "up"))
-    d.pin("Metal2", "VPW", xc - w / 2, yc - h / 2, xc + w / 2, yc + h / 2)
+    d.pin(t.body.track_layer, "VPW", xc - w / 2, yc - h / 2, xc + w / 2, yc + h / 2)

@@ -7,6 +7,7 @@ The choice itself (DigiBnd or not, body tie beside the NMOS or as a strip) is ma
 batches' DRC and area, by `python -m kw.sketch`; this module holds the arithmetic and the writer.
 """
 import argparse
+import math
 import os
 import sys
 
@@ -50,7 +51,8 @@ def data_for(variant, tracks=None):
                  "tgo_bottom": v["ring.tgo_bottom"], "tgo_top": v["ring.tgo_top"]},
         "body": {"tie": tie, "track_y": 0.0, "track_layer": "Metal2",
                  "tie_width": v["body.tie_width"]},
-        "tap": {"cell": "kw_tap_iso", "policy": "ends", "wall_inset": inset, "sites": 8},
+        "tap": {"cell": "kw_tap_iso", "policy": "ends", "wall_inset": inset,
+                "sites": tap_sites(dig, inset, v["ring.wall"])},
     }
     # The VPW pin's track: the Metal1 track nearest the middle of the NMOS band.
     mid = (v["bands.nmos_bottom"] + v["bands.nmos_top"]) / 2
@@ -58,6 +60,18 @@ def data_for(variant, tracks=None):
         mid = v["strip.tie_bottom"] + v["body.tie_width"] / 2
     data["body"]["track_y"] = round(round(mid / 0.005) * 0.005, 3)
     return data, s
+
+
+def tap_sites(dig, inset, wall):
+    """kw_tap_iso's width: on each side its wall, inset from the side, under an nBuLay column at
+    least NBL.a wide that reaches nmosi.b past a neighbour's nearest iso-PWell Activ (Act.b / 2 in
+    from the side); between the columns the window without nBuLay, at least NBL.b wide and holding
+    the substrate tie (one contact) NBL.f from the nBuLay on each side."""
+    from kw import kit
+    column = max(inset + wall, kit.rule("NBL_a"), kit.deck_value("nmosi.b") - kit.rule("Act_b") / 2)
+    tie = kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c")
+    window = max(kit.rule("NBL_b"), tie + 2 * kit.rule("NBL_f"))
+    return int(math.ceil((2 * column + window) / stack.SITE - 1e-9))
 
 
 def to_toml(data, variant):

@@ -1,4 +1,4 @@
-"""Shared fixtures: one build of the cells into a temporary folder per test session."""
+"""Shared fixtures: one build of the cells into a temporary folder for the whole pytest run."""
 import os
 import subprocess
 import sys

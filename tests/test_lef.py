@@ -161,8 +161,8 @@ def test_class_site_symmetry_header(lef_dir, cell):
     assert f"FOREIGN {cell} 0 0 ;" in a["text"]
     head = a["text"].split("VERSION")[0]
     assert "python3 -m kw.lef" in head and "do not edit" in head
-    for machine in ("/work/", "/opt/", "/tmp/"):
-        assert machine not in a["text"]
+    # no absolute path of the building machine in a committed view
+    assert not re.search(r"(^|[\s`'\"])/[A-Za-z]", a["text"].replace('DIVIDERCHAR "/"', "")), a["text"][:400]
 
 
 @pytest.mark.parametrize("cell", cells.ALL)

@@ -15,7 +15,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
-db = pytest.importorskip("klayout.db")
+import klayout.db as db  # a missing KLayout module fails the tests, never skips them
 
 from kw import kit  # noqa: E402
 from kw.pcells import ParamError, check  # noqa: E402
@@ -409,8 +409,8 @@ def test_ring_tie_vdd_pin(ring):
 KLAYOUT = shutil.which("klayout")
 
 
-@pytest.mark.skipif(KLAYOUT is None, reason="klayout binary not on PATH")
 def test_script_under_klayout(tmp_path):
+    assert KLAYOUT is not None, "klayout is not on PATH"
     out = tmp_path / "ring_tap.gds"
     r = subprocess.run([KLAYOUT, "-zz", "-r", os.path.join(ROOT, "tests", "pcell_script.py"),
                         "-rd", f"out={out}"], capture_output=True, text=True, cwd=ROOT)

@@ -146,3 +146,23 @@ def test_chosen_is_least_area_among_drc_clean():
         f"kw.study.CHOSEN is {study.CHOSEN}, but the least area over {', '.join(sketch.CHOICE_SET)} "
         f"among DRC-clean variants is {best} ({want[best]['choice']} um2 against "
         f"{want[study.CHOSEN]['choice']} um2)")
+
+
+def test_least_picks_the_smaller_in_both_orders():
+    from kw import sketch
+    a = {"x": {"s": 1.0, "drc": {}}, "y": {"s": 2.0, "drc": {}}}
+    b = {"x": {"s": 2.0, "drc": {}}, "y": {"s": 1.0, "drc": {}}}
+    assert sketch.least(a, "s", True) == "x"
+    assert sketch.least(b, "s", True) == "y"
+    # the same, listed in the other order
+    assert sketch.least(dict(reversed(list(a.items()))), "s", True) == "x"
+    assert sketch.least(dict(reversed(list(b.items()))), "s", True) == "y"
+
+
+def test_least_clean_leaves_out_dirty_and_unjudged():
+    from kw import sketch
+    v = {"dirty": {"s": 0.5, "drc": {"NBL.a": 1}}, "unjudged": {"s": 0.7, "drc": None},
+         "clean": {"s": 3.0, "drc": {}}}
+    assert sketch.least(v, "s", True) == "clean"
+    assert sketch.least(v, "s", False) == "dirty"
+    assert sketch.least({"dirty": v["dirty"]}, "s", True) is None

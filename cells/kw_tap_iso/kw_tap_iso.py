@@ -7,7 +7,13 @@ A run of row cells, whose p-wells merge into one, is closed on each side by one 
 from kw import kit, prims
 from kw.geom import snap
 
-SITES = 8
+
+
+def SITES(t):
+    """The tap's width is the template's (tap.sites)."""
+    return t.tap.sites
+
+
 PINS = ["VDD", "VSS"]
 LAYERS = ("pSD",)
 FRAME = {"psd_band": False, "nbulay": False}

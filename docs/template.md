@@ -246,7 +246,7 @@ The other keys, as `kw.study.data_for` sets them:
 | grid.track | 0.42 | the architecture's track (Layers of the design, item 1); not a rule of the kit |
 | grid.site | 0.48 | the architecture's site width; not a rule of the kit |
 | cell.digibnd | true | this study |
-| rails.layer, rails.width | Metal1, 0.44 | set in kw.study; no rule named there |
+| rails.layer, rails.width | Metal1, 0.44 | a choice, not a rule: the kit's own row cells draw their rails 0.44 um wide (their LEF), and Metal1 on the VSS edge lies over the bottom wall, where nothing else is drawn |
 | pins.layer, pins.x_grid, pins.x_offset | Metal1, 0.48, 0.24 | one pin column per site, on the site's middle |
 | devices.l_nmos, devices.l_pmos | 0.6, 0.5 | 3.3 V ratings (process specification, sections 2.4 to 2.6) |
 | devices.edge_n, devices.edge_p | 0.105 | Act.b / 2: abutted cells keep Act.b between their Activ |
@@ -255,7 +255,7 @@ The other keys, as `kw.study.data_for` sets them:
 | body.track_layer | Metal2 | the architecture (the cell, body pin on its own Metal2 track) |
 | tap.cell, tap.policy | kw_tap_iso, ends | the architecture's tap policy |
 | tap.wall_inset | 0.31 | the larger of max(NW.d1.dig 0.31, nmosi.c 0.39, NW.f1.digibnd 0.24) - Act.b / 2 = 0.285 (a neighbour's Activ keeps its space to the tap's wall) and NW.b / 2 = 0.31 (two taps side by side keep NW.b between their walls) |
-| tap.sites | 8 | set in kw.study; no rule named there |
+| tap.sites | 8 | `kw.study.tap_sites`: two nBuLay columns, each max(wall_inset + ring.wall 0.93, NBL.a 1.0, nmosi.b - Act.b / 2 1.135), and the window between them, max(NBL.b 1.5, tie 0.30 + 2 NBL.f 1.3): 3.77 um, whole sites 8 (3.84 um) |
 
 The rules' sections in the layout rules: NW 5.1, NBL 5.3, Act 5.5, TGO 5.7, Gat 5.8, pSD 5.10,
 Cnt 5.14; the DigiBnd values 8.1; nmosi.b, nmosi.c and nmosi.d are the isolated NMOS rules.
