@@ -40,6 +40,31 @@ def module(name):
     return mod
 
 
+def devices(name):
+    """The schematic's devices, cells/CELL/CELL.spice: {instance: (model, w, l)} in um. The layout
+    takes its device sizes from here, the source of truth; an unreadable line is an error."""
+    import re
+    path = os.path.join(CELLS_DIR, name, f"{name}.spice")
+    try:
+        text = open(path).read()
+    except OSError as e:
+        raise CellError(f"cell {name}: schematic {path} cannot be read: {e}") from None
+    out = {}
+    for ln in text.splitlines():
+        if not ln.strip() or ln.lstrip()[0] in "*.":
+            continue
+        m = re.match(r"\s*(M\S+)\s+(?:\S+\s+){4}(sg13_hv_[np]mos)\s+(.*)$", ln)
+        if not m:
+            raise CellError(f"cell {name}: schematic line not read: {ln.strip()}")
+        kv = dict(re.findall(r"(\w+)=(\S+)", m.group(3)))
+        try:
+            w, l = (float(kv[k].rstrip("u")) for k in ("w", "l"))
+        except (KeyError, ValueError):
+            raise CellError(f"cell {name}: schematic device {m.group(1)} has no w and l in um") from None
+        out[m.group(1)] = (m.group(2), w, l)
+    return out
+
+
 def draw_cell(layout, name, t):
     """Draws one cell into layout (a new top cell of that name) and returns it, flat and merged."""
     mod = module(name)

@@ -92,34 +92,33 @@ def cont_size():
     return kit.rule("Cnt_a")
 
 
-def cont_column(d, xc, y0, y1, enclosure=None):
-    """Contacts centred at xc between y0 and y1 (the Activ or GatPoly extent), as many as fit.
-
-    Returns the (y0, y1) span covered by the contacts."""
+def cont_span(lo, hi, enclosure=None):
+    """Where a line of contacts goes between lo and hi (the Activ or GatPoly extent along the
+    line): (first contact's low edge, count, length covered), as many as fit, centred."""
     a = cont_size()
     s = kit.rule("Cnt_b")
     enc = kit.rule("Cnt_c") if enclosure is None else enclosure
-    room = (y1 - y0) - 2 * enc
-    n = max(1, int(math.floor((room + s) / (a + s) + 1e-9)))
+    n = max(1, int(math.floor(((hi - lo) - 2 * enc + s) / (a + s) + 1e-9)))
     span = n * a + (n - 1) * s
-    ys = snap(y0 + ((y1 - y0) - span) / 2, "down")
+    return snap(lo + ((hi - lo) - span) / 2, "down"), n, span
+
+
+def cont_column(d, xc, y0, y1, enclosure=None):
+    """Contacts centred at xc between y0 and y1. Returns the (y0, y1) span covered by them."""
+    a = cont_size()
+    ys, n, span = cont_span(y0, y1, enclosure)
     for i in range(n):
-        yb = ys + i * (a + s)
+        yb = ys + i * (a + kit.rule("Cnt_b"))
         d.box("Cont", xc - a / 2, yb, xc + a / 2, yb + a)
     return ys, ys + span
 
 
 def cont_row(d, yc, x0, x1, enclosure=None):
-    """Contacts centred at yc between x0 and x1, as many as fit. Returns the x span."""
+    """Contacts centred at yc between x0 and x1. Returns the (x0, x1) span covered by them."""
     a = cont_size()
-    s = kit.rule("Cnt_b")
-    enc = kit.rule("Cnt_c") if enclosure is None else enclosure
-    room = (x1 - x0) - 2 * enc
-    n = max(1, int(math.floor((room + s) / (a + s) + 1e-9)))
-    span = n * a + (n - 1) * s
-    xs = snap(x0 + ((x1 - x0) - span) / 2, "down")
+    xs, n, span = cont_span(x0, x1, enclosure)
     for i in range(n):
-        xb = xs + i * (a + s)
+        xb = xs + i * (a + kit.rule("Cnt_b"))
         d.box("Cont", xb, yc - a / 2, xb + a, yc + a / 2)
     return xs, xs + span
 

@@ -80,14 +80,25 @@ def _min_area_span(y0, y1, w):
 
 
 def _column_span(y0, y1):
-    a = geom.cont_size()
-    s = kit.rule("Cnt_b")
-    enc = kit.rule("Cnt_c")
-    import math
-    n = max(1, int(math.floor(((y1 - y0) - 2 * enc + s) / (a + s) + 1e-9)))
-    span = n * a + (n - 1) * s
-    ys = snap(y0 + ((y1 - y0) - span) / 2, "down")
+    ys, _, span = geom.cont_span(y0, y1)
     return ys, ys + span
+
+
+def strap(d, net, xc, y0, y1):
+    """A Metal1 strap one contact wide on a contact column, as a pin of net (a rail strap or an
+    output), from y0 to y1."""
+    a = geom.cont_size() / 2
+    d.pin("Metal1", net, xc - a, y0, xc + a, y1)
+
+
+def gate_pad(t, xc):
+    """The Metal1 pad of a gate contact at gate_y: the contact with M1.c1 at its ends, at least
+    M1.d in area. Returns (x0, y0, x1, y1)."""
+    a = geom.cont_size()
+    w = a + 2 * kit.rule("M1_c1")
+    h = max(a, snap(kit.rule("M1_d") / w, "up"))
+    gy = t.bands.gate_y
+    return xc - w / 2, gy - h / 2, xc + w / 2, gy + h / 2
 
 
 def gate_contact(d, t, xc):
@@ -97,12 +108,9 @@ def gate_contact(d, t, xc):
     gy = t.bands.gate_y
     d.box("GatPoly", xc - a / 2 - enc, gy - a / 2 - enc, xc + a / 2 + enc, gy + a / 2 + enc)
     d.box("Cont", xc - a / 2, gy - a / 2, xc + a / 2, gy + a / 2)
-    m = kit.rule("M1_c1")
-    area = kit.rule("M1_d")
-    w = a + 2 * m
-    h = max(a, snap(area / w, "up"))
-    d.box("Metal1", xc - w / 2, gy - h / 2, xc + w / 2, gy + h / 2)
-    return gy
+    pad = gate_pad(t, xc)
+    d.box("Metal1", *pad)
+    return pad
 
 
 def iso_nmos(d, t, x0, l, w, nf, ring="shared_both", stack="parallel", tie=True, series_gap=None,
@@ -146,9 +154,7 @@ def iso_nmos(d, t, x0, l, w, nf, ring="shared_both", stack="parallel", tie=True,
         d.box("GatPoly", gx0, yb - endcap, gx1, max(ytop, yt + endcap))
         if gate_to == "contact":
             gate_contact(d, t, (gx0 + gx1) / 2)
-    for xc in row["diff"]:
-        if xc is not None:
-            sd_metal(d, xc, yb, yt)
+    info["m1"] = [sd_metal(d, xc, yb, yt) if xc is not None else None for xc in row["diff"]]
     x = row["x1"]
     if ring in ("full", "shared_right"):
         x += gap
@@ -206,9 +212,7 @@ def hv_pmos(d, t, x0, l, w, nf, stack="parallel", gate_to="contact"):
         d.box("GatPoly", gx0, min(ybot, yb - endcap), gx1, yt + endcap)
         if gate_to == "contact":
             gate_contact(d, t, (gx0 + gx1) / 2)
-    for xc in row["diff"]:
-        if xc is not None:
-            sd_metal(d, xc, yb, yt)
+    row["m1"] = [sd_metal(d, xc, yb, yt) if xc is not None else None for xc in row["diff"]]
     # NWell band and pSD over the PMOS (the cell frame draws them across the whole cell too);
     # NWell past the Activ's ends by NW.c1 (or its DigiBnd value, by the template)
     from kw import stack

@@ -76,3 +76,33 @@ def test_klayout_entry_builds(tmp_path):
     r = run(["klayout", "-zz", "-r", "kw/build.py", "-rd", "cells=kw_tap_iso", "-rd", f"out={tmp_path}"])
     assert r.returncode == 0, r.stderr
     assert (tmp_path / "kw_tap_iso.gds").is_file()
+
+
+def test_missing_layers_found_in_an_empty_cell():
+    """The build's layer check fails an empty cell: every expected layer is reported missing."""
+    ly = db.Layout()
+    c = ly.create_cell("kw_inv_1")
+    assert cells.missing_layers(ly, c, "kw_inv_1") == list(cells.expected_layers("kw_inv_1"))
+
+
+def test_schematic_lengths_are_the_templates():
+    """Every schematic device's L is the template's 3.3 V length for its kind."""
+    from kw import template
+    t = template.load()
+    for name in cells.ALL:
+        for inst, (model, w, l) in cells.devices(name).items():
+            want = t.devices.l_nmos if model == "sg13_hv_nmos" else t.devices.l_pmos
+            assert l == want, f"{name} {inst}: l = {l}u, the template's is {want}u"
+
+
+def test_garbled_schematic_line_refused(tmp_path, monkeypatch):
+    import pytest
+    d = tmp_path / "kw_inv_1"
+    d.mkdir()
+    (d / "kw_inv_1.spice").write_text(".subckt kw_inv_1 A Y VDD VSS VPW\nMN0 Y A VSS sg13_hv_nmos w=1u\n.ends\n")
+    monkeypatch.setattr(cells, "CELLS_DIR", str(tmp_path))
+    with pytest.raises(cells.CellError, match="schematic line not read"):
+        cells.devices("kw_inv_1")
+    (d / "kw_inv_1.spice").write_text("MN0 Y A VSS VPW sg13_hv_nmos w=1u ng=1\n")
+    with pytest.raises(cells.CellError, match="no w and l"):
+        cells.devices("kw_inv_1")

@@ -4,17 +4,18 @@ two hv PMOS in parallel sharing the output diffusion.
 The NMOS stack's inner diffusion is spaced so that its gates line up with the PMOS gates (one
 poly column per input). Row cell: no side walls (ring shared_both).
 """
-from kw import geom, prims
+from kw import cells, geom, kit, prims
 from kw.geom import snap
 
 SITES = 7
 PINS = ["A", "B", "Y", "VDD", "VSS", "VPW"]
 LAYERS = ("GatPoly", "pSD", "Via1", "Metal2")
-WN, WP = 0.68, 1.02
 
 
 def draw(d, t, width):
     ln, lp = t.devices.l_nmos, t.devices.l_pmos
+    sizes = cells.devices("kw_nand2_1")  # device widths from the schematic
+    WN, WP = sizes["MN0"][1], sizes["MP0"][1]
     # PMOS gate pitch: gate plus a contacted diffusion; the NMOS series gap matches it
     pitch = lp + geom.diff_shared()
     gap = snap(pitch - ln)
@@ -24,20 +25,22 @@ def draw(d, t, width):
     p_x0 = snap(xa - lp / 2 - geom.diff_end())
     p = prims.hv_pmos(d, t, p_x0, lp, WP, 2)
     h = t.height
-    a = 0.08
     # NMOS source (left) to VSS; PMOS outer diffusions to VDD
-    xs = n["diff"][0]
-    d.pin("Metal1", "VSS", xs - a, 0, xs + a, n["y1"])
+    prims.strap(d, "VSS", n["diff"][0], 0, n["y1"])
     for xc in (p["diff"][0], p["diff"][2]):
-        d.pin("Metal1", "VDD", xc - a, p["y0"], xc + a, h)
-    # output: PMOS middle diffusion down between the gate pads, across to the NMOS drain
+        prims.strap(d, "VDD", xc, p["y0"], h)
+    # output: PMOS middle diffusion down between the gate pads, across over the NMOS Activ (below
+    # the pads by M1.b) to the NMOS drain
+    a = geom.cont_size() / 2
+    m1w = kit.rule("M1_a")
     xm, xd = p["diff"][1], n["diff"][2]
-    yj = n["y1"] - 0.16
-    d.pin("Metal1", "Y", xm - a, yj, xm + a, p["y1"] - 0.02)
-    d.pin("Metal1", "Y", xm - a, yj, xd + a, yj + 0.16)
-    d.pin("Metal1", "Y", xd - a, n["y0"] + 0.02, xd + a, yj + 0.16)
-    gy = t.bands.gate_y
-    d.pin("Metal1", "A", xa - 0.13, gy - 0.175, xa + 0.13, gy + 0.175)
-    d.pin("Metal1", "B", xb - 0.13, gy - 0.175, xb + 0.13, gy + 0.175)
+    pad_a, pad_b = prims.gate_pad(t, xa), prims.gate_pad(t, xb)
+    yj1 = min(n["m1"][2][1], pad_a[1] - kit.rule("M1_b"))
+    yj0 = yj1 - m1w
+    prims.strap(d, "Y", xm, yj0, p["m1"][1][1])
+    d.pin("Metal1", "Y", xm - a, yj0, xd + a, yj1)
+    prims.strap(d, "Y", xd, n["m1"][2][0], yj1)
+    d.pin("Metal1", "A", *pad_a)
+    d.pin("Metal1", "B", *pad_b)
     prims.vpw_pin(d, t, n["tie_x"])
     prims.ntie(d, t, 0.0, width)

@@ -55,7 +55,7 @@ def draw(d, t, width):
     d.box("pSD", xc - hw - e, y0 - e, xc + hw + e, y1 + e)
     from kw.geom import cont_column
     c0, c1 = cont_column(d, xc, y0, y1)
-    d.pin("Metal1", "VSS", xc - 0.08, 0, xc + 0.08, c1 + 0.05)
+    prims.strap(d, "VSS", xc, 0, c1 + kit.rule("M1_c1"))
     # the tie stops short of the tap's sides by TGO.a and by NW.e1 (or its DigiBnd value): at a
     # row end nothing covers beyond them
     from kw import stack as _stack

@@ -12,7 +12,7 @@ Logger where there is one) with the message of the check, and the cell is left e
 The drawing is kw.prims's, the same functions the cells call, in the cell's coordinates (the VSS edge
 at y = 0 for the devices). On top of what kw.prims draws, a PCell adds what a primitive needs when it
 stands alone: ThickGateOx over every device and tie (every diffusion of the library is thick-oxide),
-the side walls (NWell) that kw_iso_nmos's `ring` asks for, and for kw_tap the Metal1 over its
+and for kw_tap the Metal1 over its
 contacts and, for kind nwell, the NWell around the tie. kw_iso_ring is drawn by kw.pcells.ring.
 """
 import importlib
@@ -142,10 +142,7 @@ class IsoNmos(_Primitive):
         ]
 
     def draw(self, d, t, p):
-        info = prims.iso_nmos(d, t, 0.0, p["l"], p["w"], p["nf"], ring=p["ring"], stack=p["stack"])
-        # the side walls kw.prims leaves room for: NWell from the bottom wall up to the NWell band
-        for x0, x1 in info["walls"]:
-            d.box("NWell", x0, -t.ring.wall / 2, x1, t.bands.nwell_bottom)
+        prims.iso_nmos(d, t, 0.0, p["l"], p["w"], p["nf"], ring=p["ring"], stack=p["stack"])
         _cover_tgo(d, kit.rule("TGO_c"))
 
 
