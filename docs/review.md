@@ -9,7 +9,7 @@ covers it yet.
 | finding | test or run | result |
 |---|---|---|
 | DR-1 lone cell bodies | `signoff run signoff/kw.toml` (lvs, pex: Magic extraction of each lone cell against its schematic); the kit's KLayout LVS (`run_lvs.py --run_mode=deep`) of kw_inv_1 and kw_nand2_1 against their schematics | signoff lvs: kw_inv_1 2 devices and 5 ports match, kw_nand2_1 4 devices and 6 ports, kw_tap_iso 0 devices and 2 ports; the extracted NMOS body is VPW and the PMOS body VDD. Kit LVS: both "netlists match". The kit's LVS extracts no circuit from kw_tap_iso, which has no device (it reports a mismatch against the empty subcircuit); signoff's lvs matches its two ports. klayout-pex 0.6.12 (`kpex extract --pdk ihp-sg13g2 --2.5D --schematic CELL.spice`, in a Python 3.12 venv) of kw_inv_1 and kw_nand2_1: its LVS step matches each schematic, the NMOS bodies on VPW and the PMOS bodies on VDD, with no extra port; its wiring capacitance is 1.09 fF (kw_inv_1) and 1.64 fF (kw_nand2_1) against Magic's 1.32 and 1.99 fF (83 % and 82 %). This is a run, not a CI test: klayout-pex enters CI with kw.char |
-| DR-2 lone cells not judged alone | `kw/batch.py`: the DRC batch build/gds/batch_rows.gds places every row cell between two kw_tap_iso in two flipped rows; the kit's `run_drc.py --no_density --mp=8` (main and extra rules) on it, at commit 9186ed5, 2026-12-19 22:34 UTC | no marker in any of the 862 rule categories of its results database. signoff's drc places each row cell between taps itself: pass for the three cells |
+| DR-2 lone cells not judged alone | `kw/batch.py`: the DRC batch build/gds/batch_rows.gds places every row cell between two kw_tap_iso in two flipped rows; the kit's `run_drc.py --no_density` (main and extra rules) on it, at commit e0b12be, 2026-12-19 22:37 UTC | no marker in any of the 862 rule categories of its results database. signoff's drc places each row cell between taps itself: pass for the three cells |
 | DR-3 demonstrator uses every row cell | later (the generated block) | open: kw:routed in signoff/pending |
 | DR-4 flipped rows and NBL.b | the batch's two flipped rows sharing VDD, nBuLay drawn up to the VDD edge (template ring and bands); kit DRC on the batch and on the template study's four sketch batches (two flipped rows each); signoff's abutment (every pair and flip, rows sharing rails) | no NBL.b marker in the batch; abutment passes (21 side-by-side junctions in 9 rows). Two abutment faults of the tap were found and mended on the way: abutted taps' walls closer than NW.b (the wall inset is now at least half of NW.b), and the tap's nBuLay window meeting other rows' nBuLay across a notch (NBL.b) and breaking the ring along the VDD edge (nmosi.d): the window is now a hole in the nBuLay, closed above and below |
 | DR-5 encoder reset and state (1, 0) | later (the link) | open: kw:spec:link_* |
