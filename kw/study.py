@@ -63,15 +63,12 @@ def data_for(variant, tracks=None):
 
 
 def tap_sites(dig, inset, wall):
-    """kw_tap_iso's width: on each side its wall, inset from the side, under an nBuLay column at
-    least NBL.a wide that reaches nmosi.b past a neighbour's nearest iso-PWell Activ (Act.b / 2 in
-    from the side); between the columns the window without nBuLay, at least NBL.b wide and holding
-    the substrate tie (one contact) NBL.f from the nBuLay on each side."""
-    from kw import kit
-    column = max(inset + wall, kit.rule("NBL_a"), kit.deck_value("nmosi.b") - kit.rule("Act_b") / 2)
-    tie = kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c")
-    window = max(kit.rule("NBL_b"), tie + 2 * kit.rule("NBL_f"))
-    return int(math.ceil((2 * column + window) / stack.SITE - 1e-9))
+    # each side: the inset wall, then the space from it to the tie's Activ; the tie also keeps
+    # nmosi.b from the tap's side, where the nBuLay ends at a row end
+    r = stack.rules_for(dig)
+    gap = max(r["nw_d"][0], r["nmosi_c"][0], r["nw_f"][0])
+    side = max(inset + wall + gap, r["nmosi_b"][0])
+    return int(math.ceil((2 * side + r["cnt"][0]) / stack.SITE - 1e-9))
 
 
 def to_toml(data, variant):

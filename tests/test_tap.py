@@ -1,0 +1,105 @@
+import os
+import re
+
+import klayout.db as db
+import pytest
+
+from kw import cells, geom, kit, stack, study, template
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def regions(gds):
+    ly = db.Layout()
+    ly.read(str(gds))
+    d = geom.Drawer(ly, ly.cell(cells.TAP))
+    return ly, d
+
+
+def um(v):
+    return round(v * geom.DBU, 3)
+
+
+@pytest.fixture(scope="module")
+def tap(built):
+    return regions(built / f"{cells.TAP}.gds")
+
+
+# ---- ports and views ---------------------------------------------------------------------------
+
+def test_ports_are_the_rails_and_the_body():
+    assert cells.module(cells.TAP).PINS == ["VDD", "VSS", "VPW"]
+    with open(os.path.join(ROOT, "cells", cells.TAP, f"{cells.TAP}.spice"), encoding="utf-8") as f:
+        sub = re.search(r"^\.subckt\s+(\S+)\s+(.*)$", f.read(), re.M)
+    assert sub.group(1) == cells.TAP
+    assert sub.group(2).split() == ["VDD", "VSS", "VPW"]
+
+
+# ---- the tap's own p-well ----------------------------------------------------------------------
+
+def test_own_pwell_is_isolated_and_tied_to_vpw(tap):
+    ly, d = tap
+    t = template.load()
+    box = d.region("prBoundary")
+    pwell = (box - d.region("NWell")) & d.region("nBuLay")
+    inner = [p for p in pwell.each() if not (db.Region(p) & d.region("Activ")).is_empty()]
+    assert len(inner) == 1, "the tap holds exactly one p-well with Activ in it"
+    well = db.Region(inner[0])
+    # the p-well is closed: nothing of it reaches the tap's sides or lies off the nBuLay
+    assert well.bbox().left > box.bbox().left and well.bbox().right < box.bbox().right
+    assert ((box - d.region("NWell")) - d.region("nBuLay")).is_empty()
+    # P+ tie with contacts, Metal1, a Via1 and the VPW pin on the body track
+    tie = d.region("Activ") & well & d.region("pSD")
+    assert not tie.is_empty()
+    cont = d.region("Cont") & tie
+    assert cont.count() >= 1
+    m1 = d.region("Metal1").interacting(cont)
+    via = d.region("Via1") & m1
+    assert via.count() == 1
+    m2 = d.region("Metal2").interacting(via)
+    labels = [tx for tx in db.Texts(ly.cell(cells.TAP).begin_shapes_rec(d.li["Metal2.text"])).each()]
+    assert [tx.string for tx in labels] == ["VPW"]
+    assert m2.interacting(db.Region(labels[0].bbox().enlarged(1, 1))).count() == 1
+    assert um(m2.bbox().center().y) == pytest.approx(t.body.track_y)
+    # no Metal1 joins the tie to a rail
+    assert m1.interacting(d.region("Metal1.pin")).is_empty()
+
+
+def test_walls_lie_wholly_inside(tap):
+    _, d = tap
+    t = template.load()
+    box = d.region("prBoundary").bbox()
+    between = db.Region(db.Box(box.left, geom.to_dbu(t.ring.wall / 2), box.right,
+                               geom.to_dbu(t.bands.nwell_bottom)))
+    walls = d.region("NWell") & between
+    assert walls.count() == 2
+    inset = geom.to_dbu(t.tap.wall_inset)
+    assert walls.bbox().left == box.left + inset and walls.bbox().right == box.right - inset
+    for w in walls.each():
+        assert um(w.bbox().width()) == pytest.approx(t.ring.wall)
+
+
+# ---- the tap's width in the template study ----------------------------------------------------
+
+def _side_limit():
+    r = stack.rules_for(True)
+    gap = max(r["nw_d"][0], r["nmosi_c"][0], r["nw_f"][0])
+    wall = r["wall"][0]
+    # widest inset that still fits seven sites: 2 (inset + wall + gap) + tie = 7 sites
+    return round((7 * stack.SITE - r["cnt"][0]) / 2 - wall - gap, 3), wall
+
+
+def test_tap_sites_at_the_limit():
+    inset, wall = _side_limit()
+    assert study.tap_sites(True, inset, wall) == 7
+
+
+def test_tap_sites_one_grid_past_the_limit():
+    inset, wall = _side_limit()
+    assert study.tap_sites(True, inset + kit.rule("grid"), wall) == 8
+
+
+def test_tap_sites_of_the_template():
+    t = template.load()
+    assert study.tap_sites(t.cell.digibnd, t.tap.wall_inset, t.ring.wall) == t.tap.sites
+    assert cells.module(cells.TAP).SITES(t) == t.tap.sites
