@@ -191,7 +191,7 @@ and DRC results and, for kw.sketch.CHOICE_SET, the least-area clean variant (`le
 
 **DigiBnd and extraction.** Whether DigiBnd changes what extraction sees (Magic reads layer 16/0 as
 its digisub layer) is judged by signoff's lvs on the chosen cells, `signoff run signoff/kw.toml --only
-lvs`; the result is in the review table (Review table, row DR-12).
+lvs`; the result is row DR-12 of the design review table (kauri-wells: design review table).
 
 ## The choice
 
@@ -199,8 +199,8 @@ lvs`; the result is in the review table (Review table, row DR-12).
 variants (11 against 12), and every variant is clean in the kit's DRC. What extraction sees does not
 change: signoff's lvs and pex on the three drawn cells with DigiBnd and on the same layouts with layer
 16/0 removed match the same devices with the same bodies, and kw_inv_1's wiring capacitance moves
-from 1.321 to 1.322 fF; without DigiBnd the same layouts fail NW.c1, NW.d1, NW.e1 and NW.f1 (Review
-table, row DR-12).
+from 1.321 to 1.322 fF; without DigiBnd the same layouts fail NW.c1, NW.d1, NW.e1 and NW.f1 (design
+review table, row DR-12).
 
 **Body tie: beside the NMOS (dig-beside).** The architecture asks for the choice by least area over
 the sketches of kw_inv_1, kw_nand2_1 and kw_xor2_1. Over those three, dig-strip is 0.60 um2 (1.3 %)
