@@ -1,8 +1,3 @@
-# kauri-wells: targets named after what users do.
-#   make cells   rebuild every cell (build/gds/)
-#   make lef     regenerate the committed LEF views from the built cells
-#   make area    regenerate reports/area.md
-#   make test    the project's tests, then `signoff run signoff/kw.toml`; signoff/pending last
 PYTHON ?= python3
 KLAYOUT ?= klayout
 CELLS ?= all

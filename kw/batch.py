@@ -1,10 +1,3 @@
-"""DRC batches: test structures that place row cells as a row does.
-
-A lone row cell is never judged alone (its ring closes only with its neighbours). A batch holds
-every cell by name, and structures of two flipped rows sharing the VDD rail, each row a run of cells
-between two kw_tap_iso; and the shared-ring pair (two cells abutted in one run) against the same two
-cells placed apart, each in a run of its own.
-"""
 import klayout.db as db
 
 from kw.geom import to_dbu
@@ -51,7 +44,10 @@ def boundary_width(layout, cell):
 
 def make(layout, name, row_cells, tap, t):
     """The batch top cell: every row cell in one run of two flipped rows, each row cell alone in a
-    run of its own, and the first two cells abutted and apart (the shared-ring pair)."""
+    run of its own, and the first two cells abutted and apart (the shared-ring pair).
+
+    A row cell is never checked on its own because its ring closes only with its neighbours, so
+    every run here ends in a kw_tap_iso on each side."""
     top = layout.create_cell(name)
     y = 0.0
     pitch = 4 * t.height + 6.0  # two row pairs never meet: their rings are apart

@@ -1,11 +1,3 @@
-"""Builds the cells: `klayout -zz -r kw/build.py -rd cells=all` (or `-rd cells=kw_inv_1,kw_tap_iso`).
-
-Also runs as `python -m kw.build --cells all`. Writes build/gds/CELL.gds for each cell and
-build/gds/batch_rows.gds, the DRC batch (see kw/batch.py). Every written cell is checked for the
-kit layers it must hold; an unknown cell, a bad template or primitive parameter, or a cell that
-comes out empty exits 1 with a message naming it. A file is written to a temporary name first and
-moved into place only when the whole build has passed, so nothing already built is lost.
-"""
 import argparse
 import os
 import sys
@@ -74,10 +66,18 @@ def build(names, out_dir, tpl_path=None):
 
 
 def main(argv=None, cells_arg=None):
-    ap = argparse.ArgumentParser(prog="python -m kw.build")
-    ap.add_argument("--cells", default=cells_arg)
-    ap.add_argument("--out", default=os.path.join(ROOT, "build", "gds"))
-    ap.add_argument("--template", default=None)
+    ap = argparse.ArgumentParser(
+        prog="python -m kw.build",
+        description="Builds the cells into OUT/CELL.gds and the DRC batch OUT/batch_rows.gds. "
+                    "Nothing in OUT is replaced unless every cell passes.",
+        epilog="Under KLayout: klayout -zz -r kw/build.py -rd cells=all [-rd out=DIR] "
+               "[-rd template=FILE]")
+    ap.add_argument("--cells", default=cells_arg,
+                    help="all, or cell names separated by commas (kw_inv_1,kw_tap_iso)")
+    ap.add_argument("--out", default=os.path.join(ROOT, "build", "gds"),
+                    help="output folder (default build/gds)")
+    ap.add_argument("--template", default=None,
+                    help="template file (default $KW_TEMPLATE, else template/kw_template.toml)")
     a = ap.parse_args(argv)
     try:
         build(parse_cells(a.cells), a.out, a.template)

@@ -1,8 +1,3 @@
-"""The cell list and the common steps of drawing one cell from its cells/CELL/CELL.py.
-
-A cell module defines SITES (width in sites, or a function of the template), PINS (the LEF's port order, also the schematic's),
-LAYERS (the kit layers its layout must hold) and draw(d, t), which places primitives and wires.
-"""
 import importlib.util
 import os
 
@@ -26,6 +21,9 @@ class CellError(ValueError):
 
 
 def module(name):
+    """Loads cells/CELL/CELL.py. It defines SITES (a count, or a function of the template), PINS
+    (the LEF's port order, also the schematic's) and draw(d, t, width); LAYERS (kit layers the
+    layout must hold beyond BASE_LAYERS) and FRAME (arguments of prims.frame) are optional."""
     if name not in ALL:
         raise CellError(f"unknown cell {name!r}; cells: {', '.join(ALL)}")
     path = os.path.join(CELLS_DIR, name, f"{name}.py")
@@ -46,7 +44,7 @@ def devices(name):
     import re
     path = os.path.join(CELLS_DIR, name, f"{name}.spice")
     try:
-        text = open(path).read()
+        text = open(path, encoding="utf-8").read()
     except OSError as e:
         raise CellError(f"cell {name}: schematic {path} cannot be read: {e}") from None
     out = {}

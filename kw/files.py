@@ -1,10 +1,10 @@
-"""Writes that keep what is already built: every output goes to a temporary name first and is moved
-into place only when the whole run has succeeded; on any failure the temporaries are removed."""
 import os
 
 
 class Staged:
-    """with Staged() as st: path_tmp = st.add(path) ... -> all moved into place on success."""
+    """with Staged() as st: write to st.add(path) ... Every file goes to a temporary name and is
+    moved into place only when the whole block has succeeded; on an error the temporaries are
+    removed, so nothing already built is lost."""
 
     def __init__(self):
         self.items = []

@@ -1,9 +1,3 @@
-"""Drawing helpers on klayout.db, in um, snapped to the kit's 5 nm grid.
-
-The helpers draw what a cell is made of: boxes, contact columns, vias, MOS finger rows. Rule values
-(contact size, enclosures, spacings) come from the kit's rule table through kw.kit; geometry of the
-row (heights, bands, tracks) comes from the template through kw.template.
-"""
 import math
 
 import klayout.db as db
@@ -55,7 +49,8 @@ def to_dbu(v):
 
 
 class Drawer:
-    """Draws into one cell of one layout; every coordinate in um."""
+    """Draws into one cell of one layout. Coordinates are in um and every one is snapped to the
+    kit's grid (5 nm) before it is drawn."""
 
     def __init__(self, layout, cell):
         self.layout = layout

@@ -1,8 +1,3 @@
-"""The kit's own tables, read where the kit keeps them.
-
-Layer numbers come from the kit's KLayout layer properties (sg13g2.lyp) and rule values from the
-kit's DRC rule table (rule_decks/sg13g2_tech_default.json). Nothing here types a rule value again.
-"""
 import json
 import os
 import re
@@ -32,7 +27,7 @@ def rules(path=None):
     """Rule values by the kit's key (for instance 'NW_c1'), in um."""
     path = path or os.path.join(klayout_tech(), "drc", "rule_decks", "sg13g2_tech_default.json")
     try:
-        with open(path) as f:
+        with open(path, encoding="utf-8") as f:
             data = json.load(f)
         table = data["drc_rules"]
     except (OSError, ValueError, KeyError) as e:
@@ -52,7 +47,7 @@ def layers(path=None):
     """Layer 'Name.purpose' -> (layer, datatype), from the kit's layer properties file."""
     path = path or os.path.join(klayout_tech(), "sg13g2.lyp")
     try:
-        with open(path) as f:
+        with open(path, encoding="utf-8") as f:
             text = f.read()
     except OSError as e:
         raise KitError(f"cannot read the kit's layer properties {path}: {e}") from e
@@ -78,7 +73,7 @@ def deck_value(rule_name, path=None):
     'NW.c1.dig', read from the deck's own message '... = 0.31'."""
     path = path or os.path.join(klayout_tech(), "drc", "rule_decks", "sg13g2_maximal.drc")
     try:
-        with open(path) as f:
+        with open(path, encoding="utf-8") as f:
             text = f.read()
     except OSError as e:
         raise KitError(f"cannot read the kit's full deck {path}: {e}") from e

@@ -1,17 +1,3 @@
-"""Writes the cells' abstracts: `python -m kw.lef [--gds build/gds] [--out lef] [CELL ...]`.
-
-Reads build/gds/CELL.gds (as kw/build.py writes it) with klayout.db and writes lef/CELL.lef for
-each cell named (default: every cell of kw.cells.ALL), and lef/kw_site.lef, the row's site from the
-template. A cell's SIZE is its prBoundary (189/4, from the origin); its PINs come in the order of
-the cell module's PINS, each PORT being the pin-purpose shapes (Metal1.pin, Metal2.pin) under that
-net's label (Metal1.text, Metal2.text); OBS is all Metal1 and Metal2 drawing that no pin shape
-covers, so that every piece of metal lies under a PIN or an OBS.
-
-A missing or unreadable GDS, a missing or misplaced prBoundary, a label with no pin shape under it,
-a pin shape with no label (or with two nets' labels), a pin shape off its metal, or a PINS entry
-with no shape is an error naming the cell (and the pin); then nothing at all is written and the run
-exits 1. Files go to temporary names first and are moved into place only when every cell passed.
-"""
 import argparse
 import os
 import sys
@@ -158,6 +144,7 @@ def read_cell(name, gds_dir, t):
             else:
                 net = names.pop()
                 pins[net].setdefault(metal, db.Region()).insert(poly)
+        # metal under no pin shape goes to OBS
         rest = drawn - pin_shapes
         if not rest.is_empty():
             obs[metal] = rest
@@ -258,17 +245,23 @@ def generate(names, gds_dir, out_dir, tpl_path=None):
     os.makedirs(out_dir, exist_ok=True)
     with Staged() as st:
         for fname, text in texts.items():
-            with open(st.add(os.path.join(out_dir, fname)), "w") as f:
+            with open(st.add(os.path.join(out_dir, fname)), "w", encoding="utf-8") as f:
                 f.write(text)
     return st.paths
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python -m kw.lef", description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(
+        prog="python -m kw.lef",
+        description="Writes OUT/CELL.lef for each cell from its GDS, and OUT/kw_site.lef from the "
+                    "template. SIZE is the prBoundary. Pins come in the order of the cell's PINS, "
+                    "each with the Metal1.pin and Metal2.pin shapes under its label. On any error "
+                    "nothing is written.")
     ap.add_argument("--gds", default=os.path.join(ROOT, "build", "gds"),
                     help="folder of CELL.gds (default build/gds)")
     ap.add_argument("--out", default=os.path.join(ROOT, "lef"), help="output folder (default lef)")
-    ap.add_argument("--template", default=None)
+    ap.add_argument("--template", default=None,
+                    help="template file (default $KW_TEMPLATE, else template/kw_template.toml)")
     ap.add_argument("cells", nargs="*", help="cells (default: all)")
     a = ap.parse_args(argv)
     try:

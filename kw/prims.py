@@ -1,9 +1,3 @@
-"""The four primitives as drawing functions, shared by the PCell library KW and by the cells.
-
-Coordinates are the cell's: the VSS edge at y = 0, the VDD edge at the template height. x0 is where
-the primitive starts; each function returns what the cell needs to wire it (contact columns, gate
-spans, its right end).
-"""
 from kw import geom, kit, pcells
 from kw.geom import cont_column, cont_row, finger_row, snap
 

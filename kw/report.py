@@ -1,10 +1,3 @@
-"""Reports: `python -m kw.report area [--gds build/gds] [--out reports/area.md]`.
-
-The area report reads each built cell's prBoundary (build/gds/CELL.gds), the kit's cell of the same
-function from the kit's standard-cell LEF (its SIZE), and the shared-ring pair of the DRC batch
-(build/gds/batch_rows.gds): two cells abutted in one run against the same two cells each in a run of
-its own. A missing GDS, boundary or kit cell is an error that names it.
-"""
 import argparse
 import datetime
 import os
@@ -30,7 +23,7 @@ class ReportError(RuntimeError):
 def kit_sizes(path=None):
     path = path or os.path.join(kit.kit_root(), "libs.ref", "sg13g2_stdcell", "lef", "sg13g2_stdcell.lef")
     try:
-        text = open(path).read()
+        text = open(path, encoding="utf-8").read()
     except OSError as e:
         raise ReportError(f"cannot read the kit's cell LEF {path}: {e}") from None
     sizes = {}
@@ -63,7 +56,7 @@ def boundary(path, name):
 def commit():
     try:
         return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                              text=True, check=True).stdout.strip()
+                              text=True, encoding="utf-8", check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "unknown"
 
@@ -135,16 +128,22 @@ def write_area(gds_dir, out):
     ]
     text = "\n".join(lines)
     os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
-    with Staged() as st, open(st.add(out), "w") as f:
+    with Staged() as st, open(st.add(out), "w", encoding="utf-8") as f:
         f.write(text)
     return text
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python -m kw.report")
-    ap.add_argument("what", choices=["area"])
-    ap.add_argument("--gds", default=os.path.join(ROOT, "build", "gds"))
-    ap.add_argument("--out", default=os.path.join(ROOT, "reports", "area.md"))
+    ap = argparse.ArgumentParser(
+        prog="python -m kw.report",
+        description="The area report compares each built cell's prBoundary with the SIZE of the "
+                    "kit's cell of the same function (from the kit's standard-cell LEF) and gives "
+                    "the row that two cells save by sharing a ring.")
+    ap.add_argument("what", choices=["area"], help="the report to write")
+    ap.add_argument("--gds", default=os.path.join(ROOT, "build", "gds"),
+                    help="folder of CELL.gds (default build/gds)")
+    ap.add_argument("--out", default=os.path.join(ROOT, "reports", "area.md"),
+                    help="report file (default reports/area.md)")
     a = ap.parse_args(argv)
     try:
         write_area(a.gds, a.out)

@@ -1,28 +1,3 @@
-"""Sketches for the template study: kw_inv_1, kw_nand2_1, kw_xor2_1, kw_inv_4 and kw_buf_2 drawn
-with each variant's template, placed as a row places them, and judged by the kit's DRC.
-
-    python -m kw.sketch --out build/study            templates, sketches, batches, the kit's DRC
-    python -m kw.sketch --out build/study --no-drc   the same without the DRC (widths and areas only)
-
-For each variant of kw.study (DigiBnd or not, body tie beside the NMOS or as a strip) this writes
-OUT/VARIANT/kw_template.toml (kw.study's writer), OUT/VARIANT/batch.gds (top cell `batch`: the five
-sketches in one run of two flipped rows, then each sketch alone between two kw_tap_iso in two
-flipped rows) and OUT/summary.json (sites, areas, two area sums, DRC markers per rule, and the
-least-area clean variant for each sum). The choice is made on the sum over CHOICE_SET (the cells the
-architecture names for it); the sum over all five sketches is recorded beside it.
-
-A sketch holds what sets a cell's size: Activ, GatPoly with its contact at the template's gate_y,
-source/drain contacts with their Metal1, the body tie, the N+ tie under the VDD rail, and the row's
-frame (wells, nBuLay, ThickGateOx, DigiBnd by the template, rails). No signal wiring. Device widths
-fill the template's bands; gate lengths are the template's (3.3 V ratings). The NMOS and PMOS gates
-of one column share a centre, one poly column per gate, as kw_nand2_1 does; the pitch of two
-columns is the larger of what the NMOS and the PMOS row need there.
-
-The beside tie is drawn by the primitive's own code (prims.tie_beside_room, prims.draw_body_tie, as
-prims.iso_nmos places it). The strip tie is drawn here: P+ Activ across the cell, devices.edge_n in
-from each side, centred on the template's body.track_y (kw.study puts the body track on the strip's
-middle) with body.tie_width, pSD over it to both sides of the cell so that abutted cells merge it.
-"""
 import argparse
 import concurrent.futures
 import datetime
@@ -154,7 +129,8 @@ def _row(d, t, joints, centres, l, y0, y1):
 
 def strip_tie(d, t, width):
     """The strip body tie: P+ Activ from edge_n to width - edge_n, contacts in one row with Metal1
-    over them, pSD over it across the whole cell (pSD.c1 above and below)."""
+    over them, pSD over it across the whole cell (pSD.c1 above and below) so that abutted cells
+    merge it."""
     yc = t.body.track_y
     hw = t.body.tie_width / 2
     e = t.devices.edge_n
@@ -168,7 +144,10 @@ def strip_tie(d, t, width):
 
 
 def draw_sketch(layout, name, t, cell_name=None):
-    """Draws the sketch of one cell as a new top cell (flat, merged); returns (cell, plan)."""
+    """Draws the sketch of one cell as a new top cell (flat, merged); returns (cell, plan).
+
+    A sketch holds only what sets a cell's size (devices filling the template's bands, their
+    contacts and Metal1, gate contacts, the body tie and the row's frame) and no signal wiring."""
     pl = plan(t, name)
     spec = SKETCHES[name]
     cell = layout.create_cell(cell_name or f"{name}_sketch")
@@ -290,7 +269,7 @@ def run_drc(variant, gds, run_dir):
     for f in glob.glob(os.path.join(run_dir, "*.lyrdb")):
         os.remove(f)
     cmd = drc_command(gds, run_dir)
-    with open(os.path.join(run_dir, "run_drc.out"), "w") as log:
+    with open(os.path.join(run_dir, "run_drc.out"), "w", encoding="utf-8") as log:
         proc = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT)
     markers, by_cell = read_markers(run_dir, gds)
     if proc.returncode != 0 and not markers:
@@ -305,7 +284,8 @@ def source_state(path):
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     try:
         head = subprocess.run(["git", "-C", root, "log", "-1", "--format=%h", "--", path],
-                              capture_output=True, text=True, check=True).stdout.strip()
+                              capture_output=True, text=True, encoding="utf-8",
+                              check=True).stdout.strip()
         dirty = subprocess.run(["git", "-C", root, "diff", "--quiet", "HEAD", "--", path]).returncode
     except (OSError, subprocess.CalledProcessError):
         return "unknown"
@@ -329,7 +309,7 @@ def least(variants, key, clean_only):
 
 def _override(path, sets):
     """Rewrites KEY = VALUE lines of a written template (diagnostic runs only: --set)."""
-    with open(path) as f:
+    with open(path, encoding="utf-8") as f:
         lines = f.read().split("\n")
     for item in sets:
         key, val = item.split("=", 1)
@@ -344,16 +324,23 @@ def _override(path, sets):
         if not done:
             raise ValueError(f"--set: key {key} is not in {path}")
     lines.insert(3, "# DIAGNOSTIC COPY, not kw.study's output: " + ", ".join(sets))
-    with open(path, "w") as f:
+    with open(path, "w", encoding="utf-8") as f:
         f.write("\n".join(lines))
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python -m kw.sketch")
-    ap.add_argument("--out", default=os.path.join("build", "study"))
+    ap = argparse.ArgumentParser(
+        prog="python -m kw.sketch",
+        description="Draws the template study's sketches (kw_inv_1, kw_nand2_1, kw_xor2_1, "
+                    "kw_inv_4 and kw_buf_2) with each variant's template, places them in two "
+                    "flipped rows between kw_tap_iso and checks them with the kit's DRC. Writes "
+                    "OUT/VARIANT/kw_template.toml, OUT/VARIANT/batch.gds and OUT/summary.json.")
+    ap.add_argument("--out", default=os.path.join("build", "study"),
+                    help="output folder (default build/study)")
     ap.add_argument("--no-drc", dest="drc", action="store_false",
                     help="skip the kit's DRC (summary.json then records no markers)")
-    ap.add_argument("--variants", default=",".join(study.VARIANTS))
+    ap.add_argument("--variants", default=",".join(study.VARIANTS),
+                    help="variants separated by commas (default %(default)s)")
     ap.add_argument("--report", default=os.path.join("reports", "template_study.json"),
                     help="the committed copy of the summary (written only by a whole run with the DRC)")
     ap.add_argument("--set", action="append", default=[], metavar="SECTION.KEY=VALUE",
@@ -429,7 +416,7 @@ def main(argv=None):
         paths.append(a.report)  # the committed copy, read by tests/test_stack.py
     for path in paths:
         os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-        with open(path, "w") as f:
+        with open(path, "w", encoding="utf-8") as f:
             json.dump(summary, f, indent=1)
             f.write("\n")
         print(f"wrote {path}")

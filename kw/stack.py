@@ -1,10 +1,3 @@
-"""The row's vertical stack, derived from the kit's rules: the arithmetic of the template study.
-
-`derive(digibnd, tie, tracks)` returns every number of template/kw_template.toml together with the
-rule that set it, so that docs/template.md can record both. With DigiBnd the NWell rules of the kit's
-layout rules, section 8.1, apply (NW.c1.dig, NW.d1.dig, NW.e1.dig, NW.f1.digibnd); without it,
-NW.c1, NW.d1, NW.e1 and NW.f1. The isolated-well rules (nmosi.b, nmosi.c, nmosi.d) hold either way.
-"""
 import math
 
 from kw import kit
@@ -18,6 +11,9 @@ def _r(x):
 
 
 def rules_for(digibnd):
+    """(value, rule name) by key. Under DigiBnd the NWell rules are those of the kit's layout
+    rules, section 8.1 (NW.c1.dig, NW.d1.dig, NW.e1.dig, NW.f1.digibnd). The isolated-well rules
+    (nmosi.b, nmosi.c, nmosi.d) hold either way."""
     r = {
         "wall": (kit.deck_value("nmosi.d"), "nmosi.d"),
         "nmosi_c": (kit.deck_value("nmosi.c"), "nmosi.c"),
@@ -54,9 +50,10 @@ def _mx(*pairs):
 
 
 def derive(digibnd, tie, tracks=None, p_share=0.6):
-    """The stack for one choice. With tracks None, the fewest tracks giving the reference device
-    widths (NMOS 0.6 um, PMOS 0.9 um); the slack of a whole track goes to the device bands,
-    p_share of it to the PMOS band."""
+    """The stack for one choice: every number of template/kw_template.toml with the rule that set
+    it, so that doc/template.md can record both. With tracks None, the fewest tracks giving the
+    reference device widths (NMOS 0.6 um, PMOS 0.9 um); the slack of a whole track goes to the
+    device bands, p_share of it to the PMOS band."""
     R = rules_for(digibnd)
     v = lambda k: R[k][0]
     out = {}

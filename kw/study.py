@@ -1,11 +1,3 @@
-"""The template study: derives the row's stack for each choice, writes the chosen template.
-
-    python -m kw.study --write            writes template/kw_template.toml for the chosen variant
-    python -m kw.study --variant dig-beside --out FILE   writes one variant's template (for sketches)
-
-The choice itself (DigiBnd or not, body tie beside the NMOS or as a strip) is made from the sketch
-batches' DRC and area, by `python -m kw.sketch`; this module holds the arithmetic and the writer.
-"""
 import argparse
 import math
 import os
@@ -87,11 +79,16 @@ def to_toml(data, variant):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python -m kw.study")
+    ap = argparse.ArgumentParser(
+        prog="python -m kw.study",
+        description="Derives the row's stack for a variant (DigiBnd or not, body tie beside the "
+                    "NMOS or as a strip) and prints each number with the rule that set it, or "
+                    "writes it as a template (--out FILE, or --write for the chosen variant).")
     ap.add_argument("--variant", default=CHOSEN, help=f"one of {', '.join(VARIANTS)}")
     ap.add_argument("--tracks", type=int, default=None, help="force a height in tracks")
     ap.add_argument("--out", default=None, help="write the template here")
-    ap.add_argument("--write", action="store_true", help=f"write the chosen variant to {DEFAULT}")
+    ap.add_argument("--write", action="store_true",
+                    help=f"write the chosen variant ({CHOSEN}) to template/kw_template.toml")
     a = ap.parse_args(argv)
     if a.variant not in VARIANTS:
         print(f"error: variant {a.variant!r} is not one of {', '.join(VARIANTS)}", file=sys.stderr)
@@ -101,7 +98,7 @@ def main(argv=None):
     out = DEFAULT if a.write else a.out
     if out:
         os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
-        with open(out, "w") as f:
+        with open(out, "w", encoding="utf-8") as f:
             f.write(to_toml(data, a.variant))
         print(f"wrote {out}")
     else:

@@ -1,9 +1,3 @@
-"""Reads the cell template, template/kw_template.toml: the one place for the row's numbers.
-
-Every key is required; a missing key, a key of the wrong type, an unknown key or a value that breaks
-the row's own arithmetic (a band outside the cell, a height that is not a whole number of tracks) is
-refused with an error that names the key.
-"""
 import os
 import sys
 
@@ -85,6 +79,7 @@ def _type_ok(value, typ):
 
 
 def validate(data, path="template"):
+    """Every key of SCHEMA is required and no other is allowed; there are no defaults."""
     for sec, keys in SCHEMA.items():
         if sec not in data or not isinstance(data[sec], dict):
             raise TemplateError(f"{path}: section [{sec}] is missing")

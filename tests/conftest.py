@@ -1,4 +1,3 @@
-"""Shared fixtures: one build of the cells into a temporary folder for the whole pytest run."""
 import os
 import subprocess
 import sys
@@ -11,7 +10,7 @@ if ROOT not in sys.path:
 
 
 def run(args, **kw):
-    return subprocess.run(args, cwd=ROOT, capture_output=True, text=True, **kw)
+    return subprocess.run(args, cwd=ROOT, capture_output=True, text=True, encoding="utf-8", **kw)
 
 
 @pytest.fixture(scope="session")

@@ -1,24 +1,9 @@
-"""Writes a GDS of PCells from the library KW for the kit's DRC.
-
-    klayout -zz -r tests/pcell_script.py -rd out=FILE.gds [-rd case=ring_tap]
-    python3 tests/pcell_script.py --out FILE.gds [--case ring_tap]
-
-Cases (top cell TOP):
-  ring_tap  one kw_iso_ring of inner 4u x 3u with a kw_tap of kind iso in the middle of its hole
-  all       the ring_tap case, and apart from it each primitive with its defaults and a few variants;
-            the devices under DigiBnd when the template's rows carry it (they are sized for it).
-            A lone PMOS has no NWell tie beside it, so LU.a is expected on it.
-
-Then, for instance:
-  python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=FILE.gds --topcell=TOP \
-      --run_dir=DIR --no_density --mp=2
-
-Exits 1 if a PCell comes out empty (a refused parameter or a broken drawing).
-"""
 import argparse
 import os
 import sys
 
+# Values given by `klayout -rd NAME=VALUE` arrive as globals; keep them before any import below
+# reuses a name.
 _RD = {k: globals().get(k) for k in ("out", "case")}
 _RD = {k: v for k, v in _RD.items() if isinstance(v, str)}
 
@@ -41,7 +26,8 @@ TAP_ISO = {"kind": "iso", "length": "1u"}
 
 DEVICES = ("kw_iso_nmos", "kw_hv_pmos")
 
-# further cases of the 'all' set: (pcell, params), each placed alone, far from the others
+# further cases of the 'all' set: (pcell, params), each placed alone, far from the others.
+# A lone PMOS has no NWell tie beside it, so the kit's DRC reports LU.a on it.
 VARIANTS = [
     ("kw_iso_nmos", {}),
     ("kw_iso_nmos", {"l": "0.45u", "nf": "4", "ring": "full"}),
@@ -98,9 +84,21 @@ def make(case):
 
 
 def main(argv=None, out=None, case=None):
-    ap = argparse.ArgumentParser(prog="tests/pcell_script.py")
-    ap.add_argument("--out", default=out)
-    ap.add_argument("--case", default=case or "ring_tap")
+    ap = argparse.ArgumentParser(
+        prog="tests/pcell_script.py",
+        formatter_class=argparse.RawDescriptionHelpFormatter,
+        description="Writes a GDS of PCells from the library KW (top cell TOP) for the kit's DRC.\n"
+                    "Exits 1 if a PCell comes out empty (a refused parameter or a broken drawing).",
+        epilog="Under KLayout:\n"
+               "  klayout -zz -r tests/pcell_script.py -rd out=FILE.gds [-rd case=all]\n"
+               "Then, for instance:\n"
+               "  python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py "
+               "--path=FILE.gds --topcell=TOP --run_dir=DIR --no_density --mp=2")
+    ap.add_argument("--out", default=out, help="GDS file to write")
+    ap.add_argument("--case", default=case or "ring_tap",
+                    help="ring_tap (the default) is one kw_iso_ring of inner 4u x 3u with a kw_tap "
+                         "of kind iso in its hole. all adds each primitive with its defaults and a "
+                         "few variants, the devices under DigiBnd when the template's rows carry it.")
     a = ap.parse_args(argv)
     if not a.out:
         print("error: no output file given (-rd out=FILE.gds or --out FILE.gds)", file=sys.stderr)

@@ -1,10 +1,10 @@
-"""kw.build: builds every cell with its layers; bad input exits 1 naming it; nothing built is lost."""
 import os
 import shutil
 import subprocess
 import sys
 
 import klayout.db as db
+import pytest
 
 from conftest import ROOT, run
 from kw import cells
@@ -40,8 +40,8 @@ def test_bad_template_exits_1_and_keeps_the_built(tmp_path, built):
     shutil.copytree(built, out)
     before = {p.name: p.read_bytes() for p in out.iterdir()}
     bad = tmp_path / "t.toml"
-    bad.write_text(open(os.path.join(ROOT, "template", "kw_template.toml")).read()
-                   .replace("[ring]", "[rink]"))
+    bad.write_text(open(os.path.join(ROOT, "template", "kw_template.toml"), encoding="utf-8").read()
+                   .replace("[ring]", "[rink]"), encoding="utf-8")
     r = run([sys.executable, "-m", "kw.build", "--cells", "all", "--out", str(out), "--template", str(bad)])
     assert r.returncode == 1
     assert "[ring] is missing" in r.stderr
@@ -55,8 +55,8 @@ def test_bad_primitive_parameter_exits_1(tmp_path, built):
     shutil.copytree(built, out)
     before = {p.name: p.read_bytes() for p in out.iterdir()}
     bad = tmp_path / "t.toml"
-    bad.write_text(open(os.path.join(ROOT, "template", "kw_template.toml")).read()
-                   .replace("l_nmos = 0.6", "l_nmos = 0.44"))
+    bad.write_text(open(os.path.join(ROOT, "template", "kw_template.toml"), encoding="utf-8").read()
+                   .replace("l_nmos = 0.6", "l_nmos = 0.44"), encoding="utf-8")
     r = run([sys.executable, "-m", "kw.build", "--cells", "kw_inv_1", "--out", str(out), "--template", str(bad)])
     assert r.returncode == 1
     assert "parameter l = 0.44u is under the kit's minimum 0.45u" in r.stderr
@@ -78,6 +78,27 @@ def test_klayout_entry_builds(tmp_path):
     assert (tmp_path / "kw_tap_iso.gds").is_file()
 
 
+def c_locale():
+    """The environment without LANG and any LC_* but LC_ALL=C. Python turns on its UTF-8 mode by
+    itself in the C locale and KLayout's embedded Python does not, so PYTHONUTF8=0 makes python3
+    read and write as KLayout does."""
+    env = {k: v for k, v in os.environ.items() if k != "LANG" and not k.startswith("LC_")}
+    env.update(LC_ALL="C", PYTHONUTF8="0")
+    return env
+
+
+@pytest.mark.parametrize("command", [
+    ["klayout", "-zz", "-r", "kw/build.py", "-rd", "cells=all", "-rd", "out={out}"],
+    [sys.executable, "-m", "kw.build", "--cells", "all", "--out", "{out}"],
+], ids=["klayout", "python"])
+def test_build_in_the_c_locale(tmp_path, command):
+    assert shutil.which(command[0]) is not None, f"{command[0]} is not on PATH"
+    r = run([arg.format(out=tmp_path) for arg in command], env=c_locale(), errors="replace")
+    assert r.returncode == 0, r.stderr
+    for name in cells.ALL + ["batch_rows"]:
+        assert (tmp_path / f"{name}.gds").is_file(), name
+
+
 def test_missing_layers_found_in_an_empty_cell():
     """The build's layer check fails an empty cell: every expected layer is reported missing."""
     ly = db.Layout()
@@ -96,13 +117,13 @@ def test_schematic_lengths_are_the_templates():
 
 
 def test_garbled_schematic_line_refused(tmp_path, monkeypatch):
-    import pytest
     d = tmp_path / "kw_inv_1"
     d.mkdir()
-    (d / "kw_inv_1.spice").write_text(".subckt kw_inv_1 A Y VDD VSS VPW\nMN0 Y A VSS sg13_hv_nmos w=1u\n.ends\n")
+    (d / "kw_inv_1.spice").write_text(".subckt kw_inv_1 A Y VDD VSS VPW\nMN0 Y A VSS sg13_hv_nmos w=1u\n.ends\n",
+                                      encoding="utf-8")
     monkeypatch.setattr(cells, "CELLS_DIR", str(tmp_path))
     with pytest.raises(cells.CellError, match="schematic line not read"):
         cells.devices("kw_inv_1")
-    (d / "kw_inv_1.spice").write_text("MN0 Y A VSS VPW sg13_hv_nmos w=1u ng=1\n")
+    (d / "kw_inv_1.spice").write_text("MN0 Y A VSS VPW sg13_hv_nmos w=1u ng=1\n", encoding="utf-8")
     with pytest.raises(cells.CellError, match="no w and l"):
         cells.devices("kw_inv_1")

@@ -1,4 +1,3 @@
-"""kw.kit reads the kit's tables; a missing kit or rule is an error that names it."""
 import pytest
 
 from kw import kit
@@ -38,6 +37,6 @@ def test_missing_kit(monkeypatch):
 
 def test_garbled_rule_table(tmp_path):
     p = tmp_path / "r.json"
-    p.write_text("{not json")
+    p.write_text("{not json", encoding="utf-8")
     with pytest.raises(kit.KitError, match="cannot read"):
         kit.rules(str(p))

@@ -1,8 +1,3 @@
-"""Tests of kw/lef.py: the LEF abstracts read back against the GDS they came from.
-
-The GDS is built fresh into a temporary folder with `python3 -m kw.build --cells all --out DIR`;
-broken inputs are copies of it with one thing taken away or moved.
-"""
 import os
 import re
 import shutil
@@ -22,7 +17,7 @@ PY = sys.executable
 
 
 def run(*args):
-    return subprocess.run([PY, "-m", *args], cwd=ROOT, capture_output=True, text=True)
+    return subprocess.run([PY, "-m", *args], cwd=ROOT, capture_output=True, text=True, encoding="utf-8")
 
 
 @pytest.fixture(scope="module")
@@ -41,7 +36,7 @@ def lef_dir(gds_dir, tmp_path_factory):
     return str(out)
 
 
-# ---- a small LEF reader ----------------------------------------------------------------------
+# LEF READER
 
 RECT = re.compile(r"RECT\s+(-?[\d.]+)\s+(-?[\d.]+)\s+(-?[\d.]+)\s+(-?[\d.]+)\s*;")
 
@@ -62,7 +57,7 @@ def _rects_by_layer(body):
 
 
 def parse(path):
-    with open(path) as f:
+    with open(path, encoding="utf-8") as f:
         text = f.read()
     m = re.search(r"^MACRO\s+(\S+)\n(.*?)^END\s+\1\s*$", text, re.S | re.M)
     assert m, f"{path}: no MACRO ... END block"
@@ -121,7 +116,7 @@ def gds_labels(path, cell, metal):
     return list(db.Texts(ly.cell(cell).begin_shapes_rec(li)).each())
 
 
-# ---- the generated LEF -------------------------------------------------------------------------
+# GENERATED LEF
 
 @pytest.mark.parametrize("cell", cells.ALL)
 def test_size_equals_prboundary(gds_dir, lef_dir, cell):
@@ -195,7 +190,7 @@ def test_each_port_is_its_own_nets_pin_shape(gds_dir, lef_dir, cell):
 
 def test_site_lef(lef_dir):
     t = template.load()
-    with open(os.path.join(lef_dir, "kw_site.lef")) as f:
+    with open(os.path.join(lef_dir, "kw_site.lef"), encoding="utf-8") as f:
         text = f.read()
     m = re.search(r"^SITE kw_site\n(.*?)^END kw_site", text, re.S | re.M)
     assert m
@@ -208,14 +203,14 @@ def test_site_lef(lef_dir):
 def test_committed_lef_matches_the_sources(gds_dir, lef_dir):
     """lef/ in the tree is what the command gives from the present cell sources."""
     for name in cells.ALL + ["kw_site"]:
-        with open(os.path.join(ROOT, "lef", f"{name}.lef")) as f:
+        with open(os.path.join(ROOT, "lef", f"{name}.lef"), encoding="utf-8") as f:
             committed = f.read()
-        with open(os.path.join(lef_dir, f"{name}.lef")) as f:
+        with open(os.path.join(lef_dir, f"{name}.lef"), encoding="utf-8") as f:
             fresh = f.read()
         assert committed == fresh, f"lef/{name}.lef is stale: run python3 -m kw.lef"
 
 
-# ---- broken inputs, which must fail ------------------------------------------------------------
+# BROKEN INPUTS
 
 def broken_copy(gds_dir, tmp_path, cell, edit=None, remove=False):
     """A copy of the built GDS folder with cell's GDS edited (edit(layout, cell)) or removed."""
@@ -402,11 +397,11 @@ def test_failed_run_keeps_earlier_files(gds_dir, lef_dir, tmp_path):
     """One broken cell: no file is written or replaced, the good cells' neither."""
     out = tmp_path / "out"
     shutil.copytree(lef_dir, out)
-    before = {n: (out / n).read_text() for n in os.listdir(out)}
+    before = {n: (out / n).read_text(encoding="utf-8") for n in os.listdir(out)}
     gds = broken_copy(gds_dir, tmp_path, "kw_tap_iso", remove=True)
     r = run("kw.lef", "--gds", gds, "--out", str(out))
     assert r.returncode == 1 and "kw_tap_iso" in r.stderr
-    assert {n: (out / n).read_text() for n in os.listdir(out)} == before
+    assert {n: (out / n).read_text(encoding="utf-8") for n in os.listdir(out)} == before
 
 
 def test_named_cells_only(gds_dir, tmp_path):

@@ -1,9 +1,3 @@
-"""Tests of the PCell library KW: kw.pcells.check at and just past each limit, and the PCells.
-
-Run with `python3 -m pytest tests/test_pcells.py`. Needs PDK_ROOT (the kit's rule table and layer
-properties) and klayout.db. A test that fails for a real fault of the library is not deleted: it is
-listed in KNOWN_MISSES with its reason and marked xfail(strict=True), so that a fix shows up too.
-"""
 import os
 import shutil
 import subprocess
@@ -20,7 +14,8 @@ import klayout.db as db  # a missing KLayout module fails the tests, never skips
 from kw import kit  # noqa: E402
 from kw.pcells import ParamError, check  # noqa: E402
 
-# test name -> why it fails today (none at present)
+# A test that fails for a real fault of the library stays, listed here by name with the reason
+# (none at present). It runs as xfail(strict=True), so a fix shows up as a failure to clear.
 KNOWN_MISSES = {}
 
 
@@ -43,7 +38,7 @@ def refused(name, params, *words):
     return msg
 
 
-# --- check(): lengths --------------------------------------------------------------------------
+# CHECK OF LENGTHS
 
 def test_nmos_l_at_limit_accepted():
     assert check("kw_iso_nmos", {**NMOS, "l": "0.45u"})["l"] == pytest.approx(0.45)
@@ -104,7 +99,7 @@ def test_l_off_grid_refused():
     refused("kw_iso_nmos", {**NMOS, "l": "0.602u"}, "l", "grid")
 
 
-# --- check(): nf, ring, stack, names -----------------------------------------------------------
+# CHECK OF NF, RING, STACK AND NAMES
 
 def test_nf_zero_refused():
     refused("kw_iso_nmos", {**NMOS, "nf": "0"}, "nf", "0", "64")
@@ -159,7 +154,7 @@ def test_defaults_filled():
     assert (p["nf"], p["ring"], p["stack"]) == (1, "shared_both", "parallel")
 
 
-# --- check(): kw_tap and kw_iso_ring -----------------------------------------------------------
+# CHECK OF KW_TAP AND KW_ISO_RING
 
 def test_tap_kind_bogus_refused():
     refused("kw_tap", {"kind": "bogus", "length": "1u"}, "kind", "bogus", "nwell")
@@ -204,7 +199,7 @@ def test_ring_off_grid_refused():
     refused("kw_iso_ring", {"w": "4.001u", "h": "3u"}, "w", "grid")
 
 
-# --- the library -------------------------------------------------------------------------------
+# THE LIBRARY
 
 @pytest.fixture(scope="module")
 def lib():
@@ -297,7 +292,7 @@ def test_width_past_template_band_draws_nothing_and_logs(lib, capfd):
 
 def test_garbled_template_draws_nothing_and_logs(lib, capfd, monkeypatch, tmp_path):
     bad = tmp_path / "garbled.toml"
-    bad.write_text("[grid]\ntrack = \n")
+    bad.write_text("[grid]\ntrack = \n", encoding="utf-8")
     monkeypatch.setenv("KW_TEMPLATE", str(bad))
     c = lib.layout().create_cell("kw_tap", {"kind": "iso", "length": "1.235u"})
     assert c.bbox().empty()
@@ -340,7 +335,7 @@ def test_tap_kinds_layers(lib):
         assert (act.bbox().left, act.bbox().right) == (0, 2000)
 
 
-# --- kw_iso_ring -------------------------------------------------------------------------------
+# KW_ISO_RING
 
 @pytest.fixture(scope="module")
 def ring(lib):
@@ -404,7 +399,7 @@ def test_ring_tie_vdd_pin(ring):
     assert texts == ["VDD"]
 
 
-# --- the KLayout-run helper --------------------------------------------------------------------
+# KLAYOUT-RUN HELPER
 
 KLAYOUT = shutil.which("klayout")
 
@@ -413,7 +408,8 @@ def test_script_under_klayout(tmp_path):
     assert KLAYOUT is not None, "klayout is not on PATH"
     out = tmp_path / "ring_tap.gds"
     r = subprocess.run([KLAYOUT, "-zz", "-r", os.path.join(ROOT, "tests", "pcell_script.py"),
-                        "-rd", f"out={out}"], capture_output=True, text=True, cwd=ROOT)
+                        "-rd", f"out={out}"], capture_output=True, text=True, encoding="utf-8",
+                       errors="replace", cwd=ROOT)
     assert r.returncode == 0, r.stderr
     ly = db.Layout()
     ly.read(str(out))
@@ -425,13 +421,13 @@ def test_script_under_klayout(tmp_path):
 
 def test_script_without_output_fails():
     r = subprocess.run([sys.executable, os.path.join(ROOT, "tests", "pcell_script.py")],
-                       capture_output=True, text=True, cwd=ROOT)
+                       capture_output=True, text=True, encoding="utf-8", cwd=ROOT)
     assert r.returncode == 1 and "no output file" in r.stderr
 
 
 def test_script_unknown_case_fails(tmp_path):
     r = subprocess.run([sys.executable, os.path.join(ROOT, "tests", "pcell_script.py"),
                         "--out", str(tmp_path / "x.gds"), "--case", "bogus"],
-                       capture_output=True, text=True, cwd=ROOT)
+                       capture_output=True, text=True, encoding="utf-8", cwd=ROOT)
     assert r.returncode == 1 and "unknown case" in r.stderr
     assert not (tmp_path / "x.gds").exists()

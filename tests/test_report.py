@@ -1,4 +1,3 @@
-"""kw.report area: figures from the built cells and the kit's LEF; a missing input fails."""
 import sys
 
 import pytest
@@ -31,7 +30,7 @@ def test_missing_gds_fails(tmp_path):
 
 def test_garbled_kit_lef(tmp_path):
     p = tmp_path / "x.lef"
-    p.write_text("MACRO nothing\nEND nothing\n")
+    p.write_text("MACRO nothing\nEND nothing\n", encoding="utf-8")
     with pytest.raises(report.ReportError, match="no MACRO with a SIZE"):
         report.kit_sizes(str(p))
 

@@ -1,13 +1,3 @@
-"""The template study: the stack arithmetic of kw.stack, the sketch widths of kw.sketch, and the
-choice kw.study.CHOSEN (least area summed over the sketches of kw.sketch.CHOICE_SET among the variants
-that are clean in the kit's DRC).
-
-Widths and areas are computed here without KLayout's DRC (kw.sketch.plan); whether a variant is clean
-is read from reports/template_study.json, the committed copy of the summary that
-`python -m kw.sketch --out build/study` writes after running the kit's DRC on each variant's batch
-(CI runs the kit's DRC through signoff only, so the study's DRC is not run again here). Without that
-file, or with one that no longer matches the fresh widths, the choice test fails.
-"""
 import json
 import math
 import os
@@ -17,6 +7,9 @@ import pytest
 from kw import stack, study, template
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+# Whether a variant is clean in the kit's DRC is read from the committed summary of
+# `python -m kw.sketch`, because CI runs the kit's DRC through signoff only. The choice test fails
+# if the file is missing or no longer matches the widths computed here.
 SUMMARY = os.path.join(ROOT, "reports", "template_study.json")
 REF_N, REF_P = 0.6, 0.9  # reference device widths of kw.stack.derive
 
@@ -115,7 +108,7 @@ def test_chosen_is_least_area_among_drc_clean():
     if not os.path.isfile(SUMMARY):
         pytest.fail(f"{os.path.relpath(SUMMARY, ROOT)} is missing: run `python -m kw.sketch --out "
                     f"build/study` (it runs the kit's DRC on each variant's batch) first")
-    with open(SUMMARY) as f:
+    with open(SUMMARY, encoding="utf-8") as f:
         summary = json.load(f)
     assert not summary.get("overrides"), \
         f"{os.path.relpath(SUMMARY, ROOT)} comes from a diagnostic run (--set); rerun the study"

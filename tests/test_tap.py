@@ -25,7 +25,7 @@ def tap(built):
     return regions(built / f"{cells.TAP}.gds")
 
 
-# ---- ports and views ---------------------------------------------------------------------------
+# PORTS AND VIEWS
 
 def test_ports_are_the_rails_and_the_body():
     assert cells.module(cells.TAP).PINS == ["VDD", "VSS", "VPW"]
@@ -35,7 +35,7 @@ def test_ports_are_the_rails_and_the_body():
     assert sub.group(2).split() == ["VDD", "VSS", "VPW"]
 
 
-# ---- the tap's own p-well ----------------------------------------------------------------------
+# OWN P-WELL
 
 def test_own_pwell_is_isolated_and_tied_to_vpw(tap):
     ly, d = tap
@@ -79,7 +79,7 @@ def test_walls_lie_wholly_inside(tap):
         assert um(w.bbox().width()) == pytest.approx(t.ring.wall)
 
 
-# ---- the tap's width in the template study ----------------------------------------------------
+# WIDTH IN THE TEMPLATE STUDY
 
 def _side_limit():
     r = stack.rules_for(True)

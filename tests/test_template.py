@@ -1,4 +1,3 @@
-"""The template reader: the chosen file loads; a missing, garbled or wrong key is refused by name."""
 import os
 
 import pytest
@@ -9,13 +8,13 @@ GOOD = template.DEFAULT
 
 
 def text():
-    with open(GOOD) as f:
+    with open(GOOD, encoding="utf-8") as f:
         return f.read()
 
 
 def write(tmp_path, body):
     p = tmp_path / "t.toml"
-    p.write_text(body)
+    p.write_text(body, encoding="utf-8")
     return str(p)
 
 

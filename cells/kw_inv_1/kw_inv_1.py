@@ -1,8 +1,3 @@
-"""kw_inv_1: Y = !A. One hv NMOS in the shared isolated p-well (body VPW), one hv PMOS.
-
-Assembled from the primitives kw_iso_nmos (with its body tie beside it) and kw_hv_pmos; the
-template gives every height. Row cell: no side walls (ring shared_both).
-"""
 from kw import cells, geom, prims
 from kw.geom import snap
 

@@ -1,9 +1,3 @@
-"""kw_nand2_1: Y = !(A & B). Two hv NMOS in series in the shared isolated p-well (body VPW),
-two hv PMOS in parallel sharing the output diffusion.
-
-The NMOS stack's inner diffusion is spaced so that its gates line up with the PMOS gates (one
-poly column per input). Row cell: no side walls (ring shared_both).
-"""
 from kw import cells, geom, kit, prims
 from kw.geom import snap
 
@@ -16,7 +10,8 @@ def draw(d, t, width):
     ln, lp = t.devices.l_nmos, t.devices.l_pmos
     sizes = cells.devices("kw_nand2_1")  # device widths from the schematic
     WN, WP = sizes["MN0"][1], sizes["MP0"][1]
-    # PMOS gate pitch: gate plus a contacted diffusion; the NMOS series gap matches it
+    # PMOS gate pitch (gate plus a contacted diffusion); the NMOS series gap matches it so that
+    # each input is one poly column
     pitch = lp + geom.diff_shared()
     gap = snap(pitch - ln)
     n = prims.iso_nmos(d, t, 0.0, ln, WN, 2, ring="shared_both", stack="series", series_gap=gap)

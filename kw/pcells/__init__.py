@@ -1,10 +1,3 @@
-"""The PCell library KW: parameter checks, shared by the PCells, the cells and build.py.
-
-KLayout swallows an exception raised inside a PCell (the cell comes out empty and `klayout -zz`
-exits 0), so every caller checks parameters first with check(name, params), which refuses a bad
-value with a message naming the parameter, the value and the limit. The PCell classes themselves
-live in kw.pcells.library (they need KLayout's pya).
-"""
 import math
 import re
 
@@ -55,7 +48,10 @@ def limits(name):
 
 
 def check(name, params):
-    """Returns the parsed parameters, or raises ParamError naming parameter, value and limit."""
+    """Returns the parsed parameters, or raises ParamError naming parameter, value and limit.
+
+    Call it before placing a PCell. KLayout swallows an exception raised inside a PCell, so the
+    cell comes out empty and `klayout -zz` still exits 0."""
     if name not in PRIMITIVES:
         raise ParamError(f"unknown primitive {name!r}; primitives: {', '.join(PRIMITIVES)}")
     if not isinstance(params, dict):

@@ -1,20 +1,3 @@
-"""The PCell library KW: the four primitives as KLayout PCells (klayout.db PCellDeclarationHelper).
-
-    from kw.pcells.library import register
-    lib = register()
-    cell = lib.layout().create_cell("kw_iso_nmos", {"l": "0.45u", "nf": "4", "ring": "shared_left"})
-
-Every parameter is a string with a unit, as in the kit's own PCells ("0.6u", "450n"); a parameter
-left out takes its default. produce_impl first calls kw.pcells.check(name, params): KLayout swallows
-an exception raised inside a PCell, so a refused value is logged instead (to stderr, and to KLayout's
-Logger where there is one) with the message of the check, and the cell is left empty.
-
-The drawing is kw.prims's, the same functions the cells call, in the cell's coordinates (the VSS edge
-at y = 0 for the devices). On top of what kw.prims draws, a PCell adds what a primitive needs when it
-stands alone: ThickGateOx over every device and tie (every diffusion of the library is thick-oxide),
-and for kw_tap the Metal1 over its
-contacts and, for kind nwell, the NWell around the tie. kw_iso_ring is drawn by kw.pcells.ring.
-"""
 import importlib
 import sys
 
@@ -86,7 +69,11 @@ def _cover_tgo(d, enclosure):
 
 
 class _Primitive(db.PCellDeclarationHelper):
-    """One primitive: NAME, and PARAMS as (name, description with its unit, default, choices)."""
+    """One primitive: NAME, and PARAMS as (name, description with its unit, default, choices).
+
+    The drawing is kw.prims's, in a cell's coordinates, so a device lies at its template band above
+    the VSS edge (y = 0), not at the origin. A PCell adds what a primitive needs when it stands
+    alone (ThickGateOx over it, and for kw_tap the Metal1 and, for kind nwell, the NWell)."""
 
     NAME = None
 
@@ -116,7 +103,7 @@ class _Primitive(db.PCellDeclarationHelper):
             t = template.load()
             d = geom.Drawer(self.layout, self.cell)
             self.draw(d, t, p)
-        except Exception as e:  # noqa: BLE001 - KLayout would swallow it; log it and draw nothing
+        except Exception as e:  # noqa: BLE001 - KLayout would swallow it, so log it and draw nothing
             self.cell.clear_shapes()
             msg = str(e)
             if not msg.startswith(self.NAME):

@@ -1,31 +1,14 @@
-"""kw_iso_ring: a closed isolation ring around an inner rectangle, for blocks and row ends.
-
-Origin at the inner lower-left corner; the inner rectangle (the isolated p-well) is w x h um.
-
-- NWell walls of the template's ring.wall width (nmosi.d) on all four sides, one closed ring.
-- The bottom wall holds the N+ tie that ties the ring to VDD (Activ, contacts, Metal1 with a VDD
-  pin). An N+ tie in NWell must be enclosed by NWell by NW.e1, so that wall is widened outwards (away
-  from the inner rectangle) to the tie's width plus NW.e1 on each side.
-- nBuLay under the whole ring and the whole inside. Past the inner edge it reaches what nmosi.b
-  needs for the nearest iso-PWell Activ the kit allows inside (nmosi.c from the wall), and never less
-  than the wall.
-- ThickGateOx over all of it.
-
-The ring carries no DigiBnd (blocks never do) and takes the NWell rules outside DigiBnd (NW.e1),
-which hold inside DigiBnd too. Rule values come from kw.kit, the wall width and the tie width from
-the template.
-"""
 from kw import geom, kit
 from kw.geom import cont_row, snap
 
 
 def ring_rules(t):
-    """The numbers that size the ring, in um, each from the kit or the template."""
     wall = t.ring.wall                      # template: nmosi.d (ring at least 0.62 um, unbroken)
     e1 = kit.rule("NW_e1")                  # NWell enclosure of an N+ tie in ThickGateOx
     tie_w = t.body.tie_width                # template: one contact wide
     nmosi_b = kit.deck_value("nmosi.b")     # nBuLay enclosure of iso-PWell Activ
     nmosi_c = kit.deck_value("nmosi.c")     # NWell space to iso-PWell Activ (the nearest it may be)
+    # nBuLay past the inner edge: nmosi.b for an Activ as near the wall as nmosi.c allows
     ext = snap(max(wall, nmosi_b - nmosi_c), "up")
     # the tie's Activ: at least one contact, and at least Act.d in area
     act_min = max(geom.cont_size() + 2 * kit.rule("Cnt_c"),
@@ -49,7 +32,10 @@ def _metal_over(d, c0, c1, yc):
 
 def draw_ring(d, t, w, h):
     """Draws the ring into Drawer d around the inner rectangle (0, 0)-(w, h). Returns a dict with
-    the NWell outline ('outer'), the nBuLay box, the tie's Activ box and its Metal1 (the VDD pin)."""
+    the NWell outline ('outer'), the nBuLay box, the tie's Activ box and its Metal1 (the VDD pin).
+
+    The ring carries no DigiBnd (blocks never do), so it takes the NWell rules outside DigiBnd
+    (NW.e1), which hold inside DigiBnd too."""
     r = ring_rules(t)
     wall, e1, tie_w, ext, tw = r["wall"], r["e1"], r["tie_w"], r["ext"], r["tie_wall"]
     # the N+ tie in the bottom wall: as long as the wall allows, at least act_min, centred
