@@ -20,9 +20,26 @@ def um(v):
     return round(v * geom.DBU, 3)
 
 
-@pytest.fixture(scope="module")
-def tap(built):
-    return regions(built / f"{cells.TAP}.gds")
+def variant_template(variant):
+    data, _ = study.data_for(variant)
+    template.validate(data, variant)
+    return template.Template(data, f"variant {variant}")
+
+
+@pytest.fixture(scope="module", params=list(study.VARIANTS))
+def tap(request):
+    # the tap of every template the study can choose, the committed one among them
+    t = variant_template(request.param)
+    ly = db.Layout()
+    ly.dbu = geom.DBU
+    cell = cells.draw_cell(ly, cells.TAP, t)
+    return ly, geom.Drawer(ly, cell), t
+
+
+def test_built_tap_is_the_committed_templates(built):
+    ly, d = regions(built / f"{cells.TAP}.gds")
+    t = template.load()
+    assert um(d.region("prBoundary").bbox().width()) == pytest.approx(t.width(t.tap.sites))
 
 
 # PORTS AND VIEWS
@@ -38,8 +55,7 @@ def test_ports_are_the_rails_and_the_body():
 # OWN P-WELL
 
 def test_own_pwell_is_isolated_and_tied_to_vpw(tap):
-    ly, d = tap
-    t = template.load()
+    ly, d, t = tap
     box = d.region("prBoundary")
     pwell = (box - d.region("NWell")) & d.region("nBuLay")
     inner = [p for p in pwell.each() if not (db.Region(p) & d.region("Activ")).is_empty()]
@@ -66,8 +82,7 @@ def test_own_pwell_is_isolated_and_tied_to_vpw(tap):
 
 
 def test_walls_lie_wholly_inside(tap):
-    _, d = tap
-    t = template.load()
+    _, d, t = tap
     box = d.region("prBoundary").bbox()
     between = db.Region(db.Box(box.left, geom.to_dbu(t.ring.wall / 2), box.right,
                                geom.to_dbu(t.bands.nwell_bottom)))

@@ -19,10 +19,13 @@ def draw(d, t, width):
     prims.side_wall(d, t, inset, inset + wall)
     prims.side_wall(d, t, width - inset - wall, width - inset)
 
-    # P+ tie in the tap's own p-well, to VPW on the body track
+    # P+ tie in the tap's own p-well, to VPW on the body track; with a strip template the track
+    # lies below the NMOS band, so the tie reaches down to it
     xc = snap(width / 2)
     hw = t.body.tie_width / 2
-    prims.draw_body_tie(d, t, xc - hw, xc + hw, t.bands.nmos_bottom, t.bands.nmos_top)
+    y0 = min(t.bands.nmos_bottom, t.body.track_y - hw)
+    y1 = max(t.bands.nmos_top, t.body.track_y + hw)
+    prims.draw_body_tie(d, t, xc - hw, xc + hw, y0, y1)
     prims.vpw_pin(d, t, xc)
 
     # N+ ring tie under the VDD rail, short of the sides by TGO.a and NW.e1 because nothing covers
