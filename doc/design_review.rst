@@ -122,7 +122,7 @@ says "later" and names the rows of the pending list (signoff/pending) that hold 
      - * Area report (``python -m kw.report area``, commit e0b12be). kw_inv_1 5 sites (9.07 um2),
          kw_nand2_1 7 sites (12.70 um2). A cell with its own walls would be 2.02 um wider. The
          batch's shared-ring pair saves 29.03 um2 against the same cells in two runs of their own.
-         With the repaired tap of 7 sites (commit 8a1ce9f) the pair saves 25.40 um2.
+         With the repaired tap of 7 sites (area report at commit 0da0ba5) the pair saves 25.40 um2.
        * Template study (``python -m kw.sketch --out build/study``, 2026-12-19). Sketches of five row
          cells on four templates, each batch clean in the kit's DRC. The tie beside the NMOS is
          chosen on the five sketches (3.5 % less than the strip), while the architecture's
@@ -200,6 +200,10 @@ says "later" and names the rows of the pending list (signoff/pending) that hold 
          devices and 3 ports (VDD, VSS, VPW) with the port order of the LEF.
        * The kit's ``run_drc.py --no_density`` on build/gds/batch_rows.gds built at commit
          8a1ce9f (2026-12-20 00:43 UTC) reports no marker in any of its 862 rule categories.
+       * The template study's sketch batches hold the tap of each variant's template. On
+         2026-12-20 the run at 00:48 UTC found M1.d twice in the tap in each strip variant, its via
+         to VPW below its tie. With the tie reaching the body track (commit 0da0ba5) the run at
+         00:54 UTC is clean in all four variants.
        * The substrate tie at the block's edge is later (brief:block:substrate_tie, kw:routed).
    * - DR-21 to DR-24. Further faults of the tapless proposal.
      - moot

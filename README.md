@@ -44,6 +44,20 @@ and is never edited here.
 | `signoff/` | `kw.toml` (cells, views), `kw.limits.toml` (locked), `pending` |
 | `doc/` | the template study (`template.md`) and the design review table (`design_review.rst`), which gives each finding's severity, fix and the test or run that covers it |
 
+## Commands
+
+Each prints its options with `--help`.
+
+| command | what it does |
+|---|---|
+| `python -m kw.build --cells all [--out DIR] [--template FILE]` | the build outside KLayout; under KLayout, `-rd out=DIR` and `-rd template=FILE` do the same |
+| `python -m kw.lef [--gds DIR] [--out DIR] [CELL ...]` | LEF views from the built GDS (default into `lef/`) and the site `kw_site` |
+| `python -m kw.report area [--gds DIR] [--out FILE]` | the area report (default `reports/area.md`) |
+| `python -m kw.study [--variant V] [--out FILE \| --write]` | the template study's arithmetic; `--write` writes `template/kw_template.toml` |
+| `python -m kw.sketch --out build/study [--no-drc]` | the template study's sketch batches through the kit's DRC (`make study`, about 4 minutes) |
+
+`KW_TEMPLATE=FILE` makes the build, the LEF writer and the PCells use another template.
+
 ## Using the PCells in a KLayout script
 
     from kw.pcells.library import register

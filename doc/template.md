@@ -25,11 +25,10 @@ as well, and the area summed over all five is recorded beside it.
 
 ## The method
 
-Run on 2026-12-19 (22:23 to 22:26 UTC), with kw/prims.py at commit dcb75be, kw/stack.py and
-cells/kw_tap_iso/kw_tap_iso.py at 1255598 (ring.nbulay_bottom from the lowest iso-PWell Activ, the
-strip itself in the strip variants; the tap's nBuLay band across the window at least NBL.a high and
-its N+ tie stopping max(TGO.a, NW.e1 or its DigiBnd value) short of its sides), and kw/sketch.py as
-it stands beside this text:
+Last run on 2026-12-20 (00:54 to 00:58 UTC), with kw/prims.py, kw/stack.py and kw/sketch.py at
+commit 17a1e7b and cells/kw_tap_iso/kw_tap_iso.py at 0da0ba5 (the tap with an isolated p-well of its
+own, tied to VPW, and its N+ tie stopping max(TGO.a, NW.e1 or its DigiBnd value) short of its
+sides):
 
     python -m kw.sketch --out build/study
 
@@ -50,7 +49,7 @@ For each variant this:
    among the clean ones), and its committed copy reports/template_study.json (only a whole run with
    the DRC writes it).
 
-The whole run, four DRC runs included, took 213 s. `--no-drc` leaves the DRC out (widths and areas only).
+The whole run, four DRC runs included, took 204 s. `--no-drc` leaves the DRC out (widths and areas only).
 
 **What a sketch holds.** What sets a cell's size: Activ, GatPoly with its contact at the template's
 gate_y, source and drain contacts with their Metal1, the body tie, the N+ tie under the VDD rail, and
@@ -95,7 +94,11 @@ pSD.c1 + pSD.d to the N+ Activ: 0.695 um), else devices.edge_n (Act.b / 2); the 
 
 Figures from `python -m kw.sketch --out build/study` (2026-12-19, run at 22:23 to 22:26 UTC and
 again, with kw.sketch.CHOICE_SET set to all five sketches, at 22:27 to 22:30 UTC: the same sites,
-areas and DRC results; the second run wrote reports/template_study.json). Area = sites x 0.48 um x
+areas and DRC results). After the repair of kw_tap_iso the study was run twice more on 2026-12-20.
+The run at 00:48 to 00:52 UTC found M1.d twice in kw_tap_iso in each strip variant, because the
+tap's via to VPW sat on the strip's body track, below its tie. With the tie reaching the track (commit
+0da0ba5) the run at 00:54 to 00:58 UTC gave the same sites and areas as before (the tap is in no
+sum) and no kit DRC marker in any variant. That run wrote reports/template_study.json. Area = sites x 0.48 um x
 height. "three named" is the sum over kw_inv_1, kw_nand2_1 and kw_xor2_1, the cells the architecture
 names for the choice; "all five" adds kw_inv_4 and kw_buf_2.
 
@@ -166,8 +169,7 @@ Kit DRC markers: none.
 An earlier run of this study (2026-12-19, three sketches) found nmosi.b in the dig-strip sketches and
 NBL.a and NW.e1 in kw_tap_iso. They came from ring.nbulay_bottom, which kw/stack.py then took from the
 NMOS band even where the strip is the lowest iso-PWell Activ, and from the tap's window band and N+
-tie; with kw/stack.py and kw_tap_iso at 1255598 (under "The method") the kit's DRC reports none in
-any variant.
+tie. With kw/stack.py and kw_tap_iso at 1255598 the kit's DRC reported none in any variant.
 
 ### Summary
 
@@ -209,7 +211,7 @@ architecture's list), dig-beside is 3.02 um2 (3.5 %) smaller. The strip saves th
 width in every cell and costs 0.84 um (two tracks) of height, so it wins only in cells narrower than
 about 3.25 um before rounding to sites: kw_inv_1 and kw_nand2_1 are, kw_xor2_1, kw_inv_4 and kw_buf_2
 are not, and neither are the row cells still to come (kw_srlatch, kw_dly8, the flip-flops of the
-link), nor kw_tap_iso (eight sites either way, 9 against 11 tracks). The template is the row of every
+link), nor kw_tap_iso (seven sites either way, 9 against 11 tracks). The template is the row of every
 cell, so it is chosen on the five sketches: kw.sketch.CHOICE_SET holds all five, and
 tests/test_stack.py holds kw.study.CHOSEN to the least-area clean variant over that set. The
 three-cell sums of the architecture's criterion stay in the tables above; by that criterion alone
@@ -255,7 +257,7 @@ The other keys, as `kw.study.data_for` sets them:
 | body.track_layer | Metal2 | the architecture (the cell, body pin on its own Metal2 track) |
 | tap.cell, tap.policy | kw_tap_iso, ends | the architecture's tap policy |
 | tap.wall_inset | 0.31 | the larger of max(NW.d1.dig 0.31, nmosi.c 0.39, NW.f1.digibnd 0.24) - Act.b / 2 = 0.285 (a neighbour's Activ keeps its space to the tap's wall) and NW.b / 2 = 0.31 (two taps side by side keep NW.b between their walls) |
-| tap.sites | 8 | `kw.study.tap_sites`: two nBuLay columns, each max(wall_inset + ring.wall 0.93, NBL.a 1.0, nmosi.b - Act.b / 2 1.135), and the window between them, max(NBL.b 1.5, tie 0.30 + 2 NBL.f 1.3): 3.77 um, whole sites 8 (3.84 um) |
+| tap.sites | 7 | `kw.study.tap_sites`: on each side the wall inset, the wall and the space from it to the tie's Activ, max(wall_inset + ring.wall + max(NW.d1.dig 0.31, nmosi.c 0.39, NW.f1.digibnd 0.24), nmosi.b 1.24) = 1.32, and the P+ tie 0.30 between them: 2.94 um, whole sites 7 (3.36 um) |
 
 The rules' sections in the layout rules: NW 5.1, NBL 5.3, Act 5.5, TGO 5.7, Gat 5.8, pSD 5.10,
 Cnt 5.14; the DigiBnd values 8.1; nmosi.b, nmosi.c and nmosi.d are the isolated NMOS rules.
