@@ -27,7 +27,9 @@ says "later" and names the rows of the pending list (signoff/pending) that hold 
          commit 8a1ce9f).
        * The kit's KLayout LVS (``run_lvs.py --run_mode=deep``) reports "netlists match" for
          kw_inv_1 and kw_nand2_1. It extracts no circuit from kw_tap_iso, which has no device, and
-         reports a mismatch against the empty subcircuit. It was not run on the repaired tap.
+         reports a mismatch against the empty subcircuit. On the repaired tap (commit b283db3,
+         2026-12-20 01:03 UTC) it again writes an empty extracted netlist and reports the same
+         mismatch.
        * klayout-pex 0.6.12 (``kpex extract --pdk ihp-sg13g2 --2.5D --schematic CELL.spice``, in a
          Python 3.12 venv) of kw_inv_1 and kw_nand2_1. Its LVS step matches each schematic, the NMOS
          bodies on VPW and the PMOS bodies on VDD, with no extra port. Its wiring capacitance is
