@@ -22,10 +22,8 @@ def rows_pair(layout, top, run, tap, t, x, y):
     """Two rows sharing VDD: the lower one upright at y, the upper one flipped, each
     tap + run + tap. The upper row holds the run reversed, so that every cell meets a different
     neighbour across the shared rail. Returns the width used."""
-    widths = {c.name: round(c.bbox().width() * layout.dbu, 3) for c in run + [tap]}
     # prBoundary width, not the bbox (shapes may stick out of the cell)
-    for c in run + [tap]:
-        widths[c.name] = boundary_width(layout, c)
+    widths = {c.name: boundary_width(layout, c) for c in run + [tap]}
     h = t.height
     x_end = row(top, [tap] + run + [tap], x, y, widths)
     row(top, [tap] + list(reversed(run)) + [tap], x, y + 2 * h, widths, flip=True)

@@ -4,7 +4,7 @@ from kw.geom import cont_column, cont_row, finger_row, snap
 RINGS = ("full", "shared_left", "shared_right", "shared_both")
 
 
-def _gate_list(l, nf, stack, series_gap=None):
+def _gate_list(l, nf, stack):
     """(l, contacted_after) for nf fingers; a series stack leaves the inner diffusions uncontacted."""
     return [(l, stack != "series") for _ in range(nf)]
 

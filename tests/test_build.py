@@ -1,6 +1,5 @@
 import os
 import shutil
-import subprocess
 import sys
 
 import klayout.db as db
