@@ -13,9 +13,7 @@ def wall_room(t):
     """Width a side wall takes from a primitive's extent: the wall and the space from it to the
     nearest iso-PWell Activ (nmosi.c, NW.d1 or NW.d1.dig, NW.f1 by the template's DigiBnd choice)."""
     from kw import stack
-    r = stack.rules_for(t.cell.digibnd)
-    gap = max(r["nw_d"][0], r["nmosi_c"][0], r["nw_f"][0])
-    return t.ring.wall, gap
+    return t.ring.wall, stack.wall_gap(t.cell.digibnd)
 
 
 def tie_beside_room(t):

@@ -90,8 +90,7 @@ def write_area(gds_dir, out):
     rows = area(gds_dir, t)
     a, b, shared, apart, saved = pair_saving(rows, t)
     from kw import stack
-    r = stack.rules_for(t.cell.digibnd)
-    walls = 2 * (t.ring.wall + max(r["nw_d"][0], r["nmosi_c"][0], r["nw_f"][0]))
+    walls = 2 * (t.ring.wall + stack.wall_gap(t.cell.digibnd))
     width_of = {row[0]: row[2] for row in rows}
     lines = [
         "# Cell area",

@@ -42,6 +42,13 @@ def rules_for(digibnd):
     return r
 
 
+def wall_gap(digibnd):
+    """Space from a ring wall to the nearest iso-PWell Activ: NW.d1, nmosi.c and NW.f1, with the
+    DigiBnd values where the template carries DigiBnd."""
+    r = rules_for(digibnd)
+    return max(r["nw_d"][0], r["nmosi_c"][0], r["nw_f"][0])
+
+
 def _mx(*pairs):
     """Largest of (value, why) pairs; ties name every rule that binds."""
     top = max(v for v, _ in pairs)

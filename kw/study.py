@@ -26,10 +26,9 @@ def data_for(variant, tracks=None):
     s = stack.derive(dig, tie, tracks)
     v = {k: val for k, (val, _) in s.items()}
     from kw import kit
-    # The tap: walls inset from its sides so that a neighbour's Activ keeps its space to the wall.
-    r = stack.rules_for(dig)
-    # ... and at least half of NW.b, so that two taps side by side keep their walls NW.b apart.
-    inset = round(max(max(r["nw_d"][0], r["nmosi_c"][0], r["nw_f"][0]) - kit.rule("Act_b") / 2,
+    # tap walls inset so that a neighbour's Activ keeps its space to the wall, and by at least
+    # half of NW.b so that two taps side by side keep their walls NW.b apart
+    inset = round(max(stack.wall_gap(dig) - kit.rule("Act_b") / 2,
                       kit.rule("NW_b") / 2), 3)
     data = {
         "grid": {"track": stack.TRACK, "site": stack.SITE},
@@ -58,8 +57,7 @@ def tap_sites(dig, inset, wall):
     # each side: the inset wall, then the space from it to the tie's Activ; the tie also keeps
     # nmosi.b from the tap's side, where the nBuLay ends at a row end
     r = stack.rules_for(dig)
-    gap = max(r["nw_d"][0], r["nmosi_c"][0], r["nw_f"][0])
-    side = max(inset + wall + gap, r["nmosi_b"][0])
+    side = max(inset + wall + stack.wall_gap(dig), r["nmosi_b"][0])
     return int(math.ceil((2 * side + r["cnt"][0]) / stack.SITE - 1e-9))
 
 

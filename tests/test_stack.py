@@ -159,3 +159,12 @@ def test_least_clean_leaves_out_dirty_and_unjudged():
     assert sketch.least(v, "s", True) == "clean"
     assert sketch.least(v, "s", False) == "dirty"
     assert sketch.least({"dirty": v["dirty"]}, "s", True) is None
+
+
+def test_wall_gap_takes_the_binding_rule_either_way():
+    # with DigiBnd nmosi.c binds, without it the NWell rules do
+    from kw import kit
+    assert stack.wall_gap(True) == kit.deck_value("nmosi.c")
+    assert stack.wall_gap(True) > kit.deck_value("NW.d1.dig")
+    assert stack.wall_gap(False) == max(kit.rule("NW_d1"), kit.rule("NW_f1"))
+    assert stack.wall_gap(False) > kit.deck_value("nmosi.c")

@@ -98,7 +98,7 @@ def test_walls_lie_wholly_inside(tap):
 
 def _side_limit():
     r = stack.rules_for(True)
-    gap = max(r["nw_d"][0], r["nmosi_c"][0], r["nw_f"][0])
+    gap = stack.wall_gap(True)
     wall = r["wall"][0]
     # widest inset that still fits seven sites: 2 (inset + wall + gap) + tie = 7 sites
     return round((7 * stack.SITE - r["cnt"][0]) / 2 - wall - gap, 3), wall
