@@ -1,3 +1,5 @@
+import math
+
 from kw import geom, kit, pcells
 from kw.geom import cont_column, cont_row, finger_row, snap
 
@@ -91,6 +93,40 @@ def gate_pad(t, xc):
     h = max(a, snap(kit.rule("M1_d") / w, "up"))
     gy = t.bands.gate_y
     return xc - w / 2, gy - h / 2, xc + w / 2, gy + h / 2
+
+
+def grid_x(t, x, side):
+    """The pin grid's x at or left of x (side 'left') or at or right of it ('right')."""
+    g, o = t.pins.x_grid, t.pins.x_offset
+    k = (x - o) / g
+    k = math.floor(k + 1e-9) if side == "left" else math.ceil(k - 1e-9)
+    return round(o + k * g, 6)
+
+
+def via_landing(xc, yc):
+    """Metal1 room for a Via1 centred at (xc, yc): V1.c at its sides, V1.c1 at its ends (along y).
+    Returns (x0, y0, x1, y1)."""
+    a = kit.rule("V1_a") / 2
+    hx, hy = a + kit.rule("V1_c"), a + kit.rule("V1_c1")
+    return xc - hx, yc - hy, xc + hx, yc + hy
+
+
+def gate_pin(d, t, net, xc):
+    """The pin on a gate contact's pad, reaching left over the pin grid's x far enough for a Via1."""
+    pad = gate_pad(t, xc)
+    land = via_landing(grid_x(t, xc, "left"), (pad[1] + pad[3]) / 2)
+    d.pin("Metal1", net, min(pad[0], land[0]), pad[1], pad[2], pad[3])
+    return pad
+
+
+def strap_tab(d, t, net, x_strap, y_above):
+    """A pin tab on the left of a vertical strap centred at x_strap: room for a Via1 on the pin
+    grid's x at or left of the strap, its bottom y_above."""
+    a = geom.cont_size() / 2
+    xg = grid_x(t, x_strap, "left")
+    land = via_landing(xg, 0)
+    yc = y_above - land[1]
+    d.pin("Metal1", net, land[0], y_above, x_strap + a, yc + land[3])
 
 
 def gate_contact(d, t, xc):

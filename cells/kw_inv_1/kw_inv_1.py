@@ -1,4 +1,4 @@
-from kw import cells, geom, prims
+from kw import cells, geom, kit, prims
 from kw.geom import snap
 
 SITES = 5
@@ -24,8 +24,9 @@ def draw(d, t, width):
     a = geom.cont_size() / 2
     xd_n, xd_p = n["diff"][1], p["diff"][1]
     d.pin("Metal1", "Y", min(xd_n, xd_p) - a, n["m1"][1][0], max(xd_n, xd_p) + a, p["m1"][1][1])
-    # input on the gate contact's pad
-    d.pin("Metal1", "A", *prims.gate_pad(t, xg))
+    # input on the gate contact's pad; each pin holds a Via1 on the pin grid
+    pad = prims.gate_pin(d, t, "A", xg)
+    prims.strap_tab(d, t, "Y", (xd_n + xd_p) / 2, pad[3] + kit.rule("M1_b"))
     # body: the tie beside the NMOS, to VPW on Metal2
     prims.vpw_pin(d, t, n["tie_x"])
     prims.ntie(d, t, 0.0, width)

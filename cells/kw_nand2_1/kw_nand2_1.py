@@ -35,7 +35,9 @@ def draw(d, t, width):
     prims.strap(d, "Y", xm, yj0, p["m1"][1][1])
     d.pin("Metal1", "Y", xm - a, yj0, xd + a, yj1)
     prims.strap(d, "Y", xd, n["m1"][2][0], yj1)
-    d.pin("Metal1", "A", *pad_a)
-    d.pin("Metal1", "B", *pad_b)
+    # each pin holds a Via1 on the pin grid
+    prims.gate_pin(d, t, "A", xa)
+    prims.gate_pin(d, t, "B", xb)
+    prims.strap_tab(d, t, "Y", xm, pad_a[3] + kit.rule("M1_b"))
     prims.vpw_pin(d, t, n["tie_x"])
     prims.ntie(d, t, 0.0, width)
