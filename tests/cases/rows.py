@@ -1,0 +1,100 @@
+from common import cells, db, drawn, geom, layer_index, template, tie, write
+
+from kw import batch
+
+SHIFT_UP = 0.005  # the VPW pin's shift off its track
+BLOCK_SITES = 10  # the stand-in macro's width
+BLOCK_PIN = 0.5  # side of its square VPW pin
+
+
+def _shift(layout, cell, keys, dy):
+    t = db.Trans(0, geom.to_dbu(dy))
+    for key in keys:
+        cell.shapes(layer_index(layout, key)).transform(t)
+
+
+def _pair(layout, cell_map, run, path, t):
+    """run between two kw_tap_iso, in two flipped rows sharing VDD."""
+    top = layout.create_cell("rows")
+    batch.rows_pair(layout, top, [cell_map[n] for n in run], cell_map[cells.TAP], t, 0.0, 0.0)
+    return write(layout, path)
+
+
+def inverter_row(path, change=None):
+    """kw_inv_1 between taps in two flipped rows, the inverter first changed by change(layout, cell)."""
+    t = template.load()
+    layout, cell_map = drawn(["kw_inv_1", cells.TAP], t)
+    if change:
+        change(layout, cell_map["kw_inv_1"])
+    return _pair(layout, cell_map, ["kw_inv_1"], path, t)
+
+
+def vpw_pin_up(layout, cell):
+    """The VPW pin's Metal2, its pin shape and label moved up off the body track."""
+    _shift(layout, cell, ("Metal2", "Metal2.pin", "Metal2.text"), SHIFT_UP)
+
+
+def vpw_label_on_metal1(layout, cell):
+    """The VPW label moved from Metal2.text to Metal1.text, where it stands."""
+    metal2 = cell.shapes(layer_index(layout, "Metal2.text"))
+    texts = [s.text for s in metal2.each() if s.is_text()]
+    assert "VPW" in [x.string for x in texts], "kw_inv_1 has no VPW label on Metal2.text"
+    metal2.clear()
+    for x in texts:
+        target = "Metal1.text" if x.string == "VPW" else "Metal2.text"
+        cell.shapes(layer_index(layout, target)).insert(x)
+
+
+def vpw_to_vss(layout, cell):
+    """A Metal1 strap from the body tie's Metal1 column (under the VPW via) down to the VSS rail."""
+    vias = db.Region(cell.shapes(layer_index(layout, "Via1")))
+    assert vias.count() == 1, "kw_inv_1 should hold exactly one Via1, on its body tie"
+    centre = vias.bbox().center()
+    half = geom.to_dbu(geom.cont_size() / 2)
+    strap = db.Box(centre.x - half, 0, centre.x + half, centre.y)
+    cell.shapes(layer_index(layout, "Metal1")).insert(strap)
+
+
+def row_end(path):
+    """Tap against tap at a row end: tap, tap, kw_inv_1, kw_nand2_1, tap (and its mirror above)."""
+    t = template.load()
+    layout, cell_map = drawn(cells.ALL, t)
+    return _pair(layout, cell_map, [cells.TAP] + cells.ROW_CELLS, path, t)
+
+
+def block(layout, t):
+    """A stand-in macro two rows high: its own full ring tied to VDD and its own p-well tied to VPW
+    on Metal2, the ring's NWell flush with its outline."""
+    cell = layout.create_cell("block")
+    d = geom.Drawer(layout, cell)
+    width, height, wall = t.width(BLOCK_SITES), 2 * t.height, t.ring.wall
+    d.box("prBoundary", 0, 0, width, height)
+    d.box("nBuLay", 0, 0, width, height)
+    d.box("NWell", 0, 0, wall, height)
+    d.box("NWell", width - wall, 0, width, height)
+    d.box("NWell", 0, 0, width, wall)
+    d.box("NWell", 0, height - wall, width, height)
+    tie(d, width / 2, wall / 2, "VDD", p_plus=False)
+
+    # P+ tie up to a VPW pin on Metal2
+    xc, yc = width / 2, height / 2
+    tie(d, xc, yc, None, p_plus=True)
+    geom.via1(d, xc, yc)
+    half = BLOCK_PIN / 2
+    d.pin("Metal2", "VPW", xc - half, yc - half, xc + half, yc + half)
+    cells.merge(layout, cell)
+    return cell
+
+
+def macro_edge(path):
+    """A row pair cut by the block: each run ends in a kw_tap_iso against the block's edge."""
+    t = template.load()
+    layout, cell_map = drawn(cells.ALL, t)
+    top = layout.create_cell("rows")
+    tap = cell_map[cells.TAP]
+    run = [cell_map[n] for n in cells.ROW_CELLS]
+    x = batch.rows_pair(layout, top, run, tap, t, 0.0, 0.0)
+    macro = block(layout, t)
+    batch.place(top, macro, x, 0.0)
+    batch.rows_pair(layout, top, run, tap, t, x + t.width(BLOCK_SITES), 0.0)
+    return write(layout, path)

@@ -1,0 +1,63 @@
+from common import cells, geom, new_layout, template, tie, write
+
+WELL_X, WELL_Y = 2.0, 1.5  # inside of one p-well
+TOP_WALL = 1.0  # wide enough for the ring's N+ tie
+BLOCK_SITES = 10  # width of the layout without a well
+
+
+def iso_wells(path, bodies, wall, shared=None, gap=None):
+    """One ring holding a p-well for each name in bodies, side by side. The outer walls are `wall`
+    wide and the walls between wells `shared` wide. With `gap`, the NWell of each wall between
+    wells is cut across its middle by a gap that many um tall. Every well has a P+ tie labelled
+    with its body name, the ring an N+ tie labelled VDD."""
+    shared = wall if shared is None else shared
+    layout = new_layout()
+    cell = layout.create_cell("iso_wells")
+    d = geom.Drawer(layout, cell)
+    n = len(bodies)
+    width = 2 * wall + n * WELL_X + (n - 1) * shared
+    height = wall + WELL_Y + TOP_WALL
+    d.box("nBuLay", 0, 0, width, height)
+
+    # RING
+    d.box("NWell", 0, 0, wall, height)
+    d.box("NWell", width - wall, 0, width, height)
+    d.box("NWell", 0, 0, width, wall)
+    d.box("NWell", 0, wall + WELL_Y, width, height)
+    y_mid = wall + WELL_Y / 2
+    x = wall
+    for _ in range(n - 1):
+        x += WELL_X
+        if gap:
+            d.box("NWell", x, wall, x + shared, y_mid - gap / 2)
+            d.box("NWell", x, y_mid + gap / 2, x + shared, wall + WELL_Y)
+        else:
+            d.box("NWell", x, wall, x + shared, wall + WELL_Y)
+        x += shared
+    tie(d, width / 2, wall + WELL_Y + TOP_WALL / 2, "VDD", p_plus=False)
+
+    # WELLS
+    x = wall
+    for name in bodies:
+        if name is not None:
+            tie(d, x + WELL_X / 2, y_mid, name, p_plus=True)
+        else:
+            d.box("Activ", x + WELL_X / 2 - 0.2, y_mid - 0.2, x + WELL_X / 2 + 0.2, y_mid + 0.2)
+        x += WELL_X + shared
+    cells.merge(layout, cell)
+    return write(layout, path)
+
+
+def no_well(path):
+    """Rails and an NWell band, but no p-region over nBuLay that holds Activ."""
+    t = template.load()
+    layout = new_layout()
+    cell = layout.create_cell("no_well")
+    d = geom.Drawer(layout, cell)
+    width = t.width(BLOCK_SITES)
+    d.box("NWell", 0, t.bands.nwell_bottom, width, t.bands.nwell_top)
+    tie(d, width / 2, t.height, "VDD", p_plus=False)
+    r = t.rails.width / 2
+    d.box(t.rails.layer, 0, -r, width, r)
+    d.label(f"{t.rails.layer}.text", "VSS", width / 2, 0)
+    return write(layout, path)
