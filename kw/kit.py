@@ -60,10 +60,11 @@ def layers(path=None):
     return out
 
 
-def layer(name):
-    table = layers()
+def layer(name, path=None):
+    table = layers(path)
     if name not in table:
-        raise KitError(f"layer {name} is not in the kit's layer properties")
+        where = f"the layer map {path}" if path else "the kit's layer properties"
+        raise KitError(f"layer {name} is not in {where}")
     return table[name]
 
 

@@ -1,7 +1,6 @@
 import argparse
 import concurrent.futures
 import datetime
-import glob
 import json
 import math
 import os
@@ -10,7 +9,7 @@ import sys
 
 import klayout.db as db
 
-from kw import batch, cells, geom, kit, prims, stack, study, template
+from kw import batch, cells, geom, kit, kit_drc, prims, stack, study, template
 from kw.geom import cont_column, cont_row, snap
 
 # Gates left to right, and the joint between two neighbours: "c" a contacted diffusion, "s" an
@@ -206,21 +205,6 @@ def build_batch(t, path):
     return plans
 
 
-def drc_command(gds, run_dir):
-    script = os.path.join(kit.klayout_tech(), "drc", "run_drc.py")
-    return [sys.executable, script, f"--path={gds}", "--topcell=batch", f"--run_dir={run_dir}",
-            "--no_density", f"--mp={DRC_MP}"]
-
-
-def _marker_box(item):
-    for v in item.each_value():
-        for test, get in (("is_edge_pair", "edge_pair"), ("is_polygon", "polygon"), ("is_box", "box"),
-                          ("is_edge", "edge"), ("is_path", "path")):
-            if getattr(v, test)():
-                return getattr(v, get)().bbox()
-    return None
-
-
 def placements(gds):
     """(cell name, prBoundary box in um) of every instance in the batch's top cell."""
     ly = db.Layout()
@@ -236,45 +220,29 @@ def placements(gds):
 
 
 def read_markers(run_dir, gds=None):
-    """Markers per rule, and per rule and cell, from the run's results database (the merged
-    *_full.lyrdb when the kit's script split the run). A marker that the deck reports in the top
-    cell is given to the cells whose outline holds its centre. Raises if there is no database."""
-    import klayout.rdb as rdb
-    files = sorted(glob.glob(os.path.join(run_dir, "*_full.lyrdb"))) or \
-        sorted(glob.glob(os.path.join(run_dir, "*.lyrdb")))
-    if not files:
-        raise RuntimeError(f"the kit's DRC wrote no results database in {run_dir}")
+    """Markers per rule, and per rule and cell, from the run's results (kw.kit_drc.markers). A
+    marker that the deck reports in the top cell is given to the cells whose outline holds its
+    centre. Raises if there is no database."""
+    found = kit_drc.markers(run_dir)
     where = placements(gds) if gds else []
     counts, by_cell = {}, {}
-    for f in files:
-        r = rdb.ReportDatabase("drc")
-        r.load(f)
-        for item in r.each_item():
-            name = r.category_by_id(item.category_id()).name()
-            counts[name] = counts.get(name, 0) + 1
-            cell = r.cell_by_id(item.cell_id()).name().split(":")[0]
-            if cell == "batch":
-                b = _marker_box(item)
-                if b is not None:
-                    c = b.center()
-                    hit = sorted({n for n, box in where if box.enlarged(0.001, 0.001).contains(c)})
-                    cell = "/".join(hit) or "batch"
-            key = f"{name} in {cell}"
-            by_cell[key] = by_cell.get(key, 0) + 1
+    for name, cell, b in found:
+        counts[name] = counts.get(name, 0) + 1
+        cell = cell.split(":")[0]
+        if cell == "batch" and b is not None:
+            c = b.center()
+            hit = sorted({n for n, box in where if box.enlarged(0.001, 0.001).contains(c)})
+            cell = "/".join(hit) or "batch"
+        key = f"{name} in {cell}"
+        by_cell[key] = by_cell.get(key, 0) + 1
     return dict(sorted(counts.items())), dict(sorted(by_cell.items()))
 
 
 def run_drc(variant, gds, run_dir):
-    os.makedirs(run_dir, exist_ok=True)
-    for f in glob.glob(os.path.join(run_dir, "*.lyrdb")):
-        os.remove(f)
-    cmd = drc_command(gds, run_dir)
-    with open(os.path.join(run_dir, "run_drc.out"), "w", encoding="utf-8") as log:
-        proc = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT)
+    returncode, log = kit_drc.run(gds, "batch", run_dir, DRC_MP)
     markers, by_cell = read_markers(run_dir, gds)
-    if proc.returncode != 0 and not markers:
-        raise RuntimeError(f"{variant}: the kit's DRC exited {proc.returncode} with no markers; "
-                           f"see {os.path.join(run_dir, 'run_drc.out')}")
+    if returncode != 0 and not markers:
+        raise RuntimeError(f"{variant}: the kit's DRC exited {returncode} with no markers; see {log}")
     return markers, by_cell
 
 
