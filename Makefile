@@ -2,10 +2,16 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 CELLS ?= all
 
-.PHONY: cells lef area views pytest signoff test study build/lef
+.PHONY: cells check mutants lef area views pytest signoff test study build/lef
 
 cells:
 	$(KLAYOUT) -zz -r kw/build.py -rd cells=$(CELLS)
+
+check: cells
+	$(PYTHON) -m kw.check build
+
+mutants: cells build/lef
+	signoff run signoff/kw.toml --only faults
 
 lef: cells
 	$(PYTHON) -m kw.lef
@@ -30,6 +36,7 @@ signoff: cells build/lef
 test: cells build/lef
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
+	$(PYTHON) -m kw.check build --skip-kit-drc || status=1; \
 	signoff run signoff/kw.toml || status=1; \
 	echo "== signoff/pending (what is not yet met) =="; cat signoff/pending; \
 	exit $$status

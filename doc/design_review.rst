@@ -30,6 +30,9 @@ says "later" and names the rows of the pending list (signoff/pending) that hold 
          reports a mismatch against the empty subcircuit. On the repaired tap (commit b283db3,
          2026-12-20 01:03 UTC) it again writes an empty extracted netlist and reports the same
          mismatch.
+         ``python -m kw.check`` now runs it on every cell in CI. For the device-less tap it records
+         the kit's verdict as "not judged" and a port check stands in (each port of the subcircuit
+         on one net of its own, tests/test_check.py).
        * klayout-pex 0.6.12 (``kpex extract --pdk ihp-sg13g2 --2.5D --schematic CELL.spice``, in a
          Python 3.12 venv) of kw_inv_1 and kw_nand2_1. Its LVS step matches each schematic, the NMOS
          bodies on VPW and the PMOS bodies on VDD, with no extra port. Its wiring capacitance is
@@ -45,7 +48,9 @@ says "later" and names the rows of the pending list (signoff/pending) that hold 
          with every row cell between two kw_tap_iso in two flipped rows. No marker in any of the 862
          rule categories of its results database.
        * signoff's drc places each row cell between taps itself and passes the three cells.
-       * The own decks are later (brief:decks:own).
+       * The own decks iso_ring.drc and body_pin.drc run on the batches only and template.drc on
+         each cell (``python -m kw.check``). tests/test_decks.py holds the clean case, the built
+         batches batch_rows and batch_bodies, clean in both decks.
    * - DR-3. The demonstrator (one link lane) uses neither kw_inv_4 nor kw_buf_2, so signoff's
        routed check fails.
      - high
@@ -77,24 +82,43 @@ says "later" and names the rows of the pending list (signoff/pending) that hold 
      - medium
      - iso_ring.drc traces each p-well through its P+ ties to body labels. Two body nets or none
        fails.
-     - Later (brief:decks:own, brief:fault:ring_gap_bodies). The abutted pair with a 0.1 um gap must
-       fail and without it must pass, and the planted gap goes in such a wall.
+     - Pass.
+
+       * tests/test_decks.py: two wells on VPW and VPW_B with a 0.1 um gap in the NWell of the wall
+         between them fail KW.body.a, and without the gap pass every rule of iso_ring.drc. A well
+         tied only to VSS and a well without a tie fail KW.body.a too.
+       * Planted fault ring_gap_bodies (a gap one wall width tall in kw_tap_iso's right wall, which
+         in the batch batch_bodies parts the tap's own well on VPW from a run on VPW_B): caught by
+         ``python -m kw.check build --skip-kit-drc`` with KW.body.a in signoff's faults check. The
+         kit's ``run_drc.py --no_density`` on the same build reports no marker (run on 2026-12-20,
+         outside CI).
    * - DR-7. Row ends and rows cut by a macro were left open in the routed block (NW.a, nmosi.d,
        nmosi.b).
      - high
      - kw_tap_iso, with both walls wholly inside it, is the end cap (``tapcell -endcap_master``) and
        the tap.
      - Partly. kw_tap_iso is the end cap, with both walls inside it and its outer side needing
-       nothing beyond it. It exists and abuts (abutment of tap against tap passes). The row end and
-       the macro edge in the own decks' tests are later (brief:decks:own), and so is the row end in
-       a routed block (kw:routed).
+       nothing beyond it. It exists and abuts (abutment of tap against tap passes).
+
+       * tests/test_decks.py: a row end with tap against tap (kw_tap_iso, kw_tap_iso, cells,
+         kw_tap_iso in two flipped rows) and a macro edge (rows cut by a block with its own ring,
+         the runs closed by kw_tap_iso against its edge) are clean in iso_ring.drc and body_pin.drc.
+       * Planted fault ring_gap_tap (a gap one wall width tall in the tap's left wall): caught by
+         kw.check with KW.ring.c (the tap's well reaches the nBuLay's edge at every row's left end)
+         in signoff's faults check, while the kit's DRC of the same build reports no marker.
+       * The row end in a routed block is later (kw:routed), and so is the case tap, kw_fill_1, tap
+         (brief:cell:kw_fill_1).
    * - DR-8. Two planted faults were not caught as planned.
      - medium
      - The Table 3 fault patches schematic and layout alike and its build remakes kw_icmp3, in two
        entries (spec:table3_b_at_1, spec:table3_th_b). The VPW/VSS swap is caught by signoff's lvs
        (port order), and its build does not regenerate the LEF.
-     - Later (brief:fault:table3_b_at_1, brief:fault:table3_th_b,
-       brief:fault:icmp3_vpw_vss_swap). ``signoff run --only faults`` shows each caught.
+     - Partly. signoff's faults check (``make mutants``) catches the four entries planted so far.
+       The body pin merged onto the VSS rail (tests/faults/body_on_vss.patch) is caught by signoff's
+       lvs ("the ports VSS and VPW are shorted") and by kw.check (KW.pin.b), and the two ring gaps
+       by kw.check (KW.ring.c, KW.body.a). The Table 3 fault and the VPW/VSS swap come with
+       kw_icmp3 (brief:fault:table3_b_at_1, brief:fault:table3_th_b,
+       brief:fault:icmp3_vpw_vss_swap).
    * - DR-9. Cells were sized by rules that do not bind, with gate lengths not rated for 3.3 V.
      - high
      - The sizing rules of kauri-wells: architecture, section "The cell". 3.3 V gates at
@@ -111,12 +135,16 @@ says "later" and names the rows of the pending list (signoff/pending) that hold 
      - medium
      - ``kw.pcells.check`` runs before drawing. build.py checks every written cell's layers and
        exits 1. kw.check fails a missing or incomplete report.
-     - Pass for the build and the PCells.
+     - Pass.
 
        * tests/test_build.py: unknown cell, no cells, bad template and bad parameter each exit 1,
          files already built are kept, and an empty cell fails the layer check.
        * tests/test_pcells.py: a PCell given bad values draws nothing and logs the message.
-       * An empty report failing kw.check is later (brief:decks:own).
+       * tests/test_check.py: a missing, garbled or empty report, a report lacking one section, a
+         deck that stops on an error, a kit DRC run without results or with a rule table dropped,
+         and a kit LVS run with no verdict each fail kw.check. tests/test_decks.py: each deck
+         refuses a missing or unreadable GDS, a missing layer map, a garbled template and a
+         layout with nothing to judge, and writes no report then.
    * - DR-11. Side walls in every cell nearly doubled the area.
      - low
      - Row cells draw no side walls, and a run shares one ring closed by kw_tap_iso. Only a cell with
@@ -168,8 +196,9 @@ says "later" and names the rows of the pending list (signoff/pending) that hold 
      - medium
      - The deck judges p-regions over nBuLay that hold Activ, and fails one that reaches the
        nBuLay's edge (kauri-wells: architecture, section "Own Ruby decks").
-     - Later (brief:decks:own, brief:cell:kw_fill_1). Row end, tap against tap and tap, kw_fill_1,
-       tap clean in the deck's tests.
+     - Partly. tests/test_decks.py: the row end and tap against tap are clean in iso_ring.drc, and a
+       well reaching the nBuLay's edge fails KW.ring.c (the ring_gap_tap fault). The case tap,
+       kw_fill_1, tap comes with kw_fill_1 (brief:cell:kw_fill_1).
    * - DR-18. The isteer delay's hand check could not catch a factor of 2.
      - medium
      - Time from the switch gate's crossing and compare that with the node term at the decoder
@@ -221,6 +250,9 @@ says "later" and names the rows of the pending list (signoff/pending) that hold 
      - The link bench runs at ratios 0.85, 1 and 1.3 at both corners with zero errors, and D0 is
        sized from the worst skew found.
      - Later (brief:link:ref_ratio_skew, kw:spec:link_errors).
+
+Runs named "kw.check" here are ``python -m kw.check build`` on 2026-12-20 at the commit that added
+the own decks, with the kit's DRC (both batches without a marker) and with ``--skip-kit-drc`` in CI.
 
 The review grades DR-15 to DR-20 itself. The other rows are graded by what the case breaks: high
 where sign-off or the silicon fails, medium where a check could miss a fault, and low otherwise.

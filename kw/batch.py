@@ -60,3 +60,28 @@ def make(layout, name, row_cells, tap, t):
         w = rows_pair(layout, top, [a], tap, t, 0.0, y + pitch)
         rows_pair(layout, top, [b], tap, t, w + 6.0, y + pitch)
     return top
+
+
+def relabelled(layout, cell, old, new):
+    """A copy of cell whose labels old read new (a run on a body net of its own)."""
+    copy = layout.create_cell(f"{cell.name}__{new}")
+    copy.copy_tree(cell)
+    for li in layout.layer_indexes():
+        for s in copy.shapes(li).each():
+            if s.is_text() and s.text_string == old:
+                s.text_string = new
+    return copy
+
+
+def bodies(layout, name, row_cells, tap, t, body="VPW", other="VPW_B"):
+    """Two runs on different body nets in one row: tap, the row cells, tap, the same cells with
+    their body pins named `other`, tap; in two flipped rows. Each tap's right wall then parts a
+    p-well on `body` (the tap's own) from one on `other`."""
+    top = layout.create_cell(name)
+    run_b = [relabelled(layout, c, body, other) for c in row_cells]
+    widths = {c.name: boundary_width(layout, c) for c in row_cells + run_b + [tap]}
+    h = t.height
+    cells = [tap] + row_cells + [tap] + run_b + [tap]
+    row(top, cells, 0.0, 0.0, widths)
+    row(top, cells, 0.0, 2 * h, widths, flip=True)
+    return top

@@ -61,6 +61,10 @@ def build(names, out_dir, tpl_path=None):
         row = [drawn[n] for n in cells.ROW_CELLS]
         batch.make(ly, "batch_rows", row, drawn[cells.TAP], t)
         ly.write(st.add(os.path.join(out_dir, "batch_rows.gds")))
+        ly = new_layout()
+        drawn = {n: cells.draw_cell(ly, n, t) for n in cells.ALL}
+        batch.bodies(ly, "batch_bodies", [drawn[n] for n in cells.ROW_CELLS], drawn[cells.TAP], t)
+        ly.write(st.add(os.path.join(out_dir, "batch_bodies.gds")))
     for path in st.paths:
         print(f"wrote {os.path.relpath(path, ROOT)}")
 
@@ -68,7 +72,8 @@ def build(names, out_dir, tpl_path=None):
 def main(argv=None, cells_arg=None):
     ap = argparse.ArgumentParser(
         prog="python -m kw.build",
-        description="Builds the cells into OUT/CELL.gds and the DRC batch OUT/batch_rows.gds. "
+        description="Builds the cells into OUT/CELL.gds and the DRC batches OUT/batch_rows.gds and "
+                    "OUT/batch_bodies.gds (two runs on different body nets). "
                     "Nothing in OUT is replaced unless every cell passes.",
         epilog="Under KLayout: klayout -zz -r kw/build.py -rd cells=all [-rd out=DIR] "
                "[-rd template=FILE]")

@@ -1,0 +1,113 @@
+# Own rules
+
+The kit's decks check the layers but not what makes these cells what they are: every NMOS sits in an
+isolated p-well, closed by a ring of NWell over nBuLay, tied to a body net of its own that never
+meets the rails. Three KLayout decks in `rules/` check that, beside the kit's DRC and LVS:
+
+- `iso_ring.drc` and `body_pin.drc` run on the DRC batches (build/gds/batch_*.gds) and will run on
+  the block's GDS. A lone row cell is never judged by them, because its ring closes only with its
+  neighbours (design review, DR-2).
+- `template.drc` runs on each cell's own GDS.
+
+`python -m kw.check build` runs them with the kit's DRC and LVS and writes every report to
+build/check (see the README's "Commands"). A deck can also be run alone:
+
+    klayout -b -r rules/iso_ring.drc -rd input=build/gds/batch_rows.gds -rd report=iso_ring.lyrdb
+
+| option | default |
+|---|---|
+| `input` | required: the GDS |
+| `report` | required: the report database to write |
+| `topcell` | the GDS's top cell |
+| `layers` | the kit's layer properties (`$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp`) |
+| `template` | template/kw_template.toml |
+| `rules` (template.drc) | the kit's rule table (`sg13g2_tech_default.json` of its DRC decks) |
+| `supply` (iso_ring.drc) | VDD |
+| `body`, `rails` (body_pin.drc, template.drc) | VPW, and VDD,VSS |
+
+Layer numbers come from the kit's layer properties by the kit's names (NWell.drawing, Metal2.text),
+and every geometry number from the template, so no number is typed twice. Each deck writes one
+category per rule, present even when it holds no marker; kw.check fails a report that lacks one. A
+deck stops with an error, and writes no report, when an input is missing or cannot be read, and when
+the layout holds nothing for it to judge (no isolated p-well, no VPW label, no prBoundary), so that
+a wrong layer map cannot pass quietly.
+
+## iso_ring.drc
+
+An isolated p-well is a region over nBuLay and outside NWell that holds Activ. Slivers of that
+region without Activ (outside a kw_tap_iso's inset walls at a row end, between two abutted taps) are
+not wells and are not judged (design review, DR-17).
+
+| rule | checks | why |
+|---|---|---|
+| KW.ring.a | every isolated p-well is enclosed by NWell AND nBuLay at least ring.wall (0.62 um) wide, and two wells lie at least that far apart | nmosi.d asks for 0.62 um of ring. A thinner wall, or one with a gap, lets the well reach the substrate or another well |
+| KW.ring.b | every NWell polygon that rings a p-well reaches a VDD label through an N+ tie | a floating ring does not isolate |
+| KW.ring.c | no isolated p-well reaches the edge of its nBuLay | an open ring (a row end without its tap) |
+| KW.body.a | each isolated p-well, traced through its P+ ties, contacts, Metal1 to Metal5 and vias, reaches exactly one net, and that net is not a rail (VDD, VSS) | a gap between two wells of different body nets shorts them, a well without a tie floats, and a well tied only to a rail has no body pin (design review, DR-6) |
+
+The trace joins the labels of each net as KLayout's netlist extraction does (texts on MetalN.text).
+Two labels of one name on separate wires count as one body net, so the VPW pins of all cells of a
+run, which the block joins by a Metal3 strap, do not fail KW.body.a.
+
+A gap in a wall between two wells of the same body net merges them into one well. That is not an
+isolation fault, and KW.ring.a does not flag it when what remains around the merged well is still a
+full wall.
+
+## body_pin.drc
+
+| rule | checks | why |
+|---|---|---|
+| KW.pin.a | in each row cell (its prBoundary one template height tall), every VPW label lies on Metal2.text, in a Metal2.pin shape centred on body.track_y in the cell's own coordinates | the block wires VPW with one Metal3 strap per row on that track |
+| KW.pin.b | no net carries a VPW label (or VPW_x, a body net of its own) and a VDD or VSS label | the body pin merged onto a rail defeats the isolated well |
+
+KW.pin.b looks at nets, so it catches a VPW shape touching or overlapping a shape of VDD or VSS on
+the same layer, or joined to one through a via. Shapes on different layers that only overlap do not
+connect and are not flagged.
+
+## template.drc
+
+| rule | checks | why |
+|---|---|---|
+| KW.tpl.a | the prBoundary is one box at the origin, cell.height_tracks x grid.track high and a whole number of grid.site wide | cells must land on the rows' sites |
+| KW.tpl.b | VSS and VDD rails on rails.layer, rails.width wide, centred on the lower and upper edges over the whole width and labelled; no other metal of that layer leaves the outline | abutted cells share their rails |
+| KW.tpl.c | each signal pin (pins.layer, label other than VDD, VSS, VPW) holds a Via1 with its Metal1 enclosure (V1.c at two sides, V1.c1 at the ends, along x or along y) centred on an x of the pin grid (pins.x_offset + k x pins.x_grid) | the router reaches a pin on its grid |
+| KW.tpl.d | at both sides of the cell, NWell, pSD, nBuLay, ThickGateOx, DigiBnd (when the template has it) and the rail layer are exactly the template's bands | abutted cells continue each other's frame. kw_tap_iso (tap.cell) carries no pSD band |
+
+KW.tpl.d compares a strip one database unit wide at each side of the outline with the bands, so a
+band moved by one grid step fails.
+
+## kw.check
+
+`python -m kw.check build` runs every step on a thread pool and writes each step's reports in a
+folder of its own under build/check, emptied first, so that no report of an earlier run is read:
+
+| step | input | passes when |
+|---|---|---|
+| kit_drc | each DRC batch | the kit's `run_drc.py --no_density` writes its results and they hold no marker (left out with `--skip-kit-drc`) |
+| kit_lvs | each cell | the kit's `run_lvs.py --run_mode=deep` reports that the netlists match |
+| port_check | each cell without devices | each port of the schematic's subcircuit names one net of the layout, and no net carries two |
+| iso_ring, body_pin | each DRC batch | the report holds every rule of the deck and no marker |
+| template | each cell | as above |
+
+The kit's LVS extracts no circuit from a cell without devices (kw_tap_iso) and reports a mismatch
+against its empty subcircuit, so it cannot judge such a cell. It is still run, its verdict is shown
+in the summary as "not judged", and the port check stands in for it. signoff's lvs judges the same
+ports with its own extraction.
+
+Each failure is printed as `FAIL STEP INPUT RULE: DETAIL`, and the last line is `kw.check: PASS` or
+`kw.check: FAIL (N failures)`. A missing tool, input or report, a deck that stops on an error, and a
+kit script that drops a rule table all fail.
+
+## Planted faults
+
+signoff's faults check applies each patch of tests/faults to a copy of the project, runs the build
+it names and expects a check to fail there that passes on the clean copy (`make mutants` runs them
+alone). The kit's DRC (`run_drc.py --no_density`) was run once on both batches of each gap fault's
+build (2026-12-20, outside CI) and reported no marker, so the own deck is what catches them.
+
+| fault | patch | caught by |
+|---|---|---|
+| ring_gap_tap | a gap one wall width tall in the NWell of kw_tap_iso's left wall | kw.check: KW.ring.c (and KW.ring.a) at every row's left end |
+| ring_gap_bodies | the same gap in the tap's right wall, which in batch_bodies parts the tap's own well (VPW) from a run on VPW_B | kw.check: KW.body.a in batch_bodies |
+| body_on_vss_deck | kw_inv_1's body tie column run down onto the VSS rail in Metal1 | kw.check: KW.pin.b (and KW.body.a) |
+| body_on_vss_lvs | the same patch | signoff's lvs |
