@@ -251,8 +251,8 @@ says "later" and names the rows of the pending list (signoff/pending) that hold 
        sized from the worst skew found.
      - Later (brief:link:ref_ratio_skew, kw:spec:link_errors).
 
-Runs named "kw.check" here are ``python -m kw.check build`` on 2026-12-20 at the commit that added
-the own decks, with the kit's DRC (both batches without a marker) and with ``--skip-kit-drc`` in CI.
+Runs named "kw.check" here are ``python -m kw.check build`` on 2026-12-20, on the tree of commit
+f6aed9b, with the kit's DRC (both batches without a marker), and with ``--skip-kit-drc`` in CI.
 
 The review grades DR-15 to DR-20 itself. The other rows are graded by what the case breaks: high
 where sign-off or the silicon fails, medium where a check could miss a fault, and low otherwise.
