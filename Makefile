@@ -33,10 +33,14 @@ build/lef: cells
 signoff: cells build/lef
 	signoff run signoff/kw.toml
 
+# each part's time goes to build/test_times.txt, which .ci/run prints with its stage times
 test: cells build/lef
-	@status=0; \
-	$(PYTHON) -m pytest -q tests || status=1; \
-	$(PYTHON) -m kw.check build --skip-kit-drc || status=1; \
-	signoff run signoff/kw.toml || status=1; \
+	@status=0; : > build/test_times.txt; \
+	t=$$(date +%s); $(PYTHON) -m pytest -q tests || status=1; \
+	echo "pytest $$(( $$(date +%s) - t )) s" >> build/test_times.txt; \
+	t=$$(date +%s); $(PYTHON) -m kw.check build --skip-kit-drc || status=1; \
+	echo "kw.check --skip-kit-drc $$(( $$(date +%s) - t )) s" >> build/test_times.txt; \
+	t=$$(date +%s); signoff run signoff/kw.toml || status=1; \
+	echo "signoff run $$(( $$(date +%s) - t )) s" >> build/test_times.txt; \
 	echo "== signoff/pending (what is not yet met) =="; cat signoff/pending; \
 	exit $$status
