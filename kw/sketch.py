@@ -240,6 +240,9 @@ def read_markers(run_dir, gds=None):
 
 def run_drc(variant, gds, run_dir):
     returncode, log = kit_drc.run(gds, "batch", run_dir, DRC_MP)
+    lost = kit_drc.dropped(log)
+    if lost:
+        raise RuntimeError(f"{variant}: a rule table is missing from the kit's DRC results ({lost[0]})")
     markers, by_cell = read_markers(run_dir, gds)
     if returncode != 0 and not markers:
         raise RuntimeError(f"{variant}: the kit's DRC exited {returncode} with no markers; see {log}")

@@ -59,7 +59,7 @@ thin.forget
 
 log("Executing rule KW.ring.b")
 untied = polygon_layer
-nwell.interacting(wells.sized(0.001)).data.each do |poly|
+nwell.interacting(wells.sized(1.dbu)).data.each do |poly|
   names = kw_names(l2n, nwell, poly)
   next if names.include?(supply)
   puts "KW.ring.b: ring at #{kw_um(kw_inside_point(poly), dbu)} reaches #{names.empty? ? 'no label' : names.join(', ')}"
@@ -68,7 +68,7 @@ end
 untied.output("KW.ring.b", "KW.ring.b : Isolation ring without an N+ tie to #{supply}")
 
 log("Executing rule KW.ring.c")
-open_wells = wells.interacting(wells.sized(0.001) - nbulay)
+open_wells = wells.interacting(wells.sized(1.dbu) - nbulay)
 open_wells.output("KW.ring.c", "KW.ring.c : Isolated p-well reaching the edge of its nBuLay (open ring)")
 
 log("Executing rule KW.body.a")

@@ -339,6 +339,14 @@ def test_sketch_reads_markers_through_kit_drc(tmp_path):
     assert counts == {"M1.b": 2} and by_cell == {"M1.b in batch": 2}
 
 
+def test_sketch_refuses_a_dropped_table(stub_drc):
+    src, state, run_dir = stub_drc
+    state["log"] = "ERROR | metal1 generated an exception: Command returned non-zero exit status 1."
+    write_report(src / "batch_rows_batch_rows_full.lyrdb", ["Act.a"])
+    with pytest.raises(RuntimeError, match="metal1 generated an exception"):
+        sketch.run_drc("dig-beside", "unused.gds", str(run_dir))
+
+
 # BAD INPUTS AND MISSING TOOLS
 
 def test_unreadable_batch_named(tmp_path):

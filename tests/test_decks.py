@@ -64,6 +64,9 @@ DRAWINGS = {
     "bodies_gap": lambda p: wells.iso_wells(p, ["VPW", "VPW_B"], WALL, gap=0.1),
     "well_on_vss": lambda p: wells.iso_wells(p, ["VSS"], WALL),
     "well_untied": lambda p: wells.iso_wells(p, [None], WALL),
+    "ring_untied": lambda p: wells.iso_wells(p, ["VPW"], WALL, ring_net=None),
+    "ring_on_vss": lambda p: wells.iso_wells(p, ["VPW"], WALL, ring_net="VSS"),
+    "ring_open": lambda p: wells.iso_wells(p, ["VPW"], WALL, open_left=True),
 
     # body pin
     "inv_row": lambda p: rows.inverter_row(p),
@@ -81,6 +84,8 @@ DRAWINGS = {
     "wider": lambda p: outline.cell_gds(p, outline.wider),
     "vss_narrower": lambda p: outline.cell_gds(p, outline.vss_narrower),
     "vdd_wider": lambda p: outline.cell_gds(p, outline.vdd_wider),
+    "vss_unlabelled": lambda p: outline.cell_gds(p, outline.vss_unlabelled),
+    "metal_out_of_outline": lambda p: outline.cell_gds(p, outline.metal_out_of_outline),
     "pin_short": lambda p: outline.cell_gds(p, outline.pin_end(outline.STEP)),
     "pin_long": lambda p: outline.cell_gds(p, outline.pin_end(-outline.STEP)),
 }
@@ -97,6 +102,9 @@ RUNS = [
     ("iso_ring", "bodies_gap", ("KW.body.a",)),
     ("iso_ring", "well_on_vss", ("KW.body.a",)),
     ("iso_ring", "well_untied", ("KW.body.a",)),
+    ("iso_ring", "ring_untied", ("KW.ring.b",)),
+    ("iso_ring", "ring_on_vss", ("KW.ring.b",)),
+    ("iso_ring", "ring_open", ("KW.ring.a", "KW.ring.c")),
     ("iso_ring", "inv_row", ()),
     ("body_pin", "inv_row", ()),
     ("body_pin", "pin_up", ("KW.pin.a",)),
@@ -112,6 +120,8 @@ RUNS = [
     ("template", "wider", ("KW.tpl.a",)),
     ("template", "vss_narrower", ("KW.tpl.b", "KW.tpl.d")),  # the rail is one of tpl.d's bands too
     ("template", "vdd_wider", ("KW.tpl.b", "KW.tpl.d")),
+    ("template", "vss_unlabelled", ("KW.tpl.b",)),
+    ("template", "metal_out_of_outline", ("KW.tpl.b",)),
     ("template", "pin_short", ("KW.tpl.c",)),
     ("template", "pin_long", ()),
 ] + [("template", band, ("KW.tpl.d",)) for band in BANDS]

@@ -72,6 +72,21 @@ def vdd_wider(layout, cell, t):
     _edit(layout, cell, t.rails.layer, add=(0, top, w, top + RAIL_STEP))
 
 
+def vss_unlabelled(layout, cell, t):
+    """The VSS rail's label removed (the rail's metal stays)."""
+    shapes = cell.shapes(layer_index(layout, f"{t.rails.layer}.text"))
+    for s in list(shapes.each()):
+        if s.is_text() and s.text_string == "VSS":
+            shapes.erase(s)
+
+
+def metal_out_of_outline(layout, cell, t):
+    """A Metal1 stub leaving the cell through its upper edge, away from the cell's sides."""
+    w = _width(layout, cell, t)
+    top = t.height + t.rails.width / 2
+    _edit(layout, cell, t.rails.layer, add=(w / 2 - 0.1, top - 0.1, w / 2 + 0.1, top + 0.2))
+
+
 # PIN GRID
 
 def pin_box(layout, cell, t, net):

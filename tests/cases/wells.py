@@ -5,11 +5,13 @@ TOP_WALL = 1.0  # wide enough for the ring's N+ tie
 BLOCK_SITES = 10  # width of the layout without a well
 
 
-def iso_wells(path, bodies, wall, shared=None, gap=None):
+def iso_wells(path, bodies, wall, shared=None, gap=None, ring_net="VDD", open_left=False):
     """One ring holding a p-well for each name in bodies, side by side. The outer walls are `wall`
     wide and the walls between wells `shared` wide. With `gap`, the NWell of each wall between
     wells is cut across its middle by a gap that many um tall. Every well has a P+ tie labelled
-    with its body name, the ring an N+ tie labelled VDD."""
+    with its body name (None: a well with Activ but no tie), the ring an N+ tie labelled ring_net
+    (None: no ring tie). With open_left the left wall is left out, so that the first well reaches
+    the nBuLay's edge."""
     shared = wall if shared is None else shared
     layout = new_layout()
     cell = layout.create_cell("iso_wells")
@@ -20,7 +22,8 @@ def iso_wells(path, bodies, wall, shared=None, gap=None):
     d.box("nBuLay", 0, 0, width, height)
 
     # RING
-    d.box("NWell", 0, 0, wall, height)
+    if not open_left:
+        d.box("NWell", 0, 0, wall, height)
     d.box("NWell", width - wall, 0, width, height)
     d.box("NWell", 0, 0, width, wall)
     d.box("NWell", 0, wall + WELL_Y, width, height)
@@ -34,7 +37,8 @@ def iso_wells(path, bodies, wall, shared=None, gap=None):
         else:
             d.box("NWell", x, wall, x + shared, wall + WELL_Y)
         x += shared
-    tie(d, width / 2, wall + WELL_Y + TOP_WALL / 2, "VDD", p_plus=False)
+    if ring_net is not None:
+        tie(d, width / 2, wall + WELL_Y + TOP_WALL / 2, ring_net, p_plus=False)
 
     # WELLS
     x = wall

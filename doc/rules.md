@@ -57,7 +57,7 @@ full wall.
 
 | rule | checks | why |
 |---|---|---|
-| KW.pin.a | in each row cell (its prBoundary one template height tall), every VPW label lies on Metal2.text, in a Metal2.pin shape centred on body.track_y in the cell's own coordinates | the block wires VPW with one Metal3 strap per row on that track |
+| KW.pin.a | every VPW label lies on Metal2.text, and in a row cell (its prBoundary one template height tall) in a Metal2.pin shape centred on body.track_y in the cell's own coordinates | the block wires VPW with one Metal3 strap per row on that track |
 | KW.pin.b | no net carries a VPW label (or VPW_x, a body net of its own) and a VDD or VSS label | the body pin merged onto a rail defeats the isolated well |
 
 KW.pin.b looks at nets, so it catches a VPW shape touching or overlapping a shape of VDD or VSS on
