@@ -85,3 +85,13 @@ def bodies(layout, name, row_cells, tap, t, body="VPW", other="VPW_B"):
     row(top, cells, 0.0, 0.0, widths)
     row(top, cells, 0.0, 2 * h, widths, flip=True)
     return top
+
+
+def blocks(layout, name, block_cells, space=6.0):
+    """The blocks side by side, far enough apart that their rings never meet."""
+    top = layout.create_cell(name)
+    x = 0.0
+    for c in block_cells:
+        place(top, c, x, 0.0)
+        x += c.bbox().width() * layout.dbu + space
+    return top

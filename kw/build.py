@@ -55,16 +55,24 @@ def build(names, out_dir, tpl_path=None):
             if missing:
                 raise BuildError(f"cell {name} came out without layers {', '.join(missing)}")
             ly.write(st.add(os.path.join(out_dir, f"{name}.gds")))
-        # the batch holds every cell by name, rebuilt together
+        # the batches hold every cell by name, rebuilt together
+        row_set = cells.ROW_CELLS + [cells.TAP]
         ly = new_layout()
-        drawn = {n: cells.draw_cell(ly, n, t) for n in cells.ALL}
+        drawn = {n: cells.draw_cell(ly, n, t) for n in row_set}
         row = [drawn[n] for n in cells.ROW_CELLS]
         batch.make(ly, "batch_rows", row, drawn[cells.TAP], t)
         ly.write(st.add(os.path.join(out_dir, "batch_rows.gds")))
         ly = new_layout()
-        drawn = {n: cells.draw_cell(ly, n, t) for n in cells.ALL}
+        drawn = {n: cells.draw_cell(ly, n, t) for n in row_set}
         batch.bodies(ly, "batch_bodies", [drawn[n] for n in cells.ROW_CELLS], drawn[cells.TAP], t)
         ly.write(st.add(os.path.join(out_dir, "batch_bodies.gds")))
+        ly = new_layout()
+        try:
+            drawn = [cells.draw_cell(ly, n, t) for n in cells.BLOCKS]
+        except (ParamError, ValueError) as e:
+            raise BuildError(f"batch_blocks: {e}") from None
+        batch.blocks(ly, "batch_blocks", drawn)
+        ly.write(st.add(os.path.join(out_dir, "batch_blocks.gds")))
     for path in st.paths:
         print(f"wrote {os.path.relpath(path, ROOT)}")
 
@@ -72,8 +80,9 @@ def build(names, out_dir, tpl_path=None):
 def main(argv=None, cells_arg=None):
     ap = argparse.ArgumentParser(
         prog="python -m kw.build",
-        description="Builds the cells into OUT/CELL.gds and the DRC batches OUT/batch_rows.gds and "
-                    "OUT/batch_bodies.gds (two runs on different body nets). "
+        description="Builds the cells into OUT/CELL.gds and the DRC batches OUT/batch_rows.gds, "
+                    "OUT/batch_bodies.gds (two runs on different body nets) and OUT/batch_blocks.gds "
+                    "(the blocks, each standing alone). "
                     "Nothing in OUT is replaced unless every cell passes.",
         epilog="Under KLayout: klayout -zz -r kw/build.py -rd cells=all [-rd out=DIR] "
                "[-rd template=FILE]")

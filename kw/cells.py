@@ -11,7 +11,9 @@ CELLS_DIR = os.path.join(ROOT, "cells")
 # Row cells built so far, in the order the batches place them; the tap closes every run.
 ROW_CELLS = ["kw_inv_1", "kw_nand2_1"]
 TAP = "kw_tap_iso"
-ALL = ROW_CELLS + [TAP]
+# Blocks: LEF CLASS BLOCK, their own ring, no DigiBnd; each is a DRC batch of its own.
+BLOCKS = ["kw_icmp3"]
+ALL = ROW_CELLS + [TAP] + BLOCKS
 
 BASE_LAYERS = ("Activ", "Cont", "Metal1", "NWell", "nBuLay", "ThickGateOx", "prBoundary")
 
@@ -23,7 +25,9 @@ class CellError(ValueError):
 def module(name):
     """Loads cells/CELL/CELL.py. It defines SITES (a count, or a function of the template), PINS
     (the LEF's port order, also the schematic's) and draw(d, t, width); LAYERS (kit layers the
-    layout must hold beyond BASE_LAYERS) and FRAME (arguments of prims.frame) are optional."""
+    layout must hold beyond BASE_LAYERS) and FRAME (arguments of prims.frame) are optional.
+    A block defines BANDS (its NMOS and PMOS band heights) in place of SITES, and draw(d, t),
+    which draws the frame too and returns the width."""
     if name not in ALL:
         raise CellError(f"unknown cell {name!r}; cells: {', '.join(ALL)}")
     path = os.path.join(CELLS_DIR, name, f"{name}.py")
@@ -32,15 +36,16 @@ def module(name):
     spec = importlib.util.spec_from_file_location(f"kw_cell_{name}", path)
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
-    for attr in ("SITES", "PINS", "draw"):
+    for attr in ("BANDS" if name in BLOCKS else "SITES", "PINS", "draw"):
         if not hasattr(mod, attr):
             raise CellError(f"cell {name}: {path} defines no {attr}")
     return mod
 
 
 def devices(name):
-    """The schematic's devices, cells/CELL/CELL.spice: {instance: (model, w, l)} in um. The layout
-    takes its device sizes from here, the source of truth; an unreadable line is an error."""
+    """The schematic's devices, cells/CELL/CELL.spice: {instance: (model, w, l, ng)}, w and l in um,
+    w the total width over ng fingers. The layout takes its device sizes from here, the source of
+    truth; an unreadable line is an error."""
     import re
     path = os.path.join(CELLS_DIR, name, f"{name}.spice")
     try:
@@ -59,7 +64,14 @@ def devices(name):
             w, l = (float(kv[k].rstrip("u")) for k in ("w", "l"))
         except (KeyError, ValueError):
             raise CellError(f"cell {name}: schematic device {m.group(1)} has no w and l in um") from None
-        out[m.group(1)] = (m.group(2), w, l)
+        try:
+            ng = int(kv.get("ng", "1"))
+        except ValueError:
+            raise CellError(f"cell {name}: schematic device {m.group(1)} has ng = {kv['ng']!r}, "
+                            f"not a whole number") from None
+        if ng < 1:
+            raise CellError(f"cell {name}: schematic device {m.group(1)} has ng = {ng}")
+        out[m.group(1)] = (m.group(2), w, l, ng)
     return out
 
 
@@ -68,11 +80,29 @@ def draw_cell(layout, name, t):
     mod = module(name)
     cell = layout.create_cell(name)
     d = geom.Drawer(layout, cell)
+    if name in BLOCKS:
+        return _draw_block(layout, cell, d, mod, t)
     width = t.width(mod.SITES(t) if callable(mod.SITES) else mod.SITES)
     prims.frame(d, t, width, **getattr(mod, "FRAME", {}))
     mod.draw(d, t, width)
     prims.rail_pins(d, t, width)
     merge(layout, cell)
+    return cell
+
+
+def _draw_block(layout, cell, d, mod, t):
+    """A block sits wholly inside its prBoundary: the drawing is moved so that its bounding box
+    starts at (0, 0), and the prBoundary is that box."""
+    from kw import stack, template
+    tb = template.block(t, stack.derive(False, t.body.tie, bands=mod.BANDS))
+    width = mod.draw(d, tb)
+    prims.rail_pins(d, tb, width)
+    merge(layout, cell)
+    bnd = d.li["prBoundary"]
+    cell.shapes(bnd).clear()
+    box = cell.bbox()
+    cell.transform(db.Trans(-box.left, -box.bottom))
+    cell.shapes(bnd).insert(db.Box(0, 0, box.width(), box.height()))
     return cell
 
 

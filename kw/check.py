@@ -379,7 +379,8 @@ def parse_args(argv=None):
         description="Checks a build: the kit's DRC (run_drc.py --no_density) and the own decks "
                     "iso_ring.drc and body_pin.drc on every DRC batch BUILD/gds/batch_*.gds, the "
                     "kit's KLayout LVS of every cell against cells/CELL/CELL.spice (a cell without "
-                    "devices is judged by its ports instead) and template.drc on every cell. "
+                    "devices is judged by its ports instead) and template.drc on every row cell and "
+                    "the tap (a block keeps no row template). "
                     "Writes DIR/summary.txt and exits 1 on any marker, mismatch or missing report.")
     ap.add_argument("build", metavar="BUILD", help="build folder holding gds/ (normally build/)")
     ap.add_argument("--skip-kit-drc", action="store_true", help="leave out the kit's DRC")
@@ -449,6 +450,8 @@ def main(argv=None):
             work.append((deck, top, own_deck, (deck, gds, top, os.path.join(out, deck, top), extra)))
     for deck in CELL_DECKS:
         for cell, gds, _ in found:
+            if cell in cells.BLOCKS:
+                continue  # a block keeps no row template
             work.append((deck, cell, own_deck, (deck, gds, cell, os.path.join(out, deck, cell), extra)))
 
     rows = [inputs]

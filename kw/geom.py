@@ -118,8 +118,9 @@ def cont_row(d, yc, x0, x1, enclosure=None):
     return xs, xs + span
 
 
-def via1(d, xc, yc):
-    """One Via1 with Metal1 and Metal2 landing pads that meet the endcap rules."""
+def via1(d, xc, yc, along="x"):
+    """One Via1 with Metal1 and Metal2 landing pads that meet the endcap rules. The Metal1 pad's
+    end caps lie along y (a contact column runs on through it), the Metal2 pad's along `along`."""
     a = kit.rule("V1_a")
     e1 = kit.rule("V1_c1")  # Metal1 endcap enclosure of Via1
     e1s = kit.rule("V1_c")
@@ -127,7 +128,8 @@ def via1(d, xc, yc):
     d.box("Metal1", xc - a / 2 - e1s, yc - a / 2 - e1, xc + a / 2 + e1s, yc + a / 2 + e1)
     m2e = kit.deck_value("M2.c1")  # Metal2 endcap enclosure of Via1
     m2s = kit.rule("Mn_c")
-    d.box("Metal2", xc - a / 2 - m2e, yc - a / 2 - m2s, xc + a / 2 + m2e, yc + a / 2 + m2s)
+    ex, ey = (m2e, m2s) if along == "x" else (m2s, m2e)
+    d.box("Metal2", xc - a / 2 - ex, yc - a / 2 - ey, xc + a / 2 + ex, yc + a / 2 + ey)
 
 
 def diff_end():

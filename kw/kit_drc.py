@@ -66,6 +66,8 @@ def _marker_box(item):
 def markers(run_dir):
     """(rule, cell, box) of every marker of the run, the box in um (None for a marker without
     geometry)."""
+    # klayout.db binds the geometry types that the markers' values return
+    import klayout.db  # noqa: F401
     import klayout.rdb as rdb
     files = results(run_dir)
     if not files:

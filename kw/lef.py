@@ -29,12 +29,17 @@ def fmt(v):
     return f"{v:.3f}"
 
 
-def pin_kind(name):
-    """(DIRECTION, USE, SHAPE or None) for a pin name."""
+def pin_kind(name, cell=None):
+    """(DIRECTION, USE, SHAPE or None) for a pin name; a cell's USES (pin -> (DIRECTION, USE))
+    comes first. A block's rails are no abutment pins."""
+    block = cell in cells.BLOCKS
+    uses = getattr(cells.module(cell), "USES", {}) if cell else {}
+    if name in uses:
+        return uses[name][0], uses[name][1], None
     if name == "VDD":
-        return "INOUT", "POWER", "ABUTMENT"
+        return "INOUT", "POWER", None if block else "ABUTMENT"
     if name == "VSS":
-        return "INOUT", "GROUND", "ABUTMENT"
+        return "INOUT", "GROUND", None if block else "ABUTMENT"
     if name == BODY:
         return "INOUT", "GROUND", None
     if name in OUTPUTS:
@@ -101,10 +106,14 @@ def read_cell(name, gds_dir, t):
     if not bnd.is_box() or bnd.bbox().left != 0 or bnd.bbox().bottom != 0:
         raise LefError(f"cell {name}: prBoundary {bnd.bbox()} is not one rectangle from (0,0)")
     w, h = bnd.bbox().width() * dbu, bnd.bbox().height() * dbu
-    if abs(h - t.height) > dbu / 2:
+    if name in cells.BLOCKS:
+        pass
+    elif abs(h - t.height) > dbu / 2:
         raise LefError(f"cell {name}: prBoundary height {fmt(h)} is not the row height {fmt(t.height)}")
     sites = w / t.grid.site
-    if abs(sites - round(sites)) * t.grid.site > dbu / 2 or round(sites) < 1:
+    if name in cells.BLOCKS:
+        pass
+    elif abs(sites - round(sites)) * t.grid.site > dbu / 2 or round(sites) < 1:
         raise LefError(f"cell {name}: prBoundary width {fmt(w)} is not a whole number of sites "
                        f"({fmt(t.grid.site)})")
 
@@ -174,8 +183,10 @@ def _rect(box, dbu):
 
 def macro_text(a):
     name, dbu = a["name"], a["dbu"]
-    cls = "CORE WELLTAP" if name == cells.TAP else "CORE"
-    out = [header(f"LEF abstract of {name}, a kauri-wells row cell for IHP SG13G2."),
+    block = name in cells.BLOCKS
+    cls = "BLOCK" if block else "CORE WELLTAP" if name == cells.TAP else "CORE"
+    kind = "block" if block else "row cell"
+    out = [header(f"LEF abstract of {name}, a kauri-wells {kind} for IHP SG13G2."),
            "VERSION 5.8 ;",
            'BUSBITCHARS "[]" ;',
            'DIVIDERCHAR "/" ;',
@@ -185,10 +196,11 @@ def macro_text(a):
            "  ORIGIN 0 0 ;",
            f"  FOREIGN {name} 0 0 ;",
            f"  SIZE {fmt(a['width'])} BY {fmt(a['height'])} ;",
-           "  SYMMETRY X Y ;",
-           f"  SITE {SITE} ;"]
+           "  SYMMETRY X Y ;"]
+    if not block:
+        out.append(f"  SITE {SITE} ;")
     for p in a["order"]:
-        direction, use, shape = pin_kind(p)
+        direction, use, shape = pin_kind(p, name)
         out += [f"  PIN {p}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if shape:
             out.append(f"    SHAPE {shape} ;")

@@ -85,13 +85,13 @@ def strap(d, net, xc, y0, y1):
     d.pin("Metal1", net, xc - a, y0, xc + a, y1)
 
 
-def gate_pad(t, xc):
-    """The Metal1 pad of a gate contact at gate_y: the contact with M1.c1 at its ends, at least
-    M1.d in area. Returns (x0, y0, x1, y1)."""
+def gate_pad(t, xc, y=None):
+    """The Metal1 pad of a gate contact at gate_y (or y): the contact with M1.c1 at its ends, at
+    least M1.d in area. Returns (x0, y0, x1, y1)."""
     a = geom.cont_size()
     w = a + 2 * kit.rule("M1_c1")
     h = max(a, snap(kit.rule("M1_d") / w, "up"))
-    gy = t.bands.gate_y
+    gy = t.bands.gate_y if y is None else y
     return xc - w / 2, gy - h / 2, xc + w / 2, gy + h / 2
 
 
@@ -129,16 +129,18 @@ def strap_tab(d, t, net, x_strap, y_above):
     d.pin("Metal1", net, land[0], y_above, x_strap + a, yc + land[3])
 
 
-def gate_contact(d, t, xc):
-    """Poly contact on a gate column at the template's gate_y, with its Metal1 pad."""
+def gate_contact(d, t, xc, y=None, pad=True):
+    """Poly contact on a gate column at the template's gate_y (or y), with its Metal1 pad unless
+    pad is False (a wider strap covers it)."""
     a = geom.cont_size()
     enc = kit.rule("Cnt_d")
-    gy = t.bands.gate_y
+    gy = t.bands.gate_y if y is None else y
     d.box("GatPoly", xc - a / 2 - enc, gy - a / 2 - enc, xc + a / 2 + enc, gy + a / 2 + enc)
     d.box("Cont", xc - a / 2, gy - a / 2, xc + a / 2, gy + a / 2)
-    pad = gate_pad(t, xc)
-    d.box("Metal1", *pad)
-    return pad
+    box = gate_pad(t, xc, gy)
+    if pad:
+        d.box("Metal1", *box)
+    return box
 
 
 def iso_nmos(d, t, x0, l, w, nf, ring="shared_both", stack="parallel", tie=True, series_gap=None,
@@ -316,11 +318,15 @@ def rail_pins(d, t, width):
 
 
 def vpw_pin(d, t, xc):
-    """The body pin: a Via1 on the tie's Metal1 column and a Metal2 pin centred on the template's
-    body track (body.track_y), tall enough for the Metal2 area rule."""
-    yc = t.body.track_y
+    """The body pin on the template's body track (body.track_y)."""
+    metal2_pin(d, "VPW", xc, t.body.track_y)
+
+
+def metal2_pin(d, net, xc, yc):
+    """A pin on Metal2 over a Via1 on a Metal1 column at (xc, yc), tall enough for the Metal2 area
+    rule."""
     geom.via1(d, xc, yc)
     a = kit.rule("V1_a")
     w = a + 2 * kit.deck_value("M2.c1")
     h = max(a + 2 * kit.rule("Mn_c"), snap(kit.rule("Mn_d") / w, "up"))
-    d.pin(t.body.track_layer, "VPW", xc - w / 2, yc - h / 2, xc + w / 2, yc + h / 2)
+    d.pin("Metal2", net, xc - w / 2, yc - h / 2, xc + w / 2, yc + h / 2)

@@ -66,7 +66,7 @@ def area(gds_dir, t):
     rows = []
     for name in cells.ALL:
         w, h = boundary(os.path.join(gds_dir, f"{name}.gds"), name)
-        sites = round(w / t.grid.site, 3)
+        sites = None if name in cells.BLOCKS else round(w / t.grid.site, 3)
         eq = KIT_EQUIVALENT.get(name)
         if eq is not None and eq not in ks:
             raise ReportError(f"kit cell {eq} not found in the kit's LEF")
@@ -106,6 +106,8 @@ def write_area(gds_dir, out):
         "|---|---|---|---|---|---|---|---|",
     ]
     for name, sites, w, h, ar, eq, ka in rows:
+        if sites is None:
+            continue
         ratio = f"{ar / ka:.2f}" if ka else "-"
         lines.append(f"| {name} | {sites:g} | {w:.2f} | {h:.2f} | {ar:.2f} | {eq or '-'} | "
                      f"{ka if ka else '-'} | {ratio} |")
@@ -114,6 +116,18 @@ def write_area(gds_dir, out):
         "The kit's cells are 1.2 V thin-oxide cells; these are 3.3 V thick-oxide cells with isolated",
         "p-wells, so the ratio is the price of the voltage and of the isolation, not a like-for-like",
         "comparison.",
+        "",
+        "## Blocks",
+        "",
+        "A block (LEF CLASS BLOCK) carries its own ring and sits on no site; its size is its prBoundary.",
+        "",
+        "| block | width um | height um | area um2 |",
+        "|---|---|---|---|",
+    ]
+    for name, sites, w, h, ar, eq, ka in rows:
+        if sites is None:
+            lines.append(f"| {name} | {w:.2f} | {h:.2f} | {ar:.2f} |")
+    lines += [
         "",
         "## Shared rings",
         "",

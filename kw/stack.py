@@ -56,11 +56,14 @@ def _mx(*pairs):
     return top, why
 
 
-def derive(digibnd, tie, tracks=None, p_share=0.6):
+def derive(digibnd, tie, tracks=None, p_share=0.6, bands=None):
     """The stack for one choice: every number of template/kw_template.toml with the rule that set
     it, so that doc/template.md can record both. With tracks None, the fewest tracks giving the
     reference device widths (NMOS 0.6 um, PMOS 0.9 um); the slack of a whole track goes to the
-    device bands, p_share of it to the PMOS band."""
+    device bands, p_share of it to the PMOS band.
+
+    bands = (wn, wp) gives the device bands exactly instead, for a block whose height need not be
+    whole tracks; the height is then the stack's own, on the kit's grid."""
     R = rules_for(digibnd)
     v = lambda k: R[k][0]
     out = {}
@@ -97,11 +100,15 @@ def derive(digibnd, tie, tracks=None, p_share=0.6):
     top_gap, why_top = _mx((v("act_b"), "Act.b"), (v("psd_i1") + v("psd_d1"), "pSD.i1 + pSD.d1"),
                            (kit.rule("Gat_c") + kit.rule("Gat_d"), "Gat.c + Gat.d"))
     fixed = nb + gap_np + top_gap + tie_w / 2
-    wn0, wp0 = 0.6, 0.9
+    wn0, wp0 = bands if bands else (0.6, 0.9)
     need = fixed + wn0 + wp0
-    if tracks is None:
+    if bands:
+        h = math.ceil(need / 0.005 - 1e-6) * 0.005
+        tracks = h / TRACK
+    elif tracks is None:
         tracks = int(math.ceil(need / TRACK - 1e-9))
-    h = tracks * TRACK
+    if not bands:
+        h = tracks * TRACK
     slack = h - need
     if slack < -1e-9:
         raise ValueError(f"{tracks} tracks ({h:.2f} um) cannot hold the reference devices ({need:.3f} um)")
@@ -110,14 +117,14 @@ def derive(digibnd, tie, tracks=None, p_share=0.6):
     sn = math.floor((slack - sp) / 0.005 + 1e-6) * 0.005
     wn, wp = wn0 + sn, wp0 + sp
     put("cell.height_tracks", tracks, f"whole tracks of {TRACK} um holding the stack ({_r(need)} um "
-        f"with NMOS 0.6 um and PMOS 0.9 um)")
+        f"with NMOS {wn0} um and PMOS {wp0} um)")
     put("bands.nmos_bottom", nb, why_nb)
-    nt = put("bands.nmos_top", nb + wn, f"NMOS band of {_r(wn)} um (0.6 um and {_r(sn)} um of slack)")
+    nt = put("bands.nmos_top", nb + wn, f"NMOS band of {_r(wn)} um ({wn0} um and {_r(sn)} um of slack)")
     put("bands.nwell_bottom", nt + gap_nw, f"NMOS top + {why_gap_nw}")
     put("bands.psd_bottom", nt + v("psd_j1"), "NMOS top + pSD.j1 (pSD space to NFET gate)")
     pb = put("bands.pmos_bottom", nt + gap_np, f"NMOS top + {why_gap_np}")
     put("bands.gate_y", (nt + pb) / 2, "midway between the bands (gate contacts; Cnt.e on each side)")
-    pt = put("bands.pmos_top", pb + wp, f"PMOS band of {_r(wp)} um (0.9 um and {_r(sp)} um of slack)")
+    pt = put("bands.pmos_top", pb + wp, f"PMOS band of {_r(wp)} um ({wp0} um and {_r(sp)} um of slack)")
     put("bands.psd_top", pt + v("psd_i1"), "PMOS top + pSD.i1 (pSD encloses the PFET gate)")
     put("bands.ntie_bottom", pt + top_gap, f"PMOS top + {why_top}")
     put("bands.nwell_top", h + tie_w / 2 + v("nw_e"),

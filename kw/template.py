@@ -60,6 +60,31 @@ class Template:
         return {s: dict(k) for s, k in self._data.items()}
 
 
+class BlockTemplate(Template):
+    """A block's stack: the row template's numbers with the block's own bands and height, and no
+    DigiBnd (blocks never carry it). Its height need not be whole tracks."""
+
+    def __init__(self, data, path, height):
+        super().__init__(data, path)
+        self._height = height
+
+    @property
+    def height(self):
+        return self._height
+
+
+def block(t, stack):
+    """A BlockTemplate from row template t and a stack (kw.stack.derive with bands given)."""
+    import copy
+    data = copy.deepcopy(t.as_dict())
+    data["cell"]["digibnd"] = False
+    for key, (value, _) in stack.items():
+        sec, _, k = key.partition(".")
+        if sec in data and k in data[sec] and key != "cell.height_tracks":
+            data[sec][k] = value
+    return BlockTemplate(data, t.path, stack["_h"][0])
+
+
 class _Section:
     def __init__(self, name, keys):
         self._name = name

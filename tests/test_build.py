@@ -109,10 +109,20 @@ def test_schematic_lengths_are_the_templates():
     """Every schematic device's L is the template's 3.3 V length for its kind."""
     from kw import template
     t = template.load()
-    for name in cells.ALL:
-        for inst, (model, w, l) in cells.devices(name).items():
+    for name in cells.ROW_CELLS:
+        for inst, (model, w, l, ng) in cells.devices(name).items():
             want = t.devices.l_nmos if model == "sg13_hv_nmos" else t.devices.l_pmos
             assert l == want, f"{name} {inst}: l = {l}u, the template's is {want}u"
+
+
+def test_block_lengths_are_rated_for_3v3():
+    """A block's gates are no shorter than the template's 3.3 V lengths."""
+    from kw import template
+    t = template.load()
+    for name in cells.BLOCKS:
+        for inst, (model, w, l, ng) in cells.devices(name).items():
+            least = t.devices.l_nmos if model == "sg13_hv_nmos" else t.devices.l_pmos
+            assert l >= least, f"{name} {inst}: l = {l}u, under {least}u"
 
 
 def test_garbled_schematic_line_refused(tmp_path, monkeypatch):
@@ -126,3 +136,19 @@ def test_garbled_schematic_line_refused(tmp_path, monkeypatch):
     (d / "kw_inv_1.spice").write_text("MN0 Y A VSS VPW sg13_hv_nmos w=1u ng=1\n", encoding="utf-8")
     with pytest.raises(cells.CellError, match="no w and l"):
         cells.devices("kw_inv_1")
+
+
+@pytest.mark.parametrize("ng, message", [("two", "not a whole number"), ("0", "ng = 0")])
+def test_garbled_finger_count_refused(tmp_path, monkeypatch, ng, message):
+    d = tmp_path / "kw_inv_1"
+    d.mkdir()
+    (d / "kw_inv_1.spice").write_text(f"MN0 Y A VSS VPW sg13_hv_nmos w=1u l=0.6u ng={ng}\n",
+                                      encoding="utf-8")
+    monkeypatch.setattr(cells, "CELLS_DIR", str(tmp_path))
+    with pytest.raises(cells.CellError, match=message):
+        cells.devices("kw_inv_1")
+
+
+def test_finger_count_read():
+    assert cells.devices("kw_icmp3")["MP2"] == ("sg13_hv_pmos", 3.0, 1.0, 3)
+    assert cells.devices("kw_inv_1")["MN0"][3] == 1

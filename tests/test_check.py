@@ -64,12 +64,14 @@ def test_summary_lists_every_batch_and_cell(checked, built):
     _, r, lines, _ = checked
     rows = {tuple(ln.split()[:3]) for ln in lines}
     batches = sorted(p[:-4] for p in os.listdir(built) if p.startswith("batch_") and p.endswith(".gds"))
-    assert "batch_rows" in batches
+    assert "batch_rows" in batches and "batch_blocks" in batches
     for b in batches:
         assert ("iso_ring", b, "PASS") in rows and ("body_pin", b, "PASS") in rows
-    for cell in cells.ALL:
+    for cell in cells.ROW_CELLS + [cells.TAP]:
         assert ("template", cell, "PASS") in rows
-    for cell in cells.ROW_CELLS:
+    for cell in cells.BLOCKS:
+        assert not any(r[:2] == ("template", cell) for r in rows)
+    for cell in cells.ROW_CELLS + cells.BLOCKS:
         assert ("kit_lvs", cell, "PASS") in rows
 
 
@@ -426,3 +428,18 @@ def test_jobs_limit():
     assert check.parse_args(["build", "--jobs", "1"]).jobs == 1
     with pytest.raises(SystemExit):
         check.parse_args(["build", "--jobs", "0"])
+
+
+def test_kit_drc_markers_read_edge_pairs_in_a_fresh_process(tmp_path):
+    # the kit's width and space rules give edge pairs, whose type klayout.rdb alone does not bind
+    r = rdb.ReportDatabase("test")
+    c = r.create_cell("batch_blocks")
+    cat = r.create_category("M2.a")
+    item = r.create_item(c.rdb_id(), cat.rdb_id())
+    item.add_value(db.DEdgePair(db.DEdge(0, 0, 0, 1), db.DEdge(0.1, 0, 0.1, 1)))
+    r.save(str(tmp_path / "batch_blocks_batch_blocks_full.lyrdb"))
+    code = ("import sys; from kw import kit_drc; "
+            "print(kit_drc.markers(sys.argv[1]))")
+    out = run([sys.executable, "-c", code, str(tmp_path)])
+    assert out.returncode == 0, out.stderr
+    assert "M2.a" in out.stdout and "batch_blocks" in out.stdout

@@ -77,6 +77,7 @@ DRAWINGS = {
     # row ends
     "row_end": rows.row_end,
     "macro_edge": rows.macro_edge,
+    "block_edge": rows.block_edge,
 
     # cell template
     "cell": lambda p: outline.cell_gds(p),
@@ -115,6 +116,8 @@ RUNS = [
     ("body_pin", "row_end", ()),
     ("iso_ring", "macro_edge", ()),
     ("body_pin", "macro_edge", ()),
+    ("iso_ring", "block_edge", ()),
+    ("body_pin", "block_edge", ()),
     ("template", "cell", ()),
     ("template", "taller", ("KW.tpl.a",)),
     ("template", "wider", ("KW.tpl.a",)),
@@ -187,7 +190,7 @@ def runs(built, tmp_path_factory):
     for gds in sorted(built.glob("batch_*.gds")):
         for deck in ("iso_ring", "body_pin"):
             jobs[f"{deck}-built-{gds.stem}"] = (deck, {"input": str(gds)}, None)
-    for name in cells.ALL:
+    for name in cells.ROW_CELLS + [cells.TAP]:
         jobs[f"template-built-{name}"] = ("template", {"input": str(built / f"{name}.gds")}, None)
 
     # drawn cases
@@ -225,12 +228,12 @@ def check_rules(runs, deck, job, expected):
 @pytest.mark.parametrize("deck", ["iso_ring", "body_pin"])
 def test_built_batches_clean(runs, deck):
     jobs = [j for j in runs if j.startswith(f"{deck}-built-")]
-    assert f"{deck}-built-batch_rows" in jobs
+    assert f"{deck}-built-batch_rows" in jobs and f"{deck}-built-batch_blocks" in jobs
     for job in jobs:
         check_rules(runs, deck, job, ())
 
 
-@pytest.mark.parametrize("name", cells.ALL)
+@pytest.mark.parametrize("name", cells.ROW_CELLS + [cells.TAP])
 def test_built_cells_fit_template(runs, name):
     check_rules(runs, "template", f"template-built-{name}", ())
 

@@ -73,7 +73,7 @@ def parse(path):
         "text": text,
         "name": name,
         "class": re.search(r"^\s*CLASS\s+([^;]+?)\s*;", body, re.M).group(1),
-        "site": re.search(r"^\s*SITE\s+(\S+)\s*;", body, re.M).group(1),
+        "site": (re.search(r"^\s*SITE\s+(\S+)\s*;", body, re.M) or [None, None])[1],
         "symmetry": re.search(r"^\s*SYMMETRY\s+([^;]+?)\s*;", body, re.M).group(1),
         "size": (float(size.group(1)), float(size.group(2))),
         "pins": pins,
@@ -136,9 +136,11 @@ def test_pins_in_order(lef_dir, cell):
 @pytest.mark.parametrize("cell", cells.ALL)
 def test_pin_directions_and_uses(lef_dir, cell):
     a = parse(os.path.join(lef_dir, f"{cell}.lef"))
-    want = {"VDD": ("INOUT", "POWER", "ABUTMENT"), "VSS": ("INOUT", "GROUND", "ABUTMENT"),
+    rail = None if cell in cells.BLOCKS else "ABUTMENT"
+    want = {"VDD": ("INOUT", "POWER", rail), "VSS": ("INOUT", "GROUND", rail),
             "VPW": ("INOUT", "GROUND", None), "Y": ("OUTPUT", "SIGNAL", None),
             "Q": ("OUTPUT", "SIGNAL", None)}
+    want.update({pin: (d, u, None) for pin, (d, u) in getattr(cells.module(cell), "USES", {}).items()})
     for name, props, _ in a["pins"]:
         d, u, s = want.get(name, ("INPUT", "SIGNAL", None))
         assert props.get("DIRECTION") == d, name
@@ -149,8 +151,11 @@ def test_pin_directions_and_uses(lef_dir, cell):
 @pytest.mark.parametrize("cell", cells.ALL)
 def test_class_site_symmetry_header(lef_dir, cell):
     a = parse(os.path.join(lef_dir, f"{cell}.lef"))
-    assert a["class"] == ("CORE WELLTAP" if cell == cells.TAP else "CORE")
-    assert a["site"] == "kw_site"
+    if cell in cells.BLOCKS:
+        assert a["class"] == "BLOCK" and a["site"] is None
+    else:
+        assert a["class"] == ("CORE WELLTAP" if cell == cells.TAP else "CORE")
+        assert a["site"] == "kw_site"
     assert a["symmetry"] == "X Y"
     assert "VERSION 5.8 ;" in a["text"]
     assert f"FOREIGN {cell} 0 0 ;" in a["text"]

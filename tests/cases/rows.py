@@ -58,7 +58,7 @@ def vpw_to_vss(layout, cell):
 def row_end(path):
     """Tap against tap at a row end: tap, tap, kw_inv_1, kw_nand2_1, tap (and its mirror above)."""
     t = template.load()
-    layout, cell_map = drawn(cells.ALL, t)
+    layout, cell_map = drawn(cells.ROW_CELLS + [cells.TAP], t)
     return _pair(layout, cell_map, [cells.TAP] + cells.ROW_CELLS, path, t)
 
 
@@ -89,7 +89,7 @@ def block(layout, t):
 def macro_edge(path):
     """A row pair cut by the block: each run ends in a kw_tap_iso against the block's edge."""
     t = template.load()
-    layout, cell_map = drawn(cells.ALL, t)
+    layout, cell_map = drawn(cells.ROW_CELLS + [cells.TAP], t)
     top = layout.create_cell("rows")
     tap = cell_map[cells.TAP]
     run = [cell_map[n] for n in cells.ROW_CELLS]
@@ -97,4 +97,19 @@ def macro_edge(path):
     macro = block(layout, t)
     batch.place(top, macro, x, 0.0)
     batch.rows_pair(layout, top, run, tap, t, x + t.width(BLOCK_SITES), 0.0)
+    return write(layout, path)
+
+
+def block_edge(path):
+    """The same row pair cut by the real kw_icmp3: each run ends in a kw_tap_iso against the
+    block's outline, where the block's own ring wall lies."""
+    t = template.load()
+    layout, cell_map = drawn(cells.ROW_CELLS + [cells.TAP, "kw_icmp3"], t)
+    top = layout.create_cell("rows")
+    tap = cell_map[cells.TAP]
+    run = [cell_map[n] for n in cells.ROW_CELLS]
+    macro = cell_map["kw_icmp3"]
+    x = batch.rows_pair(layout, top, run, tap, t, 0.0, 0.0)
+    batch.place(top, macro, x, 0.0)
+    batch.rows_pair(layout, top, run, tap, t, x + macro.bbox().width() * layout.dbu, 0.0)
     return write(layout, path)
