@@ -113,12 +113,15 @@ says "later" and names the rows of the pending list (signoff/pending) that hold 
      - The Table 3 fault patches schematic and layout alike and its build remakes kw_icmp3, in two
        entries (spec:table3_b_at_1, spec:table3_th_b). The VPW/VSS swap is caught by signoff's lvs
        (port order), and its build does not regenerate the LEF.
-     - Partly. signoff's faults check (``make mutants``) catches the four entries planted so far.
-       The body pin merged onto the VSS rail (tests/faults/body_on_vss.patch) is caught by signoff's
-       lvs ("the ports VSS and VPW are shorted") and by kw.check (KW.pin.b), and the two ring gaps
-       by kw.check (KW.ring.c, KW.body.a). The Table 3 fault and the VPW/VSS swap come with
-       kw_icmp3 (brief:fault:table3_b_at_1, brief:fault:table3_th_b,
-       brief:fault:icmp3_vpw_vss_swap).
+     - Pass. signoff's faults check (``make mutants``, and ``signoff run signoff/kw.toml`` at
+       commit a53a4b6) catches all seven entries. The body pin merged onto the VSS rail
+       (tests/faults/body_on_vss.patch) is caught by signoff's lvs ("the ports VSS and VPW are
+       shorted") and by kw.check (KW.pin.b), and the two ring gaps by kw.check (KW.ring.c,
+       KW.body.a). kw_icmp3's MP2 given MP1's width (tests/faults/icmp3_threshold_width.patch, the
+       layout drawn from the patched schematic) is caught by spec:table3_b_at_1 (b_at_1 = 8e-11 at
+       typ) and spec:table3_th_b (th_b 0.46 to 0.52 I over the 30 samples). VPW and VSS swapped in
+       kw_icmp3's ``.subckt`` line (tests/faults/icmp3_vpw_vss_swap.patch, the LEF not remade) is
+       caught by lvs: the port order differs from the LEF's pins.
    * - DR-9. Cells were sized by rules that do not bind, with gate lengths not rated for 3.3 V.
      - high
      - The sizing rules of kauri-wells: architecture, section "The cell". 3.3 V gates at
@@ -169,6 +172,9 @@ says "later" and names the rows of the pending list (signoff/pending) that hold 
          NW.c1, NW.d1, NW.e1 and NW.f1 (the rules that DigiBnd relaxes, layout rules section 8.1),
          while lvs still matches with the same bodies and the wiring capacitance of kw_inv_1 moves
          from 1.321 to 1.322 fF.
+       * The block kw_icmp3 is drawn on a stack without DigiBnd (0.62 um NWell spacings), and
+         tests/test_icmp3.py finds no DigiBnd in its GDS. The kit's DRC of batch_blocks and
+         signoff's drc, lvs and pex pass it (commit a53a4b6).
    * - DR-13. No CI time budget, and characterisation and the link bench ran serially.
      - low
      - A 40-minute budget on 8 cores with each stage's time printed. kw.char spread over ``nproc``
@@ -190,8 +196,10 @@ says "later" and names the rows of the pending list (signoff/pending) that hold 
      - medium
      - A systematic budget as the project's own rows at both corners (L1 and L2/2 within 4 %, th_a
        and th_b within 5 %), and a pair bench with separate references at 0.85, 1 and 1.3.
-     - Later (brief:link:pair_bench, brief:link:systematic_budget). The pair bench's decoded levels
-       at both corners.
+     - Partly. kw_icmp3's thresholds without mismatch lie within 5 % of 0.5 I and 1.5 I at both
+       corners (th_a 0.4875 and 0.4925 I, th_b 1.4925 and 1.5075 I, ``signoff sim signoff/kw.toml
+       table3`` at commit a53a4b6, doc/kw_icmp3.md). The levels of kw_isteer and the pair bench
+       are later (brief:link:pair_bench, brief:link:systematic_budget).
    * - DR-17. The ring deck as first written flags the plan's own tap.
      - medium
      - The deck judges p-regions over nBuLay that hold Activ, and fails one that reaches the

@@ -4,10 +4,12 @@ The kit's decks check the layers but not what makes these cells what they are: e
 isolated p-well, closed by a ring of NWell over nBuLay, tied to a body net of its own that never
 meets the rails. Three KLayout decks in `rules/` check that, beside the kit's DRC and LVS:
 
-- `iso_ring.drc` and `body_pin.drc` run on the DRC batches (build/gds/batch_*.gds) and will run on
-  the block's GDS. A lone row cell is never judged by them, because its ring closes only with its
-  neighbours (design review, DR-2).
-- `template.drc` runs on each cell's own GDS.
+- `iso_ring.drc` and `body_pin.drc` run on the DRC batches (build/gds/batch_*.gds), the blocks'
+  batch `batch_blocks` among them, and will run on the routed block's GDS. A lone row cell is never
+  judged by them, because its ring closes only with its neighbours (design review, DR-2). A block
+  (kw_icmp3) closes its own ring, so its batch holds it alone.
+- `template.drc` runs on the GDS of each row cell and of the tap. A block keeps no row template, so
+  it is not run there.
 
 `python -m kw.check build` runs them with the kit's DRC and LVS and writes every report to
 build/check (see the README's "Commands"). A deck can also be run alone:
@@ -87,7 +89,7 @@ folder of its own under build/check, emptied first, so that no report of an earl
 | kit_lvs | each cell | the kit's `run_lvs.py --run_mode=deep` reports that the netlists match |
 | port_check | each cell without devices | each port of the schematic's subcircuit names one net of the layout, and no net carries two |
 | iso_ring, body_pin | each DRC batch | the report holds every rule of the deck and no marker |
-| template | each cell | as above |
+| template | each row cell and the tap | as above |
 
 The kit's LVS extracts no circuit from a cell without devices (kw_tap_iso) and reports a mismatch
 against its empty subcircuit, so it cannot judge such a cell. It is still run, its verdict is shown
@@ -111,3 +113,5 @@ build (2026-12-20, outside CI) and reported no marker, so the own deck is what c
 | ring_gap_bodies | the same gap in the tap's right wall, which in batch_bodies parts the tap's own well (VPW) from a run on VPW_B | kw.check: KW.body.a in batch_bodies |
 | body_on_vss_deck | kw_inv_1's body tie column run down onto the VSS rail in Metal1 | kw.check: KW.pin.b (and KW.body.a) |
 | body_on_vss_lvs | the same patch | signoff's lvs |
+| icmp3_threshold_width_b_at_1, _th_b | kw_icmp3's MP2 given MP1's width (doc/kw_icmp3.md) | signoff's spec: rows table3_b_at_1 and table3_th_b |
+| icmp3_vpw_vss_swap | VPW and VSS swapped in kw_icmp3's subcircuit line, the LEF left as built | signoff's lvs (port order) |
