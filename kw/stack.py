@@ -116,8 +116,12 @@ def derive(digibnd, tie, tracks=None, p_share=0.6, bands=None):
     sp = math.floor(slack * p_share / 0.005 + 1e-6) * 0.005
     sn = math.floor((slack - sp) / 0.005 + 1e-6) * 0.005
     wn, wp = wn0 + sn, wp0 + sp
-    put("cell.height_tracks", tracks, f"whole tracks of {TRACK} um holding the stack ({_r(need)} um "
-        f"with NMOS {wn0} um and PMOS {wp0} um)")
+    if bands:
+        put("cell.height_tracks", tracks, f"the stack's own height, {_r(h)} um with NMOS {wn0} um and "
+            f"PMOS {wp0} um (a block's, not whole tracks)")
+    else:
+        put("cell.height_tracks", tracks, f"whole tracks of {TRACK} um holding the stack ({_r(need)} um "
+            f"with NMOS {wn0} um and PMOS {wp0} um)")
     put("bands.nmos_bottom", nb, why_nb)
     nt = put("bands.nmos_top", nb + wn, f"NMOS band of {_r(wn)} um ({wn0} um and {_r(sn)} um of slack)")
     put("bands.nwell_bottom", nt + gap_nw, f"NMOS top + {why_gap_nw}")
