@@ -106,14 +106,11 @@ def read_cell(name, gds_dir, t):
     if not bnd.is_box() or bnd.bbox().left != 0 or bnd.bbox().bottom != 0:
         raise LefError(f"cell {name}: prBoundary {bnd.bbox()} is not one rectangle from (0,0)")
     w, h = bnd.bbox().width() * dbu, bnd.bbox().height() * dbu
-    if name in cells.BLOCKS:
-        pass
-    elif abs(h - t.height) > dbu / 2:
+    row = name not in cells.BLOCKS  # a block keeps no row height or site
+    if row and abs(h - t.height) > dbu / 2:
         raise LefError(f"cell {name}: prBoundary height {fmt(h)} is not the row height {fmt(t.height)}")
     sites = w / t.grid.site
-    if name in cells.BLOCKS:
-        pass
-    elif abs(sites - round(sites)) * t.grid.site > dbu / 2 or round(sites) < 1:
+    if row and (abs(sites - round(sites)) * t.grid.site > dbu / 2 or round(sites) < 1):
         raise LefError(f"cell {name}: prBoundary width {fmt(w)} is not a whole number of sites "
                        f"({fmt(t.grid.site)})")
 

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 
@@ -20,3 +21,33 @@ def built(tmp_path_factory):
     r = run([sys.executable, "-m", "kw.build", "--cells", "all", "--out", str(out)])
     assert r.returncode == 0, r.stderr
     return out
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$")
+
+
+def run_bench(folder, title, bench, model, params):
+    """Runs bench with `.param vdd=3.3`, the params and the stand-in model (None for none) in front,
+    in folder. Returns (figures, log, exit code); a name printed without a value maps to None, and a
+    garbled number raises."""
+    parts = [f"* {title}\n", ".param vdd=3.3\n"]
+    if model:
+        parts.append(".param " + " ".join(f"{k}={v}" for k, v in params.items()) + "\n")
+        with open(model, encoding="utf-8") as f:
+            parts.append(f.read())
+    with open(bench, encoding="utf-8") as f:
+        parts.append(f.read())
+    deck = folder / "run.sp"
+    deck.write_text("".join(parts), encoding="utf-8")
+    r = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    figures = {}
+    for line in r.stdout.splitlines():
+        m = FIGURE.match(line)
+        if m:
+            figures[m[1]] = float(m[2]) if m[2] else None
+    return figures, r.stdout + r.stderr, r.returncode
+
+
+def assert_clean(log, code):
+    assert code == 0, log
+    assert not [ln for ln in log.splitlines() if re.match(r"\s*error", ln, re.I)], log

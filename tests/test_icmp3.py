@@ -1,6 +1,5 @@
 import pytest
 
-from conftest import run  # noqa: F401
 from kw import cells, template
 
 ICMP = cells.module("kw_icmp3")

@@ -1,43 +1,19 @@
 import os
-import re
-import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, assert_clean, run_bench
 
 BENCH = os.path.join(ROOT, "benches", "table3.sp")
 MODEL = os.path.join(ROOT, "tests", "cases", "icmp3_model.sp")
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$")
 REFS = ("ref_low", "ref_high")
 IDEAL = dict(threshold_a=0.5, threshold_b=1.5, low_a=0, high_a=1, low_b=0, high_b=1)
 
 
 def simulate(folder, model=True, **changes):
     """Runs the bench on the stand-in with .param vdd=3.3 in front; returns (figures, log, exit code)."""
-    params = {**IDEAL, **changes}
-    parts = ["* table3 bench on the stand-in\n", ".param vdd=3.3\n"]
-    if model:
-        parts.append(".param " + " ".join(f"{k}={v}" for k, v in params.items()) + "\n")
-        with open(MODEL, encoding="utf-8") as f:
-            parts.append(f.read())
-    with open(BENCH, encoding="utf-8") as f:
-        parts.append(f.read())
-    deck = folder / "run.sp"
-    deck.write_text("".join(parts), encoding="utf-8")
-    r = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    log = r.stdout + r.stderr
-    figures = {}
-    for line in r.stdout.splitlines():
-        m = FIGURE.match(line)
-        if m:
-            figures[m[1]] = float(m[2])  # a garbled number raises here
-    return figures, log, r.returncode
-
-
-def assert_clean(log, code):
-    assert code == 0, log
-    assert not [ln for ln in log.splitlines() if re.match(r"\s*error", ln, re.I)], log
+    model = MODEL if model else None
+    return run_bench(folder, "table3 bench on the stand-in", BENCH, model, {**IDEAL, **changes})
 
 
 # MAPPING HOLDS

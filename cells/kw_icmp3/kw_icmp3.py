@@ -100,7 +100,7 @@ def draw(d, t):
     # low and mid carry the buffers' gate contacts and two Metal2 wires; the IIN and IREF bars
     # run on Metal1 over the mirror's gate contacts
     nt, pb = t.bands.nmos_top, t.bands.pmos_bottom
-    low = snap(nt + kit.rule("Cnt_e") + a + 0.01, "up")
+    low = snap(nt + kit.rule("Cnt_e") + a + 0.01, "up")  # 10 nm clear of Cnt.e
     mid = snap(low + kit.rule("Mn_a") + kit.rule("Mn_b"), "up")
     bar = 2 * a + 2 * kit.rule("M1_c1")
     rows = {"low": low, "mid": mid}
