@@ -67,6 +67,13 @@ def build(names, out_dir, tpl_path=None):
         batch.bodies(ly, "batch_bodies", [drawn[n] for n in cells.ROW_CELLS], drawn[cells.TAP], t)
         ly.write(st.add(os.path.join(out_dir, "batch_bodies.gds")))
         ly = new_layout()
+        drawn = {n: cells.draw_cell(ly, n, t) for n in row_set}
+        try:
+            batch.edges(ly, "batch_edges", [drawn[n] for n in cells.ROW_CELLS], drawn[cells.TAP], t)
+        except ValueError as e:
+            raise BuildError(f"batch_edges: {e}") from None
+        ly.write(st.add(os.path.join(out_dir, "batch_edges.gds")))
+        ly = new_layout()
         try:
             drawn = [cells.draw_cell(ly, n, t) for n in cells.BLOCKS]
         except (ParamError, ValueError) as e:
