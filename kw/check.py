@@ -16,7 +16,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # Sections every report of an own deck must hold, even when empty
 DECKS = {
-    "iso_ring": ("KW.ring.a", "KW.ring.b", "KW.ring.c", "KW.body.a"),
+    "iso_ring": ("KW.ring.a", "KW.ring.b", "KW.ring.c", "KW.ring.d", "KW.body.a"),
     "body_pin": ("KW.pin.a", "KW.pin.b"),
     "template": ("KW.tpl.a", "KW.tpl.b", "KW.tpl.c", "KW.tpl.d"),
 }

@@ -5,6 +5,8 @@ report_path = kw_report_path
 lyp = kw_layer_table($layers.to_s.empty? ? kw_default_layers : $layers)
 tpl = kw_read_template($template.to_s.empty? ? kw_default_template : $template)
 wall = kw_value(tpl, "ring", "wall")
+height = kw_value(tpl, "grid", "track") * kw_value(tpl, "cell", "height_tracks")
+nwell_bottom = kw_value(tpl, "bands", "nwell_bottom")
 supply = $supply.to_s.empty? ? "VDD" : $supply
 rails = ($rails.to_s.empty? ? "VDD,VSS" : $rails).split(",")
 
@@ -21,6 +23,31 @@ cont = kw_layer(lyp, "Cont.drawing")
 metals = (1..5).map { |i| kw_layer(lyp, "Metal#{i}.drawing") }
 vias = (1..4).map { |i| kw_layer(lyp, "Via#{i}.drawing") }
 texts = (1..5).map { |i| kw_text(lyp, "Metal#{i}.text") }
+
+# ROW BANDS
+# Each row cell's NWell band, from nwell_bottom up to its VDD edge in the cell's own coordinates. A
+# row cell is one template height tall in its own prBoundary; a block is none and keeps no band.
+ly = source.layout
+dbu = ly.dbu
+bands = polygon_layer
+row_count = 0
+lyp.key?("prBoundary.boundary") or raise "layer prBoundary.boundary is not in the layer map"
+boundary_li = ly.find_layer(*lyp["prBoundary.boundary"])
+if boundary_li
+  outline = {}
+  it = RBA::RecursiveShapeIterator::new(ly, source.cell_obj, boundary_li)
+  while !it.at_end?
+    cell = ly.cell(it.cell_index)
+    box = outline[it.cell_index] ||= RBA::Region::new(cell.shapes(boundary_li)).bbox
+    if (box.height * dbu - height).abs < 0.5 * dbu
+      band = RBA::Box::new(box.left, box.bottom + (nwell_bottom / dbu).round, box.right, box.top)
+      bands.insert(RBA::Polygon::new(band).transformed(it.trans))
+      row_count += 1
+    end
+    it.next
+  end
+end
+log("#{row_count} row cell outlines")
 
 # DERIVED
 pregion = nbulay - nwell
@@ -70,6 +97,13 @@ untied.output("KW.ring.b", "KW.ring.b : Isolation ring without an N+ tie to #{su
 log("Executing rule KW.ring.c")
 open_wells = wells.interacting(wells.sized(1.dbu) - nbulay)
 open_wells.output("KW.ring.c", "KW.ring.c : Isolated p-well reaching the edge of its nBuLay (open ring)")
+
+log("Executing rule KW.ring.d")
+# the band is the top wall of every well of its row, so a well must not depend on what lies
+# beyond the VDD edge (its mirror, another cell, or nothing at a block's edge) to close it
+entered = wells & bands
+entered.output("KW.ring.d", "KW.ring.d : Isolated p-well entering a row cell's NWell band (#{nwell_bottom} um up to its VDD edge)")
+entered.forget
 
 log("Executing rule KW.body.a")
 bodies = polygon_layer
