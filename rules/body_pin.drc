@@ -29,6 +29,7 @@ index = lambda do |name|
 end
 boundary_li = index.call("prBoundary.boundary")
 pin_li = index.call("#{track_layer}.pin")
+drawing_li = index.call("#{track_layer}.drawing")
 
 # a row cell is one template height tall in its own prBoundary
 row_cell = {}
@@ -39,6 +40,9 @@ is_row = lambda do |cell|
   end
 end
 is_body = lambda { |s| s == body || s.start_with?(body + "_") }
+# A shape is on the track when bottom + top equals twice track_y in dbu. Box#center would round
+# down to a whole dbu and read a shape one dbu too tall as centred.
+on_track = lambda { |s| !s.nil? && (s.bbox.bottom + s.bbox.top - 2.0 * track_y / dbu).abs < 0.5 }
 
 log("Executing rule KW.pin.a")
 off = polygon_layer
@@ -56,14 +60,17 @@ text_names.each do |name|
       where = shape.text_pos
       ok = name == "#{track_layer}.text"
       if ok && is_row.call(cell)
-        pin = pin_li && cell.shapes(pin_li).each_touching(RBA::Box::new(where, where)).first
-        ok = !pin.nil? && (pin.bbox.center.y * dbu - track_y).abs < 0.5 * dbu
-        mark = pin ? pin.bbox : RBA::Box::new(where, where).enlarged(50)
+        # the pin shape and the drawn metal under the label, both on the track
+        probe = RBA::Box::new(where, where)
+        pin = pin_li && cell.shapes(pin_li).each_touching(probe).first
+        metal = drawing_li && cell.shapes(drawing_li).each_touching(probe).first
+        ok = on_track.call(pin) && on_track.call(metal)
+        mark = pin ? pin.bbox : (metal ? metal.bbox : probe.enlarged(50))
       else
         mark = RBA::Box::new(where, where).enlarged(50)
       end
       unless ok
-        puts "KW.pin.a: #{shape.text_string} pin of #{cell.name} at #{kw_um(where, dbu)} (#{name}) is not a #{track_layer} pin on the body track at y = #{track_y} um"
+        puts "KW.pin.a: #{shape.text_string} pin of #{cell.name} at #{kw_um(where, dbu)} (#{name}) is not a #{track_layer} pin with its drawn #{track_layer} on the body track at y = #{track_y} um"
         off.insert(RBA::Polygon::new(mark).transformed(it.trans))
       end
     end
