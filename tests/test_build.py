@@ -6,12 +6,70 @@ import klayout.db as db
 import pytest
 
 from conftest import ROOT, run
-from kw import cells
+from kw import batch, cells
 
 
 def test_every_cell_built(built):
     for name in cells.ALL + ["batch_rows"]:
         assert (built / f"{name}.gds").is_file(), name
+
+
+BATCHES = ["batch_rows", "batch_bodies", "batch_edges", "batch_blocks"]
+
+
+def test_every_batch_built(built):
+    assert sorted(p.stem for p in built.glob("batch_*.gds")) == sorted(BATCHES)
+
+
+def across_vdd(placements, index):
+    """Names of the cells across the VDD edge of placements[index], sharing a stretch of it."""
+    _, flipped, box = placements[index]
+    edge = box.bottom if flipped else box.top
+    out = []
+    for i, (name, other_flipped, other) in enumerate(placements):
+        beyond = other.top if flipped else other.bottom
+        overlap = min(box.right, other.right) - max(box.left, other.left)
+        if i != index and abs(beyond - edge) < 5e-4 and overlap > 5e-4:
+            out.append(name)
+    return out
+
+
+def test_edges_batch_taps_meet_no_mirror(built):
+    """In batch_edges no tap meets a tap across its VDD edge, and there is a tap, upright and
+    flipped, that faces nothing and one that faces row cells."""
+    placements = batch.placed(str(built / "batch_edges.gds"))
+    kinds = set()
+    for i, (name, flipped, _) in enumerate(placements):
+        if name != cells.TAP:
+            continue
+        across = across_vdd(placements, i)
+        assert cells.TAP not in across, f"tap {i} meets a tap across VDD"
+        kinds.add((flipped, "cells" if across else "nothing"))
+    assert kinds == {(False, "nothing"), (True, "nothing"), (False, "cells"), (True, "cells")}
+
+
+def test_rows_batch_taps_meet_their_mirror(built):
+    # the check above tells the arrangements apart: batch_rows holds only mirrored taps
+    placements = batch.placed(str(built / "batch_rows.gds"))
+    taps = [i for i, (name, _, _) in enumerate(placements) if name == cells.TAP]
+    assert taps and all(across_vdd(placements, i) == [cells.TAP] for i in taps)
+
+
+@pytest.mark.parametrize("run_cell,fits", [("kw_nand2_1", True), ("kw_inv_1", False)])
+def test_staggered_pair_needs_a_run_a_tap_wide(run_cell, fits):
+    """kw_nand2_1 is exactly as wide as the tap (7 sites), kw_inv_1 narrower (5 sites)."""
+    from kw import template
+    t = template.load()
+    ly = db.Layout()
+    ly.dbu = 0.001
+    drawn = {n: cells.draw_cell(ly, n, t) for n in (run_cell, cells.TAP)}
+    top = ly.create_cell("stagger")
+    if fits:
+        batch.stagger_pair(ly, top, [drawn[run_cell]], drawn[cells.TAP], t, 0.0, 0.0)
+        assert top.child_instances() == 6
+    else:
+        with pytest.raises(batch.BatchError, match="at least as wide as kw_tap_iso"):
+            batch.stagger_pair(ly, top, [drawn[run_cell]], drawn[cells.TAP], t, 0.0, 0.0)
 
 
 def test_cells_hold_their_layers(built):
@@ -94,7 +152,7 @@ def test_build_in_the_c_locale(tmp_path, command):
     assert shutil.which(command[0]) is not None, f"{command[0]} is not on PATH"
     r = run([arg.format(out=tmp_path) for arg in command], env=c_locale(), errors="replace")
     assert r.returncode == 0, r.stderr
-    for name in cells.ALL + ["batch_rows"]:
+    for name in cells.ALL + BATCHES:
         assert (tmp_path / f"{name}.gds").is_file(), name
 
 

@@ -33,7 +33,7 @@ def known_miss(name):
 
 
 RULES = {
-    "iso_ring": ("KW.ring.a", "KW.ring.b", "KW.ring.c", "KW.body.a"),
+    "iso_ring": ("KW.ring.a", "KW.ring.b", "KW.ring.c", "KW.ring.d", "KW.body.a"),
     "body_pin": ("KW.pin.a", "KW.pin.b"),
     "template": ("KW.tpl.a", "KW.tpl.b", "KW.tpl.c", "KW.tpl.d"),
 }
@@ -71,6 +71,8 @@ DRAWINGS = {
     # body pin
     "inv_row": lambda p: rows.inverter_row(p),
     "pin_up": lambda p: rows.inverter_row(p, rows.vpw_pin_up),
+    "pin_metal_up": lambda p: rows.inverter_row(p, rows.vpw_metal_up),
+    "pin_metal_taller": lambda p: rows.inverter_row(p, rows.vpw_metal_taller),
     "pin_on_metal1": lambda p: rows.inverter_row(p, rows.vpw_label_on_metal1),
     "vpw_to_vss": lambda p: rows.inverter_row(p, rows.vpw_to_vss),
 
@@ -78,6 +80,14 @@ DRAWINGS = {
     "row_end": rows.row_end,
     "macro_edge": rows.macro_edge,
     "block_edge": rows.block_edge,
+
+    # a gap across the tap's NWell band, in each arrangement of a row's VDD edge
+    "gap_lone_upright": lambda p: rows.gap_lone(p),
+    "gap_lone_flipped": lambda p: rows.gap_lone(p, flip=True),
+    "gap_under_cell": lambda p: rows.gap_staggered(p),
+    "gap_over_cell": lambda p: rows.gap_staggered(p, flipped=True),
+    "gap_mirrored": lambda p: rows.gap_mirrored(p),
+    "notch_mirrored": lambda p: rows.gap_mirrored(p, depth=GRID),
 
     # cell template
     "cell": lambda p: outline.cell_gds(p),
@@ -109,6 +119,8 @@ RUNS = [
     ("iso_ring", "inv_row", ()),
     ("body_pin", "inv_row", ()),
     ("body_pin", "pin_up", ("KW.pin.a",)),
+    ("body_pin", "pin_metal_up", ("KW.pin.a",)),
+    ("body_pin", "pin_metal_taller", ("KW.pin.a",)),
     ("body_pin", "pin_on_metal1", ("KW.pin.a",)),
     ("body_pin", "vpw_to_vss", ("KW.pin.b",)),
     ("iso_ring", "vpw_to_vss", ("KW.body.a",)),
@@ -118,6 +130,12 @@ RUNS = [
     ("body_pin", "macro_edge", ()),
     ("iso_ring", "block_edge", ()),
     ("body_pin", "block_edge", ()),
+    ("iso_ring", "gap_lone_upright", ("KW.ring.a", "KW.ring.c", "KW.ring.d")),
+    ("iso_ring", "gap_lone_flipped", ("KW.ring.a", "KW.ring.c", "KW.ring.d")),
+    ("iso_ring", "gap_under_cell", ("KW.ring.d",)),
+    ("iso_ring", "gap_over_cell", ("KW.ring.d",)),
+    ("iso_ring", "gap_mirrored", ("KW.ring.d",)),
+    ("iso_ring", "notch_mirrored", ("KW.ring.d",)),
     ("template", "cell", ()),
     ("template", "taller", ("KW.tpl.a",)),
     ("template", "wider", ("KW.tpl.a",)),
@@ -228,7 +246,8 @@ def check_rules(runs, deck, job, expected):
 @pytest.mark.parametrize("deck", ["iso_ring", "body_pin"])
 def test_built_batches_clean(runs, deck):
     jobs = [j for j in runs if j.startswith(f"{deck}-built-")]
-    assert f"{deck}-built-batch_rows" in jobs and f"{deck}-built-batch_blocks" in jobs
+    for name in ("batch_rows", "batch_bodies", "batch_edges", "batch_blocks"):
+        assert f"{deck}-built-{name}" in jobs, f"{name} was not built"
     for job in jobs:
         check_rules(runs, deck, job, ())
 

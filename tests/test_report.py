@@ -1,9 +1,14 @@
+import os
 import sys
 
 import pytest
 
-from conftest import run
-from kw import report
+from conftest import ROOT, run
+from kw import batch, cells, report, template
+
+sys.path.insert(0, os.path.join(ROOT, "tests", "cases"))
+
+import common  # noqa: E402
 
 
 def test_area_report(built, tmp_path):
@@ -45,3 +50,68 @@ def test_pair_saving_two_taps():
     assert shared == pytest.approx(2.4 + 3.36 + 2 * 3.84)
     assert apart - shared == pytest.approx(2 * 3.84)
     assert saved == pytest.approx(2 * 3.84 * 3.78, abs=0.01)
+
+
+# THE SHARED-RING PAIR IN THE BUILT BATCH
+
+PAIR = (cells.ROW_CELLS[0], cells.ROW_CELLS[1], cells.TAP)
+
+
+def test_shared_pair_measured_in_the_batch(built):
+    """The pair abutted in one run is narrower than the same two cells in runs of their own, by
+    the two taps it saves, all read from the cells' prBoundaries in batch_rows."""
+    shared, apart, saved = batch.pair_widths(batch.runs(batch.placed(str(built / "batch_rows.gds"))),
+                                             *PAIR)
+    tap_width, _ = report.boundary(str(built / f"{cells.TAP}.gds"), cells.TAP)
+    assert shared < apart
+    assert apart - shared == pytest.approx(saved, abs=1e-6)
+    assert saved == pytest.approx(2 * tap_width, abs=1e-6)
+
+    # the area report's figure, which sums the cells' own widths, agrees
+    t = template.load()
+    *_, area_saved = report.pair_saving(report.area(str(built), t), t)
+    assert area_saved == pytest.approx(saved * t.height, abs=0.01)
+
+
+def _pair_batch(path, apart_order):
+    """Shared pair and apart pair as make places them, the apart runs in the given order."""
+    t = template.load()
+    layout = common.new_layout()
+    drawn = {n: cells.draw_cell(layout, n, t) for n in cells.ROW_CELLS + [cells.TAP]}
+    top = layout.create_cell("batch_rows")
+    tap = drawn[cells.TAP]
+    batch.rows_pair(layout, top, [drawn[PAIR[0]], drawn[PAIR[1]]], tap, t, 0.0, 0.0)
+    x = 0.0
+    for name in apart_order:
+        x += batch.rows_pair(layout, top, [drawn[name]], tap, t, x, batch.structure_pitch(t)) + 6.0
+    return common.write(layout, path)
+
+
+@pytest.mark.parametrize("order", [PAIR[:2], PAIR[1::-1]], ids=["a_first", "b_first"])
+def test_apart_runs_found_in_either_order(tmp_path, order):
+    found = batch.runs(batch.placed(_pair_batch(tmp_path / "b.gds", order)))
+    assert batch.pair_widths(found, *PAIR) == (12.48, 19.2, 6.72)
+
+
+def test_batch_without_apart_pair_fails(tmp_path):
+    found = batch.runs(batch.placed(_pair_batch(tmp_path / "b.gds", [PAIR[0]])))
+    with pytest.raises(batch.BatchError, match="0 upright rows hold"):
+        batch.pair_widths(found, *PAIR)
+
+
+def test_batch_without_shared_pair_fails(built):
+    found = batch.runs(batch.placed(str(built / "batch_bodies.gds")))
+    with pytest.raises(batch.BatchError, match="no upright row holds the shared-ring pair"):
+        batch.pair_widths(found, *PAIR)
+
+
+def test_missing_batch_fails(tmp_path):
+    with pytest.raises(batch.BatchError, match="not found"):
+        batch.placed(str(tmp_path / "batch_rows.gds"))
+
+
+def test_garbled_batch_fails(tmp_path):
+    path = tmp_path / "batch_rows.gds"
+    path.write_text("not a layout\n", encoding="utf-8")
+    with pytest.raises(batch.BatchError, match="cannot be read"):
+        batch.placed(str(path))

@@ -3,6 +3,7 @@ from common import cells, db, drawn, geom, layer_index, template, tie, write
 from kw import batch
 
 SHIFT_UP = 0.005  # the VPW pin's shift off its track
+GAP = 1.0  # width of the gap cut across the tap's NWell band
 BLOCK_SITES = 10  # the stand-in macro's width
 BLOCK_PIN = 0.5  # side of its square VPW pin
 
@@ -32,6 +33,24 @@ def inverter_row(path, change=None):
 def vpw_pin_up(layout, cell):
     """The VPW pin's Metal2, its pin shape and label moved up off the body track."""
     _shift(layout, cell, ("Metal2", "Metal2.pin", "Metal2.text"), SHIFT_UP)
+
+
+def vpw_metal_up(layout, cell):
+    """The VPW pin's drawn Metal2 and its Via1 moved up off the body track, the pin shape and the
+    label left on it."""
+    _shift(layout, cell, ("Metal2", "Via1"), SHIFT_UP)
+
+
+def vpw_metal_taller(layout, cell):
+    """The VPW pin's drawn Metal2 one dbu taller at its top, so that its centre lies half a dbu
+    above the body track."""
+    li = layer_index(layout, "Metal2")
+    shapes = list(cell.shapes(li).each())
+    assert len(shapes) == 1 and shapes[0].polygon.is_box(), \
+        "kw_inv_1 should hold exactly one Metal2 rectangle, its VPW pin"
+    b = shapes[0].bbox()
+    cell.shapes(li).clear()
+    cell.shapes(li).insert(db.Box(b.left, b.bottom, b.right, b.top + 1))
 
 
 def vpw_label_on_metal1(layout, cell):
@@ -112,4 +131,66 @@ def block_edge(path):
     x = batch.rows_pair(layout, top, run, tap, t, 0.0, 0.0)
     batch.place(top, macro, x, 0.0)
     batch.rows_pair(layout, top, run, tap, t, x + macro.bbox().width() * layout.dbu, 0.0)
+    return write(layout, path)
+
+
+# NWELL BAND GAPS
+
+def gapped_tap(layout, tap, t, depth=None):
+    """A copy of the tap with a gap GAP wide cut across its NWell band at its centre, over the
+    tap's own p-well: from the band's lower edge through its top, or only depth um into it."""
+    copy = layout.create_cell(f"{tap.name}__gap")
+    copy.copy_tree(tap)
+    xc = batch.boundary_width(layout, tap) / 2
+    y0 = t.bands.nwell_bottom
+    y1 = t.bands.nwell_top if depth is None else y0 + depth
+    cut = db.Box(geom.to_dbu(xc - GAP / 2), geom.to_dbu(y0), geom.to_dbu(xc + GAP / 2), geom.to_dbu(y1))
+    li = layer_index(layout, "NWell")
+    nwell = db.Region(copy.shapes(li)) - db.Region(cut)
+    copy.shapes(li).clear()
+    copy.shapes(li).insert(nwell)
+    return copy
+
+
+def _gap_layout(t, depth=None):
+    layout, cell_map = drawn(cells.ROW_CELLS + [cells.TAP], t)
+    run = [cell_map[n] for n in cells.ROW_CELLS]
+    tap = cell_map[cells.TAP]
+    return layout, layout.create_cell("rows"), run, tap, gapped_tap(layout, tap, t, depth)
+
+
+def _write_without(layout, unused, path):
+    # the decks read a layout of one top cell
+    layout.delete_cell(unused.cell_index())
+    return write(layout, path)
+
+
+def gap_lone(path, flip=False):
+    """A lone row (its VDD edge facing nothing) closed by the gapped tap at both ends."""
+    t = template.load()
+    layout, top, run, tap, gapped = _gap_layout(t)
+    batch.lone_row(layout, top, run, gapped, t, 0.0, 0.0, flip)
+    return _write_without(layout, tap, path)
+
+
+def gap_mirrored(path, depth=None):
+    """The batches' row pair with the gapped tap at every row end, so that each gap meets the
+    gap of the tap's own mirror across VDD."""
+    t = template.load()
+    layout, top, run, tap, gapped = _gap_layout(t, depth)
+    batch.rows_pair(layout, top, run, gapped, t, 0.0, 0.0)
+    return _write_without(layout, tap, path)
+
+
+def gap_staggered(path, flipped=False):
+    """The staggered pair with one tap gapped: the lower row's right tap, under the upper row's
+    cells, or (flipped) the upper row's left tap, over the lower row's cells."""
+    t = template.load()
+    layout, top, run, tap, gapped = _gap_layout(t)
+    batch.stagger_pair(layout, top, run, tap, t, 0.0, 0.0)
+    taps = [i for i in top.each_inst()
+            if i.cell_index == tap.cell_index() and i.trans.is_mirror() == flipped]
+    pick = min if flipped else max
+    chosen = pick(taps, key=lambda i: i.trans.disp.x)
+    chosen.cell_index = gapped.cell_index()
     return write(layout, path)

@@ -8,6 +8,10 @@ meets the rails. Three KLayout decks in `rules/` check that, beside the kit's DR
   batch `batch_blocks` among them, and will run on the routed block's GDS. A lone row cell is never
   judged by them, because its ring closes only with its neighbours (design review, DR-2). A block
   (kw_icmp3) closes its own ring, so its batch holds it alone.
+- In `batch_rows` and `batch_bodies` the row above every tap is the tap's own mirror, which hides a
+  gap in the tap's NWell band. `batch_edges` therefore holds the runs whose VDD edge meets something
+  else: a lone upright row (a block's top row), a lone flipped row, and a staggered pair whose upper
+  row is moved right by a tap's width, so that one tap of each row faces the other row's cells.
 - `template.drc` runs on the GDS of each row cell and of the tap. A block keeps no row template, so
   it is not run there.
 
@@ -45,6 +49,7 @@ not wells and are not judged (design review, DR-17).
 | KW.ring.a | every isolated p-well is enclosed by NWell AND nBuLay at least ring.wall (0.62 um) wide, and two wells lie at least that far apart | nmosi.d asks for 0.62 um of ring. A thinner wall, or one with a gap, lets the well reach the substrate or another well |
 | KW.ring.b | every NWell polygon that rings a p-well reaches a VDD label through an N+ tie | a floating ring does not isolate |
 | KW.ring.c | no isolated p-well reaches the edge of its nBuLay | an open ring (a row end without its tap) |
+| KW.ring.d | no isolated p-well enters the NWell band of a row cell, from bands.nwell_bottom up to the cell's VDD edge in its own coordinates | the band is the top wall of every well in the row. A well through a gap in it is closed only by what lies beyond the VDD edge (the mirror row, another cell, or nothing at a block's edge) |
 | KW.body.a | each isolated p-well, traced through its P+ ties, contacts, Metal1 to Metal5 and vias, reaches exactly one net, and that net is not a rail (VDD, VSS) | a gap between two wells of different body nets shorts them, a well without a tie floats, and a well tied only to a rail has no body pin (design review, DR-6) |
 
 The trace joins the labels of each net as KLayout's netlist extraction does (texts on MetalN.text).
@@ -55,12 +60,32 @@ A gap in a wall between two wells of the same body net merges them into one well
 isolation fault, and KW.ring.a does not flag it when what remains around the merged well is still a
 full wall.
 
+KW.ring.d finds the row cells as body_pin.drc does (a prBoundary one template height tall) and
+places each one's band by its instance, so it judges a layout that keeps its hierarchy. A block has
+no row cells and no band to judge. The rule catches a gap across the band in every arrangement,
+also where the other rules see nothing:
+
+| tap with a 1 um gap across its band | KW.ring.a | KW.ring.c | KW.ring.d |
+|---|---|---|---|
+| lone row, upright or flipped (the VDD edge faces nothing) | fires | fires | fires |
+| under or over another row cell (the staggered pair) | | | fires |
+| under its own mirror (the two wells join, one body net) | | | fires |
+
+tests/test_decks.py holds each of these as a case (gap_lone_upright, gap_lone_flipped,
+gap_under_cell, gap_over_cell, gap_mirrored), and a notch one grid step deep into the band of the
+mirrored pair (notch_mirrored), which fails KW.ring.d alone.
+
 ## body_pin.drc
 
 | rule | checks | why |
 |---|---|---|
-| KW.pin.a | every VPW label lies on Metal2.text, and in a row cell (its prBoundary one template height tall) in a Metal2.pin shape centred on body.track_y in the cell's own coordinates | the block wires VPW with one Metal3 strap per row on that track |
+| KW.pin.a | every VPW label lies on Metal2.text, and in a row cell (its prBoundary one template height tall) on a Metal2.pin shape and on drawn Metal2, each centred on body.track_y in the cell's own coordinates | the block wires VPW with one Metal3 strap per row on that track |
 | KW.pin.b | no net carries a VPW label (or VPW_x, a body net of its own) and a VDD or VSS label | the body pin merged onto a rail defeats the isolated well |
+
+KW.pin.a takes the pin shape and the drawn Metal2 that hold the label's point, and compares their
+bottom + top with twice the track, in database units. A shape one unit too tall is off by half a
+unit and fails. The drawn metal is judged on its own, because a pin shape can stay on the track
+while the Metal2 and its Via1 under it have moved.
 
 KW.pin.b looks at nets, so it catches a VPW shape touching or overlapping a shape of VDD or VSS on
 the same layer, or joined to one through a via. Shapes on different layers that only overlap do not
