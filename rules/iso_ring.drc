@@ -26,7 +26,7 @@ texts = (1..5).map { |i| kw_text(lyp, "Metal#{i}.text") }
 
 # ROW BANDS
 # Each row cell's NWell band, from nwell_bottom up to its VDD edge in the cell's own coordinates. A
-# row cell is one template height tall in its own prBoundary; a block is none and keeps no band.
+# row cell is one template height tall in its own prBoundary. A block is not, and keeps no band.
 ly = source.layout
 dbu = ly.dbu
 bands = polygon_layer
@@ -99,8 +99,8 @@ open_wells = wells.interacting(wells.sized(1.dbu) - nbulay)
 open_wells.output("KW.ring.c", "KW.ring.c : Isolated p-well reaching the edge of its nBuLay (open ring)")
 
 log("Executing rule KW.ring.d")
-# the band is the top wall of every well of its row, so a well must not depend on what lies
-# beyond the VDD edge (its mirror, another cell, or nothing at a block's edge) to close it
+# The band is the top wall of every well in its row, so a well must not rely on what lies beyond
+# the VDD edge (its mirror, another cell, or nothing at a block's edge) to close it.
 entered = wells & bands
 entered.output("KW.ring.d", "KW.ring.d : Isolated p-well entering a row cell's NWell band (#{nwell_bottom} um up to its VDD edge)")
 entered.forget

@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from conftest import ROOT, run
-from kw import batch, cells
+from kw import batch, cells, template
 
 
 def test_every_cell_built(built):
@@ -58,7 +58,6 @@ def test_rows_batch_taps_meet_their_mirror(built):
 @pytest.mark.parametrize("run_cell,fits", [("kw_nand2_1", True), ("kw_inv_1", False)])
 def test_staggered_pair_needs_a_run_a_tap_wide(run_cell, fits):
     """kw_nand2_1 is exactly as wide as the tap (7 sites), kw_inv_1 narrower (5 sites)."""
-    from kw import template
     t = template.load()
     ly = db.Layout()
     ly.dbu = 0.001
