@@ -130,12 +130,15 @@ kit script that drops a rule table all fail.
 signoff's faults check applies each patch of tests/faults to a copy of the project, runs the build
 it names and expects a check to fail there that passes on the clean copy (`make mutants` runs them
 alone). The kit's DRC (`run_drc.py --no_density`) was run once on both batches of each gap fault's
-build (2026-12-20, outside CI) and reported no marker, so the own deck is what catches them.
+build (2026-12-20, outside CI) and reported no marker, so the own deck is what catches them. The band
+gap of ring_gap_band is an exception, because the tap's N+ tie under VDD runs across it: the kit's
+DRC also reports NW.e1.dig, nmosi.b and nmosi.c there.
 
 | fault | patch | caught by |
 |---|---|---|
 | ring_gap_tap | a gap one wall width tall in the NWell of kw_tap_iso's left wall | kw.check: KW.ring.c (and KW.ring.a) at every row's left end |
 | ring_gap_bodies | the same gap in the tap's right wall, which in batch_bodies parts the tap's own well (VPW) from a run on VPW_B | kw.check: KW.body.a in batch_bodies |
+| ring_gap_band | a gap 1 um wide across kw_tap_iso's NWell band, over its own p-well | kw.check: KW.ring.d in every batch (and KW.ring.a, KW.ring.c in batch_edges' lone rows) |
 | body_on_vss_deck | kw_inv_1's body tie column run down onto the VSS rail in Metal1 | kw.check: KW.pin.b (and KW.body.a) |
 | body_on_vss_lvs | the same patch | signoff's lvs |
 | icmp3_threshold_width_b_at_1, _th_b | kw_icmp3's MP2 given MP1's width (doc/kw_icmp3.md) | signoff's spec: rows table3_b_at_1 and table3_th_b |
