@@ -150,7 +150,7 @@ def iso_nmos(d, t, x0, l, w, nf, ring="shared_both", stack="parallel", tie=True,
     Activ top at the template's nmos_top (the gate side); gates run up to gate_y and end in a
     contact unless gate_to is 'none' (the cell wires them). Returns a dict of positions."""
     pcells.check("kw_iso_nmos", {"l": f"{l}u", "w": f"{w}u", "nf": str(nf), "ring": ring,
-                                 "stack": stack})
+                                 "stack": stack}, t)
     wall, gap = wall_room(t)
     x = x0
     walls = []
@@ -160,12 +160,12 @@ def iso_nmos(d, t, x0, l, w, nf, ring="shared_both", stack="parallel", tie=True,
     info = {"walls": walls}
     yt = t.bands.nmos_top
     yb = snap(yt - w)
-    if yb < t.bands.nmos_bottom - 1e-9:
-        raise ValueError(f"NMOS width {w} um does not fit the template's NMOS band")
     if tie and t.body.tie == "beside":
         a0, a1, p1, n0 = tie_beside_room(t)
         ty0 = t.bands.nmos_bottom
-        tx, span = draw_body_tie(d, t, x + a0, x + a1, ty0, ty0 + max(w, t.body.tie_width))
+        # a narrow finger's tie grows to Act.d, up into the band
+        ty1 = ty0 + max(w, t.body.tie_width, pcells.tie_min_length(t))
+        tx, span = draw_body_tie(d, t, x + a0, x + a1, ty0, ty1)
         info["tie_x"] = tx
         info["tie_m1"] = span
         x += n0
@@ -228,11 +228,9 @@ def _finger_row(d, x, y0, w, gl, series_gap):
 
 def hv_pmos(d, t, x0, l, w, nf, stack="parallel", gate_to="contact"):
     """hv PMOS fingers in the top NWell band, Activ bottom at pmos_bottom (the gate side)."""
-    pcells.check("kw_hv_pmos", {"l": f"{l}u", "w": f"{w}u", "nf": str(nf), "stack": stack})
+    pcells.check("kw_hv_pmos", {"l": f"{l}u", "w": f"{w}u", "nf": str(nf), "stack": stack}, t)
     yb = t.bands.pmos_bottom
     yt = snap(yb + w)
-    if yt > t.bands.pmos_top + 1e-9:
-        raise ValueError(f"PMOS width {w} um does not fit the template's PMOS band")
     gl = _gate_list(l, nf, stack)
     row = finger_row(d, x0, yb, w, gl, "p")
     endcap = kit.rule("Gat_c")

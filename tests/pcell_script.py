@@ -42,6 +42,23 @@ VARIANTS = [
     ("kw_tap", {"kind": "sub", "length": "3u"}),
 ]
 
+# the 'limits' set: each device at a limit of its parameters, an NMOS in its own closed ring and a
+# PMOS with an N+ tie in its NWell, so that the kit's DRC judges the device and not a fragment
+LIMIT_NMOS = [
+    {"w": "0.3u"},
+    {"w": "0.4u"},
+    {"w": "0.41u"},
+    {"w": "0.68u"},
+    {"l": "0.45u", "w": "0.3u", "nf": "2"},
+    {"l": "0.45u", "w": "0.3u", "nf": "3", "stack": "series"},
+]
+LIMIT_PMOS = [
+    {"w": "0.3u"},
+    {"w": "1.02u"},
+    {"l": "0.4u", "w": "0.3u", "nf": "2"},
+    {"l": "0.4u", "w": "0.3u", "nf": "3", "stack": "series"},
+]
+
 
 def place(ly, top, name, params, x, y):
     c = ly.create_cell(name, LIB_NAME, params)
@@ -61,6 +78,44 @@ def ring_tap(ly, top, x, y):
     place(ly, top, "kw_tap", TAP_ISO, x + (w - length) / 2, y + h / 2)
 
 
+def under_digibnd(ly, top, c, x, y):
+    """The devices are sized for the template's DigiBnd choice. A row cell's frame draws DigiBnd
+    over them, so this stands in for it."""
+    if template.load().cell.digibnd:
+        digibnd = ly.layer(*kit.layer("DigiBnd.drawing"))
+        top.shapes(digibnd).insert(c.bbox().moved(to_dbu(x), to_dbu(y)).enlarged(to_dbu(1.0)))
+
+
+def nmos_in_ring(ly, top, params, x, y):
+    """kw_iso_nmos without walls at (x, y), in a kw_iso_ring whose hole clears its cell box by
+    MARGIN. Returns the hole's width."""
+    c = place(ly, top, "kw_iso_nmos", {**params, "ring": "shared_both"}, x, y)
+    under_digibnd(ly, top, c, x, y)
+    box = c.dbbox()
+    w, h = round(box.width() + 2 * MARGIN, 3), round(box.height() + 2 * MARGIN, 3)
+    place(ly, top, "kw_iso_ring", {"w": f"{w}u", "h": f"{h}u"},
+          x + box.left - MARGIN, y + box.bottom - MARGIN)
+    return w
+
+
+def pmos_with_tie(ly, top, params, x, y):
+    """kw_hv_pmos at (x, y) with a kw_tap of kind nwell to its left in its NWell. Returns the
+    width taken."""
+    c = place(ly, top, "kw_hv_pmos", params, x, y)
+    under_digibnd(ly, top, c, x, y)
+    t = template.load()
+    tx, ty = x + c.dbbox().left - 1.0, y + (t.bands.nwell_bottom + t.bands.nwell_top) / 2
+    tie = place(ly, top, "kw_tap", {"kind": "nwell", "length": "1u"}, tx, ty)
+    # one ThickGateOx over both, as a row's frame draws it, to avoid a notch (TGO.f) between them
+    both = c.bbox().moved(to_dbu(x), to_dbu(y)) + tie.bbox().moved(to_dbu(tx), to_dbu(ty))
+    top.shapes(ly.layer(*kit.layer("ThickGateOx.drawing"))).insert(both)
+    return x + c.dbbox().right - tx
+
+
+MARGIN = 1.5  # um from a device's cell box to its ring's hole
+GAP = 8.0  # um between two rings, more than NBL.c
+
+
 def make(case):
     register()
     ly = db.Layout()
@@ -68,18 +123,21 @@ def make(case):
     top = ly.create_cell("TOP")
     ring_tap(ly, top, 0.0, 0.0)
     if case == "all":
-        t = template.load()
-        digibnd = ly.layer(*kit.layer("DigiBnd.drawing"))
         x = 12.0
         for name, params in VARIANTS:
             c = place(ly, top, name, params, x, 0.0)
-            if name in DEVICES and t.cell.digibnd:
-                # the devices are sized for the template's DigiBnd choice; a row cell's frame
-                # draws DigiBnd over them, so this stands in for it
-                top.shapes(digibnd).insert(c.bbox().moved(to_dbu(x), 0).enlarged(to_dbu(1.0)))
+            if name in DEVICES:
+                under_digibnd(ly, top, c, x, 0.0)
             x += 16.0
+    elif case == "limits":
+        x = 12.0
+        for params in LIMIT_NMOS:
+            x += nmos_in_ring(ly, top, params, x, 0.0) + GAP
+        x = 12.0
+        for params in LIMIT_PMOS:
+            x += pmos_with_tie(ly, top, params, x, 10.0) + GAP
     elif case != "ring_tap":
-        raise ScriptError(f"unknown case {case!r}; cases: ring_tap, all")
+        raise ScriptError(f"unknown case {case!r}; cases: ring_tap, all, limits")
     return ly
 
 
@@ -98,7 +156,9 @@ def main(argv=None, out=None, case=None):
     ap.add_argument("--case", default=case or "ring_tap",
                     help="ring_tap (the default) is one kw_iso_ring of inner 4u x 3u with a kw_tap "
                          "of kind iso in its hole. all adds each primitive with its defaults and a "
-                         "few variants, the devices under DigiBnd when the template's rows carry it.")
+                         "few variants, the devices under DigiBnd when the template's rows carry it. "
+                         "limits adds the devices at the limits of w, l and nf, each NMOS in its "
+                         "own ring and each PMOS beside an N+ tie, which the kit's DRC passes.")
     a = ap.parse_args(argv)
     if not a.out:
         print("error: no output file given (-rd out=FILE.gds or --out FILE.gds)", file=sys.stderr)

@@ -11,8 +11,8 @@ if ROOT not in sys.path:
 
 import klayout.db as db  # a missing KLayout module fails the tests, never skips them
 
-from kw import kit  # noqa: E402
-from kw.pcells import ParamError, check  # noqa: E402
+from kw import kit, pcells, template  # noqa: E402
+from kw.pcells import ParamError, PCellError, check, create  # noqa: E402
 
 # A test that fails for a real fault of the library stays, listed here by name with the reason
 # (none at present). It runs as xfail(strict=True), so a fix shows up as a failure to clear.
@@ -74,25 +74,39 @@ def test_l_not_a_string_refused():
     refused("kw_iso_nmos", {**NMOS, "l": 0.6}, "l")
 
 
-def test_missing_l_refused():
-    refused("kw_iso_nmos", {"w": "0.68u"}, "l", "missing")
+def test_missing_l_takes_the_template_length():
+    assert check("kw_iso_nmos", {"w": "0.68u"})["l"] == pytest.approx(0.6)
+    assert check("kw_hv_pmos", {"w": "0.5u"})["l"] == pytest.approx(0.5)
 
 
-def test_missing_w_refused():
-    refused("kw_hv_pmos", {"l": "0.5u"}, "w", "missing")
+def test_missing_w_takes_the_band():
+    assert check("kw_iso_nmos", {"l": "0.6u"})["w"] == pytest.approx(0.68)
+    assert check("kw_hv_pmos", {"l": "0.5u"})["w"] == pytest.approx(1.02)
 
 
-def test_w_one_contact_accepted():
-    assert check("kw_iso_nmos", {**NMOS, "w": "0.30u"})["w"] == pytest.approx(0.30)
+@pytest.mark.parametrize("name, params", [("kw_iso_nmos", NMOS), ("kw_hv_pmos", PMOS)])
+def test_w_one_contact_accepted(name, params):
+    assert check(name, {**params, "w": "0.30u"})["w"] == pytest.approx(0.30)
 
 
-def test_w_under_one_contact_refused():
-    refused("kw_iso_nmos", {**NMOS, "w": "0.295u"}, "w", "0.295", "0.3")
+@pytest.mark.parametrize("name, params", [("kw_iso_nmos", NMOS), ("kw_hv_pmos", PMOS)])
+def test_w_under_one_contact_refused(name, params):
+    refused(name, {**params, "w": "0.295u"}, "w", "0.295", "0.3", "one contact")
 
 
-def test_l_at_max_accepted_past_refused():
-    assert check("kw_hv_pmos", {**PMOS, "l": "100u"})["l"] == pytest.approx(100.0)
-    refused("kw_hv_pmos", {**PMOS, "l": "100.005u"}, "l", "100")
+@pytest.mark.parametrize("name, params, band, kind", [
+    ("kw_iso_nmos", NMOS, 0.68, "NMOS"), ("kw_hv_pmos", PMOS, 1.02, "PMOS")])
+def test_w_at_band_accepted_past_refused(name, params, band, kind):
+    assert check(name, {**params, "w": f"{band}u"})["w"] == pytest.approx(band)
+    past = round(band + 0.005, 3)
+    refused(name, {**params, "w": f"{past}u"}, f"w = {past}u", f"over {band}u",
+            f"does not fit the template's {kind} band")
+
+
+@pytest.mark.parametrize("name, params", [("kw_iso_nmos", NMOS), ("kw_hv_pmos", PMOS)])
+def test_l_at_max_accepted_past_refused(name, params):
+    assert check(name, {**params, "l": "100u"})["l"] == pytest.approx(100.0)
+    refused(name, {**params, "l": "100.005u"}, "l = 100.005u", "maximum 100u")
 
 
 def test_l_off_grid_refused():
@@ -154,6 +168,26 @@ def test_defaults_filled():
     assert (p["nf"], p["ring"], p["stack"]) == (1, "shared_both", "parallel")
 
 
+def test_misspelt_name_refused():
+    refused("kw_iso_nmos", {**NMOS, "rign": "shared_left"}, "unknown parameter rign", "ring")
+
+
+def test_unknown_name_named_before_a_bad_value():
+    refused("kw_iso_nmos", {"l": "0.1u", "rign": "full"}, "unknown parameter rign")
+
+
+def test_the_specifications_example_set_accepted():
+    p = check("kw_iso_nmos", {"l": "0.45u", "nf": "4", "ring": "shared_left"})
+    assert p == {"l": 0.45, "w": 0.68, "nf": 4, "ring": "shared_left", "stack": "parallel"}
+
+
+@pytest.mark.parametrize("value", [None, 4, ["0.6u"]])
+def test_value_not_a_string_refused(value):
+    refused("kw_iso_nmos", {"l": value}, "l")
+    with pytest.raises(ParamError, match="nf"):
+        check("kw_iso_nmos", {"nf": value})
+
+
 # CHECK OF KW_TAP AND KW_ISO_RING
 
 def test_tap_kind_bogus_refused():
@@ -182,6 +216,11 @@ def test_tap_length_bare_number_refused():
     refused("kw_tap", {"kind": "iso", "length": "1"}, "length")
 
 
+def test_tap_length_at_max_accepted_past_refused():
+    assert check("kw_tap", {"length": "100u"})["length"] == pytest.approx(100.0)
+    refused("kw_tap", {"length": "100.005u"}, "length = 100.005u", "maximum 100u")
+
+
 def test_ring_size_at_limit_accepted():
     assert check("kw_iso_ring", {"w": "0.62u", "h": "0.62u"}) == {"w": 0.62, "h": 0.62}
 
@@ -191,8 +230,60 @@ def test_ring_size_past_limit_refused():
     refused("kw_iso_ring", {"w": "3u", "h": "0.615u"}, "h", "0.615", "0.62")
 
 
-def test_ring_missing_h_refused():
-    refused("kw_iso_ring", {"w": "4u"}, "h", "missing")
+def test_ring_size_at_max_accepted_past_refused():
+    assert check("kw_iso_ring", {"w": "100u", "h": "100u"}) == {"w": 100.0, "h": 100.0}
+    refused("kw_iso_ring", {"w": "100.005u", "h": "3u"}, "w = 100.005u", "maximum 100u")
+    refused("kw_iso_ring", {"w": "3u", "h": "100.005u"}, "h = 100.005u", "maximum 100u")
+
+
+def test_ring_missing_h_takes_the_default():
+    assert check("kw_iso_ring", {"w": "4u"}) == {"w": 4.0, "h": 3.0}
+
+
+# LIMITS FROM THE TEMPLATE
+
+def edited_template(tmp_path, old, new):
+    text = open(os.path.join(ROOT, "template", "kw_template.toml"), encoding="utf-8").read()
+    assert old in text
+    path = tmp_path / "t.toml"
+    path.write_text(text.replace(old, new), encoding="utf-8")
+    return template.load(str(path))
+
+
+def test_band_limit_follows_the_template(tmp_path):
+    t = edited_template(tmp_path, "nmos_bottom = 0.7", "nmos_bottom = 0.8")
+    assert check("kw_iso_nmos", {"w": "0.58u"}, t)["w"] == pytest.approx(0.58)
+    with pytest.raises(ParamError, match=r"w = 0.585u is over 0.58u"):
+        check("kw_iso_nmos", {"w": "0.585u"}, t)
+    assert check("kw_iso_nmos", {}, t)["w"] == pytest.approx(0.58)
+
+
+@pytest.mark.parametrize("tie_width, least", [
+    ("0.3", 0.41),   # Act.d rules: 0.122 / 0.3 is 0.407, up to 0.41
+    ("0.5", 0.3),    # one contact rules: 0.122 / 0.5 is 0.244
+])
+def test_tie_least_length_picks_the_greater_bound(tmp_path, tie_width, least):
+    t = edited_template(tmp_path, "tie_width = 0.3", f"tie_width = {tie_width}")
+    assert pcells.tie_min_length(t) == pytest.approx(least)
+    assert check("kw_tap", {"length": f"{least}u"}, t)["length"] == pytest.approx(least)
+    with pytest.raises(ParamError, match=f"under the minimum {least:g}u"):
+        check("kw_tap", {"length": f"{least - 0.005:.3f}u"}, t)
+
+
+def test_declarations_are_the_tables(lib):
+    for name in pcells.PRIMITIVES:
+        decl = lib.layout().pcell_declaration(name)
+        got = [(p.name, p.description, p.default) for p in decl.get_parameters()]
+        want = [(n, text, default) for n, text, default, _ in pcells.declarations(name)]
+        assert got == want, name
+
+
+@pytest.mark.parametrize("name", pcells.PRIMITIVES)
+def test_declared_defaults_pass_check(name):
+    declared = {n: default for n, _, default, _ in pcells.declarations(name)}
+    assert check(name, {}) == check(name, declared)
+    assert pcells.as_strings(name, check(name, {})) == {
+        n: pcells.um(pcells.parse_length(n, v)) if v.endswith("u") else v for n, v in declared.items()}
 
 
 def test_ring_off_grid_refused():
@@ -288,6 +379,74 @@ def test_width_past_template_band_draws_nothing_and_logs(lib, capfd):
     c = ly.create_cell("kw_iso_nmos", {"w": "0.685u", "nf": "6"})
     assert c.bbox().empty()
     assert "does not fit the template's NMOS band" in capfd.readouterr().err
+
+
+# CREATE
+
+SPEC_SET = {"l": "0.45u", "nf": "4", "ring": "shared_left"}
+
+
+def test_create_refuses_a_misspelt_name(lib):
+    ly = db.Layout()
+    with pytest.raises(ParamError, match="unknown parameter rign"):
+        create(ly, "kw_iso_nmos", {"l": "0.6u", "w": "0.5u", "rign": "shared_left"})
+    assert ly.cells() == 0
+
+
+def test_create_refuses_past_the_band(lib):
+    with pytest.raises(ParamError, match="does not fit the template's NMOS band"):
+        create(db.Layout(), "kw_iso_nmos", {"w": "0.685u"})
+
+
+@pytest.mark.parametrize("own", [False, True], ids=["other_layout", "library_layout"])
+def test_create_draws_the_specifications_example_set(lib, own):
+    ly = lib.layout() if own else db.Layout()
+    c = create(ly, "kw_iso_nmos", dict(SPEC_SET))
+    assert not c.bbox().empty()
+    gates = region(ly, c, *L("GatPoly.drawing")) & region(ly, c, *L("Activ.drawing"))
+    assert gates.count() == 4
+    assert {round(g.bbox().width() / 1000, 3) for g in gates.each()} == {0.45}
+    assert {round(g.bbox().height() / 1000, 3) for g in gates.each()} == {0.68}
+    assert region(ly, c, *L("NWell.drawing")).count() == 1
+
+
+def test_create_unknown_primitive_refused():
+    with pytest.raises(ParamError, match="unknown primitive"):
+        create(db.Layout(), "kw_iso_pmos", {})
+
+
+def test_create_names_a_drawing_that_failed(lib, monkeypatch):
+    from kw import prims
+
+    def broken(*args, **kw):
+        raise ValueError("broken drawing")
+    monkeypatch.setattr(prims, "iso_nmos", broken)
+    with pytest.raises(PCellError, match="kw_iso_nmos came out empty: .*broken drawing"):
+        create(db.Layout(), "kw_iso_nmos", {"nf": "37"})
+
+
+# BODY TIE AGAINST ACT.D
+
+def activ_areas(ly, c):
+    return [p.area() * 1e-6 for p in region(ly, c, *L("Activ.drawing")).each()]
+
+
+@pytest.mark.parametrize("w", [round(0.3 + 0.005 * k, 3) for k in range(77)])
+def test_every_width_keeps_act_d(lib, w):
+    ly = lib.layout()
+    c = create(ly, "kw_iso_nmos", {"w": f"{w}u"})
+    assert min(activ_areas(ly, c)) >= kit.rule("Act_d") - 1e-9, w
+
+
+@pytest.mark.parametrize("w, tie", [(0.3, 0.41), (0.4, 0.41), (0.41, 0.41), (0.5, 0.5), (0.68, 0.68)])
+def test_tie_grows_to_act_d_only_where_short(lib, w, tie):
+    ly = lib.layout()
+    c = create(ly, "kw_iso_nmos", {"w": f"{w}u"})
+    act = sorted(region(ly, c, *L("Activ.drawing")).each(), key=lambda p: p.bbox().left)
+    tie_box, device = act[0].bbox(), act[1].bbox()
+    assert tie_box.width() == 300
+    assert tie_box.height() / 1000 == pytest.approx(tie)
+    assert device.height() / 1000 == pytest.approx(w)
 
 
 def test_garbled_template_draws_nothing_and_logs(lib, capfd, monkeypatch, tmp_path):
@@ -417,6 +576,19 @@ def test_script_under_klayout(tmp_path):
     assert top is not None
     names = sorted(ly.cell(i.cell_index).name.split("$")[0] for i in top.each_inst())
     assert names == ["kw_iso_ring", "kw_tap"]
+
+
+def test_script_limits_case(tmp_path):
+    out = tmp_path / "limits.gds"
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "tests", "pcell_script.py"),
+                        "--out", str(out), "--case", "limits"],
+                       capture_output=True, text=True, encoding="utf-8", cwd=ROOT)
+    assert r.returncode == 0, r.stderr
+    ly = db.Layout()
+    ly.read(str(out))
+    names = [ly.cell(i.cell_index).name.split("$")[0] for i in ly.cell("TOP").each_inst()]
+    assert names.count("kw_iso_nmos") == 6 and names.count("kw_hv_pmos") == 4
+    assert names.count("kw_iso_ring") == 7 and names.count("kw_tap") == 5
 
 
 def test_script_without_output_fails():

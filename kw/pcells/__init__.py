@@ -1,18 +1,25 @@
 import math
 import re
 
-from kw import kit
+from kw import kit, template
 
 PRIMITIVES = ("kw_iso_nmos", "kw_hv_pmos", "kw_iso_ring", "kw_tap")
 RINGS = ("full", "shared_left", "shared_right", "shared_both")
 STACKS = ("parallel", "series")
 TAP_KINDS = ("nwell", "iso", "sub")
 NF_MAX = 64
-LENGTH_MAX = 100.0  # um: a sanity bound on any length parameter
+LENGTH_MAX = 100.0  # um, a sanity bound on any length parameter
+
 
 class ParamError(ValueError):
-    """A primitive parameter is missing, unreadable or past its limit."""
+    """A primitive parameter is unknown, unreadable or past its limit."""
 
+
+class PCellError(RuntimeError):
+    """A PCell came out empty although its parameters passed check()."""
+
+
+# UNITS
 
 def parse_length(name, value):
     """'0.45u', '450n', '0.45um' -> 0.45 (um). A bare number is refused: lengths carry a unit."""
@@ -32,94 +39,187 @@ def parse_int(name, value):
     return int(value)
 
 
+def um(value):
+    """0.68 -> '0.68u'."""
+    return f"{round(value, 6):g}u"
+
+
 def _on_grid(name, v):
     g = kit.rule("grid")
     if abs(round(v / g) * g - v) > 1e-9:
         raise ParamError(f"parameter {name}: value {v}u is off the kit's {g} um grid")
 
 
-def limits(name):
-    """(min l, min w) for a device primitive, from the kit's rule table: Gat.a3 (3.3 V NFET) and
-    Gat.a4 (3.3 V PFET) for l; Act.a with one contact (Cnt.a + 2 Cnt.c) for w."""
-    wmin = round(kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c"), 6)
-    if name == "kw_iso_nmos":
-        return kit.rule("Gat_a3"), wmin
-    return kit.rule("Gat_a4"), wmin
+# LIMITS FROM THE KIT AND THE TEMPLATE
+
+def one_contact():
+    """Activ width that holds one contact: Cnt.a with Cnt.c on both sides."""
+    return round(kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c"), 6)
 
 
-def check(name, params):
-    """Returns the parsed parameters, or raises ParamError naming parameter, value and limit.
+def tie_min_length(t):
+    """Least length of a tie of the template's tie width: one contact, and Act.d in area."""
+    g = kit.rule("grid")
+    area = round(math.ceil(kit.rule("Act_d") / t.body.tie_width / g - 1e-6) * g, 6)
+    return max(one_contact(), area)
 
-    Call it before placing a PCell. KLayout swallows an exception raised inside a PCell, so the
-    cell comes out empty and `klayout -zz` still exits 0."""
+
+def nmos_band(t):
+    return round(t.bands.nmos_top - t.bands.nmos_bottom, 6)
+
+
+def pmos_band(t):
+    return round(t.bands.pmos_top - t.bands.pmos_bottom, 6)
+
+
+class Param:
+    """One PCell parameter. default(t) gives the declared string; low(t) and high(t) give
+    (limit, why) with why a phrase holding {limit}; choices lists the allowed words."""
+
+    def __init__(self, name, text, kind, default, low=None, high=None, choices=()):
+        self.name = name
+        self.text = text
+        self.kind = kind  # length, count or choice
+        self.default = default
+        self.low = low
+        self.high = high
+        self.choices = tuple(choices)
+
+    def parse(self, value):
+        if self.kind == "length":
+            return parse_length(self.name, value)
+        if self.kind == "count":
+            return parse_int(self.name, value)
+        return value
+
+
+def _length(name, text, default, low, high=None):
+    return Param(name, text, "length", default, low,
+                 high or (lambda t: (LENGTH_MAX, "over the maximum {limit}")))
+
+
+def _fingers():
+    return Param("nf", "Number of fingers (no unit)", "count", lambda t: "1",
+                 lambda t: (1, None), lambda t: (NF_MAX, None))
+
+
+def _stack():
+    return Param("stack", "Fingers parallel or in series (no unit)", "choice", lambda t: "parallel",
+                 choices=STACKS)
+
+
+TABLE = {
+    "kw_iso_nmos": [
+        _length("l", "Gate length, with unit (u or n)", lambda t: um(t.devices.l_nmos),
+                lambda t: (kit.rule("Gat_a3"), "under the kit's minimum {limit} (Gat.a3)")),
+        _length("w", "Finger width, with unit (u or n)", lambda t: um(nmos_band(t)),
+                lambda t: (one_contact(), "under the minimum {limit} (one contact)"),
+                lambda t: (nmos_band(t), "over {limit}, so it does not fit the template's NMOS band")),
+        _fingers(),
+        Param("ring", "Isolation ring walls (no unit)", "choice", lambda t: "shared_both",
+              choices=RINGS),
+        _stack(),
+    ],
+    "kw_hv_pmos": [
+        _length("l", "Gate length, with unit (u or n)", lambda t: um(t.devices.l_pmos),
+                lambda t: (kit.rule("Gat_a4"), "under the kit's minimum {limit} (Gat.a4)")),
+        _length("w", "Finger width, with unit (u or n)", lambda t: um(pmos_band(t)),
+                lambda t: (one_contact(), "under the minimum {limit} (one contact)"),
+                lambda t: (pmos_band(t), "over {limit}, so it does not fit the template's PMOS band")),
+        _fingers(),
+        _stack(),
+    ],
+    # the ring's hole is a notch of its NWell, so NW.b (NWell space or notch) bounds it below
+    "kw_iso_ring": [
+        _length("w", "Inner width of the ring, with unit (u or n)", lambda t: "4u",
+                lambda t: (kit.rule("NW_b"), "under the minimum {limit} (NW.b, the ring's hole is "
+                                             "an NWell notch)")),
+        _length("h", "Inner height of the ring, with unit (u or n)", lambda t: "3u",
+                lambda t: (kit.rule("NW_b"), "under the minimum {limit} (NW.b, the ring's hole is "
+                                             "an NWell notch)")),
+    ],
+    "kw_tap": [
+        Param("kind", "Tie: N+ in NWell, P+ in an isolated p-well, P+ in the substrate (no unit)",
+              "choice", lambda t: "nwell", choices=TAP_KINDS),
+        _length("length", "Length of the tie along x, with unit (u or n)", lambda t: "1u",
+                lambda t: (tie_min_length(t), "under the minimum {limit} (one contact, and Act.d "
+                                              f"for a tie {um(t.body.tie_width)} wide)")),
+    ],
+}
+
+
+def declarations(name, t=None):
+    """(name, description, default, choices) of each parameter of a primitive, in order."""
+    t = t or template.load()
+    return [(p.name, p.text, p.default(t), p.choices) for p in TABLE[name]]
+
+
+# CHECK
+
+def check(name, params, t=None):
+    """The parameters with the declared defaults filled in, parsed; or ParamError naming the
+    parameter, its value and the limit.
+
+    Call it with the caller's own dict before placing a PCell (create() does). KLayout drops an
+    unknown key before the PCell sees it, and swallows an exception raised inside a PCell, so the
+    cell comes out as the default or empty and `klayout -zz` still exits 0. t is the template whose
+    bands bound w (the row template unless given)."""
     if name not in PRIMITIVES:
         raise ParamError(f"unknown primitive {name!r}; primitives: {', '.join(PRIMITIVES)}")
     if not isinstance(params, dict):
         raise ParamError(f"{name}: parameters must be a dict of strings")
-    p = dict(params)
+    table = TABLE[name]
+    names = [p.name for p in table]
+    unknown = sorted((k for k in params if k not in names), key=str)
+    if unknown:
+        raise ParamError(f"{name}: unknown parameter {unknown[0]}; parameters: {', '.join(names)}")
+    t = t or template.load()
     out = {}
-
-    def need(key, default=None):
-        if key in p:
-            return p.pop(key)
-        if default is None:
-            raise ParamError(f"{name}: parameter {key} is missing")
-        return default
-
-    if name in ("kw_iso_nmos", "kw_hv_pmos"):
-        lmin, wmin = limits(name)
-        l = parse_length("l", need("l"))
-        w = parse_length("w", need("w"))
-        nf = parse_int("nf", need("nf", "1"))
-        if l < lmin - 1e-9:
-            raise ParamError(f"{name}: parameter l = {l}u is under the kit's minimum {lmin}u")
-        if w < wmin - 1e-9:
-            raise ParamError(f"{name}: parameter w = {w}u is under the minimum {wmin}u (one contact)")
-        for k, v in (("l", l), ("w", w)):
-            if v > LENGTH_MAX:
-                raise ParamError(f"{name}: parameter {k} = {v}u is over the maximum {LENGTH_MAX}u")
-            _on_grid(k, v)
-        if not 1 <= nf <= NF_MAX:
-            raise ParamError(f"{name}: parameter nf = {nf} is outside 1 to {NF_MAX}")
-        stack = need("stack", "parallel")
-        if stack not in STACKS:
-            raise ParamError(f"{name}: parameter stack = {stack!r} is not one of {', '.join(STACKS)}")
-        out.update(l=l, w=w, nf=nf, stack=stack)
-        if name == "kw_iso_nmos":
-            ring = need("ring", "shared_both")
-            if ring not in RINGS:
-                raise ParamError(f"{name}: parameter ring = {ring!r} is not one of {', '.join(RINGS)}")
-            out["ring"] = ring
-    elif name == "kw_iso_ring":
-        w = parse_length("w", need("w"))
-        h = parse_length("h", need("h"))
-        # the ring's hole is a notch of its NWell: NW.b (NWell space or notch) bounds it below
-        hole_min = kit.rule("NW_b")
-        for k, v in (("w", w), ("h", h)):
-            if v <= 0 or v > LENGTH_MAX:
-                raise ParamError(f"{name}: parameter {k} = {v}u is outside (0, {LENGTH_MAX}]u")
-            if v < hole_min - 1e-9:
-                raise ParamError(f"{name}: parameter {k} = {v}u is under the minimum {hole_min}u "
-                                 f"(NW.b, the ring's hole is an NWell notch)")
-            _on_grid(k, v)
-        out.update(w=w, h=h)
-    elif name == "kw_tap":
-        kind = need("kind", "nwell")
-        if kind not in TAP_KINDS:
-            raise ParamError(f"{name}: parameter kind = {kind!r} is not one of {', '.join(TAP_KINDS)}")
-        length = parse_length("length", need("length", "1u"))
-        wmin = round(kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c"), 6)
-        # one contact long, and a tie one contact wide at least Act.d in area
-        g = kit.rule("grid")
-        amin = round(math.ceil(kit.rule("Act_d") / wmin / g - 1e-6) * g, 6)
-        lmin = max(wmin, amin)
-        if length < lmin - 1e-9:
-            raise ParamError(f"{name}: parameter length = {length}u is under the minimum {lmin}u "
-                             f"(one contact, and Act.d for a tie {wmin}u wide)")
-        if length > LENGTH_MAX:
-            raise ParamError(f"{name}: parameter length = {length}u is over the maximum {LENGTH_MAX}u")
-        _on_grid("length", length)
-        out.update(kind=kind, length=length)
-    if p:
-        raise ParamError(f"{name}: unknown parameter {sorted(p)[0]}")
+    for p in table:
+        value = p.parse(params[p.name] if p.name in params else p.default(t))
+        if p.kind == "choice":
+            if value not in p.choices:
+                raise ParamError(f"{name}: parameter {p.name} = {value!r} is not one of "
+                                 f"{', '.join(p.choices)}")
+        elif p.kind == "count":
+            lo, hi = p.low(t)[0], p.high(t)[0]
+            if not lo <= value <= hi:
+                raise ParamError(f"{name}: parameter {p.name} = {value} is outside {lo} to {hi}")
+        else:
+            for bound, past in ((p.low, lambda v, lim: v < lim - 1e-9),
+                                (p.high, lambda v, lim: v > lim + 1e-9)):
+                limit, why = bound(t)
+                if past(value, limit):
+                    raise ParamError(f"{name}: parameter {p.name} = {um(value)} is "
+                                     + why.format(limit=um(limit)))
+            _on_grid(p.name, value)
+        out[p.name] = value
     return out
+
+
+def as_strings(name, values):
+    """Parsed values (from check) back to the PCell's strings."""
+    kinds = {p.name: p.kind for p in TABLE[name]}
+    return {k: um(v) if kinds[k] == "length" else str(v) for k, v in values.items()}
+
+
+# PLACING
+
+def create(layout, name, params):
+    """Checks params with check(), then creates the PCell of library KW in layout and returns the
+    cell. Raises ParamError with check()'s message, or PCellError if the cell came out empty."""
+    from kw.pcells import library
+    values = check(name, params)
+    lib = library.register()
+    strings = as_strings(name, values)
+    library.clear_last_error()
+    if layout is lib.layout():
+        cell = layout.create_cell(name, strings)
+    else:
+        cell = layout.create_cell(name, library.LIB_NAME, strings)
+    if cell is None:
+        raise PCellError(f"library {library.LIB_NAME} has no PCell {name}")
+    if cell.bbox().empty():
+        said = library.last_error()
+        raise PCellError(f"{name} came out empty" + (f": {said}" if said else ""))
+    return cell

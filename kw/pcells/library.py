@@ -27,8 +27,22 @@ def _logger():
     return None
 
 
+_LAST_ERROR = []
+
+
+def last_error():
+    return _LAST_ERROR[-1] if _LAST_ERROR else None
+
+
+def clear_last_error():
+    _LAST_ERROR.clear()
+
+
 def log_error(message):
-    """The message of a refused PCell, to stderr and to KLayout's Logger."""
+    """The message of a refused PCell, to stderr and to KLayout's Logger. The last one is kept for
+    kw.pcells.create."""
+    _LAST_ERROR.append(message)
+    del _LAST_ERROR[:-1]
     print(f"error: {message}", file=sys.stderr, flush=True)
     lg = _logger()
     if lg is not None:
@@ -36,11 +50,6 @@ def log_error(message):
             lg.error(message)
         except Exception:  # a logger that cannot log must not hide the message printed above
             pass
-
-
-def _um(v):
-    """0.68 -> '0.68u'."""
-    return f"{round(v, 6):g}u"
 
 
 def _box_um(box):
@@ -69,7 +78,7 @@ def _cover_tgo(d, enclosure):
 
 
 class _Primitive(db.PCellDeclarationHelper):
-    """One primitive: NAME, and PARAMS as (name, description with its unit, default, choices).
+    """One primitive: NAME, its parameters declared from kw.pcells.TABLE, which check() reads too.
 
     The drawing is kw.prims's, in a cell's coordinates, so a device lies at its template band above
     the VSS edge (y = 0), not at the origin. A PCell adds what a primitive needs when it stands
@@ -80,16 +89,12 @@ class _Primitive(db.PCellDeclarationHelper):
     def __init__(self):
         super().__init__()
         self._names = []
-        for name, desc, default, choices in self.params(template.load()):
+        for name, desc, default, choices in pcells.declarations(self.NAME):
             kw = {"default": default}
             if choices:
                 kw["choices"] = [(c, c) for c in choices]
             self.param(name, self.TypeString, desc, **kw)
             self._names.append(name)
-
-    @classmethod
-    def params(cls, t):
-        raise NotImplementedError
 
     def values(self):
         return {n: getattr(self, n) for n in self._names}
@@ -99,8 +104,8 @@ class _Primitive(db.PCellDeclarationHelper):
 
     def produce_impl(self):
         try:
-            p = pcells.check(self.NAME, self.values())
             t = template.load()
+            p = pcells.check(self.NAME, self.values(), t)
             d = geom.Drawer(self.layout, self.cell)
             self.draw(d, t, p)
         except Exception as e:  # noqa: BLE001 - KLayout would swallow it, so log it and draw nothing
@@ -117,17 +122,6 @@ class _Primitive(db.PCellDeclarationHelper):
 class IsoNmos(_Primitive):
     NAME = "kw_iso_nmos"
 
-    @classmethod
-    def params(cls, t):
-        band = t.bands.nmos_top - t.bands.nmos_bottom
-        return [
-            ("l", "Gate length, with unit (u or n)", _um(t.devices.l_nmos), None),
-            ("w", "Finger width, with unit (u or n)", _um(band), None),
-            ("nf", "Number of fingers (no unit)", "1", None),
-            ("ring", "Isolation ring walls (no unit)", "shared_both", pcells.RINGS),
-            ("stack", "Fingers parallel or in series (no unit)", "parallel", pcells.STACKS),
-        ]
-
     def draw(self, d, t, p):
         prims.iso_nmos(d, t, 0.0, p["l"], p["w"], p["nf"], ring=p["ring"], stack=p["stack"])
         _cover_tgo(d, kit.rule("TGO_c"))
@@ -135,16 +129,6 @@ class IsoNmos(_Primitive):
 
 class HvPmos(_Primitive):
     NAME = "kw_hv_pmos"
-
-    @classmethod
-    def params(cls, t):
-        band = t.bands.pmos_top - t.bands.pmos_bottom
-        return [
-            ("l", "Gate length, with unit (u or n)", _um(t.devices.l_pmos), None),
-            ("w", "Finger width, with unit (u or n)", _um(band), None),
-            ("nf", "Number of fingers (no unit)", "1", None),
-            ("stack", "Fingers parallel or in series (no unit)", "parallel", pcells.STACKS),
-        ]
 
     def draw(self, d, t, p):
         prims.hv_pmos(d, t, 0.0, p["l"], p["w"], p["nf"], stack=p["stack"])
@@ -154,27 +138,12 @@ class HvPmos(_Primitive):
 class IsoRing(_Primitive):
     NAME = "kw_iso_ring"
 
-    @classmethod
-    def params(cls, t):
-        return [
-            ("w", "Inner width of the ring, with unit (u or n)", "4u", None),
-            ("h", "Inner height of the ring, with unit (u or n)", "3u", None),
-        ]
-
     def draw(self, d, t, p):
         ring_draw.draw_ring(d, t, p["w"], p["h"])
 
 
 class Tap(_Primitive):
     NAME = "kw_tap"
-
-    @classmethod
-    def params(cls, t):
-        return [
-            ("kind", "Tie: N+ in NWell, P+ in an isolated p-well, P+ in the substrate (no unit)",
-             "nwell", pcells.TAP_KINDS),
-            ("length", "Length of the tie along x, with unit (u or n)", "1u", None),
-        ]
 
     def draw(self, d, t, p):
         draw_tap(d, t, p["kind"], p["length"])
@@ -195,7 +164,7 @@ def draw_tap(d, t, kind, length):
         prims.ptie_sub(d, t, 0.0, length, 0.0)
     cont = d.region("Cont")
     if cont.is_empty():
-        raise ValueError(f"kw_tap: no contact fits a tie of length {_um(length)}")
+        raise ValueError(f"kw_tap: no contact fits a tie of length {pcells.um(length)}")
     # Metal1 over the contacts (ntie and ptie_sub draw none), M1.c1 at the ends, M1.d in area
     c0, cy0, c1, cy1 = _box_um(cont.bbox())
     x0, y0, x1, y1 = ring_draw._metal_over(d, c0, c1, (cy0 + cy1) / 2)
