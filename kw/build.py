@@ -14,7 +14,7 @@ if ROOT not in sys.path:
 
 import klayout.db as db  # noqa: E402
 
-from kw import batch, cells, template  # noqa: E402
+from kw import batch, cells, kit, template  # noqa: E402
 from kw.files import Staged  # noqa: E402
 from kw.pcells import ParamError  # noqa: E402
 
@@ -33,6 +33,28 @@ def parse_cells(text):
         if n not in cells.ALL:
             raise BuildError(f"unknown cell {n!r}; cells: {', '.join(cells.ALL)}")
     return names
+
+
+def out_problem(out):
+    """Why the output folder cannot take a build, or None.
+
+    os.access, not a trial write, so that nothing is left behind in a folder that is refused. Note
+    that root passes os.access on a folder without write bits (though not on a read-only mount)."""
+    path = os.path.abspath(out)
+    if os.path.exists(path):
+        if not os.path.isdir(path):
+            return f"output folder {out} is a file, not a folder"
+        if not os.access(path, os.W_OK | os.X_OK):
+            return f"output folder {out} is read-only"
+        return None
+    parent = os.path.dirname(path)
+    while not os.path.exists(parent):
+        parent = os.path.dirname(parent)
+    if not os.path.isdir(parent):
+        return f"output folder {out} cannot be made, because {parent} is a file"
+    if not os.access(parent, os.W_OK | os.X_OK):
+        return f"output folder {out} cannot be made, because {parent} is read-only"
+    return None
 
 
 def new_layout():
@@ -94,9 +116,17 @@ def main(argv=None, cells_arg=None):
                     help="template file (default $KW_TEMPLATE, else template/kw_template.toml)")
     a = ap.parse_args(argv)
     try:
-        build(parse_cells(a.cells), a.out, a.template)
-    except (BuildError, template.TemplateError, cells.CellError) as e:
+        names = parse_cells(a.cells)
+        kit.kit_root()
+        problem = out_problem(a.out)
+        if problem:
+            raise BuildError(problem)
+        build(names, a.out, a.template)
+    except (BuildError, template.TemplateError, cells.CellError, kit.KitError) as e:
         print(f"error: {e}", file=sys.stderr)
+        return 1
+    except OSError as e:
+        print(f"error: cannot write the build: {e}", file=sys.stderr)
         return 1
     return 0
 

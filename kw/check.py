@@ -331,6 +331,12 @@ def tool_failures(a):
     return row
 
 
+def gds_folder(build):
+    """True for a BUILD that is a build's gds folder: GDS files in it and no gds/ inside."""
+    return (not os.path.isdir(os.path.join(build, "gds"))
+            and bool(glob.glob(os.path.join(build, "*.gds"))))
+
+
 def inside(path, folder):
     path, folder = os.path.realpath(path), os.path.realpath(folder)
     return path == folder or path.startswith(folder + os.sep)
@@ -401,6 +407,10 @@ def main(argv=None):
     setup = tool_failures(a)
     if not os.path.isdir(a.build):
         setup.fail("BUILD", f"build folder {a.build} not found")
+    elif gds_folder(a.build):
+        setup.fail("BUILD", f"{a.build} holds GDS files and no gds/ folder: give the build folder "
+                            f"(build), not its gds folder")
+        out = a.out
     elif inside(out, gds_dir):
         setup.fail("out", f"report folder {out} is inside {gds_dir}, which kw.check never writes")
         out = None

@@ -11,7 +11,8 @@ class KitError(RuntimeError):
 def kit_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise KitError("PDK_ROOT is not set: the kit ihp-sg13g2 cannot be found")
+        raise KitError("PDK_ROOT is not set, so the kit ihp-sg13g2 cannot be found (set it to the "
+                       "folder that holds ihp-sg13g2)")
     path = os.path.join(root, "ihp-sg13g2")
     if not os.path.isdir(path):
         raise KitError(f"kit ihp-sg13g2 not found under PDK_ROOT ({root})")

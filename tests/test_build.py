@@ -63,6 +63,94 @@ def test_bad_primitive_parameter_exits_1(tmp_path, built):
     assert not [p for p in out.iterdir() if p.name.endswith(".part.gds")]
 
 
+BUILD_COMMANDS = {
+    "klayout": ["klayout", "-zz", "-r", "kw/build.py", "-rd", "cells=all", "-rd", "out={out}"],
+    "python": [sys.executable, "-m", "kw.build", "--cells", "all", "--out", "{out}"],
+}
+
+
+def contents(folder):
+    return {str(p.relative_to(folder)): p.read_bytes() if p.is_file() else None
+            for p in folder.rglob("*")}
+
+
+@pytest.mark.parametrize("how", list(BUILD_COMMANDS))
+def test_pdk_root_unset_one_line_and_nothing_lost(tmp_path, built, how):
+    out = tmp_path / "gds"
+    shutil.copytree(built, out)
+    before = contents(out)
+    env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
+    r = run([arg.format(out=out) for arg in BUILD_COMMANDS[how]], env=env)
+    assert r.returncode == 1
+    assert r.stderr.splitlines() == [
+        "error: PDK_ROOT is not set, so the kit ihp-sg13g2 cannot be found (set it to the folder "
+        "that holds ihp-sg13g2)"]
+    assert contents(out) == before
+
+
+@pytest.mark.parametrize("how", list(BUILD_COMMANDS))
+def test_out_under_a_file_refused(tmp_path, how):
+    blocker = tmp_path / "file"
+    blocker.write_text("not a folder", encoding="utf-8")
+    r = run([arg.format(out=blocker / "gds") for arg in BUILD_COMMANDS[how]])
+    assert r.returncode == 1
+    assert r.stderr.splitlines() == [
+        f"error: output folder {blocker / 'gds'} cannot be made, because {blocker} is a file"]
+    assert blocker.read_text(encoding="utf-8") == "not a folder"
+
+
+def test_out_is_a_file_refused(tmp_path):
+    blocker = tmp_path / "file"
+    blocker.write_text("not a folder", encoding="utf-8")
+    r = run(BUILD_COMMANDS["python"][:-1] + [str(blocker)])
+    assert r.returncode == 1
+    assert f"output folder {blocker} is a file, not a folder" in r.stderr
+
+
+def mode_access(real):
+    """os.access as a user who is not root sees it: the write bits count."""
+    def access(path, mode):
+        if mode & os.W_OK and not os.stat(path).st_mode & 0o222:
+            return False
+        return real(path, mode)
+    return access
+
+
+@pytest.mark.parametrize("made", [True, False], ids=["folder", "parent"])
+def test_read_only_out_refused(tmp_path, built, monkeypatch, capsys, made):
+    from kw import build
+    parent = tmp_path / "ro"
+    out = parent / "gds"
+    if made:
+        shutil.copytree(built, out)
+        target = out
+    else:
+        parent.mkdir()
+        target = parent
+    before = contents(parent)
+    target.chmod(0o555)
+    try:
+        # root writes into a folder without write bits and os.access says so, so for root the
+        # test reads the bits as any other user's os.access would
+        if os.access(target, os.W_OK):
+            monkeypatch.setattr(os, "access", mode_access(os.access))
+        rc = build.main(["--cells", "kw_inv_1", "--out", str(out)])
+    finally:
+        target.chmod(0o755)
+    err = capsys.readouterr().err
+    assert rc == 1
+    want = (f"output folder {out} is read-only" if made
+            else f"output folder {out} cannot be made, because {parent} is read-only")
+    assert err.splitlines() == [f"error: {want}"]
+    assert contents(parent) == before
+
+
+def test_out_problem_accepts_a_new_folder_in_a_writable_one(tmp_path):
+    from kw import build
+    assert build.out_problem(str(tmp_path / "a" / "b")) is None
+    assert build.out_problem(str(tmp_path)) is None
+
+
 def test_klayout_entry_exits_1_on_unknown_cell(tmp_path):
     if shutil.which("klayout") is None:
         raise AssertionError("klayout is not on PATH")

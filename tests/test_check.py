@@ -416,6 +416,35 @@ def test_kit_scripts_missing_named(built, tmp_path):
     assert not any("run_drc.py" in ln for ln in lines)
 
 
+def test_gds_folder_given_as_build_refused(built, tmp_path):
+    gds = tmp_path / "gds"
+    gds.symlink_to(built, target_is_directory=True)
+    before = snapshot(built)
+    r, lines = kw_check(gds, "--skip-kit-drc")
+    assert r.returncode == 1
+    fails = [ln for ln in lines if ln.startswith("FAIL")]
+    assert len(fails) == 1 and fails[0].startswith(f"FAIL setup {gds} BUILD:")
+    assert "give the build folder (build), not its gds folder" in fails[0]
+    assert lines[-1] == "kw.check: FAIL (1 failure)"
+    assert snapshot(built) == before
+
+
+def test_gds_folder_refused_with_report_elsewhere(built, tmp_path):
+    gds = tmp_path / "gds"
+    gds.symlink_to(built, target_is_directory=True)
+    r, lines = kw_check(gds, "--skip-kit-drc", "--out", tmp_path / "reports")
+    assert r.returncode == 1 and "not its gds folder" in r.stdout
+    assert (tmp_path / "reports" / "summary.txt").read_text(encoding="utf-8") == r.stdout
+
+
+def test_build_with_gds_inside_is_not_a_gds_folder(built, tmp_path):
+    build = make_build(tmp_path, built)
+    (build / "stray.gds").write_bytes((built / "kw_inv_1.gds").read_bytes())
+    assert not check.gds_folder(str(build))
+    assert check.gds_folder(str(built))
+    assert not check.gds_folder(str(tmp_path / "nothing"))
+
+
 def test_out_inside_gds_refused(built, tmp_path):
     build = make_build(tmp_path, built)
     before = snapshot(built)
