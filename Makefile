@@ -2,39 +2,43 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 CELLS ?= all
 
-.PHONY: cells check mutants lef area views pytest signoff test study build/lef
+.PHONY: deps cells check mutants lef area views pytest signoff test study build/lef
+
+# the Python packages that the project imports, into $(PYTHON)
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 cells:
 	$(KLAYOUT) -zz -r kw/build.py -rd cells=$(CELLS)
 
-check: cells
+check: deps cells
 	$(PYTHON) -m kw.check build
 
 mutants: cells build/lef
 	signoff run signoff/kw.toml --only faults
 
-lef: cells
+lef: deps cells
 	$(PYTHON) -m kw.lef
 
-area: cells
+area: deps cells
 	$(PYTHON) -m kw.report area
 
 views: lef area
 
-study:
+study: deps
 	$(PYTHON) -m kw.sketch --out build/study
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-build/lef: cells
+build/lef: deps cells
 	$(PYTHON) -m kw.lef --out build/lef
 
 signoff: cells build/lef
 	signoff run signoff/kw.toml
 
 # each part's time goes to build/test_times.txt, which .ci/run prints with its stage times
-test: cells build/lef
+test: deps cells build/lef
 	@status=0; : > build/test_times.txt; \
 	t=$$(date +%s); $(PYTHON) -m pytest -q tests || status=1; \
 	echo "pytest $$(( $$(date +%s) - t )) s" >> build/test_times.txt; \
