@@ -1,4 +1,5 @@
 import os
+import shlex
 import shutil
 import subprocess
 import sys
@@ -603,3 +604,70 @@ def test_script_unknown_case_fails(tmp_path):
                        capture_output=True, text=True, encoding="utf-8", cwd=ROOT)
     assert r.returncode == 1 and "unknown case" in r.stderr
     assert not (tmp_path / "x.gds").exists()
+
+
+# THE README'S SNIPPET
+
+def readme_blocks():
+    """The indented blocks of the README's section on the PCells: the script, then the commands."""
+    with open(os.path.join(ROOT, "README.md"), encoding="utf-8") as f:
+        text = f.read()
+    start = text.index("## Using the PCells in a KLayout script")
+    section = text[start:text.index("\n## ", start)]
+    blocks, lines = [], []
+    for line in section.splitlines() + ["end"]:
+        if line.startswith("    ") or (lines and not line):
+            lines.append(line[4:])
+        elif lines:
+            blocks.append("\n".join(lines).strip("\n") + "\n")
+            lines = []
+    return blocks
+
+
+def readme_commands():
+    script, commands = readme_blocks()[:2]
+    return script, [shlex.split(c) for c in commands.splitlines()]
+
+
+def run_readme_command(words, folder):
+    """Runs one README command in folder. The README runs it from the repository root, so the
+    path variable's '.' becomes the root here, and the snippet's GDS lands in folder."""
+    var, _, value = words[0].partition("=")
+    assert value == ".", words
+    env = dict(os.environ, **{var: ROOT})
+    program = {"$PYTHON_EXE": os.environ.get("PYTHON_EXE", sys.executable)}.get(words[1], words[1])
+    return subprocess.run([program] + words[2:], cwd=folder, env=env, capture_output=True,
+                          text=True, encoding="utf-8", errors="replace")
+
+
+def test_readme_names_both_ways():
+    _, commands = readme_commands()
+    assert [(c[0].split("=")[0], c[1], c[-1]) for c in commands] == [
+        ("PYTHONPATH", "$PYTHON_EXE", "nmos.py"), ("KLAYOUT_PYTHONPATH", "klayout", "nmos.py")]
+
+
+@pytest.mark.parametrize("way", [0, 1], ids=["python", "klayout"])
+def test_readme_snippet_runs_as_written(tmp_path, way):
+    script, commands = readme_commands()
+    assert "from kw.pcells import create" in script
+    (tmp_path / "nmos.py").write_text(script, encoding="utf-8")
+    r = run_readme_command(commands[way], tmp_path)
+    assert r.returncode == 0, r.stdout + r.stderr
+    ly = db.Layout()
+    ly.read(str(tmp_path / "nmos.gds"))
+    [inst] = list(ly.cell("TOP").each_inst())
+    nmos = ly.cell(inst.cell_index)
+    assert nmos.name.startswith("kw_iso_nmos")
+    gates = region(ly, nmos, *L("GatPoly.drawing")) & region(ly, nmos, *L("Activ.drawing"))
+    assert gates.count() == 4
+
+
+@pytest.mark.parametrize("way", [0, 1], ids=["python", "klayout"])
+def test_readme_snippet_misspelt_fails(tmp_path, way):
+    script, commands = readme_commands()
+    assert '"ring": ' in script
+    (tmp_path / "nmos.py").write_text(script.replace('"ring": ', '"rign": '), encoding="utf-8")
+    r = run_readme_command(commands[way], tmp_path)
+    assert r.returncode != 0
+    assert "unknown parameter rign" in r.stdout + r.stderr
+    assert not (tmp_path / "nmos.gds").exists()
