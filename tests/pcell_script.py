@@ -13,7 +13,7 @@ if ROOT not in sys.path:
 
 import klayout.db as db  # noqa: E402
 
-from kw import kit, template  # noqa: E402
+from kw import kit, pcells, template  # noqa: E402
 from kw.geom import to_dbu  # noqa: E402
 from kw.pcells.library import LIB_NAME, register  # noqa: E402
 
@@ -51,12 +51,17 @@ LIMIT_NMOS = [
     {"w": "0.68u"},
     {"l": "0.45u", "w": "0.3u", "nf": "2"},
     {"l": "0.45u", "w": "0.3u", "nf": "3", "stack": "series"},
+    {"l": "0.45u", "w": "0.3u", "nf": "64"},
 ]
+# no kw_iso_ring is wide enough for the longest gate, so it stands alone in the substrate
+LIMIT_NMOS_ALONE = {"l": "100u", "w": "0.3u"}
 LIMIT_PMOS = [
     {"w": "0.3u"},
     {"w": "1.02u"},
     {"l": "0.4u", "w": "0.3u", "nf": "2"},
     {"l": "0.4u", "w": "0.3u", "nf": "3", "stack": "series"},
+    {"l": "0.4u", "w": "0.3u", "nf": "64"},
+    {"l": "100u", "w": "0.3u"},
 ]
 
 
@@ -99,17 +104,18 @@ def nmos_in_ring(ly, top, params, x, y):
 
 
 def pmos_with_tie(ly, top, params, x, y):
-    """kw_hv_pmos at (x, y) with a kw_tap of kind nwell to its left in its NWell. Returns the
-    width taken."""
+    """kw_hv_pmos at (x, y) under a kw_tap of kind nwell as long as the device, on its VDD edge as
+    in a row (LU.a). Returns the device's width."""
     c = place(ly, top, "kw_hv_pmos", params, x, y)
     under_digibnd(ly, top, c, x, y)
-    t = template.load()
-    tx, ty = x + c.dbbox().left - 1.0, y + (t.bands.nwell_bottom + t.bands.nwell_top) / 2
-    tie = place(ly, top, "kw_tap", {"kind": "nwell", "length": "1u"}, tx, ty)
+    box = c.dbbox()
+    tx, ty = x + box.left, y + template.load().height
+    length = min(round(box.width(), 3), pcells.LENGTH_MAX)
+    tie = place(ly, top, "kw_tap", {"kind": "nwell", "length": f"{length}u"}, tx, ty)
     # one ThickGateOx over both, as a row's frame draws it, to avoid a notch (TGO.f) between them
     both = c.bbox().moved(to_dbu(x), to_dbu(y)) + tie.bbox().moved(to_dbu(tx), to_dbu(ty))
     top.shapes(ly.layer(*kit.layer("ThickGateOx.drawing"))).insert(both)
-    return x + c.dbbox().right - tx
+    return box.width()
 
 
 MARGIN = 1.5  # um from a device's cell box to its ring's hole
@@ -133,6 +139,8 @@ def make(case):
         x = 12.0
         for params in LIMIT_NMOS:
             x += nmos_in_ring(ly, top, params, x, 0.0) + GAP
+        c = place(ly, top, "kw_iso_nmos", LIMIT_NMOS_ALONE, x, 0.0)
+        under_digibnd(ly, top, c, x, 0.0)
         x = 12.0
         for params in LIMIT_PMOS:
             x += pmos_with_tie(ly, top, params, x, 10.0) + GAP
