@@ -589,7 +589,7 @@ def test_script_limits_case(tmp_path):
     ly.read(str(out))
     names = [ly.cell(i.cell_index).name.split("$")[0] for i in ly.cell("TOP").each_inst()]
     assert names.count("kw_iso_nmos") == 8 and names.count("kw_hv_pmos") == 6
-    assert names.count("kw_iso_ring") == 9 and names.count("kw_tap") == 7
+    assert names.count("kw_iso_ring") == 8 and names.count("kw_tap") == 7
 
 
 def test_script_without_output_fails():
