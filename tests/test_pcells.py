@@ -120,6 +120,10 @@ def test_nf_zero_refused():
     refused("kw_iso_nmos", {**NMOS, "nf": "0"}, "nf", "0", "64")
 
 
+def test_nf_1_accepted():
+    assert check("kw_hv_pmos", {**PMOS, "nf": "1"})["nf"] == 1
+
+
 def test_nf_64_accepted():
     assert check("kw_iso_nmos", {**NMOS, "nf": "64"})["nf"] == 64
 
