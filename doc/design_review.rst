@@ -158,17 +158,22 @@ high where sign-off or the silicon fails, medium where a check could miss a faul
        substrate is tied at the block's edge.
      - tests/test_tap.py, and signoff's drc, abutment, lvs and lef on the tap. The substrate tie
        is later (brief:block:substrate_tie).
-   * - 16.1. A misspelt PCell parameter drew the default, a band-wide w drew nothing, and a narrow
-       NMOS drew a body tie under Act.d.
+   * - 16.1. A misspelt PCell parameter drew the default, a w wider than its band drew nothing,
+       and an NMOS under 0.41 um wide drew a body tie under Act.d.
      - medium
-     - PENDING
-     - PENDING
+     - One table (``kw.pcells.TABLE``) gives the declarations and ``check`` their defaults and
+       limits. ``kw.pcells.create`` checks the caller's dict before KLayout drops a key, and the
+       tie grows to meet Act.d.
+     - tests/test_pcells.py (a misspelt name, each limit on both sides, the example set, and the
+       limits case clean in the kit's DRC).
    * - 16.3. kw_icmp3's measured table drove IIN directly, and its rate was a definition.
      - medium
      - PENDING
      - PENDING
-   * - 16.4. Every batch put a tap's mirror above it, so a gap in the tap's top NWell band was
-       never judged at a row end.
+   * - 16.4. Every batch put a tap's mirror above it, so a gap across the tap's NWell band joined
+       two wells of one body net and no rule fired. KW.pin.a read only the pin shape.
      - medium
-     - PENDING
-     - PENDING
+     - batch_edges adds a lone upright row, a lone flipped row and a staggered pair. KW.ring.d fails
+       a p-well that enters a row cell's NWell band, and KW.pin.a also judges the drawn Metal2.
+     - tests/test_decks.py (a band gap in each arrangement, the Metal2 and Via1 moved off the
+       track), the planted fault ring_gap_band, and the kit's DRC of batch_edges in kw.check.

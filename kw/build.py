@@ -110,7 +110,8 @@ def main(argv=None, cells_arg=None):
     ap = argparse.ArgumentParser(
         prog="python -m kw.build",
         description="Builds the cells into OUT/CELL.gds and the DRC batches OUT/batch_rows.gds, "
-                    "OUT/batch_bodies.gds (two runs on different body nets) and OUT/batch_blocks.gds "
+                    "OUT/batch_bodies.gds (two runs on different body nets), OUT/batch_edges.gds "
+                    "(runs whose VDD edge meets no mirror) and OUT/batch_blocks.gds "
                     "(the blocks, each standing alone). "
                     "Nothing in OUT is replaced unless every cell passes.",
         epilog="Under KLayout: klayout -zz -r kw/build.py -rd cells=all [-rd out=DIR] "

@@ -596,6 +596,21 @@ def test_script_limits_case(tmp_path):
     assert names.count("kw_iso_ring") == 8 and names.count("kw_tap") == 7
 
 
+def test_limits_case_clean_in_kit_drc(tmp_path):
+    # the devices at their limits, the narrow NMOS's grown tie among them, through the kit's DRC
+    from kw import kit_drc
+    out = tmp_path / "limits.gds"
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "tests", "pcell_script.py"),
+                        "--out", str(out), "--case", "limits"],
+                       capture_output=True, text=True, encoding="utf-8", cwd=ROOT)
+    assert r.returncode == 0, r.stderr
+    run_dir = tmp_path / "drc"
+    code, log = kit_drc.run(str(out), "TOP", str(run_dir), 4)
+    found = kit_drc.markers(str(run_dir))
+    assert not kit_drc.dropped(log), log
+    assert code == 0 and found == [], sorted({rule for rule, _, _ in found})
+
+
 def test_script_without_output_fails():
     r = subprocess.run([sys.executable, os.path.join(ROOT, "tests", "pcell_script.py")],
                        capture_output=True, text=True, encoding="utf-8", cwd=ROOT)

@@ -49,7 +49,7 @@ and is never edited here.
 | `cells/CELL/` | per cell: `CELL.spice` (schematic, the source of truth), `CELL.py` (layout from the primitives), `CELL.v` (functional model of a row cell) |
 | `cells/kw_icmp3/` | the decoder front end, a block (LEF CLASS BLOCK, its own ring, no DigiBnd), described in `doc/kw_icmp3.md` |
 | `benches/` | ngspice benches that signoff runs on the extracted netlists: `table3.sp` (Table 3 of kw_icmp3, rows table3_*) and `icmp3.sp` (its measured table) |
-| `kw/build.py`, `kw/batch.py` | the build and the DRC batches: `batch_rows` (row cells between kw_tap_iso in two flipped rows), `batch_bodies` (two runs on different body nets in one row) and `batch_blocks` (each block standing alone) |
+| `kw/build.py`, `kw/batch.py` | the build and the DRC batches: `batch_rows` (row cells between kw_tap_iso in two flipped rows), `batch_bodies` (two runs on different body nets in one row), `batch_edges` (a lone upright row, a lone flipped row and a staggered pair, so that taps meet other cells or nothing across VDD) and `batch_blocks` (each block standing alone) |
 | `rules/` | the own KLayout decks `iso_ring.drc`, `body_pin.drc` and `template.drc`, described in `doc/rules.md` |
 | `kw/check.py` | `python -m kw.check`, which runs the kit's DRC and KLayout LVS and the own decks on a build |
 | `tests/cases/`, `tests/faults/` | the drawings of the decks' test cases, and the planted faults (patches that signoff's faults check applies to a copy) |
