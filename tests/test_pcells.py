@@ -583,12 +583,17 @@ def test_script_under_klayout(tmp_path):
     assert names == ["kw_iso_ring", "kw_tap"]
 
 
-def test_script_limits_case(tmp_path):
-    out = tmp_path / "limits.gds"
+def limits_gds(folder):
+    out = folder / "limits.gds"
     r = subprocess.run([sys.executable, os.path.join(ROOT, "tests", "pcell_script.py"),
                         "--out", str(out), "--case", "limits"],
                        capture_output=True, text=True, encoding="utf-8", cwd=ROOT)
     assert r.returncode == 0, r.stderr
+    return out
+
+
+def test_script_limits_case(tmp_path):
+    out = limits_gds(tmp_path)
     ly = db.Layout()
     ly.read(str(out))
     names = [ly.cell(i.cell_index).name.split("$")[0] for i in ly.cell("TOP").each_inst()]
@@ -599,11 +604,7 @@ def test_script_limits_case(tmp_path):
 def test_limits_case_clean_in_kit_drc(tmp_path):
     # the devices at their limits, the narrow NMOS's grown tie among them, through the kit's DRC
     from kw import kit_drc
-    out = tmp_path / "limits.gds"
-    r = subprocess.run([sys.executable, os.path.join(ROOT, "tests", "pcell_script.py"),
-                        "--out", str(out), "--case", "limits"],
-                       capture_output=True, text=True, encoding="utf-8", cwd=ROOT)
-    assert r.returncode == 0, r.stderr
+    out = limits_gds(tmp_path)
     run_dir = tmp_path / "drc"
     code, log = kit_drc.run(str(out), "TOP", str(run_dir), 4)
     found = kit_drc.markers(str(run_dir))
