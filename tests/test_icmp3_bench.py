@@ -9,12 +9,24 @@ from conftest import ROOT, assert_clean, run_bench
 BENCH = os.path.join(ROOT, "benches", "icmp3.sp")
 MODEL = os.path.join(ROOT, "tests", "cases", "icmp3_model_rc.sp")
 
-# the bench's own hold and edge, which a .param in front does not override
+# the bench's own hold, edge and line, which a .param in front does not override
 HOLD = 20e-9
 EDGE = 100e-12
+LINE_R = 162.5
+LINE_C = 20e-15
 LEVELS = (0, 1, 2, 1, 0, 2, 0)
 CHANGES = ("0_1", "1_2", "2_1", "1_0", "0_2", "2_0")
-DELAYS = tuple(f"delay_{c}_ns" for c in CHANGES)
+RIN = 10e3  # the stand-in's input resistor
+
+# the suffix of each copy's names and its line section (ohms, farads), in all and per section
+LINES = {"": None, "_all": (LINE_R / 5, LINE_C / 5), "_each": (LINE_R, LINE_C)}
+
+
+def delays(line=""):
+    return tuple(f"delay_{c}{line}_ns" for c in CHANGES)
+
+
+DELAYS = delays()
 
 NEVER = 1.0  # a window that opens after the run ends
 IDEAL = dict(
@@ -25,6 +37,7 @@ IDEAL = dict(
     shift_a=0, shift_a_from=NEVER, shift_a_to=NEVER,
     shift_b=0, shift_b_from=NEVER, shift_b_to=NEVER,
     idd_0=0, idd_1=0, idd_2=0,
+    cin_0=0, cin_1=0,
 )
 
 
@@ -46,34 +59,51 @@ def stretched(output, change, factor):
 
 
 # STAND-IN DELAYS
-# An output switches as the edge passes its threshold and then crosses vdd/2 after ln 2 tau. On
-# the 0 to 2I edges and back the two thresholds are passed a quarter edge before and after the
-# middle, which the expected figures include.
+# An output switches as its input passes its threshold and then crosses vdd/2 after ln 2 tau.
+# Without the line the input follows the edge, so on the 0 to 2I edges and back the two
+# thresholds are passed a quarter edge before and after the middle. Behind the line the input
+# rises with the line's first moment, taken as one time constant from the middle of the edge.
 
-def crossing(params, output, change):
+def lag(section):
+    """First moment (s) of the far end's answer to a current step into five pi sections that end
+    in the stand-in's input resistor: each capacitor times the resistance from it to ground."""
+    if section is None:
+        return 0.0
+    r, c = section
+    caps = [c / 2] + [c] * 4 + [c / 2]
+    return sum(ck * (RIN + (5 - k) * r) for k, ck in enumerate(caps))
+
+
+def crossing(params, output, change, line=""):
     """Time of the vdd/2 crossing of `output` after change `change`, None if it does not switch."""
     before, after = LEVELS[change], LEVELS[change + 1]
     threshold = params[f"threshold_{output}"]
     if not min(before, after) < threshold < max(before, after):
         return None
-    switch = (change + 1) * HOLD + EDGE * (threshold - before) / (after - before)
+    fraction = (threshold - before) / (after - before)
+    delay = lag(LINES[line])
+    if delay:
+        switch = (change + 1) * HOLD + EDGE / 2 - delay * math.log(1 - fraction)
+    else:
+        switch = (change + 1) * HOLD + EDGE * fraction
     tau = params[("rise_" if after < before else "fall_") + output]
     if params[f"stretch_{output}_from"] <= switch < params[f"stretch_{output}_to"]:
         tau *= params[f"stretch_{output}"]
     return switch + math.log(2) * tau
 
 
-def expected(**changes):
-    """Delays and skews in ns that the stand-in must give, by the bench's names."""
+def expected(line="", **changes):
+    """Delays and skews in ns that the stand-in must give for one copy, by the bench's names."""
     params = {**IDEAL, **changes}
     figures = {}
-    for change, name in enumerate(DELAYS):
+    for change, name in enumerate(delays(line)):
         middle = (change + 1) * HOLD + EDGE / 2
-        times = [t for t in (crossing(params, "a", change), crossing(params, "b", change)) if t is not None]
+        times = [t for t in (crossing(params, "a", change, line), crossing(params, "b", change, line))
+                 if t is not None]
         figures[name] = (max(times) - middle) * 1e9
         if len(times) == 2:
-            figures[f"skew_{CHANGES[change]}_ns"] = abs(times[0] - times[1]) * 1e9
-    figures["delay_worst_ns"] = max(figures[n] for n in DELAYS)
+            figures[f"skew_{CHANGES[change]}{line}_ns"] = abs(times[0] - times[1]) * 1e9
+    figures[f"delay_worst{line}_ns"] = max(figures[n] for n in delays(line))
     return figures
 
 
@@ -82,6 +112,8 @@ def test_bench_timing_as_assumed():
         text = f.read()
     assert re.search(r"^\.param hold=20n\s*$", text, re.M)
     assert re.search(r"^\.param edge=100p\s*$", text, re.M)
+    assert re.search(r"^\.param rline=162\.5\s*$", text, re.M)
+    assert re.search(r"^\.param cline=20f\s*$", text, re.M)
 
 
 # DELAYS
@@ -96,24 +128,43 @@ def test_delays_follow_the_time_constants(tmp_path):
         assert figures[name] == pytest.approx(want[name], rel=0.02), name
 
 
+# LINE
+# Behind the line the stand-in's input moves with 0.20 ns (in all) and 1.04 ns (per section) of
+# lag, which adds 0.14 and 0.72 ns to the 0 to I delay of 0.35 ns. The lag is a first moment, so
+# 3 % is allowed. A line read the other way, or left out, is off by a factor of 2 or more.
+@pytest.mark.parametrize("line", ["_all", "_each"])
+def test_line_delays_follow_the_lag(tmp_path, line):
+    figures, log, code = simulate(tmp_path)
+    assert_clean(log, code)
+    want = expected(line)
+    for name in delays(line) + (f"delay_worst{line}_ns", f"skew_0_2{line}_ns", f"skew_2_0{line}_ns"):
+        assert figures[name] == pytest.approx(want[name], rel=0.03), name
+    added = figures[f"delay_0_1{line}_ns"] - figures["delay_0_1_ns"]
+    assert added == pytest.approx(math.log(2) * lag(LINES[line]) * 1e9, rel=0.05)
+
+
 # PICKS
 # One change at a time is made the slowest by stretching the output that moves there. The 0 to 2I
 # change and back is stretched once in A and once in B, so the later output is taken in both orders.
+# Each copy picks its own worst.
 @pytest.mark.parametrize("change, output", [
     (0, "a"), (1, "b"), (2, "b"), (3, "a"), (4, "a"), (4, "b"), (5, "a"), (5, "b"),
 ])
 def test_worst_is_the_slowest_change(tmp_path, change, output):
-    changes = stretched(output, change, 2.5)
+    changes = stretched(output, change, 8)
     figures, log, code = simulate(tmp_path, **changes)
     assert_clean(log, code)
-    want = expected(**changes)
-    name = DELAYS[change]
-    assert max(DELAYS, key=lambda n: want[n]) == name
-    assert figures[name] == pytest.approx(want[name], rel=0.02)
-    assert figures["delay_worst_ns"] == pytest.approx(want[name], rel=0.02)
-    for other in DELAYS:
-        if other != name:
-            assert figures[other] < 0.9 * figures["delay_worst_ns"], other
+    for line in LINES:
+        want = expected(line, **changes)
+        names = delays(line)
+        name = names[change]
+        worst = f"delay_worst{line}_ns"
+        assert max(names, key=lambda n: want[n]) == name
+        assert figures[name] == pytest.approx(want[name], rel=0.03)
+        assert figures[worst] == pytest.approx(want[name], rel=0.03)
+        for other in names:
+            if other != name:
+                assert figures[other] < 0.9 * figures[worst], other
 
 
 # A slower than B on the falls and faster on the rises, then the reverse
@@ -134,16 +185,6 @@ def test_both_outputs_take_the_later(tmp_path, changes, later_0_2, later_2_0):
         # ln 2 x 0.7 ns, less or plus the half edge between the two thresholds
         skew = abs(times["a"] - times["b"]) * 1e9
         assert figures[f"skew_{CHANGES[change]}_ns"] == pytest.approx(skew, rel=0.02)
-
-
-# RATE
-
-@pytest.mark.parametrize("changes", [{}, stretched("b", 1, 3.0)])
-def test_rate_from_the_worst_delay(tmp_path, changes):
-    figures, log, code = simulate(tmp_path, **changes)
-    assert_clean(log, code)
-    assert figures["token_rate_max_mhz"] == pytest.approx(1e3 / (2 * figures["delay_worst_ns"]), rel=1e-4)
-    assert figures["token_rate_max_mhz"] == pytest.approx(1e3 / (2 * expected(**changes)["delay_worst_ns"]), rel=0.02)
 
 
 # SUPPLY CURRENT
@@ -181,6 +222,19 @@ def test_swing_takes_the_worst_level(tmp_path, shift_a, level_a, shift_b, level_
     assert figures["low_max_over_vdd"] == pytest.approx(low_max, abs=1e-4)
 
 
+# INPUT PIN
+# The stand-in's pin is 10 kohm, so it sits at 0.2 V at I/2 and 0.4 V at I. Its capacitance is
+# cin_0 below threshold_a and cin_1 above, given both ways round.
+@pytest.mark.parametrize("cin_0, cin_1", [(12e-15, 25e-15), (25e-15, 12e-15)])
+def test_input_pin(tmp_path, cin_0, cin_1):
+    figures, log, code = simulate(tmp_path, cin_0=cin_0, cin_1=cin_1)
+    assert_clean(log, code)
+    assert figures["vin_half_v"] == pytest.approx(0.2, rel=1e-3)
+    assert figures["vin_1_v"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["cin_0_ff"] == pytest.approx(cin_0 * 1e15, rel=1e-3)
+    assert figures["cin_1_ff"] == pytest.approx(cin_1 * 1e15, rel=1e-3)
+
+
 # BROKEN CELLS
 
 def test_missing_cell(tmp_path):
@@ -190,8 +244,8 @@ def test_missing_cell(tmp_path):
     assert figures == {}
 
 
-# An output held at one level fails its measures. The delays of that output, the worst delay and
-# the rate must then be printed without a value, never as a number.
+# An output held at one level fails its measures in every copy. The delays of that output and
+# the worst delay must then be printed without a value, never as a number.
 @pytest.mark.parametrize("changes, stuck", [
     (dict(threshold_a=5), ("0_1", "1_0", "0_2", "2_0")),
     (dict(threshold_b=-1), ("1_2", "2_1", "0_2", "2_0")),
@@ -199,5 +253,21 @@ def test_missing_cell(tmp_path):
 def test_output_that_never_switches(tmp_path, changes, stuck):
     figures, log, code = simulate(tmp_path, **changes)
     assert "failed" in log
-    names = [f"delay_{c}_ns" for c in stuck] + ["delay_worst_ns", "token_rate_max_mhz"]
+    names = [f"delay_{c}{line}_ns" for c in stuck for line in LINES]
+    names += [f"delay_worst{line}_ns" for line in LINES]
     assert {n: figures.get(n) for n in names} == {n: None for n in names}, log
+
+
+# A is frozen from 0.45 ns after the first edge to the end of the run. The copy without the line
+# has crossed by then (0.40 ns) and the copies behind the line have not, so only its 0 to I
+# delay has a value, and a copy measured after it must not show that value as its own.
+def test_failure_behind_the_line_leaves_no_value_behind(tmp_path):
+    changes = dict(stretch_a=1e6, stretch_a_from=HOLD + 0.45e-9, stretch_a_to=1.0)
+    figures, log, code = simulate(tmp_path, **changes)
+    assert "failed" in log
+    assert figures["delay_0_1_ns"] == pytest.approx(expected(**changes)["delay_0_1_ns"], rel=0.02)
+    names = [f"delay_0_1{line}_ns" for line in ("_all", "_each")]
+    names += [f"delay_worst{line}_ns" for line in LINES]
+    assert {n: figures.get(n) for n in names} == {n: None for n in names}, log
+    for line in LINES:
+        assert figures[f"delay_1_2{line}_ns"] == pytest.approx(expected(line)[f"delay_1_2{line}_ns"], rel=0.03)

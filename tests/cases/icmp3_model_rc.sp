@@ -4,6 +4,15 @@ rref vdd iref 10k
 rin iin vss 10k
 rbody vpw vss 1g
 
+* INPUT CAPACITANCE
+* cin_0 below threshold_a and cin_1 above it (farads), so that the pin at 0 and at I differ. A
+* capacitor whose value is an expression stalls the transient here, so the current of a 1 fF
+* capacitor on a copy of the pin is scaled instead.
+ecopy copy vss iin vss 1
+vprobe copy probe 0
+cprobe probe vss 1f
+bcin iin vss i = (cin_0 + (cin_1 - cin_0)*v(step_a,vss))/1f*i(vprobe)
+
 * DECODED LEVEL
 * step_a and step_b go from 0 to 1 as the line passes threshold_a and threshold_b (shares of I),
 * over 0.001 I, so that they switch within a fraction of a picosecond on the bench's edges.
