@@ -153,6 +153,8 @@ while step le steps
     let r = r + 1
   end
 
+  * Steps of at most 50 ps found the same holds as 10 ps on the extracted cell, in a quarter of
+  * the time.
   tran $&tstep $&stop 0 50p
   linearize v(vdd) v(a) v(b) v(a_all) v(b_all) v(a_each) v(b_each)
   let supply = v(vdd)[0]
