@@ -125,26 +125,40 @@ these values, which a swapped threshold would miss by far.
 
 ## Measured table
 
-benches/icmp3.sp steps IIN through 0, I, 2I, I, 0, 2I and 0 (edges of 100 ps, 20 ns a level) with
-10 fF on A and on B. Delays run from the middle of the input edge to the output's vdd/2 crossing
-(for 0 to 2I and back, the later of A and B). The supply current is the current into VDD late in
-each level. It counts the reference branch, and the line current comes from outside. The figures
-are from `signoff sim signoff/kw.toml icmp3 --samples 0` at commit a53a4b6, on the extracted
-netlist.
+benches/icmp3.sp steps the line current through 0, I, 2I, I, 0, 2I and 0 (edges of 100 ps, 20 ns a
+level) into three copies of the block, each with 10 fF on A and on B:
+- one fed straight into IIN;
+- one behind the paper's 10 mm line read as 162.5 ohm and 20 fF in all (Table 4);
+- one behind the same line read as 162.5 ohm and 20 fF per section (812.5 ohm and 100 fF in all).
+
+The line is five pi sections (c/2, r, c/2). An ideal current source at the near end stands for
+the encoder's current source, and IIN is at the far end. The copies behind the line get the same
+current as the first through current-controlled sources and draw from their own supply, so the
+supply current below is the first copy's. Delays run from the middle of the input edge to the
+output's vdd/2 crossing (for 0 to 2I and back, the later of A and B). The supply current is the
+current into VDD late in each level. It counts the reference branch, and the line current comes
+from outside. After the transient the bench holds the line current at I/2 and at I for an
+operating point each, and reads the pin's capacitance from an AC run at 0 and at I.
+
+benches/icmp3_rate.sp searches the shortest hold per level, separately for each copy. It is its own
+bench because its ten transient runs take about a minute. The levels are 32 random ones from a fixed
+seed, level I first after 20 ns at 0, and each one differs from the one before. Every change between
+two levels occurs in the sequence at least twice. A run reads a hold as right when A and B on the
+last 10 ps grid point at or before each change match Table 3 at vdd/2. The first run checks that 10
+ns reads right, and nine more bisect (geometric middle) between the last hold that read right and
+the last that did not, starting from 0.5 ns. A copy with no edge between the two bounds prints no
+value.
+
+All figures below are from `signoff sim signoff/kw.toml icmp3 --samples 0` and `signoff sim
+signoff/kw.toml icmp3_rate --samples 0` at commit 9aeda8a, on the netlist that Magic extracts from
+the layout. At both corners together the first bench took 15 s and the second 59 s.
+
+### Levels and supply
 
 | figure | typ | slow |
 |---|---|---|
 | swing: lowest high, highest low (over vdd) | 1, 8e-11 | 1, 2.4e-8 |
 | supply current at 0, I, 2I (uA) | 40.0, 103.1, 120.6 | 40.0, 101.9, 120.4 |
-| delay 0 to I, I to 2I (ns) | 1.58, 1.18 | 1.75, 1.31 |
-| delay 2I to I, I to 0 (ns) | 1.08, 1.37 | 1.21, 1.56 |
-| delay 0 to 2I, 2I to 0 (ns) | 1.64, 1.60 | 1.82, 1.82 |
-| A to B skew at 0 to 2I, 2I to 0 (ns) | 0.87, 0.95 | 0.89, 1.02 |
-| worst delay (ns) | 1.64 | 1.82 |
-| maximum token rate (MHz) | 306 | 274 |
-
-The maximum token rate is defined as 1 / (2 x worst delay), so that each output has settled for
-one delay before the next change. It was not confirmed by a run at that rate.
 
 Hand check of the supply current: at 2I both NA and NB are low, so MP1 and MP2 each pass their
 full share and the block draws I + 0.5 I + 1.5 I = 3 I = 120 uA. The bench reads 120.6 uA at typ
@@ -153,9 +167,102 @@ and 120.4 uA at slow, within 0.5 %. At level 0 only the reference branch conduct
 against 103.1 read. We take the 3 % to be MN3's output conductance (its drain sits near VDD while
 MN1's drain is at its gate voltage), which was not checked apart.
 
-The A to B skew of about 0.9 ns at 0 to 2I and back is the time the input node takes to pass from
-0.5 I to 1.5 I. The decoder's delay D0 (paper, Fig. 8) must cover it (pending row
-brief:link:data_before_req).
+### Delays without and through the line
+
+| delay (ns) | typ, no line | typ, in all | typ, per section | slow, no line | slow, in all | slow, per section |
+|---|---|---|---|---|---|---|
+| 0 to I | 1.58 | 2.24 | 4.81 | 1.75 | 2.49 | 5.35 |
+| I to 2I | 1.18 | 1.34 | 1.98 | 1.31 | 1.52 | 2.32 |
+| 2I to I | 1.08 | 1.25 | 1.85 | 1.21 | 1.41 | 2.12 |
+| I to 0 | 1.37 | 1.64 | 2.56 | 1.56 | 1.89 | 3.01 |
+| 0 to 2I | 1.64 | 1.94 | 3.18 | 1.82 | 2.23 | 3.82 |
+| 2I to 0 | 1.60 | 1.96 | 3.22 | 1.82 | 2.26 | 3.82 |
+| worst | 1.64 | 2.24 | 4.81 | 1.82 | 2.49 | 5.35 |
+| A to B skew at 0 to 2I | 0.87 | 0.97 | 1.54 | 0.89 | 1.04 | 1.84 |
+| A to B skew at 2I to 0 | 0.95 | 1.21 | 2.12 | 1.02 | 1.35 | 2.52 |
+
+Without the line the 0 to 2I edge is the slowest, by 0.06 ns at typ. Behind the line the 0 to I edge
+is the slowest at both corners and in both readings. The line current must first charge the pin and
+the line from 0 V to the diode's voltage at I/2, and only then does node a slew, on at most 0.5 I.
+The line's resistance adds little (its own RC is 3.3 ps in all and 81 ps per section). The delay
+comes from its capacitance, which the line current must charge together with the pin's.
+
+The A to B skew at 0 to 2I and back is the time the input node takes to pass from 0.5 I to 1.5 I.
+Behind the line read per section it grows to 2.1 ns at typ and 2.5 ns at slow. The decoder's delay
+D0 (paper, Fig. 8) must cover it (pending row brief:link:data_before_req).
+
+### Input pin
+
+| figure | typ | slow |
+|---|---|---|
+| IIN at I/2, where node a trips (V) | 1.001 | 1.093 |
+| IIN at I (V) | 1.172 | 1.320 |
+| capacitance at 0 V (fF) | 14.3 | 14.8 |
+| capacitance at I (fF) | 26.8 | 25.9 |
+
+The capacitance is the imaginary part of the admittance at IIN over 2 pi f, at f = 100 MHz. A sweep
+from 1 MHz to 10 GHz outside the repository (the same deck on the typical netlist) found it within
+0.2 % of its 1 MHz value up to 100 MHz at both levels. At I the real part is the diode's
+conductance (137 uS in that sweep), which does not enter the imaginary part.
+
+Hand check from the gate area. MN1 to MN3 have 6 um2 of gate on IIN, and the kit's hv NMOS has
+7.43 nm of oxide (4.65 fF/um2), so the oxide alone is 27.9 fF. The overlaps (53.9 nm on each of
+10 um of edge that does not belong to IIN itself) add 2.5 fF, and the extracted wiring on IIN
+3.4 fF.
+- At I the channel is in saturation and the gate sees two thirds of the oxide, so the hand figure
+  is 18.6 + 2.5 + 3.4 = 24.5 fF against 26.8 fF measured (9 % under).
+- At 0 V the channel is off and the oxide is in series with the depletion layer. With the model's
+  flat band of -0.90 V and body doping of 1.86e17 cm-3 the series capacitance is 0.27 of the oxide,
+  so the hand figure is 7.6 + 2.5 + 3.4 = 13.4 fF against 14.3 fF measured (6 % under).
+
+tests/test_icmp3_hand.py runs both benches through signoff once and holds both capacitances at
+both corners within 30 % of these hand figures, which a factor of 2 misses.
+
+### Hand check of the slowest edge
+
+The 0 to I edge through the line, by hand, is the charge of the pin and the line to the trip
+voltage over I, plus the time that the inverters take:
+
+t = (Q_pin + C_line x V_trip) / I + t_inv, with t_inv = t_0 - Q_pin / I
+
+where V_trip is IIN at I/2, Q_pin = V_trip times the mean of the two measured capacitances, and
+t_0 is the 0 to I delay without the line.
+
+| figure | typ | slow |
+|---|---|---|
+| Q_pin (fC), Q_pin / I (ns) | 20.6, 0.51 | 22.2, 0.56 |
+| t_inv (ns) | 1.06 | 1.19 |
+| line in all: C_line x V_trip / I, hand t, measured (ns) | 0.50, 2.08, 2.24 | 0.55, 2.29, 2.49 |
+| per section: C_line x V_trip / I, hand t, measured (ns) | 2.50, 4.08, 4.81 | 2.73, 4.48, 5.35 |
+
+The measured edge is 8 to 9 % (in all) and 18 to 20 % (per section) longer than the hand figure.
+tests/test_icmp3_hand.py holds it within 35 % at both corners, which a factor of 2 in the charge
+term or a swapped edge misses. The line adds about 30 % more than its charge term (0.66 against 0.50
+ns, and 3.24 against 2.50 ns, at typ). We take the difference to come from two things that the hand
+figure leaves out, which were not checked apart. The diode takes a growing share of the current as
+IIN nears V_trip, and node a's overdrive then grows as slowly as IIN does, so the inverters' part is
+longer than without the line. The stand-in tests hold the line's values themselves (the lag of each
+reading within 3 %).
+
+### Level rate
+
+| figure | typ, no line | typ, in all | typ, per section | slow, no line | slow, in all | slow, per section |
+|---|---|---|---|---|---|---|
+| shortest hold that reads right (ns) | 1.659 | 2.302 | 4.898 | 1.876 | 2.543 | 5.442 |
+| longest hold that reads wrong (ns) | 1.649 | 2.289 | 4.869 | 1.865 | 2.528 | 5.410 |
+| maximum level rate, 1 / hold (MHz) | 603 | 434 | 204 | 533 | 393 | 184 |
+| hand: 1 / worst delay (MHz) | 611 | 447 | 208 | 548 | 402 | 187 |
+
+Every change of the link's level carries one token, so the level rate is the token rate that the
+block alone allows. By hand a level must settle before the next change, so the shortest hold is
+close to the worst delay of the table. The measured hold is 1 to 3 % longer than the worst delay
+in all six cases, which tests/test_icmp3_hand.py holds within 35 %. The rate defined earlier as
+1 / (2 x worst delay) (306 MHz at typ) was half the measured one.
+
+The search takes the read as monotonic in the hold. A probe at typ outside the repository (13
+holds from 1.68 to 8 ns, each run once) found every copy right at every hold above its edge. The
+figure covers kw_icmp3 alone with an ideal source. It leaves out the decoder's D0 filter, which
+must also cover the A to B skew above, and the latch.
 
 ## Planted faults
 
@@ -173,6 +280,7 @@ signoff/kw.toml` at commit a53a4b6 caught all three entries.
 
 - The pair bench (kw_isteer through the line's resistance into kw_icmp3 at reference ratios 0.85,
   1 and 1.3) waits for kw_isteer (brief:link:pair_bench).
-- The maximum token rate is a definition, not a measured decode.
+- The level rate is measured on kw_icmp3 with an ideal source. The link's rate, with kw_isteer, D0
+  and the latch, waits for the link bench.
 - The block sits in no routed design yet. Its walls are flush with its outline, so a neighbour's
   NWell of another net must keep NW.b from it, as for any macro.
