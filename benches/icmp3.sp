@@ -74,7 +74,14 @@ set num_threads=1
 
 let stop = 7*hold
 let tstep = 10p
+let finished = 0
 tran $&tstep $&stop 0 $&tstep
+* A transient cut short would leave later reads on stale values, so the run stops with an error.
+let finished = vecmax(time) ge stop - tstep
+if finished eq 0
+  echo "the transient stopped short of $&stop s"
+  quit 1
+end
 * a uniform time grid, so that a time indexes the vectors
 linearize
 
@@ -177,7 +184,9 @@ echo "high_min_over_vdd = $&high_min"
 echo "low_max_over_vdd = $&low_max"
 
 * INPUT VOLTAGE
-* the diode's voltage at I/2 (where node a trips) and at I, with the line current held at each
+* the diode's voltage at I/2 (where node a trips) and at I, with the line current held at each.
+* Every plot is dropped before each analysis, so that a failed one leaves no earlier v(iin) to read.
+destroy all
 let current = unit/2
 compose held values 0 $&current 1 $&current
 alter @iin[pwl] = held
@@ -185,6 +194,7 @@ op
 let vin_half_v = v(iin)
 echo "vin_half_v = $&vin_half_v"
 
+destroy all
 let current = unit
 compose held values 0 $&current 1 $&current
 alter @iin[pwl] = held
@@ -195,12 +205,14 @@ echo "vin_1_v = $&vin_1_v"
 * INPUT CAPACITANCE
 * from the imaginary part of the admittance at IIN, with 1 A of AC current into the pin, at 0
 * and at I
+destroy all
 compose held values 0 0 1 0
 alter @iin[pwl] = held
 ac lin 1 $&fcin $&fcin
 let cin_0_ff = imag(1/v(iin))/(2*pi*fcin)*1e15
 echo "cin_0_ff = $&cin_0_ff"
 
+destroy all
 let current = unit
 compose held values 0 $&current 1 $&current
 alter @iin[pwl] = held

@@ -136,6 +136,7 @@ end
 let step = 0
 while step le steps
   let stop = idle + levels*vecmax(trial) + 1n
+  let finished = 0
   let r = 0
   foreach line $lines
     * (0, 0), (idle, 0), then each level n as its edge's end and the start of the next change
@@ -156,6 +157,12 @@ while step le steps
   * Steps of at most 50 ps found the same holds as 10 ps on the extracted cell, in a quarter of
   * the time.
   tran $&tstep $&stop 0 50p
+  * A run cut short would be read as a wrong hold, so the search stops with an error.
+  let finished = vecmax(time) ge stop - tstep
+  if finished eq 0
+    echo "the transient stopped short of $&stop s"
+    quit 1
+  end
   linearize v(vdd) v(a) v(b) v(a_all) v(b_all) v(a_each) v(b_each)
   let supply = v(vdd)[0]
   let half = supply/2
@@ -163,13 +170,15 @@ while step le steps
   * A and B on the last grid point at or before each change, against Table 3
   let r = 0
   foreach line $lines
+    * a read that fails leaves the count short, so it counts as wrong
     let n = 0
-    let right[r] = 1
+    let count = 0
     while n < levels
       let k = floor((idle + (n + 1)*trial[r])/tstep)
-      let right[r] = right[r] and ((v(a{$line})[k] gt half) eq want_a[n]) and ((v(b{$line})[k] gt half) eq want_b[n])
+      let count = count + (((v(a{$line})[k] gt half) eq want_a[n]) and ((v(b{$line})[k] gt half) eq want_b[n]))
       let n = n + 1
     end
+    let right[r] = count eq levels
     let r = r + 1
   end
 

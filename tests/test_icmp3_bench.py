@@ -38,6 +38,7 @@ IDEAL = dict(
     shift_b=0, shift_b_from=NEVER, shift_b_to=NEVER,
     idd_0=0, idd_1=0, idd_2=0,
     cin_0=0, cin_1=0,
+    fail_above=1e3, fail_after=NEVER,
 )
 
 
@@ -235,12 +236,36 @@ def test_input_pin(tmp_path, cin_0, cin_1):
     assert figures["cin_1_ff"] == pytest.approx(cin_1 * 1e15, rel=1e-3)
 
 
+# An operating point that fails leaves its figures without a value, never an earlier analysis's.
+# Above 0.1 V the pin at I/2 and at I fails, above 0.3 V only the pin at I.
+@pytest.mark.parametrize("fail_above, failed", [
+    (0.1, ("vin_half_v", "vin_1_v", "cin_1_ff")),
+    (0.3, ("vin_1_v", "cin_1_ff")),
+])
+def test_failed_operating_point(tmp_path, fail_above, failed):
+    figures, log, code = simulate(tmp_path, cin_0=12e-15, cin_1=25e-15, fail_above=fail_above)
+    assert {n: figures.get(n) for n in failed} == {n: None for n in failed}, log
+    assert figures["cin_0_ff"] == pytest.approx(12, rel=1e-3)
+    if "vin_half_v" not in failed:
+        assert figures["vin_half_v"] == pytest.approx(0.2, rel=1e-3)
+    assert figures["delay_worst_each_ns"] is not None
+
+
 # BROKEN CELLS
 
 def test_missing_cell(tmp_path):
     figures, log, code = simulate(tmp_path, model=False)
     assert code != 0
     assert "unknown subckt" in log.lower()
+    assert figures == {}
+
+
+# A transient cut short (here at 50 ns, in the fourth level) must end the run with an error and
+# print no figure.
+def test_transient_cut_short(tmp_path):
+    figures, log, code = simulate(tmp_path, fail_after=50e-9)
+    assert code != 0
+    assert "stopped short" in log
     assert figures == {}
 
 

@@ -124,6 +124,15 @@ def test_right_at_hold_fail(tmp_path):
     assert figures["level_hold_each_ns"] > HOLD_FAIL * 1e9
 
 
+# The first run, 341 ns long, is cut short at 100 ns. The search must end with an error and
+# print no hold.
+def test_transient_cut_short(tmp_path):
+    figures, log, code = simulate(tmp_path, fall_a=SLOW, fail_after=100e-9)
+    assert code != 0
+    assert "stopped short" in log
+    assert not [n for n in figures if n.startswith("level_")]
+
+
 def test_missing_cell(tmp_path):
     figures, log, code = run_bench(tmp_path, "icmp3 rate bench without the cell", BENCH, None, {})
     assert code != 0

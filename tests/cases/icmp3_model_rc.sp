@@ -13,6 +13,11 @@ vprobe copy probe 0
 cprobe probe vss 1f
 bcin iin vss i = (cin_0 + (cin_1 - cin_0)*v(step_a,vss))/1f*i(vprobe)
 
+* FAILURES
+* The operating point fails where the pin is above fail_above (volts), and the transient after
+* fail_after (seconds), so that a bench's answer to a failed analysis can be tested.
+bfail iin vss i = (((time == 0) && (v(iin,vss) > fail_above)) || (time > fail_after)) ? 1m*ln(v(iin,vss) - 10) : 0
+
 * DECODED LEVEL
 * step_a and step_b go from 0 to 1 as the line passes threshold_a and threshold_b (shares of I),
 * over 0.001 I, so that they switch within a fraction of a picosecond on the bench's edges.
