@@ -144,14 +144,14 @@ benches/icmp3_rate.sp searches the shortest hold per level, separately for each 
 bench because its ten transient runs take about a minute. The levels are 32 random ones from a fixed
 seed, level I first after 20 ns at 0, and each one differs from the one before. Every change between
 two levels occurs in the sequence at least twice. A run reads a hold as right when A and B on the
-last 10 ps grid point at or before each change match Table 3 at vdd/2. The first run checks that 10
-ns reads right, and nine more bisect (geometric middle) between the last hold that read right and
+last 10 ps grid point at or before each change match Table 3 at vdd/2. The first run checks that
+10 ns reads right, and nine more bisect (geometric middle) between the last hold that read right and
 the last that did not, starting from 0.5 ns. A copy with no edge between the two bounds prints no
-value.
+value, and a transient cut short ends either bench with an error.
 
 All figures below are from `signoff sim signoff/kw.toml icmp3 --samples 0` and `signoff sim
-signoff/kw.toml icmp3_rate --samples 0` at commit 9aeda8a, on the netlist that Magic extracts from
-the layout. At both corners together the first bench took 15 s and the second 59 s.
+signoff/kw.toml icmp3_rate --samples 0` at commit bed49a9, on the netlist that Magic extracts from
+the layout. At both corners together the first bench took 17 s and the second 62 s.
 
 ### Levels and supply
 
