@@ -128,7 +128,8 @@ high where sign-off or the silicon fails, medium where a check could miss a faul
      - high
      - req_out toggles at the end of the merged change pulse. D0 is sized at typ from the worst
        skew at 0.85 and 1.3 on both readings of the line.
-     - Later (brief:link:d0_sizing, brief:link:data_before_req).
+     - Later (brief:link:d0_sizing, brief:link:data_before_req). kw_icmp3's measured table gives
+       the skew at ratio 1 through both readings of the line.
    * - DR-27. The keep-alive's mismatch and the locked tolerances narrow the ratio window.
      - medium
      - A keep-alive source is matched with the threshold sources and counted in the mismatch sum.
@@ -168,8 +169,10 @@ high where sign-off or the silicon fails, medium where a check could miss a faul
        limits case clean in the kit's DRC).
    * - 16.3. kw_icmp3's measured table drove IIN directly, and its rate was a definition.
      - medium
-     - PENDING
-     - PENDING
+     - The table gives each delay through both readings of the paper's line, the pin's
+       capacitance, and a level rate searched by bisection (doc/kw_icmp3.md).
+     - tests/test_icmp3_hand.py (the slowest edge, the shortest hold and the capacitance against
+       hand figures), and the stand-in tests of both benches.
    * - 16.4. Every batch put a tap's mirror above it, so a gap across the tap's NWell band joined
        two wells of one body net and no rule fired. KW.pin.a read only the pin shape.
      - medium

@@ -48,7 +48,7 @@ and is never edited here.
 | `kw/prims.py`, `kw/pcells/` | the primitives (kw_iso_nmos, kw_hv_pmos, kw_iso_ring, kw_tap) and the PCell library `KW`, whose parameters, defaults and limits are one table (`kw.pcells.TABLE`); `kw.pcells.create(layout, name, params)` checks and places a PCell |
 | `cells/CELL/` | per cell: `CELL.spice` (schematic, the source of truth), `CELL.py` (layout from the primitives), `CELL.v` (functional model of a row cell) |
 | `cells/kw_icmp3/` | the decoder front end, a block (LEF CLASS BLOCK, its own ring, no DigiBnd), described in `doc/kw_icmp3.md` |
-| `benches/` | ngspice benches that signoff runs on the extracted netlists: `table3.sp` (Table 3 of kw_icmp3, rows table3_*) and `icmp3.sp` (its measured table) |
+| `benches/` | ngspice benches on the extracted netlists: `table3.sp` (Table 3 of kw_icmp3, rows table3_*, which `signoff run` judges), `icmp3.sp` (its measured table, without and through the paper's line, with the input pin) and `icmp3_rate.sp` (its shortest hold per level, by bisection). The last two gate no row, so `signoff run` leaves them out, and tests/test_icmp3_hand.py runs them through `signoff sim` for their hand checks |
 | `kw/build.py`, `kw/batch.py` | the build and the DRC batches: `batch_rows` (row cells between kw_tap_iso in two flipped rows), `batch_bodies` (two runs on different body nets in one row), `batch_edges` (a lone upright row, a lone flipped row and a staggered pair, so that taps meet other cells or nothing across VDD) and `batch_blocks` (each block standing alone) |
 | `rules/` | the own KLayout decks `iso_ring.drc`, `body_pin.drc` and `template.drc`, described in `doc/rules.md` |
 | `kw/check.py` | `python -m kw.check`, which runs the kit's DRC and KLayout LVS and the own decks on a build |
@@ -72,7 +72,8 @@ Each prints its options with `--help`.
 | `python -m kw.study [--variant V] [--out FILE \| --write]` | the template study's arithmetic; `--write` writes `template/kw_template.toml` |
 | `python -m kw.sketch --out build/study [--no-drc]` | the template study's sketch batches through the kit's DRC (`make study`, about 4 minutes) |
 | `signoff sim signoff/kw.toml table3` | the Table 3 bench of kw_icmp3 at both corners and 30 mismatch samples, on the extracted netlist (`--schematic` on the schematic, `--samples 0` without mismatch) |
-| `signoff sim signoff/kw.toml icmp3 --samples 0` | kw_icmp3's measured table: swing, supply current, delays and token rate (`doc/kw_icmp3.md`) |
+| `signoff sim signoff/kw.toml icmp3 --samples 0` | kw_icmp3's measured table: swing, supply current, delays without and through the line, the input pin's voltage and capacitance (`doc/kw_icmp3.md`) |
+| `signoff sim signoff/kw.toml icmp3_rate --samples 0` | kw_icmp3's maximum level rate without and through the line, about a minute (`doc/kw_icmp3.md`) |
 
 `KW_TEMPLATE=FILE` makes the build, the LEF writer and the PCells use another template.
 

@@ -236,8 +236,10 @@ t_0 is the 0 to I delay without the line.
 | per section: C_line x V_trip / I, hand t, measured (ns) | 2.50, 4.08, 4.81 | 2.73, 4.48, 5.35 |
 
 The measured edge is 8 to 9 % (in all) and 18 to 20 % (per section) longer than the hand figure.
-tests/test_icmp3_hand.py holds it within 35 % at both corners, which a factor of 2 in the charge
-term or a swapped edge misses. The line adds about 30 % more than its charge term (0.66 against 0.50
+tests/test_icmp3_hand.py holds it within 35 % at both corners, which a factor of 2 in the
+measured edge or a swapped edge misses. A factor of 2 in the line's charge term alone fails the
+check only in the per-section reading, because in the other reading t_inv and the pin's charge make
+up most of the edge. The line adds about 30 % more than its charge term (0.66 against 0.50
 ns, and 3.24 against 2.50 ns, at typ). We take the difference to come from two things that the hand
 figure leaves out, which were not checked apart. The diode takes a growing share of the current as
 IIN nears V_trip, and node a's overdrive then grows as slowly as IIN does, so the inverters' part is
