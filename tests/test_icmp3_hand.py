@@ -14,14 +14,47 @@ UNIT = 40e-6
 LINE_C = {"_all": 20e-15, "_each": 100e-15}
 SCHEMATIC = os.path.join(ROOT, "cells", "kw_icmp3", "kw_icmp3.spice")
 
-# the kit's sg13_hv_nmos model card: toxo, nsubo, vfbo, and lov with pre_layout=0 (the extracted
-# netlist's devices); toxovo equals toxo
 EPS0 = 8.854e-12
 CHARGE = 1.602e-19
-COX = 3.9 * EPS0 / 7.4256e-9
-NSUB = 1.8552e23
-VFB = -0.89839
-LOV = 6.3866e-8 - 1e-8
+MODELS = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "ngspice", "models")
+
+
+# THE KIT'S MODEL CARD
+
+def corner_factors(path, section="mos_tt"):
+    """The .param factors of one section of the kit's corner library, by name."""
+    with open(path, encoding="utf-8") as f:
+        text = f.read()
+    m = re.search(rf"^\.LIB {section}\s*$(.*?)^\.ENDL", text, re.M | re.S | re.I)
+    assert m, f"{path}: no section {section}"
+    return {k: float(v) for k, v in re.findall(r"\.param\s+(\w+)\s*=\s*(\S+)", m[1])}
+
+
+def model_values(path, model, names, factors, pre_layout=0):
+    """The named parameters of the first .model card called model, each expression evaluated with
+    the corner's factors and pre_layout (0 for an extracted netlist's devices)."""
+    with open(path, encoding="utf-8") as f:
+        text = f.read()
+    m = re.search(rf"^\.model\s+{model}\s.*?(?=^\.model|\Z)", text, re.M | re.S)
+    assert m, f"{path}: no model card {model}"
+    found = {}
+    for name in names:
+        v = re.search(rf"\b{name}\s*=\s*('[^']*'|\S+)", m[0])
+        assert v, f"{path}: {model} has no {name}"
+        expression = re.sub(r"\b[a-z]\w*\b", lambda w: repr(
+            pre_layout if w[0] == "pre_layout" else factors[w[0]]), v[1].strip("'"))
+        assert re.fullmatch(r"[-+*/(). 0-9e]+", expression), f"{path}: {name} = {v[1]} not read"
+        found[name] = float(eval(expression))  # arithmetic only, checked above
+    return found
+
+
+CARD = model_values(os.path.join(MODELS, "sg13g2_moshv_parm.lib"), "sg13g2_hv_nmos_psp",
+                    ("toxo", "epsroxo", "nsubo", "vfbo", "lov"),
+                    corner_factors(os.path.join(MODELS, "cornerMOShv.lib")))
+COX = CARD["epsroxo"] * EPS0 / CARD["toxo"]
+NSUB = CARD["nsubo"]
+VFB = CARD["vfbo"]
+LOV = CARD["lov"]
 
 
 def folder(bench, corner):
@@ -270,3 +303,40 @@ def test_wiring_refuses_stale(tmp_path):
                                            "Cw14 IIN IREF 7.5e-16", ".ends kw_icmp3"])
     with pytest.raises(AssertionError):
         wiring(path, time.time() + 60)
+
+
+# MODEL CARD READER
+
+def write_card(folder, body):
+    path = folder / "card.lib"
+    path.write_text(".model other_psp psp103va type = +1\n+ toxo = 1e-9\n"
+                    f".model sg13g2_hv_nmos_psp psp103va type = +1\n{body}", encoding="utf-8")
+    return str(path)
+
+
+def test_card_read_with_factors(tmp_path):
+    path = write_card(tmp_path, "+ toxo = '7e-09*f_toxo'  lov = '6e-08 -((1-pre_layout)*1e-08 )'\n")
+    found = model_values(path, "sg13g2_hv_nmos_psp", ("toxo", "lov"), {"f_toxo": 2.0})
+    assert found == pytest.approx({"toxo": 1.4e-8, "lov": 5e-8})
+
+
+@pytest.mark.parametrize("body", ["+ lov = 6e-08\n", "+ toxo = '7e-09*unknown_factor'\n",
+                                  "+ toxo = '__import__(1)'\n"],
+                         ids=["missing", "unknown factor", "garbled"])
+def test_card_refused(tmp_path, body):
+    path = write_card(tmp_path, body)
+    with pytest.raises((AssertionError, KeyError)):
+        model_values(path, "sg13g2_hv_nmos_psp", ("toxo",), {})
+
+
+def test_card_without_model_refused(tmp_path):
+    path = write_card(tmp_path, "+ toxo = 7e-09\n")
+    with pytest.raises(AssertionError, match="no model card"):
+        model_values(path, "sg13g2_hv_pmos_psp", ("toxo",), {})
+
+
+def test_corner_section_missing_refused(tmp_path):
+    path = tmp_path / "corner.lib"
+    path.write_text(".LIB mos_ss\n.param a = 1\n.ENDL mos_ss\n", encoding="utf-8")
+    with pytest.raises(AssertionError, match="mos_tt"):
+        corner_factors(str(path))

@@ -108,35 +108,37 @@ def _stack():
                  choices=STACKS)
 
 
-TABLE = {
-    "kw_iso_nmos": [
-        _length("l", "Gate length, with unit (u or n)", lambda t: um(t.devices.l_nmos),
-                lambda t: (kit.rule("Gat_a3"), "under the kit's minimum {limit} (Gat.a3)")),
-        _length("w", "Finger width, with unit (u or n)", lambda t: um(nmos_band(t)),
+def _device(l_default, gate_rule, band, band_name):
+    """l, w and nf of a device primitive: l from the kit's gate rule up, w from one contact up to
+    the template's band."""
+    rule_name = gate_rule.replace("_", ".")
+    return [
+        _length("l", "Gate length, with unit (u or n)", lambda t: um(l_default(t)),
+                lambda t: (kit.rule(gate_rule), f"under the kit's minimum {{limit}} ({rule_name})")),
+        _length("w", "Finger width, with unit (u or n)", lambda t: um(band(t)),
                 lambda t: (one_contact(), "under the minimum {limit} (one contact)"),
-                lambda t: (nmos_band(t), "over {limit}, so it does not fit the template's NMOS band")),
+                lambda t: (band(t), f"over {{limit}}, so it does not fit the template's {band_name} band")),
         _fingers(),
+    ]
+
+
+def _hole(name, text, default):
+    # the ring's hole is a notch of its NWell, so NW.b (NWell space or notch) bounds it below
+    return _length(name, text, lambda t: default,
+                   lambda t: (kit.rule("NW_b"), "under the minimum {limit} (NW.b, the ring's hole is "
+                                                "an NWell notch)"))
+
+
+TABLE = {
+    "kw_iso_nmos": _device(lambda t: t.devices.l_nmos, "Gat_a3", nmos_band, "NMOS") + [
         Param("ring", "Isolation ring walls (no unit)", "choice", lambda t: "shared_both",
               choices=RINGS),
         _stack(),
     ],
-    "kw_hv_pmos": [
-        _length("l", "Gate length, with unit (u or n)", lambda t: um(t.devices.l_pmos),
-                lambda t: (kit.rule("Gat_a4"), "under the kit's minimum {limit} (Gat.a4)")),
-        _length("w", "Finger width, with unit (u or n)", lambda t: um(pmos_band(t)),
-                lambda t: (one_contact(), "under the minimum {limit} (one contact)"),
-                lambda t: (pmos_band(t), "over {limit}, so it does not fit the template's PMOS band")),
-        _fingers(),
-        _stack(),
-    ],
-    # the ring's hole is a notch of its NWell, so NW.b (NWell space or notch) bounds it below
+    "kw_hv_pmos": _device(lambda t: t.devices.l_pmos, "Gat_a4", pmos_band, "PMOS") + [_stack()],
     "kw_iso_ring": [
-        _length("w", "Inner width of the ring, with unit (u or n)", lambda t: "4u",
-                lambda t: (kit.rule("NW_b"), "under the minimum {limit} (NW.b, the ring's hole is "
-                                             "an NWell notch)")),
-        _length("h", "Inner height of the ring, with unit (u or n)", lambda t: "3u",
-                lambda t: (kit.rule("NW_b"), "under the minimum {limit} (NW.b, the ring's hole is "
-                                             "an NWell notch)")),
+        _hole("w", "Inner width of the ring, with unit (u or n)", "4u"),
+        _hole("h", "Inner height of the ring, with unit (u or n)", "3u"),
     ],
     "kw_tap": [
         Param("kind", "Tie: N+ in NWell, P+ in an isolated p-well, P+ in the substrate (no unit)",

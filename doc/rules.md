@@ -131,8 +131,9 @@ signoff's faults check applies each patch of tests/faults to a copy of the proje
 it names and expects a check to fail there that passes on the clean copy (`make mutants` runs them
 alone). The kit's DRC (`run_drc.py --no_density`) was run once on both batches of each gap fault's
 build (2026-12-20, outside CI) and reported no marker, so the own deck is what catches them. The band
-gap of ring_gap_band is an exception, because the tap's N+ tie under VDD runs across it: the kit's
-DRC also reports NW.e1.dig, nmosi.b and nmosi.c there.
+gap of ring_gap_band is an exception, because the tap's N+ tie under VDD runs across it. On a build
+of commit 91b97d8 with that patch applied, `python -m kw.check build` with the kit's DRC reported
+NW.e1.dig, nmosi.b and nmosi.c in batch_rows, batch_bodies and batch_edges.
 
 | fault | patch | caught by |
 |---|---|---|
