@@ -12,7 +12,7 @@ CELLS_DIR = os.path.join(ROOT, "cells")
 ROW_CELLS = ["kw_inv_1", "kw_nand2_1"]
 TAP = "kw_tap_iso"
 # Blocks: LEF CLASS BLOCK, their own ring, no DigiBnd; each is a DRC batch of its own.
-BLOCKS = ["kw_icmp3"]
+BLOCKS = ["kw_icmp3", "kw_isteer"]
 ALL = ROW_CELLS + [TAP] + BLOCKS
 
 BASE_LAYERS = ("Activ", "Cont", "Metal1", "NWell", "nBuLay", "ThickGateOx", "prBoundary")

@@ -1,0 +1,132 @@
+import os
+
+import pytest
+
+from kw import cells
+
+ISTEER = cells.module("kw_isteer")
+
+
+def devices(**changes):
+    """kw_isteer's schematic devices with some (w, l, ng) changed."""
+    dev = dict(cells.devices("kw_isteer"))
+    for name, (w, l, ng) in changes.items():
+        dev[name] = (dev[name][0], w, l, ng)
+    return dev
+
+
+def schematic(tmp_path, *changes):
+    """A copy of the schematic with pieces of text replaced, (old, new) each."""
+    with open(os.path.join(cells.CELLS_DIR, "kw_isteer", "kw_isteer.spice"), encoding="utf-8") as f:
+        text = f.read()
+    for old, new in changes:
+        assert old in text
+        text = text.replace(old, new)
+    path = tmp_path / "kw_isteer.spice"
+    path.write_text(text, encoding="utf-8")
+    return str(path)
+
+
+# NETS
+
+def test_strip_follows_the_schematic():
+    ends = ISTEER.terminals()
+    diffs, gates = ISTEER.strips(devices(), ends)[ISTEER.STRIP]
+    assert diffs == ["VSS", "S0", "VDD", "IREF", "VDD", "S1", "VDD", "S0", "OUT", "S1", "VSS"]
+    assert gates == ["Q0B"] + ["IREF"] * 6 + ["Q0N", "Q1N", "Q1B"]
+    # every finger sits between its own device's drain and source, under its gate
+    for k, name in enumerate(ISTEER.STRIP):
+        d, g, s = ends[name]
+        assert {diffs[k], diffs[k + 1]} == {d, s} and gates[k] == g, name
+
+
+@pytest.mark.parametrize("order", [ISTEER.N_SECOND, ISTEER.N_FIRST, ISTEER.P_TOP,
+                                   ISTEER.P_POCKET])
+def test_driver_strips_follow_the_schematic(order):
+    ends = ISTEER.terminals()
+    diffs, gates = ISTEER.row_nets(devices(), ends, order)
+    for k, name in enumerate(order):
+        d, g, s = ends[name]
+        assert {diffs[k], diffs[k + 1]} == {d, s} and gates[k] == g, name
+
+
+def test_swapped_switch_gates_refused(tmp_path):
+    # bit 0's output switch on Q0B and its dump switch on Q0N, as the planted fault has it
+    path = schematic(tmp_path, ("MO0 OUT Q0N S0", "MO0 OUT Q0B S0"),
+                     ("MD0 VSS Q0B S0", "MD0 VSS Q0N S0"))
+    with pytest.raises(ValueError, match="MO0"):
+        ISTEER.strips(devices(), ISTEER.terminals(path))
+
+
+def test_garbled_schematic_line_refused(tmp_path):
+    path = schematic(tmp_path, ("MO1 OUT Q1N S1 VDD sg13_hv_pmos", "MO1 OUT Q1N S1 sg13_hv_pmos"))
+    with pytest.raises(ValueError, match="line not read: MO1"):
+        ISTEER.terminals(path)
+
+
+def test_missing_schematic_refused(tmp_path):
+    with pytest.raises(ValueError, match="cannot be read"):
+        ISTEER.terminals(str(tmp_path / "none.spice"))
+
+
+def test_missing_device_refused():
+    ends = ISTEER.terminals()
+    del ends["MS1"]
+    with pytest.raises(ValueError, match="no device MS1"):
+        ISTEER.strips(devices(), ends)
+
+
+# SIZES
+
+@pytest.mark.parametrize("name", ["MS0", "MP0", "MS1"])
+def test_odd_finger_count_refused(name):
+    with pytest.raises(ValueError, match=f"{name} has ng = 3 \\(an odd count"):
+        ISTEER.strips(devices(**{name: (6.0, 0.5, 3)}), ISTEER.terminals())
+
+
+def test_switch_of_two_fingers_refused():
+    with pytest.raises(ValueError, match="MD1 has ng = 2"):
+        ISTEER.strips(devices(MD1=(2.0, 0.5, 2)), ISTEER.terminals())
+
+
+@pytest.mark.parametrize("names", [("MO0", "MS0"), ("MS0", "MO0"), ("MNQ1B", "MNQ0B"),
+                                   ("MNQ0B", "MNQ1B")])
+def test_unequal_fingers_in_one_strip_refused(names):
+    changed, other = names
+    w, l, ng = cells.devices("kw_isteer")[changed][1:]
+    dev = devices(**{changed: (w * 1.1, l, ng)})
+    for pair in (names, names[::-1]):
+        with pytest.raises(ValueError, match=f"{changed} .*one finger width and length"):
+            ISTEER.same_size(dev, list(pair))
+    with pytest.raises(ValueError, match=changed):
+        ISTEER.sizes(dev)
+
+
+def test_shared_gates_need_the_longer_nmos():
+    # MNQ0B and MNQ1B share their gate poly with MO0 and MO1 (0.5 um)
+    equal = devices(MNQ0B=(0.68, 0.5, 1), MNQ1B=(0.68, 0.5, 1))
+    assert ISTEER.sizes(equal)[ISTEER.N_SECOND] == (0.68, 0.5)
+    short = devices(MNQ0B=(0.68, 0.495, 1), MNQ1B=(0.68, 0.495, 1))
+    with pytest.raises(ValueError, match="MNQ0B and MNQ1B share their gates"):
+        ISTEER.sizes(short)
+
+
+# BUILT BLOCK
+
+def test_built_block_sits_in_its_outline(built):
+    import klayout.db as db
+    from kw import kit
+    ly = db.Layout()
+    ly.read(str(built / "kw_isteer.gds"))
+    top = ly.cell("kw_isteer")
+    bnd = db.Region(top.begin_shapes_rec(ly.find_layer(*kit.layer("prBoundary.boundary"))))
+    assert bnd.is_box() and bnd.bbox().left == 0 and bnd.bbox().bottom == 0
+    assert bnd.bbox() == top.bbox()
+    li = ly.find_layer(*kit.layer("DigiBnd.drawing"))
+    assert li is None or top.bbox_per_layer(li).empty()
+    # every pin of the LEF's order is labelled on its metal
+    labels = set()
+    for layer in ("Metal1.text", "Metal2.text"):
+        li = ly.find_layer(*kit.layer(layer))
+        labels |= {tx.string for tx in db.Texts(top.begin_shapes_rec(li)).each()}
+    assert labels == set(ISTEER.PINS)
