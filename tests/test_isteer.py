@@ -130,3 +130,36 @@ def test_built_block_sits_in_its_outline(built):
         li = ly.find_layer(*kit.layer(layer))
         labels |= {tx.string for tx in db.Texts(top.begin_shapes_rec(li)).each()}
     assert labels == set(ISTEER.PINS)
+
+
+# GEOMETRY
+
+def draw_with(monkeypatch, **changes):
+    """Draws kw_isteer into a fresh layout from the schematic with some (w, l, ng) changed."""
+    import klayout.db as db
+    from kw import template
+    dev = devices(**changes)
+    monkeypatch.setattr(cells, "devices", lambda name: dev)
+    return cells.draw_cell(db.Layout(), "kw_isteer", template.load())
+
+
+@pytest.mark.parametrize("w, fits", [(1.3, True), (1.305, False)])
+def test_pocket_pmos_width_limit(monkeypatch, w, fits):
+    # the pocket's Activ must keep NW.c1 inside the bottom wall's NWell
+    change = {"MPQ1B": (w, 0.6, 1), "MPQ1N": (w, 0.6, 1)}
+    if fits:
+        draw_with(monkeypatch, **change)
+    else:
+        with pytest.raises(ValueError, match="do not fit under the gap"):
+            draw_with(monkeypatch, **change)
+
+
+@pytest.mark.parametrize("l, fits", [(1.53, True), (1.535, False)])
+def test_pocket_pmos_length_limit(monkeypatch, l, fits):
+    # the pocket's NWell must end NW.d1 and the tie's room short of the NMOS p-well
+    change = {"MPQ1B": (1.0, l, 1), "MPQ1N": (1.0, l, 1)}
+    if fits:
+        draw_with(monkeypatch, **change)
+    else:
+        with pytest.raises(ValueError, match="reach into the NMOS p-well"):
+            draw_with(monkeypatch, **change)
