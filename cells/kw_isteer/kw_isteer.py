@@ -4,14 +4,14 @@ import re
 from kw import cells, geom, kit, pcells, prims
 from kw.geom import snap
 
-BANDS = (0.68, 2.0)  # NMOS and PMOS band heights: the drivers' NMOS, the strip's fingers
+BANDS = (0.68, 2.0)  # NMOS and PMOS band heights, from the drivers' NMOS and the strip's fingers
 PINS = ["Q1", "Q0", "IREF", "OUT", "VDD", "VSS", "VPW"]
 USES = {"Q1": ("INPUT", "SIGNAL"), "Q0": ("INPUT", "SIGNAL"),
         "IREF": ("INPUT", "ANALOG"), "OUT": ("OUTPUT", "ANALOG")}
 LAYERS = ("GatPoly", "pSD", "Via1", "Metal2")
 
-# One instance per finger, left to right. The strip keeps the six IREF gates together; MO0 and MO1
-# sit over the NMOS of the second inverters and share their gate poly.
+# One instance per finger, left to right. The strip keeps the six IREF gates together, and MO0 and
+# MO1 sit over the NMOS of the second inverters and share their gate poly.
 STRIP = ("MD0", "MS0", "MP0", "MP0", "MS1", "MS1", "MS0", "MO0", "MO1", "MD1")
 N_SECOND = ("MNQ0B", "MNQ1B")  # under MO0 and MO1
 N_FIRST = ("MNQ1N", "MNQ0N")
@@ -90,7 +90,7 @@ def row_nets(dev, ends, order):
         ng = finger(dev, name)[2]
         if ng != drawn:
             why = " (an odd count cannot share its sources)" if ng % 2 and drawn % 2 == 0 else ""
-            raise ValueError(f"kw_isteer: {name} has ng = {ng}{why}; the strip draws it as "
+            raise ValueError(f"kw_isteer: {name} has ng = {ng}{why}, but the strip draws it as "
                              f"{drawn} finger{'s' if drawn > 1 else ''} with shared diffusions")
     first = [ends[order[0]][0], ends[order[0]][2]]
     shared = [n for n in first if n in (ends[order[1]][0], ends[order[1]][2])]
@@ -114,7 +114,7 @@ def strips(dev, ends):
         nets = row_nets(dev, ends, order)
         if nets != (drawn[0], drawn[1]):
             raise ValueError(f"kw_isteer: the strip of {', '.join(dict.fromkeys(order))} has "
-                             f"diffusions {nets[0]} and gates {nets[1]}; the layout is drawn for "
+                             f"diffusions {nets[0]} and gates {nets[1]}, but the layout is drawn for "
                              f"{drawn[0]} and {drawn[1]}")
         out[order] = nets
     return out
@@ -173,8 +173,8 @@ def draw(d, t):
     nb, nt, pb = t.bands.nmos_bottom, t.bands.nmos_top, t.bands.pmos_bottom
 
     # ROWS
-    # gate contacts of the lower devices on low, of the upper ones on high; Metal2 tracks t1 to t3
-    # below low, b1 to b5 across the strip
+    # gate contacts of the lower devices on low and of the upper ones on high, Metal2 tracks t1 to
+    # t3 below low and b1 to b5 across the strip
     low = snap(nt + kit.rule("Cnt_e") + a + 0.01, "up")
     high = snap(pb - kit.rule("Cnt_e") - a - 0.01, "down")
     t3, t2, t1 = (round(low - k * pitch, 3) for k in (1, 2, 3))
