@@ -20,9 +20,6 @@ IDEAL = dict(
 )
 NOTE = re.compile(r"^note: r(\d{3}) level (\d) IIN (\S+) uA \((\S+) I\), A (\S+) V, B (\S+) V\s*$", re.M)
 
-# Cases that fail today: none.
-KNOWN_MISSES = {}
-
 
 def simulate(folder, model=MODEL, **changes):
     """Runs the bench on the stand-ins with .param vdd=3.3 in front; returns (figures, log, exit code)."""
