@@ -51,15 +51,16 @@ set num_threads=1
 option method=gear
 
 * Every vector that an analysis updates, and every table, is made here in the constant plot, so
-* that it outlives the analyses. A value that an analysis failed to update keeps the mark -1,
-* which no level, voltage or capacitance below can take.
-let level = -1 + 0*vector(3)
-let vhalf = -1 + 0*vector(3)
-let cnode = -1 + 0*vector(3)
-let gnode = -1 + 0*vector(3)
+* that it outlives the analyses. A value that an analysis failed to update keeps the mark -1e3,
+* far below any level, voltage or capacitance that it can take.
+let mark = -1e3
+let level = mark + 0*vector(3)
+let vhalf = mark + 0*vector(3)
+let cnode = mark + 0*vector(3)
+let gnode = mark + 0*vector(3)
 let half = 0*vector(3)
-let delays = -1 + 0*vector(6)
-let settles = -1 + 0*vector(6)
+let delays = mark + 0*vector(6)
+let settles = mark + 0*vector(6)
 compose q1_states values 0 0 1 1
 compose q0_states values 0 1 1 0
 compose low_ends values 0 1 0
@@ -111,14 +112,14 @@ foreach step _0_1 _1_2 _0_2
   destroy all
   alter vq1 dc = 0
   alter vq0 dc = 0
-  if (level[low_ends[k]] ge 0) and (level[high_ends[k]] ge 0)
+  if (level[low_ends[k]] gt mark) and (level[high_ends[k]] gt mark)
     let half[k] = (level[low_ends[k]] + level[high_ends[k]])/2
     let current = half[k]*unit
     alter iprobe dc = $&current
     op
     let vhalf[k] = v(iin)
   end
-  if vhalf[k] ge 0
+  if vhalf[k] gt mark
     let value = vhalf[k]
   end
   echo "vhalf{$step}_v = $&value"
@@ -141,7 +142,7 @@ foreach state 0 1 2
   ac lin 1 $&fnode $&fnode
   let cnode[k] = imag(1/v(iin))/(2*pi*fnode)
   let gnode[k] = real(1/v(iin))
-  if cnode[k] gt 0
+  if cnode[k] gt mark
     let value = cnode[k]*1e15
     let conductance = gnode[k]*1e6
   end
@@ -227,7 +228,7 @@ foreach name _0_1 _1_2 _2_1 _1_0 _0_2 _2_0
   * carries half the step, and IIN at the middle of the Q edge
   let index = ((from[k] + to[k]) eq 3) + 2*((from[k] + to[k]) eq 2)
   let diode_half = vhalf[index]
-  if diode_half ge 0
+  if diode_half gt mark
     if rising
       meas tran diode_cross when v(iin)=$&diode_half rise=1 td=$&start
     else
@@ -275,11 +276,11 @@ foreach name _0_1 _1_2 _2_1 _1_0 _0_2 _2_0
 end
 
 * WORST
-* A change without a delay or settling time leaves its mark -1 and voids the worst.
-if vecmin(delays) gt 0
+* A change without a delay or settling time leaves its mark and voids the worst.
+if vecmin(delays) gt mark
   let delay_worst = vecmax(delays)
 end
-if vecmin(settles) gt 0
+if vecmin(settles) gt mark
   let settle_worst = vecmax(settles)
 end
 echo "delay_worst_ns = $&delay_worst"
