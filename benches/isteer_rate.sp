@@ -48,7 +48,8 @@ let points = 4 + 4*levels
 let bits_1 = 0*vector(points)
 let bits_0 = 0*vector(points)
 let level = 0*vector(levels)
-let settled = -1 + 0*vector(3)
+let mark = -1e3
+let settled = mark + 0*vector(3)
 let good = hold_pass
 let bad = hold_fail
 let trial = hold_pass
@@ -103,7 +104,8 @@ echo "changes_2_0 = $&count"
 
 * SETTLED LEVELS
 * the current into IIN at (Q1, Q0) = (0, 0), (0, 1) and (1, 1), from an operating point each; a
-* level that its operating point failed to give keeps the mark -1 and stops the search
+* level that its operating point failed to give keeps the mark, far below any current, and stops
+* the search
 compose q1_states values 0 0 1
 compose q0_states values 0 1 1
 let k = 0
@@ -122,7 +124,7 @@ while k lt 3
   let k = k + 1
 end
 destroy all
-if vecmin(settled) lt 0
+if vecmin(settled) le mark
   echo "a level's operating point failed, so the hold is not searched"
   quit 1
 end

@@ -61,6 +61,8 @@ let gnode = mark + 0*vector(3)
 let half = 0*vector(3)
 let delays = mark + 0*vector(6)
 let settles = mark + 0*vector(6)
+let new_levels = mark + 0*vector(6)
+let bands = mark + 0*vector(6)
 compose q1_states values 0 0 1 1
 compose q0_states values 0 1 1 0
 compose low_ends values 0 1 0
@@ -70,6 +72,7 @@ compose to values 1 2 1 0 2 0
 compose moves values 0 1 1 0 2 2
 let mid = hold*(1 + vector(6)) + edge/2
 let tstep = 10p
+let max_step = 2p
 let stop = 7*hold
 let half_supply = supply/2
 let finished = 0
@@ -157,15 +160,14 @@ alter vq0 dc = 0
 
 * TRANSIENT
 destroy all
-tran $&tstep $&stop 0 $&tstep
+* Steps of at most 2 ps read the overshoot within 1 % of 1 ps steps; 10 ps steps read it 12 % high.
+tran $&tstep $&stop 0 $&max_step
 * A transient cut short would leave later reads on stale values, so the run stops with an error.
 let finished = vecmax(time) ge stop - tstep
 if finished eq 0
   echo "the transient stopped short of $&stop s"
   quit 1
 end
-* a uniform time grid, so that a time indexes the vectors
-linearize
 
 * CHANGES
 * For each change: the level before and after as the transient reads it (0.5 ns before the change
@@ -182,11 +184,15 @@ foreach name _0_1 _1_2 _2_1 _1_0 _0_2 _2_0
   meas tran pin_after find i(vsense) at=$&after
 
   * DELAY
-  * from the middle of the Q edge to the current into IIN crossing half its step
+  * from the middle of the Q edge to the current into IIN crossing half its step. A step smaller
+  * than I/4 is taken as a change that failed, because a flat current can meet its own half-step
+  * in the solver's noise; it has no delay and no settling time.
   let pin_half = (pin_before + pin_after)/2
-  if rising
+  let moved = abs(pin_after - pin_before) gt unit/4
+  if moved and rising
     meas tran pin_cross when i(vsense)=$&pin_half rise=1 td=$&start
-  else
+  end
+  if moved and not rising
     meas tran pin_cross when i(vsense)=$&pin_half fall=1 td=$&start
   end
   let delay = (pin_cross - start)*1e9
@@ -251,27 +257,37 @@ foreach name _0_1 _1_2 _2_1 _1_0 _0_2 _2_0
     echo "overshoot{$name} = $&overshoot"
   end
 
-  * SETTLING
-  * from the Q edge to the last grid point within 5 ns at which the current into IIN lies more
-  * than 10 % of the step away from its new level
-  let band = 0.1*abs(pin_after - pin_before)
+  let delays[k] = delay
+  let new_levels[k] = pin_after
+  if moved
+    let bands[k] = 0.1*abs(pin_after - pin_before)
+  end
+  unlet moved pin_before pin_after pin_half pin_cross delay gate_q0 gate_q1 gate_at gate switch
+  unlet diode_half diode_cross diode node vstart pin_peak overshoot
+  let k = k + 1
+end
+
+* SETTLING
+* from the Q edge to the last point of a 10 ps grid within 5 ns at which the current into IIN
+* lies more than 10 % of the step away from its new level
+linearize i(vsense)
+let k = 0
+foreach name _0_1 _1_2 _2_1 _1_0 _0_2 _2_0
+  let start = mid[k]
   let first = ceil(start/tstep)
   let n = floor((start + 5n)/tstep)
   while n ge first
-    if abs(i(vsense)[n] - pin_after) gt band
+    if abs(i(vsense)[n] - new_levels[k]) gt bands[k]
       break
     end
     let n = n - 1
   end
-  if n ge first
+  if (n ge first) and (bands[k] gt mark)
     let settle = (n*tstep - start)*1e9
+    let settles[k] = settle
   end
   echo "settle{$name}_ns = $&settle"
-
-  let delays[k] = delay
-  let settles[k] = settle
-  unlet pin_before pin_after pin_half pin_cross delay gate_q0 gate_q1 gate_at gate switch
-  unlet diode_half diode_cross diode node vstart pin_peak overshoot band settle
+  unlet settle
   let k = k + 1
 end
 

@@ -27,14 +27,15 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$")
 
 
 def run_bench(folder, title, bench, model, params):
-    """Runs bench with `.param vdd=3.3`, the params and the stand-in model (None for none) in front,
-    in folder. Returns (figures, log, exit code); a name printed without a value maps to None, and a
-    garbled number raises."""
+    """Runs bench with `.param vdd=3.3`, the params and the stand-in model (a file, a list of
+    files, or None for none) in front, in folder. Returns (figures, log, exit code); a name printed
+    without a value maps to None, and a garbled number raises."""
     parts = [f"* {title}\n", ".param vdd=3.3\n"]
     if model:
         parts.append(".param " + " ".join(f"{k}={v}" for k, v in params.items()) + "\n")
-        with open(model, encoding="utf-8") as f:
-            parts.append(f.read())
+        for path in [model] if isinstance(model, (str, os.PathLike)) else model:
+            with open(path, encoding="utf-8") as f:
+                parts.append(f.read())
     with open(bench, encoding="utf-8") as f:
         parts.append(f.read())
     deck = folder / "run.sp"
