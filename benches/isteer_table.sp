@@ -269,20 +269,22 @@ end
 
 * SETTLING
 * from the Q edge to the last point of a 10 ps grid within 5 ns at which the current into IIN
-* lies more than 10 % of the step away from its new level
+* lies more than 10 % of the step away from its new level; a current still outside at 5 ns has
+* no settling time
 linearize i(vsense)
 let k = 0
 foreach name _0_1 _1_2 _2_1 _1_0 _0_2 _2_0
   let start = mid[k]
   let first = ceil(start/tstep)
-  let n = floor((start + 5n)/tstep)
+  let last = floor((start + 5n)/tstep)
+  let n = last
   while n ge first
     if abs(i(vsense)[n] - new_levels[k]) gt bands[k]
       break
     end
     let n = n - 1
   end
-  if (n ge first) and (bands[k] gt mark)
+  if (n ge first) and (n lt last) and (bands[k] gt mark)
     let settle = (n*tstep - start)*1e9
     let settles[k] = settle
   end

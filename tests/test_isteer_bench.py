@@ -250,6 +250,19 @@ def test_settling(tmp_path):
         assert settle - 0.011 <= figures[f"settle_{change}_ns"] <= settle, change
 
 
+# Unit 0 turns on with a lag of 3 ns on 0 to I alone, so its current is still 13 % of I short at
+# 5 ns, where the search ends, and has settled by the end of the level. That change and the worst
+# must have no settling time; the delay is still read.
+def test_settling_beyond_the_window(tmp_path):
+    changes = dict(stretch=60, stretch_from=HOLD - 1e-9, stretch_to=HOLD + 10e-9)
+    figures, log, code = simulate(tmp_path, TABLE_BENCH, **changes)
+    assert code == 0, log
+    assert figures["settle_0_1_ns"] is None
+    assert figures["settle_worst_ns"] is None
+    assert figures["settle_1_2_ns"] is not None
+    assert figures["delay_0_1_ns"] == pytest.approx(expected(**changes)["delay_0_1_ns"], rel=0.03)
+
+
 # OVERSHOOT
 # The stand-in adds burst b times the difference of a lag of tau and one of 4 tau to each unit.
 # A unit then peaks over its level by b x - (1 + b) x^4, with x = (b / (4 (1 + b)))^(1/3), on each
