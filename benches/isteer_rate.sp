@@ -43,7 +43,8 @@ option method=gear
 * Every vector that a run's results update is made here, before the first run, so that it sits
 * in the constant plot. A vector first made after a run belongs to that run's plot and is lost
 * with it.
-let tstep = 10p
+let tstep = 1p
+let max_step = 10p
 let points = 4 + 4*levels
 let bits_1 = 0*vector(points)
 let bits_0 = 0*vector(points)
@@ -157,7 +158,7 @@ while step le steps
   alter @vq1[pwl] = bits_1
   alter @vq0[pwl] = bits_0
 
-  tran $&tstep $&stop 0 $&tstep
+  tran $&tstep $&stop 0 $&max_step
   * A run cut short would be read as a hold that did not settle, so the search stops with an error.
   let finished = vecmax(time) ge stop - tstep
   if finished eq 0
@@ -166,9 +167,10 @@ while step le steps
   end
   linearize i(vsense)
 
-  * The current into IIN on the last grid point at or before each change, against the level
-  * within 10 % of the step into it; a read that fails leaves the count short, so it counts as
-  * not settled.
+  * The current into IIN on the last 1 ps grid point at or before each change, against the level
+  * within 10 % of the step into it; a read that fails leaves the count short, so it counts as not
+  * settled. On a 10 ps grid the read flipped between right and wrong within 3 % of the edge's
+  * hold, as the grid moved against the changes.
   let from = 0
   let n = 0
   let count = 0

@@ -335,6 +335,7 @@ def test_table_bench_without_cells(tmp_path):
 # RATE
 # the bench's own search, which a .param in front does not override
 RATE_EDGE = 100e-12
+RATE_TSTEP = 1e-12
 HOLD_PASS = 10e-9
 HOLD_FAIL = 0.1e-9
 STEPS = 9
@@ -348,7 +349,7 @@ def test_rate_search_as_assumed():
     for name, value in [("edge", "100p"), ("levels", "32"), ("seed", "1"), ("hold_pass", "10n"),
                         ("hold_fail", "0.1n"), ("steps", "9")]:
         assert re.search(rf"^\.param {name}={re.escape(value)}\s*$", text, re.M), name
-    assert re.search(r"^let tstep = 10p\s*$", text, re.M)
+    assert re.search(r"^let tstep = 1p\s*$", text, re.M)
 
 
 def test_rate_sequence(tmp_path):
@@ -364,7 +365,7 @@ def test_rate_sequence(tmp_path):
 # KNOWN EDGE
 # One unit turns on (or off) in 1 ns and everything else within 0.1 ns. The slowest change is
 # the one where that unit makes the whole step (0 to I for unit 0 on, 2I to I for unit 1 off),
-# which settles within 10 % ln 10 tau after its gate. The sample is taken on the 10 ps grid at or
+# which settles within 10 % ln 10 tau after its gate. The sample is taken on the 1 ps grid at or
 # before the change, and the search stops within RESOLUTION; 2 % on top covers the stand-in.
 @pytest.mark.parametrize("slow, bit", [("tau_on_0", 0), ("tau_off_1", 1)])
 def test_rate_known_edge(tmp_path, slow, bit):
@@ -372,7 +373,7 @@ def test_rate_known_edge(tmp_path, slow, bit):
     assert_clean(log, code)
     edge = RATE_EDGE / 2 + math.log(2) * IDEAL[f"tau_gate_{bit}"] + math.log(10) * SLOW
     hold = figures["level_hold_ns"] * 1e-9
-    assert edge < hold <= (edge + TSTEP) * RESOLUTION * 1.02
+    assert edge < hold <= (edge + RATE_TSTEP) * RESOLUTION * 1.02
     assert figures["level_fail_ns"] * 1e-9 * RESOLUTION == pytest.approx(hold, rel=1e-4)
     assert figures["level_rate_mhz"] == pytest.approx(1e-6 / hold, rel=1e-4)
 
