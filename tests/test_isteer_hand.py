@@ -13,21 +13,30 @@ LINE_R = 162.5
 EDGE = 100e-12
 SUPPLY_UNITS = 3  # the reference branch and both unit sources, whichever way they are steered
 
-# kw_isteer has no layout on this branch, so every run is on the schematics.
-VIEW = ["--schematic"]
+# kw_isteer has no layout on this branch, so every run is on the schematics ("extracted" runs on
+# the netlists that signoff extracts).
+VIEW = "schematic"
+VIEW_ARGS = {"schematic": ["--schematic"], "extracted": []}[VIEW]
 
 # The node term leaves out the switch's own time. On a rising change the unit reaches OUT in full
 # only when its dump switch's gate (QB) rises, one inverter after the output switch's gate, so
 # timed from the output switch's gate I to 2I runs 1.5 to 1.6 times the node term. 0 to 2I starts
 # with the diode off, and the diode carries up to half the new current before the half-step,
-# which the charge term leaves out (1.3 to 1.4 times from the current's half-step, 1.8 from the
-# gate).
+# which the charge term leaves out (1.28 and 1.37 times from the current's half-step on the
+# schematic, 1.8 from the gate). The extracted entries are from a run outside the repository on
+# the merged layout; there the 0 to 2I edge from the current's half-step holds (1.13 and 1.14).
+RELEASE = "the dump switch releases the unit one inverter after the output switch's gate"
+DIODE_SHARE = "the charge term leaves out the diode's share of the current before the half-step"
 KNOWN_MISSES = {
-    ("gate", "1_2", "typ"): "the dump switch releases the unit one inverter after the output switch's gate",
-    ("gate", "1_2", "slow"): "the dump switch releases the unit one inverter after the output switch's gate",
-    ("gate", "0_2", "typ"): "the charge term leaves out the diode's share of the current before the half-step",
-    ("gate", "0_2", "slow"): "the charge term leaves out the diode's share of the current before the half-step",
-    ("current", "0_2", "typ"): "the charge term leaves out the diode's share of the current before the half-step",
+    ("schematic", "gate", "1_2", "typ"): RELEASE,
+    ("schematic", "gate", "1_2", "slow"): RELEASE,
+    ("schematic", "gate", "0_2", "typ"): DIODE_SHARE,
+    ("schematic", "gate", "0_2", "slow"): DIODE_SHARE,
+    ("schematic", "current", "0_2", "typ"): DIODE_SHARE,
+    ("extracted", "gate", "1_2", "typ"): RELEASE,
+    ("extracted", "gate", "1_2", "slow"): RELEASE,
+    ("extracted", "gate", "0_2", "typ"): DIODE_SHARE,
+    ("extracted", "gate", "0_2", "slow"): DIODE_SHARE,
 }
 
 # the level at which the input diode's conductance is taken for each edge where the diode
@@ -43,7 +52,7 @@ def cases(starts):
     for change in tuple(CONDUCTANCE_LEVEL) + CHARGED:
         for corner in CORNERS:
             for start in starts:
-                reason = KNOWN_MISSES.get((start, change, corner))
+                reason = KNOWN_MISSES.get((VIEW, start, change, corner))
                 marks = [pytest.mark.xfail(strict=True, reason=reason)] if reason else []
                 found.append(pytest.param(start, change, corner, marks=marks))
     return found
@@ -92,7 +101,7 @@ def figures():
     since = time.time() - 1  # file times can be coarser than the clock
     found = {corner: {} for corner in CORNERS}
     for bench in names:
-        r = run(["signoff", "sim", "signoff/kw.toml", bench, "--samples", "0", "-j", "3"] + VIEW)
+        r = run(["signoff", "sim", "signoff/kw.toml", bench, "--samples", "0", "-j", "3"] + VIEW_ARGS)
         for corner in CORNERS:
             path = os.path.join(folder(bench, corner), "run.log")
             assert os.path.exists(path), r.stdout + r.stderr
