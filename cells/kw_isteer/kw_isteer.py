@@ -180,9 +180,6 @@ def draw(d, t):
     t3, t2, t1 = (round(low - k * pitch, 3) for k in (1, 2, 3))
     b1 = snap(pb + kit.rule("Mn_b"), "up")
     b2, b3, b4, b5 = (round(b1 + k * pitch, 3) for k in (1, 2, 3, 4))
-    # Q0B steps down to NA's first drain, its via's Metal2 upright and Mn.b clear of low
-    jog = snap(low + pitch / 2 + kit.rule("Mn_b") / 2 + kit.rule("V1_a") / 2
-               + kit.deck_value("M2.c1"), "up")
     # the IREF contact's poly ends where the gates' end caps do
     bar = snap(pb - endcap - a - kit.rule("Cnt_d"), "down")
     if t1 + land[1] < t.rails.width / 2 + kit.rule("M1_b") - 1e-9:
@@ -219,7 +216,7 @@ def draw(d, t):
     if pocket["x1"] + nwc > edge + 1e-9:
         raise ValueError("kw_isteer: the pocket's PMOS reach into the NMOS p-well")
     tie_top = nb + max(wb, t.body.tie_width, pcells.tie_min_length(t))
-    tie_column, _ = prims.draw_body_tie(d, t, tie_x0, tie_x1, nb, tie_top)
+    tie_column, tie_metal = prims.draw_body_tie(d, t, tie_x0, tie_x1, nb, tie_top)
 
     # OUTLINE: pocket NWell, right wall, frame
     width = snap(max(strip["x1"] + nwc, na["x1"] + gap + wall), "up")
@@ -291,16 +288,15 @@ def draw(d, t):
             return snap(sx[k] + clear, "up")
         return snap(sx[k + 1] - clear, "down")
 
-    # Q0B: top drain, MD0, NA's first drain, on high
-    x_top_q0b = top["diff"][0]
+    # Q0B: top drain to MD0 on high, down MD0's column, along t2 to NA's first drain. Q0B is kept
+    # off high beside S0's track (b1), because its 3.3 V edge couples into S0 and reaches OUT
+    x_top_q0b, x_na_q0b = top["diff"][0], na["diff"][0]
     m1(d, x_top_q0b, high, x_top_q0b, top["m1"][0][0])
-    geom.via1(d, x_top_q0b, high)
-    geom.via1(d, sg[md0], high)
-    x_na_q0b = na["diff"][0]
-    m2(d, x_top_q0b, high, x_na_q0b, high)
-    m2(d, x_na_q0b, jog, x_na_q0b, high)
-    m1(d, x_na_q0b, na["m1"][0][1], x_na_q0b, jog)
-    geom.via1(d, x_na_q0b, jog, "y")
+    m2(d, x_top_q0b, high, sg[md0], high)
+    m1(d, sg[md0], t2, sg[md0], high)
+    m2(d, sg[md0], t2, x_na_q0b, t2)
+    for x, y in ((x_top_q0b, high), (sg[md0], high), (sg[md0], t2), (x_na_q0b, t2)):
+        geom.via1(d, x, y)
 
     # Q1B: pocket drain, NA's last drain, MD1, on t1
     x_pocket_q1b, x_na_q1b = pocket["diff"][0], na["diff"][2]
@@ -357,6 +353,7 @@ def draw(d, t):
         geom.via1(d, x, b5)
     m2(d, x_top_gate_q0n, b5, sg[mo0], b5)
 
-    # VPW on the body tie
-    pin_on_track(d, "VPW", tie_column, t2)
+    # VPW: the tie's column up to a pin on high, since Q0B takes t2
+    m1(d, tie_column, tie_metal[1], tie_column, high)
+    pin_on_track(d, "VPW", tie_column, high)
     return width
