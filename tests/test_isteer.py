@@ -163,3 +163,78 @@ def test_pocket_pmos_length_limit(monkeypatch, l, fits):
     else:
         with pytest.raises(ValueError, match="reach into the NMOS p-well"):
             draw_with(monkeypatch, **change)
+
+
+# ROUTING
+
+REACH = 0.65  # um, edge to edge, takes in the Metal2 track but one (pitch 0.41 um)
+
+
+def switch_metal2(gds, switch):
+    """Metal2 of a dump switch's gate net and of its source net (S0 or S1, the unit's drain), as
+    klayout.db Regions, and the database unit. switch is MD0 or MD1. The nets are found from the
+    strip's contacts, the gate's on the finger's poly outside Activ."""
+    import klayout.db as db
+    from kw import kit
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell("kw_isteer")
+
+    def region(name):
+        return db.Region(top.begin_shapes_rec(ly.find_layer(*kit.layer(name + ".drawing"))))
+
+    activ, poly, cont = region("Activ").merged(), region("GatPoly").merged(), region("Cont")
+    strip = max((db.Region(p) for p in activ.each()), key=lambda r: (r & poly).count())
+    by_x = lambda r: sorted(r.each(), key=lambda p: p.bbox().left)
+    gates, diffusions = by_x(strip & poly), by_x(strip - poly)
+    finger = ISTEER.STRIP.index(switch)
+    node = ISTEER.terminals()[switch][2]
+    diffs = ISTEER.strips(devices(), ISTEER.terminals())[ISTEER.STRIP][0]
+    side = finger if diffs[finger] == node else finger + 1
+    gate_cont = cont.interacting(poly.interacting(db.Region(gates[finger]))).not_interacting(activ)
+    node_cont = cont.interacting(db.Region(diffusions[side]))
+    assert not gate_cont.is_empty() and not node_cont.is_empty()
+
+    # nets from the contacts up to Metal2
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
+    layers = {n: l2n.make_layer(ly.find_layer(*kit.layer(n + ".drawing")), n)
+              for n in ("Cont", "Metal1", "Via1", "Metal2")}
+    for name in layers:
+        l2n.connect(layers[name])
+    for lower, upper in (("Cont", "Metal1"), ("Metal1", "Via1"), ("Via1", "Metal2")):
+        l2n.connect(layers[lower], layers[upper])
+    l2n.extract_netlist()
+
+    def metal2_of(contacts):
+        net = l2n.probe_net(layers["Cont"], next(contacts.each()).bbox().center())
+        return l2n.shapes_of_net(net, layers["Metal2"], True)
+
+    return metal2_of(gate_cont), metal2_of(node_cont), ly.dbu
+
+
+def run_beside(a, b, reach, dbu):
+    """Length in um over which Metal2 region a runs beside region b within reach um, edge to edge
+    along their projection."""
+    import klayout.db as db
+    pairs = a.separation_check(b, int(round(reach / dbu)), metrics=db.Region.Projection)
+    return sum(p.first.length() for p in pairs.each()) * dbu
+
+
+@pytest.mark.parametrize("switch", ["MD0", "MD1"])
+def test_dump_gate_clear_of_its_unit_drain(built, switch):
+    # a dump switch's gate swings 3.3 V as its unit turns on, and Metal2 coupling from it into the
+    # unit's drain shows as overshoot at OUT
+    gate, node, dbu = switch_metal2(built / "kw_isteer.gds", switch)
+    assert run_beside(gate, node, REACH, dbu) < 0.05
+
+
+def test_gate_run_beside_drain_is_measured(built):
+    # Q0B's piece on high drawn on under the whole of S0's track, 0.24 um from it, as it ran
+    # before it moved to t2
+    import klayout.db as db
+    gate, node, dbu = switch_metal2(built / "kw_isteer.gds", "MD0")
+    upper = max(gate.each(), key=lambda p: p.bbox().top).bbox()
+    longer = gate + db.Region(db.Box(upper.left, upper.bottom, node.bbox().right, upper.top))
+    run = run_beside(longer, node, REACH, dbu)
+    assert run == pytest.approx(node.bbox().width() * dbu, abs=0.01)
+    assert run_beside(longer, node, 0.2, dbu) == 0
