@@ -118,8 +118,13 @@ the NWell spacings are 0.62 um, so the gap between the bands is 1.24 um.
 - Gate contacts of the lower devices are on one row in the gap, and those of the upper devices on a
   second row. The drivers' nets run on Metal2 on three tracks under the lower row, on the two
   contact rows and on five tracks across the strip, which they reach by Metal1 over IREF gates.
-- The pins Q1, Q0, IREF, OUT and VPW are Metal2 over Via1 on those tracks, VPW over the body tie.
-  VDD and VSS are the Metal1 rails and the straps to them.
+- S0's track is the lowest across the strip, so the upper contact row runs beside it, and only
+  static nets run on that row under S0. Q0B reaches MD0's contact on that row from MPQ0B's drain,
+  then drops down MD0's column and runs on the middle track under the lower row to MNQ0B's drain.
+  Q1B runs on the bottom track and Q1N on the lower contact row.
+- The pins Q1, Q0, IREF and OUT are Metal2 over Via1 on those tracks. VPW is a Metal2 pin on the
+  upper contact row, reached from the body tie by a Metal1 column. VDD and VSS are the Metal1 rails
+  and the straps to them.
 - Finger counts, widths and lengths come from the schematic, and each strip's nets are derived from
   the schematic's terminals. A schematic that the drawing cannot follow is refused with an error
   that names the device: a finger count other than the drawn one, unequal fingers in one strip, or
@@ -137,11 +142,11 @@ The sources are not placed symmetrically about MP0 (MS1 sits right of MP0, MS0 a
 gradient along the strip would shift level I against half of level 2I, and no bench here measures
 that.
 
-The block is its own DRC batch (build/gds/batch_blocks.gds). At commit b83b88d, `python -m kw.check
+The block is its own DRC batch (build/gds/batch_blocks.gds). At commit 61147be, `python -m kw.check
 build --jobs 3` found no marker in the kit's DRC, iso_ring.drc or body_pin.drc on that batch, and
 the kit's KLayout LVS matched the cell. `signoff run signoff/kw.toml --only drc,lvs,pex,lef,original`
 passed it at the same commit. lvs matched 15 devices and 7 ports with the port order of the LEF, and
-pex gave 21.56 fF of wiring capacitance. Of that, 0.70 fF is on OUT (the sum of OUT's coupling
+pex gave 22.41 fF of wiring capacitance. Of that, 0.70 fF is on OUT (the sum of OUT's coupling
 capacitors in the extracted netlist), mostly 0.29 fF to Q0N and 0.28 fF to S1.
 
 By hand, from the sidewall coefficients of the kit's Magic extraction rules (Metal1 28.735 aF um
@@ -152,3 +157,30 @@ per um of run over the spacing less 0.057 um, Metal2 40.981 aF um over the spaci
   OUT's at 0.72 um (0.08 fF), 0.26 fF together (0.28 fF extracted).
 
 The two terms come to 0.50 fF by hand against 0.57 fF extracted, close enough to catch a factor of 2.
+
+### The dump gate beside S0
+
+Q0B first ran on the upper contact row under the whole of S0's track. Q0B rises 3.3 V as unit 0
+turns on, and the charge it coupled into S0 reached OUT as overshoot. The extraction gave 1.11 fF
+between the two on that route (1.07 fF by hand, 5.4 um of Metal2 at 0.24 um), and it gives 0.04 fF
+on the present one, close to Q1B's 0.05 fF to S1. A run of the old route's extracted deck with only
+that capacitor set to 0.05 fF brought the overshoot on 0 to I from 0.46 I to 0.002 I, so the
+coupling was the whole cause. The table gives `signoff sim signoff/kw.toml isteer_table --samples 0`
+on the extracted netlist, with the old route at commit dc89846 and the present one at 61147be.
+
+| figure | typ, old route | typ | slow, old route | slow |
+|---|---|---|---|---|
+| overshoot on 0 to I (I) | 0.457 | 0.002 | 0.248 | 0.002 |
+| overshoot on I to 2I (I) | 0.042 | 0.010 | 0.000 | 0.000 |
+| overshoot on 0 to 2I (I) | 0.502 | 0.015 | 0.259 | 0.001 |
+| worst delay (ns) | 0.199 | 0.207 | 0.295 | 0.305 |
+| worst settling (ns) | 0.38 | 0.31 | 0.51 | 0.43 |
+
+tests/test_isteer.py measures how far each dump switch's gate runs beside its unit's drain on
+Metal2 in the built layout and holds it under 0.05 um (5.4 um on the old route). With the upper row
+empty under S0, S0's track now faces Q1N on the lower row across 1.02 um (0.20 fF extracted, 0.23 fF
+by hand). Q1N falls as unit 1 turns on and pulls S0 down while unit 0 drives OUT. In a run of the
+same typical deck with that capacitor set to 0.008 fF, the overshoot on I to 2I and on 0 to 2I was
+0.032 I each, and the 2I to I delay 22 ps shorter. Q0B now runs beside Q1B (1.37 fF) and Q1 (0.92
+fF), and no bench looks at the glitch that puts on Q1B directly. The overshoot figures include its
+effect.
