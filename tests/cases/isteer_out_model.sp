@@ -3,6 +3,11 @@
 rref vdd iref 10k
 rbody vpw vss 1g
 
+* UNIT SOURCES' DRAINS
+* held at drain_0 and drain_1 (volts), where the bench biases its copies of a source and a switch
+vdrain_0 s0 vss {drain_0}
+vdrain_1 s1 vss {drain_1}
+
 * OUTPUT
 * Each bit that is high adds one unit. The current falls linearly once VDD - OUT is below the
 * knee (knee_1 at level I, knee_2 at 2I, in volts), as a source leaving saturation, but never
