@@ -178,8 +178,8 @@ def headroom(vdss_source, vdss_switch):
 
 @pytest.fixture(scope="module")
 def figures():
-    """Figures of the table, rate and kw_icmp3 benches at each corner, from one run of each
-    through signoff."""
+    """Figures of the table, rate, output and kw_icmp3 benches at each corner, from one run of
+    each through signoff, and the wiring on Q0N and Q1N (fF) in the table bench's netlist."""
     changes = tuple(CONDUCTANCE_LEVEL) + CHARGED
     names = {
         "isteer_table": [f"{figure}_{change}_ns" for figure in ("delay", "node", "diode") for change in changes]
