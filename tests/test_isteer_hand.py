@@ -16,9 +16,9 @@ SUPPLY_UNITS = 3  # the reference branch and both unit sources, whichever way th
 SCHEMATIC = os.path.join(ROOT, "cells", "kw_isteer", "kw_isteer.spice")
 TOLERANCE = 0.35
 
-# Every run is on the schematics ("extracted" runs on the netlists that signoff extracts from the
-# layout).
-VIEW = "schematic"
+# Every run is on the netlists that signoff extracts from the layout ("schematic" runs on the
+# schematics, whose misses are kept below).
+VIEW = "extracted"
 VIEW_ARGS = {"schematic": ["--schematic"], "extracted": []}[VIEW]
 
 # The node term leaves out the switch's own time. On a rising change the unit reaches OUT in full
@@ -26,8 +26,8 @@ VIEW_ARGS = {"schematic": ["--schematic"], "extracted": []}[VIEW]
 # timed from the output switch's gate I to 2I runs 1.5 to 1.6 times the node term. 0 to 2I starts
 # with the diode off, and the diode carries up to half the new current before the half-step,
 # which the charge term leaves out (1.28 and 1.37 times from the current's half-step on the
-# schematic, 1.8 from the gate). The extracted entries are from a run outside the repository on
-# the merged layout; there the 0 to 2I edge from the current's half-step holds (1.13 and 1.14).
+# schematic, 1.35 and 1.8 on the extracted netlist at typ). The edge held on the extracted netlist
+# only while the layout coupled Q0B into S0, whose overshoot sped it up.
 RELEASE = "the dump switch releases the unit one inverter after the output switch's gate"
 DIODE_SHARE = "the charge term leaves out the diode's share of the current before the half-step"
 KNOWN_MISSES = {
@@ -40,6 +40,7 @@ KNOWN_MISSES = {
     ("extracted", "gate", "1_2", "slow"): RELEASE,
     ("extracted", "gate", "0_2", "typ"): DIODE_SHARE,
     ("extracted", "gate", "0_2", "slow"): DIODE_SHARE,
+    ("extracted", "current", "0_2", "typ"): DIODE_SHARE,
 }
 
 # the level at which the input diode's conductance is taken for each edge where the diode
