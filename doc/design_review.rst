@@ -3,7 +3,7 @@ kauri-wells: design review table
 
 One row for each finding of kauri-wells: design review of the architecture (DR-1 to DR-29), for
 the cases of the plan's second review (6.1, 6.2) and for the repairs found at the reviews of the
-landings (8.4 and 16.x, by issue and item). A row whose part is not built yet says "Later" and names
+landings (8.4, 9.x and 16.x, by issue and item). A row whose part is not built yet says "Later" and names
 its rows in signoff/pending. Run records stay in the closing notes and the history.
 
 Severity is the review's own for DR-15 to DR-29. The other rows are graded by what the case breaks:
@@ -93,8 +93,10 @@ high where sign-off or the silicon fails, medium where a check could miss a faul
    * - DR-16. The level and threshold rows each pass while the pair fails at ratios 0.85 and 1.3.
      - medium
      - The project's own systematic budget at both corners, and a pair bench.
-     - Partly. kw_icmp3's thresholds without mismatch are in doc/kw_icmp3.md. The rest is later
-       (brief:link:pair_bench, brief:link:systematic_budget).
+     - benches/pair.sp with rows pair_r085_level_0 to pair_r130_level_2 (every level decodes at
+       ratios 0.85, 1 and 1.3 at typ and slow, and in 30 of 30 mismatch samples at typ), the budget
+       rows budget_level_1, budget_level_2, budget_th_a and budget_th_b, and the stand-in cases of
+       tests/test_pair_bench.py.
    * - DR-17. The ring deck as first written flags the plan's own tap.
      - medium
      - The deck judges p-regions over nBuLay that hold Activ.
@@ -103,7 +105,9 @@ high where sign-off or the silicon fails, medium where a check could miss a faul
    * - DR-18. The isteer delay's hand check could not catch a factor of 2.
      - medium
      - Time from the switch gate's crossing against the node term at the decoder input.
-     - Later (brief:isteer:delay_hand_check).
+     - tests/test_isteer_hand.py on the extracted netlists. The node time from the gate holds on
+       2I to I, I to 0, 2I to 0 and 0 to I at both corners. I to 2I and 0 to 2I are listed misses
+       (brief:isteer:delay_hand_check). The gate drive has its own hand check.
    * - DR-19. Walls that merge break nmosi.c beside an ordinary cell.
      - low
      - Walled cells inset their walls by the template's wall inset.
@@ -180,3 +184,14 @@ high where sign-off or the silicon fails, medium where a check could miss a faul
        a p-well that enters a row cell's NWell band, and KW.pin.a also judges the drawn Metal2.
      - tests/test_decks.py (a band gap in each arrangement, the Metal2 and Via1 moved off the
        track), the planted fault ring_gap_band, and the kit's DRC of batch_edges in kw.check.
+   * - 9.1. In kw_isteer's first layout Q0B ran 5.4 um beside S0, and the 1.11 fF between them
+       made the current into the decoder overshoot by 0.46 I on 0 to I (0.05 I on the schematic).
+     - medium
+     - Q0B leaves the contact row under S0 at MD0 and runs on a track under the lower row. The
+       coupling is 0.04 fF, and the overshoot 0.002 I.
+     - The isteer_table bench's overshoot figures on the extracted netlist, and tests/test_isteer.py,
+       which holds each dump gate's Metal2 clear of its unit's drain track.
+   * - 9.2. kw_isteer's unit sources are not placed symmetrically about the reference diode.
+     - low
+     - None yet. A gradient along the strip would shift level I against half of level 2I.
+     - No bench measures a gradient (doc/kw_isteer.md, Layout).
