@@ -42,37 +42,48 @@ def module(name):
     return mod
 
 
-def devices(name):
-    """The schematic's devices, cells/CELL/CELL.spice: {instance: (model, w, l, ng)}, w and l in um,
-    w the total width over ng fingers. The layout takes its device sizes from here, the source of
-    truth; an unreadable line is an error."""
+def _device_lines(name, path=None):
+    """(instance, (drain, gate, source), model, parameters) for every device line of the schematic,
+    cells/CELL/CELL.spice unless path is given; an unreadable file or line is an error."""
     import re
-    path = os.path.join(CELLS_DIR, name, f"{name}.spice")
+    path = path or os.path.join(CELLS_DIR, name, f"{name}.spice")
     try:
         text = open(path, encoding="utf-8").read()
     except OSError as e:
         raise CellError(f"cell {name}: schematic {path} cannot be read: {e}") from None
-    out = {}
     for ln in text.splitlines():
         if not ln.strip() or ln.lstrip()[0] in "*.":
             continue
-        m = re.match(r"\s*(M\S+)\s+(?:\S+\s+){4}(sg13_hv_[np]mos)\s+(.*)$", ln)
+        m = re.match(r"\s*(M\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sg13_hv_[np]mos)\s+(.*)$", ln)
         if not m:
             raise CellError(f"cell {name}: schematic line not read: {ln.strip()}")
-        kv = dict(re.findall(r"(\w+)=(\S+)", m.group(3)))
+        yield m.group(1), (m.group(2), m.group(3), m.group(4)), m.group(5), dict(re.findall(r"(\w+)=(\S+)", m.group(6)))
+
+
+def devices(name):
+    """The schematic's devices, cells/CELL/CELL.spice: {instance: (model, w, l, ng)}, w and l in um,
+    w the total width over ng fingers. The layout takes its device sizes from here, the source of
+    truth; an unreadable line is an error."""
+    out = {}
+    for inst, _, model, kv in _device_lines(name):
         try:
             w, l = (float(kv[k].rstrip("u")) for k in ("w", "l"))
         except (KeyError, ValueError):
-            raise CellError(f"cell {name}: schematic device {m.group(1)} has no w and l in um") from None
+            raise CellError(f"cell {name}: schematic device {inst} has no w and l in um") from None
         try:
             ng = int(kv.get("ng", "1"))
         except ValueError:
-            raise CellError(f"cell {name}: schematic device {m.group(1)} has ng = {kv['ng']!r}, "
+            raise CellError(f"cell {name}: schematic device {inst} has ng = {kv['ng']!r}, "
                             f"not a whole number") from None
         if ng < 1:
-            raise CellError(f"cell {name}: schematic device {m.group(1)} has ng = {ng}")
-        out[m.group(1)] = (m.group(2), w, l, ng)
+            raise CellError(f"cell {name}: schematic device {inst} has ng = {ng}")
+        out[inst] = (model, w, l, ng)
     return out
+
+
+def terminals(name, path=None):
+    """Drain, gate and source of every device of the schematic: {instance: (d, g, s)}."""
+    return {inst: nodes for inst, nodes, _, _ in _device_lines(name, path)}
 
 
 def draw_cell(layout, name, t):

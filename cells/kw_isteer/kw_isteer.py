@@ -1,6 +1,3 @@
-import os
-import re
-
 from kw import cells, geom, kit, pcells, prims
 from kw.geom import snap
 
@@ -32,22 +29,8 @@ DRAWN = {
 # SCHEMATIC
 
 def terminals(path=None):
-    """Drain, gate and source of every device of the schematic: {instance: (d, g, s)}. A device
-    line that does not read as four nodes and an hv model is an error."""
-    path = path or os.path.join(cells.CELLS_DIR, "kw_isteer", "kw_isteer.spice")
-    try:
-        text = open(path, encoding="utf-8").read()
-    except OSError as e:
-        raise ValueError(f"kw_isteer: schematic {path} cannot be read: {e}") from None
-    out = {}
-    for line in text.splitlines():
-        if not line.strip().upper().startswith("M"):
-            continue
-        m = re.match(r"\s*(M\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sg13_hv_[np]mos\s", line + " ")
-        if not m:
-            raise ValueError(f"kw_isteer: schematic line not read: {line.strip()}")
-        out[m.group(1)] = (m.group(2), m.group(3), m.group(4))
-    return out
+    """Drain, gate and source of every device of the schematic: {instance: (d, g, s)}."""
+    return cells.terminals("kw_isteer", path)
 
 
 def finger(dev, name):
