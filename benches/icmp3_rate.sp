@@ -62,6 +62,9 @@ xdut_each in_each iref_each a_each b_each vdd vss vpw kw_icmp3
 ca_each a_each 0 10f
 cb_each b_each 0 10f
 
+* the random levels and the count of each change, shared with the other rate bench
+.include $ROOT/benches/level_sequence.inc
+
 .control
 set num_threads=1
 set lines = ( "" _all _each )
@@ -72,7 +75,6 @@ set lines = ( "" _all _each )
 let tstep = 10p
 let points = 4 + 4*levels
 let current = 0*vector(points)
-let level = 0*vector(levels)
 let want_a = 0*vector(levels)
 let want_b = 0*vector(levels)
 let good = hold_pass + 0*vector(3)
@@ -85,42 +87,6 @@ let step = 0
 let r = 0
 let n = 0
 let k = 0
-
-* LEVELS
-* I first after the idle, then random levels from a linear congruential generator (multiplier
-* 75, increment 74, modulus 65537), each one of the two levels other than the one before
-let level[0] = 1
-let state = seed
-let n = 1
-while n < levels
-  let state = (75*state + 74) % 65537
-  let level[n] = (level[n - 1] + 1 + (state ge 32769)) % 3
-  let n = n + 1
-end
-
-* CHANGES
-* how often each change between two levels occurs, the one out of the idle included
-let changes = 0*vector(9)
-let from = 0
-let n = 0
-while n < levels
-  let k = 3*from + level[n]
-  let changes[k] = changes[k] + 1
-  let from = level[n]
-  let n = n + 1
-end
-let count = changes[1]
-echo "changes_0_1 = $&count"
-let count = changes[5]
-echo "changes_1_2 = $&count"
-let count = changes[7]
-echo "changes_2_1 = $&count"
-let count = changes[3]
-echo "changes_1_0 = $&count"
-let count = changes[2]
-echo "changes_0_2 = $&count"
-let count = changes[6]
-echo "changes_2_0 = $&count"
 
 * Table 3: (A, B) = (1, 1) at 0, (0, 1) at I, (0, 0) at 2I
 let n = 0

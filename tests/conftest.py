@@ -37,7 +37,8 @@ def run_bench(folder, title, bench, model, params):
             with open(path, encoding="utf-8") as f:
                 parts.append(f.read())
     with open(bench, encoding="utf-8") as f:
-        parts.append(f.read())
+        # signoff reads $ROOT as the project's folder, so the stand-in runs do too
+        parts.append(f.read().replace("$ROOT", ROOT))
     deck = folder / "run.sp"
     deck.write_text("".join(parts), encoding="utf-8")
     r = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)

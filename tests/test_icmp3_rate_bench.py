@@ -138,3 +138,16 @@ def test_missing_cell(tmp_path):
     assert code != 0
     assert "unknown subckt" in log.lower()
     assert figures == {}
+
+
+def test_missing_level_sequence_fails(tmp_path):
+    # both rate benches take their levels from one shared file; without it no hold is read
+    bench = tmp_path / "rate.sp"
+    with open(BENCH, encoding="utf-8") as f:
+        text = f.read()
+    assert "$ROOT/benches/level_sequence.inc" in text
+    bench.write_text(text.replace("level_sequence.inc", "no_such_sequence.inc"), encoding="utf-8")
+    figures, log, code = run_bench(tmp_path, "icmp3 rate bench without its levels", str(bench), MODEL,
+                                   {**IDEAL, **ALL_FAST})
+    assert code != 0 or re.search(r"^\s*error", log, re.I | re.M), log
+    assert figures.get("level_hold_ns") is None

@@ -336,7 +336,8 @@ showed the source keeping 0.87 V and the switch 0.19 V at the 2 % point at typ.
 
 ### Level rate
 
-benches/isteer_rate.sp follows kw_icmp3's rate bench. It steps 32 random levels from a fixed seed
+benches/isteer_rate.sp follows kw_icmp3's rate bench, and both take their levels from
+benches/level_sequence.inc. It steps 32 random levels from a fixed seed
 (I first after 20 ns at 0, each differing from the one before) and reads the current into IIN on the
 last 1 ps point before each change. A hold reads right when every sample lies within 10 % of its
 change's step from the settled level, taken from an operating point per state. One run checks
