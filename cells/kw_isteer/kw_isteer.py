@@ -1,7 +1,8 @@
 from kw import cells, geom, kit, pcells, prims
 from kw.geom import snap
 
-BANDS = (0.68, 2.0)  # NMOS and PMOS band heights, from the drivers' NMOS and the strip's fingers
+# NMOS and PMOS band heights: one finger of the drivers' NMOS and of the strip, from the schematic
+BANDS = tuple(snap(w / ng) for _, w, _, ng in (cells.devices("kw_isteer")[n] for n in ("MNQ0N", "MS0")))
 PINS = ["Q1", "Q0", "IREF", "OUT", "VDD", "VSS", "VPW"]
 USES = {"Q1": ("INPUT", "SIGNAL"), "Q0": ("INPUT", "SIGNAL"),
         "IREF": ("INPUT", "ANALOG"), "OUT": ("OUTPUT", "ANALOG")}
