@@ -2,7 +2,7 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 CELLS ?= all
 
-.PHONY: deps cells check mutants lef area views pytest signoff test study build/lef
+.PHONY: deps cells check mutants lef area views pytest signoff test study build/views
 
 # the Python packages that the project imports, into $(PYTHON)
 deps:
@@ -14,7 +14,7 @@ cells:
 check: deps cells
 	$(PYTHON) -m kw.check build
 
-mutants: cells build/lef
+mutants: cells build/views
 	signoff run signoff/kw.toml --only faults
 
 lef: deps cells
@@ -23,7 +23,10 @@ lef: deps cells
 area: deps cells
 	$(PYTHON) -m kw.report area
 
-views: lef area
+# the committed views: LEF, Liberty and Verilog from one run of kw.char, then the reports
+views: deps cells
+	$(PYTHON) -m kw.char
+	$(PYTHON) -m kw.report area
 
 study: deps
 	$(PYTHON) -m kw.sketch --out build/study
@@ -31,15 +34,18 @@ study: deps
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-build/lef: deps cells
-	$(PYTHON) -m kw.lef --out build/lef
+# the same views made afresh, which signoff's rebuilt check compares with the committed ones
+build/views: deps cells
+	$(PYTHON) -m kw.char --out build/views
 
-signoff: cells build/lef
+signoff: cells build/views
 	signoff run signoff/kw.toml
 
 # each part's time goes to build/test_times.txt, which .ci/run prints with its stage times
-test: deps cells build/lef
+test: deps cells
 	@status=0; : > build/test_times.txt; \
+	t=$$(date +%s); $(PYTHON) -m kw.char --out build/views || status=1; \
+	echo "kw.char --out build/views $$(( $$(date +%s) - t )) s" >> build/test_times.txt; \
 	t=$$(date +%s); $(PYTHON) -m pytest -q tests || status=1; \
 	echo "pytest $$(( $$(date +%s) - t )) s" >> build/test_times.txt; \
 	t=$$(date +%s); $(PYTHON) -m kw.check build --skip-kit-drc || status=1; \

@@ -1,0 +1,207 @@
+import itertools
+import os
+import sys
+
+import pytest
+
+from conftest import ROOT, run
+from kw import char
+
+CASES = os.path.join(ROOT, "tests", "cases", "char")
+COLUMNS = ("v(in)", "v(out)", "i(vin)", "i(vvdd)")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+# CORNERS AND CELLS
+
+def test_corners_come_from_the_specification():
+    table = char.corners()
+    assert set(table) == {"typ", "slow"}
+    assert (table["typ"]["process"], table["typ"]["vdd"], table["typ"]["temp"]) == ("tt", 3.3, 25)
+    assert (table["slow"]["process"], table["slow"]["vdd"], table["slow"]["res"]) == ("ss", 3.0, "wcs")
+
+
+def test_unknown_corner_is_refused_by_name():
+    with pytest.raises(char.CharError, match="unknown corner 'fast'"):
+        char.pick_corners("typ,fast", char.corners())
+
+
+def test_other_kit_is_refused_by_name():
+    with pytest.raises(char.CharError, match="kit 'nokit' is not served"):
+        char.corners(case("nokit.limits.toml"))
+
+
+def test_missing_specification_is_refused(tmp_path):
+    with pytest.raises(char.CharError, match="cannot read the specification"):
+        char.corners(str(tmp_path / "none.toml"))
+
+
+def test_block_and_unknown_cell_are_refused():
+    with pytest.raises(char.CharError, match="kw_icmp3 is a block"):
+        char.pick_cells(["kw_icmp3"])
+    with pytest.raises(char.CharError, match="unknown cell 'kw_nor2_1'"):
+        char.pick_cells(["kw_inv_1", "kw_nor2_1"])
+
+
+def test_bad_corner_on_the_command_line_keeps_what_was_built(tmp_path):
+    lib = tmp_path / "lib" / "typ" / "kw_inv_1.lib"
+    lib.parent.mkdir(parents=True)
+    lib.write_text("built before\n")
+    r = run([sys.executable, "-m", "kw.char", "--corners", "fast", "--out", str(tmp_path)])
+    assert r.returncode == 1
+    assert "unknown corner 'fast'" in r.stderr
+    assert lib.read_text() == "built before\n"
+
+
+# LOGIC
+
+def test_function_and_senses_of_the_row_cells():
+    inputs, outputs, trees = char.logic("kw_nand2_1")
+    assert (inputs, outputs) == (["A", "B"], ["Y"])
+    assert char.liberty_function(trees["Y"]) == "!(A&B)"
+    assert [(p, s, sides) for p, _, s, sides in char.arcs(inputs, trees)] == [
+        ("A", "negative_unate", [{"B": 1}]), ("B", "negative_unate", [{"A": 1}])]
+
+
+def test_xor_is_non_unate_and_an_or_term_gives_three_side_states():
+    tree = char.parse_expr("A ^ B")
+    assert char.arcs(["A", "B"], {"Y": tree})[0][2] == "non_unate"
+    inputs, _, trees = char.logic("nand3ish", case("nand3ish.v"))
+    arc_a = char.arcs(inputs, trees)[0]
+    assert arc_a[0] == "A" and arc_a[2] == "negative_unate"
+    assert arc_a[3] == [{"B": 0, "C": 1}, {"B": 1, "C": 0}, {"B": 1, "C": 1}]
+
+
+def test_garbled_model_is_refused():
+    with pytest.raises(char.CharError, match="garbled_assign.v"):
+        char.logic("garbled", case("garbled_assign.v"))
+    with pytest.raises(char.CharError, match="not closed"):
+        char.parse_expr("~(A & B")
+
+
+# NGSPICE OUTPUT
+
+def test_table_is_read():
+    cols = char.read_table(case("run_good.txt"), COLUMNS)
+    assert cols["time"][-1] == pytest.approx(3e-10)
+    assert cols["v(out)"] == [3.3, 3.3, 1.65, 0.0]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("run_garbled.txt", "line 3: not a number"),
+    ("run_short_line.txt", "line 3: 4 fields"),
+    ("run_columns.txt", "columns"),
+    ("no_such_run.txt", "ngspice wrote no data"),
+])
+def test_bad_table_is_refused(name, message):
+    with pytest.raises(char.CharError, match=message):
+        char.read_table(case(name), COLUMNS)
+
+
+def test_figures_are_read():
+    text = open(case("leakage_good.log")).read()
+    assert char.read_figures(text, ["leak0", "leak1"], "leakage") == {"leak0": 5.47125e-14, "leak1": 3.52352e-13}
+
+
+def test_failed_or_garbled_measure_is_refused():
+    with pytest.raises(char.CharError, match="printed no leak1"):
+        char.read_figures(open(case("leakage_failed.log")).read(), ["leak0", "leak1"], "leakage")
+    with pytest.raises(char.CharError, match="not a number"):
+        char.read_figures(open(case("leakage_garbled.log")).read(), ["leak0", "leak1"], "leakage")
+
+
+def test_measure_against_hand_values():
+    # input crosses 1.65 V at 100 ps, output at 200 ps; 80 % at 140 ps and 20 % at 260 ps
+    cols = char.read_table(case("run_good.txt"), COLUMNS)
+    m = char.measure(cols, 3.3, 1e-15, True, False, "hand")
+    assert m["delay"] == pytest.approx(100e-12)
+    assert m["slew"] == pytest.approx(120e-12)
+    assert m["cap"] == pytest.approx(0.5 * 1e-6 * 200e-12 / 3.3)
+
+
+def test_a_wave_that_never_crosses_is_a_failed_measure():
+    with pytest.raises(char.CharError, match="never rises"):
+        char.crossing([0, 1, 2], [0.0, 1.0, 1.5], 1.65, True, "out")
+
+
+def test_settled_just_inside_and_just_past_the_limit():
+    vdd = 3.3
+    assert char.settled({"v(out)": [0, vdd * (1 - 0.019)]}, vdd, True)
+    assert not char.settled({"v(out)": [0, vdd * (1 - 0.021)]}, vdd, True)
+    assert char.settled({"v(out)": [vdd, vdd * 0.019]}, vdd, False)
+    assert not char.settled({"v(out)": [vdd, vdd * 0.021]}, vdd, False)
+
+
+# WORST SIDE STATE
+
+def test_worst_in_both_orders_and_a_missing_value():
+    assert char.worst([1.0, 2.0]) == 2.0
+    assert char.worst([2.0, 1.0]) == 2.0
+    for bad in ([1.0, None], [float("nan"), 1.0], []):
+        with pytest.raises(char.CharError):
+            char.worst(bad)
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations([1.0, 2.0, 5.0])))
+def test_table_takes_the_slowest_side_state_in_any_order(order):
+    inputs, outputs, trees = char.logic("nand3ish", case("nand3ish.v"))
+    cell_arcs = [a for a in char.arcs(inputs, trees) if a[0] == "A"]
+    info = (inputs, outputs, trees, cell_arcs)
+    found = {}
+    for si, scale in enumerate(order):
+        for in_rising in (True, False):
+            for s in char.SLEWS_NS:
+                for c in char.LOADS_PF:
+                    found[("A", "Y", si, in_rising, s, c)] = {
+                        "delay": scale * 1e-10, "slew": scale * 2e-10, "energy": scale * 1e-15, "cap": scale * 1e-15}
+    t = char.tables(info, found)[("A", "Y")]
+    assert t["cell_rise"][0][0] == pytest.approx(0.5)
+    assert t["fall_transition"][6][6] == pytest.approx(1.0)
+    assert t["rise_power"][3][3] == pytest.approx(5e-3)
+    assert char.capacitances((["A"], outputs, trees, cell_arcs), found)["A"] == pytest.approx((5e-3, 5e-3))
+    del found[("A", "Y", 1, False, char.SLEWS_NS[0], char.LOADS_PF[0])]
+    with pytest.raises(char.CharError, match="a side state gave no value"):
+        char.tables(info, found)
+
+
+# THE WRITTEN VIEWS
+
+def _numbers(attr):
+    return [float(x) for x in str(attr).strip('"').replace("\\", "").split(",")]
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("cell", ["kw_inv_1", "kw_nand2_1"])
+def test_committed_liberty_reads_back_on_the_stated_grid(corner, cell):
+    from liberty.parser import parse_liberty
+    lib = parse_liberty(open(os.path.join(ROOT, "lib", corner, f"{cell}.lib")).read())
+    body = lib.get_group("cell", cell)
+    tables = [t for pin in body.get_groups("pin") for g in pin.get_groups("timing") + pin.get_groups("internal_power")
+              for t in g.groups]
+    assert len(tables) == 6 * (2 if cell == "kw_nand2_1" else 1)
+    for t in tables:
+        assert _numbers(t["index_1"][0]) == list(char.SLEWS_NS)
+        assert _numbers(t["index_2"][0]) == list(char.LOADS_PF)
+        rows = [_numbers(r) for r in t["values"]]
+        assert len(rows) == 7 and all(len(r) == 7 for r in rows)
+    assert {str(p.args[0]) for p in body.get_groups("pg_pin")} == {"VDD", "VSS", "VPW"}
+
+
+def test_library_round_trip_and_specify_come_from_the_typ_point():
+    from liberty.parser import parse_liberty
+    corner = char.corners()["typ"]
+    inputs, outputs, trees = char.logic("kw_inv_1")
+    info = (inputs, outputs, trees, char.arcs(inputs, trees))
+    rows = [[0.1 * (i + 1) + 0.01 * (j + 1) for j in range(7)] for i in range(7)]
+    tabs = {("A", "Y"): {k: rows for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                           "rise_power", "fall_power")}}
+    lib = char.library(corner, "kw_inv_1", 9.072, info, tabs, {"A": (0.004, 0.0042)},
+                       [({"A": 0}, 5e-14), ({"A": 1}, 3.5e-13)])
+    back = parse_liberty(str(lib))
+    assert char.table_value(back, "kw_inv_1", "Y", "A", "cell_rise") == pytest.approx(0.32)
+    text = char.verilog_text("kw_inv_1", info, back)
+    assert "(A => Y) = (0.320, 0.320);" in text
+    assert text.splitlines()[0].startswith("// kw_inv_1, generated by")
