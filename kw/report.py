@@ -1,11 +1,14 @@
 import argparse
 import datetime
+import math
 import os
 import re
 import subprocess
 import sys
 
 import klayout.db as db
+import liberty.parser as liberty_parser
+import liberty.types as liberty_types
 
 from kw import cells, kit, template
 from kw.files import Staged
@@ -146,26 +149,420 @@ def write_area(gds_dir, out):
     return text
 
 
+# THE COMPARISON POINT
+# The kit's own index_1[2] and index_2[1]; kw.char takes its specify delays at the same point.
+POINT_TRANSITION = 0.174  # ns
+POINT_LOAD = 0.0234  # pF
+
+KIT_TYP_LIB = ("libs.ref", "sg13g2_stdcell", "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
+
+# LIBERTY UNITS
+TIME_UNITS = {"1ps": 1e-3, "10ps": 1e-2, "100ps": 0.1, "1ns": 1.0}  # to ns
+VOLTAGE_UNITS = {"1mV": 1e-3, "10mV": 1e-2, "100mV": 0.1, "1V": 1.0}  # to V
+LEAKAGE_UNITS = {"1mW": 1e9, "100uW": 1e8, "10uW": 1e7, "1uW": 1e6, "100nW": 1e5, "10nW": 1e4,
+                 "1nW": 1e3, "100pW": 100.0, "10pW": 10.0, "1pW": 1.0}  # to pW
+CAPACITANCE_UNITS = {"pf": 1.0, "ff": 1e-3}  # to pF, times the attribute's number
+
+# Liberty's defaults where a library leaves a threshold out
+THRESHOLDS = {"input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0,
+              "output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0,
+              "slew_lower_threshold_pct_rise": 20.0, "slew_lower_threshold_pct_fall": 20.0,
+              "slew_upper_threshold_pct_rise": 80.0, "slew_upper_threshold_pct_fall": 80.0,
+              "slew_derate_from_library": 1.0}
+
+AXES = {"input_net_transition": "transition", "input_transition_time": "transition",
+        "total_output_net_capacitance": "load"}
+ARC_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def text(value):
+    if isinstance(value, liberty_types.EscapedString):
+        return value.value
+    if isinstance(value, liberty_types.WithUnit):
+        return f"{value.value:g}{value.unit}"
+    return str(value)
+
+
+def numbers(value, where):
+    """The numbers of a Liberty string such as "0.1, 0.2"; anything else is refused."""
+    try:
+        found = [float(v) for v in text(value).replace("\\", " ").split(",")]
+    except ValueError:
+        found = []
+    if not found or not all(math.isfinite(v) for v in found):
+        raise ReportError(f"{where}: {text(value)!r} is not a list of numbers")
+    return found
+
+
+def bracket(index, x, where):
+    """(i, j, weight of j) of x on index: one node where x is on it, else the two around it."""
+    for i, node in enumerate(index):
+        if math.isclose(node, x, rel_tol=1e-9, abs_tol=0.0):
+            return i, i, 0.0
+    if x < index[0] or x > index[-1]:
+        raise ReportError(f"{where}: the point {x:g} is outside the index {index[0]:g} to {index[-1]:g}")
+    j = next(k for k, node in enumerate(index) if node > x)
+    return j - 1, j, (x - index[j - 1]) / (index[j] - index[j - 1])
+
+
+def interpolate(index_1, index_2, rows, x1, x2, where):
+    """rows[i][j] at (x1, x2): the table value where the point is on both indexes, else bilinear
+    between the nodes around it. index_2 None is a table of one variable (one row)."""
+    i0, i1, u = bracket(index_1, x1, f"{where}, index_1")
+    if index_2 is None:
+        return (1 - u) * rows[0][i0] + u * rows[0][i1]
+    j0, j1, w = bracket(index_2, x2, f"{where}, index_2")
+    return ((1 - u) * ((1 - w) * rows[i0][j0] + w * rows[i0][j1])
+            + u * ((1 - w) * rows[i1][j0] + w * rows[i1][j1]))
+
+
+class Liberty:
+    """One Liberty file, read through liberty-parser for the named cells. Every figure it gives is
+    in ns, pF, pW or pJ, converted by the file's own header."""
+
+    def __init__(self, path, names):
+        self.path = path
+        try:
+            with open(path, encoding="utf-8") as f:
+                data = f.read()
+        except (OSError, UnicodeDecodeError) as e:
+            raise ReportError(f"cannot read the Liberty {path}: {e}") from None
+        parser = liberty_parser.LibertyParser()
+        parser.set_cell_name_filter(lambda name: name in names)
+        try:
+            self.group = parser.parse_liberty(data)
+        except Exception as e:  # liberty-parser raises assertions and others besides its own errors
+            raise ReportError(f"liberty-parser cannot parse {path}: {e}") from None
+        if self.group.group_name != "library":
+            self.fail(f"the top group is {self.group.group_name}, not library")
+        self.time = self.unit("time_unit", TIME_UNITS)
+        self.voltage = self.unit("voltage_unit", VOLTAGE_UNITS)
+        self.leakage = self.unit("leakage_power_unit", LEAKAGE_UNITS)
+        self.capacitance = self.capacitance_unit()
+        self.energy = self.capacitance * self.voltage ** 2  # internal power tables, to pJ
+        self.thresholds = {k: self.number(self.group, k, default) for k, default in THRESHOLDS.items()}
+        self.supply, self.temperature = self.corner()
+
+    def fail(self, message):
+        raise ReportError(f"{self.path}: {message}")
+
+    def attribute(self, group, key, default=None):
+        found = group.get_attributes(key)
+        if len(found) > 1:
+            self.fail(f"{len(found)} {key} attributes in {group.group_name} {self.args(group)}")
+        return found[0] if found else default
+
+    def number(self, group, key, default=None):
+        value = self.attribute(group, key, default)
+        if value is None:
+            self.fail(f"no {key} in {group.group_name} {self.args(group)}")
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            self.fail(f"{key} in {group.group_name} {self.args(group)} is {text(value)!r}, not a number")
+        return float(value)
+
+    @staticmethod
+    def args(group):
+        return ", ".join(text(a) for a in group.args)
+
+    def unit(self, key, known):
+        value = self.attribute(self.group, key)
+        if value is None:
+            self.fail(f"no {key} in the library header")
+        if text(value) not in known:
+            self.fail(f"{key} {text(value)!r} is not a unit we know ({', '.join(known)})")
+        return known[text(value)]
+
+    def capacitance_unit(self):
+        value = self.attribute(self.group, "capacitive_load_unit")
+        if value is None:
+            self.fail("no capacitive_load_unit in the library header")
+        if (not isinstance(value, list) or len(value) != 2 or isinstance(value[0], bool)
+                or not isinstance(value[0], (int, float)) or value[0] <= 0
+                or text(value[1]).lower() not in CAPACITANCE_UNITS):
+            shown = ", ".join(text(v) for v in value) if isinstance(value, list) else text(value)
+            self.fail(f"capacitive_load_unit ({shown}) is not a unit we know (a number and ff or pf)")
+        return value[0] * CAPACITANCE_UNITS[text(value[1]).lower()]
+
+    def corner(self):
+        if "nom_voltage" in self.group and "nom_temperature" in self.group:
+            return self.number(self.group, "nom_voltage"), self.number(self.group, "nom_temperature")
+        conditions = self.group.get_groups("operating_conditions")
+        if len(conditions) != 1:
+            self.fail("no nom_voltage and nom_temperature, and not exactly one operating_conditions")
+        return self.number(conditions[0], "voltage"), self.number(conditions[0], "temperature")
+
+    # TABLES
+
+    def template(self, name, where):
+        found = [g for kind in ("lu_table_template", "power_lut_template")
+                 for g in self.group.get_groups(kind) if g.args and text(g.args[0]) == name]
+        if len(found) != 1:
+            self.fail(f"{where}: {len(found)} templates named {name}, not one")
+        return found[0]
+
+    def table_index(self, table, template, n, where):
+        value = self.attribute(table, f"index_{n}")
+        if value is None:
+            value = self.attribute(template, f"index_{n}")
+        if value is None:
+            self.fail(f"{where}: no index_{n} in the table or its template")
+        if not isinstance(value, list) or len(value) != 1:
+            self.fail(f"{where}: index_{n} is not one quoted list")
+        index = numbers(value[0], f"{self.path}: {where}: index_{n}")
+        if any(b <= a for a, b in zip(index, index[1:])):
+            self.fail(f"{where}: index_{n} does not rise")
+        return index
+
+    def at_point(self, table, where, transition=POINT_TRANSITION, load=POINT_LOAD):
+        """The table's value at the point (ns, pF), in the file's own unit."""
+        if not table.args:
+            self.fail(f"{where}: the table names no template")
+        values = self.attribute(table, "values")
+        if not isinstance(values, list) or not values:
+            self.fail(f"{where}: no values")
+        rows = [numbers(v, f"{self.path}: {where}: values") for v in values]
+        name = text(table.args[0])
+        if name == "scalar":
+            if len(rows) != 1 or len(rows[0]) != 1:
+                self.fail(f"{where}: a scalar table holds more than one value")
+            return rows[0][0]
+
+        template = self.template(name, where)
+        if "variable_3" in template:
+            self.fail(f"{where}: template {name} has three variables")
+        axes, indexes = [], []
+        for n in (1, 2):
+            variable = self.attribute(template, f"variable_{n}")
+            if variable is None:
+                if n == 1:
+                    self.fail(f"{where}: template {name} has no variable_1")
+                break
+            if text(variable) not in AXES:
+                self.fail(f"{where}: template {name} variable_{n} {text(variable)} is neither an "
+                          "input transition nor an output load")
+            axes.append(AXES[text(variable)])
+            scale = self.time if axes[-1] == "transition" else self.capacitance
+            indexes.append([x * scale for x in self.table_index(table, template, n, where)])
+        if len(set(axes)) != len(axes):
+            self.fail(f"{where}: template {name} has the same variable twice")
+
+        if len(indexes) == 2:
+            shape_ok = len(rows) == len(indexes[0]) and all(len(r) == len(indexes[1]) for r in rows)
+        else:
+            shape_ok = len(rows) == 1 and len(rows[0]) == len(indexes[0])
+        if not shape_ok:
+            self.fail(f"{where}: values are {len(rows)} rows of {sorted({len(r) for r in rows})} "
+                      f"for an index of {' x '.join(str(len(i)) for i in indexes)}")
+        point = {"transition": transition, "load": load}
+        return interpolate(indexes[0], indexes[1] if len(indexes) == 2 else None, rows,
+                           point[axes[0]], point[axes[1]] if len(axes) == 2 else None,
+                           f"{self.path}: {where}")
+
+    # CELLS
+
+    def one(self, group, kind, where, argument=None):
+        found = group.get_groups(kind, argument)
+        if len(found) != 1:
+            what = f"{kind} {argument}" if argument else kind
+            self.fail(f"{where}: {len(found)} groups {what}, not one")
+        return found[0]
+
+    def related(self, group, kind, pin, where):
+        found = [g for g in group.get_groups(kind) if text(self.attribute(g, "related_pin", "")) == pin]
+        if len(found) != 1:
+            self.fail(f"{where}: {len(found)} {kind} groups with related_pin {pin}, not one")
+        return found[0]
+
+    def figures(self, name, transition=POINT_TRANSITION, load=POINT_LOAD):
+        """Area (um2), per input its arc to the output (ns, pJ) and capacitance (pF), and leakage
+        (pW) with its least and greatest state, of one cell."""
+        cells_found = [g for g in self.group.get_groups("cell") if g.args and text(g.args[0]) == name]
+        if len(cells_found) != 1:
+            self.fail(f"{len(cells_found)} cells named {name}, not one")
+        cell = cells_found[0]
+        pins = {text(p.args[0]): p for p in cell.get_groups("pin") if p.args}
+        direction = {pin: text(self.attribute(p, "direction", "")) for pin, p in pins.items()}
+        outputs = [pin for pin, d in direction.items() if d == "output"]
+        inputs = sorted(pin for pin, d in direction.items() if d == "input")
+        if len(outputs) != 1 or not inputs:
+            self.fail(f"cell {name}: {len(outputs)} output pins and {len(inputs)} inputs, "
+                      "not one output and some inputs")
+        output = outputs[0]
+        result = {"area": self.number(cell, "area"), "output": output, "arcs": {}, "inputs": {}}
+
+        for pin in inputs:
+            where = f"cell {name} arc {pin} to {output}"
+            timing = self.related(pins[output], "timing", pin, where)
+            arc = {kind: self.at_point(self.one(timing, kind, where), f"{where} {kind}",
+                                       transition, load) * self.time for kind in ARC_TABLES}
+            power = self.related(pins[output], "internal_power", pin, where)
+            arc["energy"] = sum(self.at_point(self.one(power, kind, where), f"{where} {kind}",
+                                              transition, load)
+                                for kind in ("rise_power", "fall_power")) * self.energy
+            result["arcs"][pin] = arc
+            result["inputs"][pin] = {key: self.number(pins[pin], key) * self.capacitance
+                                     for key in ("capacitance", "rise_capacitance", "fall_capacitance")}
+
+        result["leakage"] = self.number(cell, "cell_leakage_power") * self.leakage
+        states = {}
+        for group in cell.get_groups("leakage_power"):
+            when = self.attribute(group, "when")
+            if when is None:
+                self.fail(f"cell {name}: a leakage_power group has no when")
+            if text(when) in states:
+                self.fail(f"cell {name}: two leakage_power groups for when {text(when)}")
+            states[text(when)] = self.number(group, "value") * self.leakage
+        if not states:
+            self.fail(f"cell {name}: no leakage_power groups with when")
+        result["states"] = states
+        return result
+
+
+def kit_typ_lib():
+    return os.path.join(kit.kit_root(), *KIT_TYP_LIB)
+
+
+def ratio(ours, theirs):
+    return f"{ours / theirs:.2f}" if theirs else "-"
+
+
+def compare(lib_dir, kit_lib, transition=POINT_TRANSITION, load=POINT_LOAD):
+    """The compare report's text, for every cell that has a kit cell of the same function."""
+    pairs = [(name, eq) for name, eq in KIT_EQUIVALENT.items() if eq]
+    kit_library = Liberty(kit_lib, {eq for _, eq in pairs})
+    lib_name = os.path.basename(os.path.normpath(lib_dir))
+    lib_shown = os.path.relpath(lib_dir, ROOT)
+    if lib_shown.startswith(".."):
+        lib_shown = lib_name
+    kit_file = os.path.basename(kit_lib)
+    kit_column = f"kit, {kit_file} ({kit_library.supply:g} V, {kit_library.temperature:g} C)"
+
+    lines = [
+        f"Generated by `python -m kw.report compare` on {datetime.date.today().isoformat()} at commit "
+        f"{commit()}. Do not edit.",
+        "",
+        "# Cells beside the kit's",
+        "",
+        "Each cell is set beside the kit's cell of the same function at one point of the kit's own "
+        f"index, input transition {transition:g} ns and output load {load:g} pF. Ours are read from "
+        f"{lib_shown} and the kit's from {kit_file}. `python -m kw.char` writes lib/typ at its corner "
+        "typ (tt models, 3.3 V, 25 C). Each column gives the supply and temperature of its own "
+        "file's header. A value on a table's own index is read as it stands, and one between its "
+        "nodes is interpolated bilinearly in that table's index. The ratio is ours over the kit's.",
+        "",
+    ]
+    sources = []
+    for name, eq in pairs:
+        ours_lib = Liberty(os.path.join(lib_dir, f"{name}.lib"), {name})
+        differ = [k for k in THRESHOLDS if ours_lib.thresholds[k] != kit_library.thresholds[k]]
+        if differ:
+            raise ReportError(f"{ours_lib.path} and {kit_lib} measure with different thresholds "
+                              f"({', '.join(differ)}), so their delays and transitions do not compare")
+        ours = ours_lib.figures(name, transition, load)
+        theirs = kit_library.figures(eq, transition, load)
+        for what, mine, kits in (("inputs", ours["inputs"], theirs["inputs"]),
+                                 ("arcs", ours["arcs"], theirs["arcs"])):
+            if set(mine) != set(kits):
+                raise ReportError(f"{name} in {ours_lib.path} has {what} {', '.join(sorted(mine))}, "
+                                  f"{eq} in {kit_lib} has {', '.join(sorted(kits))}")
+        sources.append((name, ours_lib))
+
+        ours_column = (f"ours, {os.path.basename(ours_lib.path)} ({lib_name}, {ours_lib.supply:g} V, "
+                       f"{ours_lib.temperature:g} C)")
+        lines += [f"## {name} beside {eq}", "",
+                  f"| figure | unit | {ours_column} | {kit_column} | ratio |", "|---|---|---|---|---|"]
+
+        def row(label, unit, mine, kits, form):
+            lines.append(f"| {label} | {unit} | {mine:{form}} | {kits:{form}} | {ratio(mine, kits)} |")
+
+        row("area", "um2", ours["area"], theirs["area"], ".2f")
+        out_pin = ours["output"]
+        for pin in sorted(ours["arcs"]):
+            a, b = ours["arcs"][pin], theirs["arcs"][pin]
+            row(f"{pin} to {out_pin} rise delay", "ps", a["cell_rise"] * 1e3, b["cell_rise"] * 1e3, ".1f")
+            row(f"{pin} to {out_pin} fall delay", "ps", a["cell_fall"] * 1e3, b["cell_fall"] * 1e3, ".1f")
+            row(f"{pin} to {out_pin} rise transition", "ps", a["rise_transition"] * 1e3,
+                b["rise_transition"] * 1e3, ".1f")
+            row(f"{pin} to {out_pin} fall transition", "ps", a["fall_transition"] * 1e3,
+                b["fall_transition"] * 1e3, ".1f")
+            row(f"{pin} to {out_pin} switching energy", "fJ", a["energy"] * 1e3, b["energy"] * 1e3, ".3f")
+        for pin in sorted(ours["inputs"]):
+            for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                row(f"{pin} {key.replace('_', ' ')}", "fF", ours["inputs"][pin][key] * 1e3,
+                    theirs["inputs"][pin][key] * 1e3, ".3f")
+        row("leakage (cell_leakage_power)", "pW", ours["leakage"], theirs["leakage"], ".4g")
+        for label, pick in (("least", min), ("greatest", max)):
+            mine = pick(ours["states"].items(), key=lambda s: s[1])
+            kits = pick(theirs["states"].items(), key=lambda s: s[1])
+            lines.append(f"| leakage, {label} state | pW | {mine[1]:.4g} ({mine[0]}) | "
+                         f"{kits[1]:.4g} ({kits[0]}) | {ratio(mine[1], kits[1])} |")
+        lines.append("")
+
+    t = kit_library.thresholds
+    supplies = ", ".join(f"{name} {lib.supply:g} V" for name, lib in sources)
+    load_energy = ", ".join(f"{load * lib.supply ** 2 * 1e3:.1f} fJ at {lib.supply:g} V"
+                            for lib in [sources[0][1], kit_library])
+    lines += [
+        "## Notes",
+        "",
+        f"- The supplies differ ({supplies} against the kit's {kit_library.supply:g} V), so the "
+        "energies scale with the square of the supply. The ratios show the price of 3.3 V "
+        "thick-oxide devices in isolated p-wells, and nothing gates on them.",
+        "- The switching energy is the sum of the rise_power and fall_power tables of the input's "
+        "internal_power group at the point, so one rise and one fall of the output. It holds what "
+        "the cell spends inside itself (its own switched capacitance and the current through both "
+        "networks while they change). The load's C V^2 is not in it "
+        f"(at {load:g} pF, {load_energy}), nor is leakage.",
+        f"- Delays are measured from {t['input_threshold_pct_rise']:g} % of the input to "
+        f"{t['output_threshold_pct_rise']:g} % of the output and transitions from "
+        f"{t['slew_lower_threshold_pct_rise']:g} % to {t['slew_upper_threshold_pct_rise']:g} % in both "
+        "libraries. The thresholds are read from each header, and the report is refused where they "
+        "differ.",
+        "- The leakage range is the least and greatest leakage_power value over the `when` states "
+        "each library gives.",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def write_compare(lib_dir, kit_lib, out):
+    text_out = compare(lib_dir, kit_lib)
+    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
+    with Staged() as st, open(st.add(out), "w", encoding="utf-8") as f:
+        f.write(text_out)
+    return text_out
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(
         prog="python -m kw.report",
         description="The area report compares each built cell's prBoundary with the SIZE of the "
                     "kit's cell of the same function (from the kit's standard-cell LEF) and gives "
-                    "the row that two cells save by sharing a ring.")
-    ap.add_argument("what", choices=["area"], help="the report to write")
+                    "the row that two cells save by sharing a ring. The compare report sets each "
+                    "cell's typ Liberty beside the kit's cell of the same function at the kit's own "
+                    "index point.")
+    ap.add_argument("what", choices=["area", "compare"], help="the report to write")
     ap.add_argument("--gds", default=os.path.join(ROOT, "build", "gds"),
-                    help="folder of CELL.gds (default build/gds)")
-    ap.add_argument("--out", default=os.path.join(ROOT, "reports", "area.md"),
-                    help="report file (default reports/area.md)")
+                    help="area: folder of CELL.gds (default build/gds)")
+    ap.add_argument("--lib", default=os.path.join(ROOT, "lib", "typ"),
+                    help="compare: folder of CELL.lib (default lib/typ)")
+    ap.add_argument("--kit-lib", default=None,
+                    help="compare: the kit's Liberty (default its typ library, "
+                         "sg13g2_stdcell_typ_1p20V_25C.lib)")
+    ap.add_argument("--out", default=None,
+                    help="report file (default reports/area.md or reports/compare.md)")
     a = ap.parse_args(argv)
+    out = a.out or os.path.join(ROOT, "reports", f"{a.what}.md")
     try:
-        write_area(a.gds, a.out)
+        if a.what == "area":
+            write_area(a.gds, out)
+        else:
+            write_compare(a.lib, a.kit_lib or kit_typ_lib(), out)
     except (ReportError, template.TemplateError, kit.KitError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
-    print(f"wrote {os.path.relpath(a.out, ROOT)}")
+    print(f"wrote {os.path.relpath(out, ROOT)}")
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())
