@@ -360,11 +360,10 @@ class Liberty:
 
     # CELLS
 
-    def one(self, group, kind, where, argument=None):
-        found = group.get_groups(kind, argument)
+    def one(self, group, kind, where):
+        found = group.get_groups(kind)
         if len(found) != 1:
-            what = f"{kind} {argument}" if argument else kind
-            self.fail(f"{where}: {len(found)} groups {what}, not one")
+            self.fail(f"{where}: {len(found)} groups {kind}, not one")
         return found[0]
 
     def related(self, group, kind, pin, where):
