@@ -150,7 +150,7 @@ def write_area(gds_dir, out):
 
 
 # THE COMPARISON POINT
-# The kit's own index_1[2] and index_2[1]; kw.char takes its specify delays at the same point.
+# The kit's own index_1[2] and index_2[1]. kw.char takes its specify delays at the same point.
 POINT_TRANSITION = 0.174  # ns
 POINT_LOAD = 0.0234  # pF
 
@@ -184,7 +184,7 @@ def text(value):
 
 
 def numbers(value, where):
-    """The numbers of a Liberty string such as "0.1, 0.2"; anything else is refused."""
+    """The numbers of a Liberty string such as "0.1, 0.2". Anything else is refused."""
     try:
         found = [float(v) for v in text(value).replace("\\", " ").split(",")]
     except ValueError:
@@ -195,7 +195,8 @@ def numbers(value, where):
 
 
 def bracket(index, x, where):
-    """(i, j, weight of j) of x on index: one node where x is on it, else the two around it."""
+    """(i, j, weight of j) of x on index, with i == j where x is on a node, else the two nodes
+    around x."""
     for i, node in enumerate(index):
         if math.isclose(node, x, rel_tol=1e-9, abs_tol=0.0):
             return i, i, 0.0
@@ -498,9 +499,12 @@ def compare(lib_dir, kit_lib, transition=POINT_TRANSITION, load=POINT_LOAD):
         lines.append("")
 
     t = kit_library.thresholds
-    supplies = ", ".join(f"{name} {lib.supply:g} V" for name, lib in sources)
-    load_energy = ", ".join(f"{load * lib.supply ** 2 * 1e3:.1f} fJ at {lib.supply:g} V"
-                            for lib in [sources[0][1], kit_library])
+    if len({lib.supply for _, lib in sources}) == 1:
+        supplies = f"ours at {sources[0][1].supply:g} V"
+    else:
+        supplies = ", ".join(f"{name} at {lib.supply:g} V" for name, lib in sources)
+    load_energy = " and ".join(f"{load * lib.supply ** 2 * 1e3:.1f} fJ at {lib.supply:g} V"
+                               for lib in [sources[0][1], kit_library])
     lines += [
         "## Notes",
         "",
@@ -508,10 +512,10 @@ def compare(lib_dir, kit_lib, transition=POINT_TRANSITION, load=POINT_LOAD):
         "energies scale with the square of the supply. The ratios show the price of 3.3 V "
         "thick-oxide devices in isolated p-wells, and nothing gates on them.",
         "- The switching energy is the sum of the rise_power and fall_power tables of the input's "
-        "internal_power group at the point, so one rise and one fall of the output. It holds what "
-        "the cell spends inside itself (its own switched capacitance and the current through both "
-        "networks while they change). The load's C V^2 is not in it "
-        f"(at {load:g} pF, {load_energy}), nor is leakage.",
+        "internal_power group at the point, so one rise and one fall of the output. It is the "
+        "energy that the cell draws beyond what charges the load, which covers its own internal and "
+        "output capacitance and the current through both networks while they switch. The load's "
+        f"C V^2 is not in it ({load:g} pF gives {load_energy}), nor is the leakage between edges.",
         f"- Delays are measured from {t['input_threshold_pct_rise']:g} % of the input to "
         f"{t['output_threshold_pct_rise']:g} % of the output and transitions from "
         f"{t['slew_lower_threshold_pct_rise']:g} % to {t['slew_upper_threshold_pct_rise']:g} % in both "

@@ -448,9 +448,9 @@ def test_report_from_the_kit(kit_lib):
                 "| B to Y fall delay | ps | 193.3 | 196.4 | 0.98 |",
                 "| leakage, greatest state | pW | 4 (A&B) | 164.8 (A*B) | 0.02 |"]:
         assert row in text, row
-    assert "3.3 V against the kit's 1.2 V" in text
+    assert "The supplies differ (ours at 3.3 V against the kit's 1.2 V)" in text
     assert "nothing gates on them" in text
-    assert "The load's C V^2 is not in it (at 0.0234 pF, 254.8 fJ at 3.3 V, 33.7 fJ at 1.2 V)" in text
+    assert "C V^2 is not in it (0.0234 pF gives 254.8 fJ at 3.3 V and 33.7 fJ at 1.2 V)" in text
 
 
 def test_report_the_same_from_other_units(kit_lib):
