@@ -316,6 +316,12 @@ def test_missing_liberty_refused(tmp_path):
     refused(str(tmp_path / "kw_inv_1.lib"), "kw_inv_1", "cannot read the Liberty")
 
 
+def test_unreadable_liberty_refused(tmp_path):
+    path = tmp_path / "kw_inv_1.lib"
+    path.write_bytes(b"library (x) { comment : \"\xff\xfe\"; }\n")
+    refused(str(path), "kw_inv_1", "cannot read the Liberty")
+
+
 @pytest.mark.parametrize("text", ["library (x) { cell (kw_inv_1) { area : ; ", "",
                                   "library (x) { } library (y) { }"],
                          ids=["cut_short", "empty", "two_libraries"])
