@@ -27,6 +27,7 @@ area: deps cells
 views: deps cells
 	$(PYTHON) -m kw.char
 	$(PYTHON) -m kw.report area
+	$(PYTHON) -m kw.report compare
 
 study: deps
 	$(PYTHON) -m kw.sketch --out build/study

@@ -14,6 +14,7 @@ except ModuleNotFoundError:  # Python 3.10
     import tomli as tomllib
 
 from kw import cells, kit
+from kw.report import POINT_LOAD, POINT_TRANSITION
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 COMMAND = "python3 -m kw.char"
@@ -25,8 +26,9 @@ KIT = "ihp-sg13g2"
 # The kit's own 7 x 7 grid, so that our tables and the kit's meet at the same points.
 SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
-# the point of the Verilog specify delays, the pin capacitance and reports/extraction.md
-POINT = (0.174, 0.0234)
+# the point of the Verilog specify delays, the pin capacitance and reports/extraction.md, which is
+# also reports/compare.md's
+POINT = (POINT_TRANSITION, POINT_LOAD)
 
 # THRESHOLDS (percent of the supply)
 DELAY_PCT = 50

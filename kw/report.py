@@ -423,7 +423,11 @@ def kit_typ_lib():
 
 
 def ratio(ours, theirs):
-    return f"{ours / theirs:.2f}" if theirs else "-"
+    """Ours over the kit's, two decimals, or three significant digits below 0.1."""
+    if not theirs:
+        return "-"
+    value = ours / theirs
+    return f"{value:.2f}" if abs(value) >= 0.1 else f"{value:.3g}"
 
 
 def compare(lib_dir, kit_lib, transition=POINT_TRANSITION, load=POINT_LOAD):

@@ -522,3 +522,12 @@ def test_command_with_a_garbled_kit_liberty_fails(tmp_path):
     assert r.returncode == 1
     assert "liberty-parser cannot parse" in r.stderr and "kit.lib" in r.stderr
     assert not out.exists()
+
+
+def test_ratio_keeps_small_values_visible():
+    from kw.report import ratio
+    assert ratio(9.072, 5.4432) == "1.67"
+    assert ratio(0.1, 1.0) == "0.10"
+    assert ratio(0.0999, 1.0) == "0.0999"
+    assert ratio(0.2035, 63.0) == "0.00323"
+    assert ratio(1.0, 0.0) == "-"
