@@ -448,11 +448,11 @@ def test_report_from_the_kit(kit_lib):
                 "| A to Y fall transition | ps | 197.9 | 108.9 | 1.82 |",
                 "| A to Y switching energy | fJ | 25.114 | 3.371 | 7.45 |",
                 "| A capacitance | fF | 4.500 | 2.867 | 1.57 |",
-                "| leakage (cell_leakage_power) | pW | 1.5 | 63 | 0.02 |",
-                "| leakage, least state | pW | 1 (A) | 43.54 (!A&Y) | 0.02 |",
-                "| leakage, greatest state | pW | 2 (!A) | 82.47 (A&!Y) | 0.02 |",
+                "| leakage (cell_leakage_power) | pW | 1.5 | 63 | 0.0238 |",
+                "| leakage, least state | pW | 1 (A) | 43.54 (!A&Y) | 0.023 |",
+                "| leakage, greatest state | pW | 2 (!A) | 82.47 (A&!Y) | 0.0243 |",
                 "| B to Y fall delay | ps | 193.3 | 196.4 | 0.98 |",
-                "| leakage, greatest state | pW | 4 (A&B) | 164.8 (A*B) | 0.02 |"]:
+                "| leakage, greatest state | pW | 4 (A&B) | 164.8 (A*B) | 0.0243 |"]:
         assert row in text, row
     assert "The supplies differ (ours at 3.3 V against the kit's 1.2 V)" in text
     assert "nothing gates on them" in text
@@ -473,8 +473,8 @@ def test_leakage_states_in_either_order(tmp_path, kit_lib):
     swapped = ('      when : "!A";\n      value : 2.0;', '      when : "A";\n      value : 1.0;')
     folder = lib_dir(tmp_path, inv=[(swapped[0], "FIRST"), (swapped[1], swapped[0]), ("FIRST", swapped[1])])
     text = report.compare(folder, path)
-    assert "| leakage, least state | pW | 1 (A) | 43.54 (!A&Y) | 0.02 |" in text
-    assert "| leakage, greatest state | pW | 2 (!A) | 82.47 (A&!Y) | 0.02 |" in text
+    assert "| leakage, least state | pW | 1 (A) | 43.54 (!A&Y) | 0.023 |" in text
+    assert "| leakage, greatest state | pW | 2 (!A) | 82.47 (A&!Y) | 0.0243 |" in text
     first = open(os.path.join(folder, "kw_inv_1.lib"), encoding="utf-8").read()
     assert first.index('when : "A"') < first.index('when : "!A"')
 
