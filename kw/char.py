@@ -581,33 +581,33 @@ def simulate(sessions, jobs, seconds=None):
     return found
 
 
+TABLES = (("cell_rise", "delay", True, 1e9), ("cell_fall", "delay", False, 1e9),
+          ("rise_transition", "slew", True, 1e9), ("fall_transition", "slew", False, 1e9),
+          ("rise_power", "energy", True, 1e12), ("fall_power", "energy", False, 1e12))
+
+
+def entry(trees, arc, found, field, out_rising, slew, load):
+    """One table entry: the worst over the arc's side states (and, for a non-unate arc, over both
+    input edges) of the runs whose output moves in the given sense."""
+    pin, y, _, sides = arc
+    values = []
+    for si, side in enumerate(sides):
+        for in_rising in (True, False):
+            if bool(evaluate(trees[y], {**side, pin: int(in_rising)})) != out_rising:
+                continue
+            res = found.get((pin, y, si, in_rising, slew, load))
+            values.append(None if res is None else res[field])
+    return worst(values, f"{field} of {pin} to {y} ({'rise' if out_rising else 'fall'}) at {slew} ns, {load} pF")
+
+
 def tables(info, found):
-    """{(pin, output): {table name: rows over SLEWS_NS of values over LOADS_PF}}, each entry the
-    worst side state (and, for a non-unate arc, the worse input edge) at that point."""
+    """{(pin, output): {table name: rows over SLEWS_NS of values over LOADS_PF}} in ns and pJ."""
     inputs, outputs, trees, cell_arcs = info
     out = {}
-    for pin, y, sense, sides in cell_arcs:
-        groups = {}
-        for name, field, rising, scale in (("cell_rise", "delay", True, 1e9), ("cell_fall", "delay", False, 1e9),
-                                           ("rise_transition", "slew", True, 1e9),
-                                           ("fall_transition", "slew", False, 1e9),
-                                           ("rise_power", "energy", True, 1e12),
-                                           ("fall_power", "energy", False, 1e12)):
-            rows = []
-            for slew in SLEWS_NS:
-                row = []
-                for load in LOADS_PF:
-                    values = []
-                    for si, side in enumerate(sides):
-                        for in_rising in (True, False):
-                            if bool(evaluate(trees[y], {**side, pin: int(in_rising)})) != rising:
-                                continue
-                            res = found.get((pin, y, si, in_rising, slew, load))
-                            values.append(None if res is None else res[field] * scale)
-                    row.append(worst(values, f"{name} of {pin} to {y} at {slew} ns, {load} pF"))
-                rows.append(row)
-            groups[name] = rows
-        out[(pin, y)] = groups
+    for arc in cell_arcs:
+        out[arc[:2]] = {name: [[entry(trees, arc, found, field, rising, slew, load) * scale for load in LOADS_PF]
+                               for slew in SLEWS_NS]
+                        for name, field, rising, scale in TABLES}
     return out
 
 
@@ -793,7 +793,7 @@ def lef_area(path, cell):
 
 def characterise(names, chosen, jobs, work, lef_dir):
     """({corner: {cell: library group}}, the cells' logic, {(corner, cell): seconds of ngspice's
-    transient runs}) for every cell at every chosen corner."""
+    transient runs}, every measurement, {cell: netlist}) for every cell at every chosen corner."""
     netlists = extract(names, os.path.join(ROOT, "build", "extracted"), os.path.join(work, "extract"), jobs)
     infos, ports = {}, {}
     for n in names:
@@ -829,13 +829,84 @@ def characterise(names, chosen, jobs, work, lef_dir):
             mine = {k[1:]: v for k, v in found.items() if k[0] == (corner["name"], n)}
             out[corner["name"]][n] = library(corner, n, area, info, tables(info, mine),
                                             capacitances(info, mine), leaks[(corner["name"], n)])
-    return out, infos, seconds
+    return out, infos, seconds, found, netlists
 
 
-def write_views(libs, infos, chosen, out, lef_paths=()):
-    """lib/CORNER/CELL.lib, verilog/CELL.v and the LEF files under out, all or nothing."""
+# SECOND EXTRACTION
+
+def second_extraction(names, chosen, jobs, work, infos, found, netlists):
+    """klayout-pex's netlist of every cell, checked against its schematic, and the arcs at POINT on
+    it. Returns rows (corner, cell, pin, output, output rising, Magic's delay, klayout-pex's delay)
+    in seconds, and {cell: (Magic's wiring capacitance, klayout-pex's)} in fF."""
+    from kw import kpex
+
+    def one(name):
+        try:
+            return kpex.netlist(name, os.path.join(ROOT, "build", "gds", f"{name}.gds"),
+                                os.path.join(cells.CELLS_DIR, name, f"{name}.spice"),
+                                os.path.join(work, "kpex", name))
+        except kpex.KpexError as e:
+            raise CharError(f"klayout-pex: {e}") from None
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        paths = dict(zip(names, pool.map(one, names)))
+    wiring = {n: (kpex.wiring_capacitance(netlists[n]), kpex.wiring_capacitance(paths[n])) for n in names}
+    sessions = []
+    for corner in chosen:
+        for n in names:
+            if infos[n] is not None:
+                sessions += plan(corner, n, paths[n], subckt_ports(paths[n], n), infos[n],
+                                 os.path.join(work, "kpex-arcs"), only=[POINT])
+    second = simulate(sessions, jobs)
+    rows = []
+    for corner in chosen:
+        for n in names:
+            if infos[n] is None:
+                continue
+            key = (corner["name"], n)
+            magic = {k[1:]: v for k, v in found.items() if k[0] == key}
+            other = {k[1:]: v for k, v in second.items() if k[0] == key}
+            for arc in infos[n][3]:
+                for rising in (True, False):
+                    rows.append((corner["name"], n, arc[0], arc[1], rising,
+                                 entry(infos[n][2], arc, magic, "delay", rising, *POINT),
+                                 entry(infos[n][2], arc, other, "delay", rising, *POINT)))
+    return rows, wiring
+
+
+def extraction_text(rows, wiring, chosen):
+    lines = [f"Generated by `{COMMAND}` from the cells' layouts. Do not edit.", "",
+             "# Two extractions of the same cells", "",
+             "The Liberty of lib/ is characterised on the netlist of `signoff extract` (Magic, "
+             "capacitance only), because that is the netlist which signoff's arcs check simulates "
+             "again. klayout-pex (`kpex --pdk ihp-sg13g2 --2.5D --mode CC`) extracts the same layouts a "
+             "second time, and the same arcs are run on its netlists at one point of the grid, "
+             f"{POINT[0]} ns input transition and {POINT[1]} pF load, each the slowest side state. "
+             "Each klayout-pex netlist was checked against the schematic (devices, sizes and ports) "
+             "before it was simulated.", "",
+             "## Wiring capacitance", "",
+             "| cell | Magic (fF) | klayout-pex (fF) | ratio |", "|---|---|---|---|"]
+    for n, (magic, other) in wiring.items():
+        lines.append(f"| {n} | {magic:.3f} | {other:.3f} | {other / magic:.3f} |" if magic else
+                     f"| {n} | {magic:.3f} | {other:.3f} | - |")
+    lines += ["", "## Delays at the point", "",
+              "| cell | arc | corner | output | Magic (ps) | klayout-pex (ps) | ratio |",
+              "|---|---|---|---|---|---|---|"]
+    for corner, n, pin, y, rising, magic, other in rows:
+        lines.append(f"| {n} | {pin} to {y} | {corner} | {'rise' if rising else 'fall'} | "
+                     f"{magic * 1e12:.1f} | {other * 1e12:.1f} | {other / magic:.3f} |")
+    lines += ["", "The ratio is klayout-pex's over Magic's. Corners: " +
+              "; ".join(f"{c['name']} ({c['process']}, {c['vdd']:g} V, {c['temp']:g} C)" for c in chosen) + ".", ""]
+    return "\n".join(lines)
+
+
+def write_views(libs, infos, chosen, out, lef_paths=(), extraction=None):
+    """lib/CORNER/CELL.lib, verilog/CELL.v, the LEF files and reports/extraction.md under out, all
+    or nothing."""
     from kw.files import Staged
     texts = {}
+    if extraction is not None:
+        texts[os.path.join(out, "reports", "extraction.md")] = extraction
     for path in lef_paths:
         with open(path, encoding="utf-8") as f:
             texts[os.path.join(out, "lef", os.path.basename(path))] = f.read()
@@ -860,13 +931,15 @@ def main(argv=None):
         description="Characterises the row cells and the tap on signoff's extraction of their layout "
                     "and writes OUT/lib/CORNER/CELL.lib (NLDM delay, transition and energy tables on "
                     "the kit's 7 x 7 grid, pin capacitance, leakage per input state), OUT/verilog/CELL.v "
-                    "(the functional model with specify delays from the typ Liberty) and, through "
-                    "kw.lef, OUT/lef. Corners and their models come from the specification. On any "
-                    "error nothing is written.")
+                    "(the functional model with specify delays from the typ Liberty), through kw.lef "
+                    "OUT/lef, and OUT/reports/extraction.md (the arcs at one grid point on klayout-pex's "
+                    "netlists beside Magic's; klayout-pex from `make kpex`). Corners and their models "
+                    "come from the specification. On any error nothing is written.")
     ap.add_argument("--corners", default="typ,slow", help="corners of the specification (default typ,slow)")
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
                     help="ngspice sessions at once, one thread each (default: every core)")
-    ap.add_argument("--out", default=ROOT, help="folder for lib/, verilog/ and lef/ (default: the repository)")
+    ap.add_argument("--out", default=ROOT,
+                    help="folder for lib/, verilog/, lef/ and reports/ (default: the repository)")
     ap.add_argument("--gds", default=os.path.join(ROOT, "build", "gds"), help="folder of CELL.gds (default build/gds)")
     ap.add_argument("--work", default=os.path.join(ROOT, "build", "char"),
                     help="run folders, one per ngspice session (default build/char)")
@@ -884,8 +957,9 @@ def main(argv=None):
         lef_dir = os.path.join(a.work, "lef")
         lef_paths = lef.generate(list(cells.ALL), a.gds, lef_dir)
         start = time.monotonic()
-        libs, infos, seconds = characterise(names, chosen, a.jobs, a.work, lef_dir)
-        paths = write_views(libs, infos, chosen, a.out, lef_paths)
+        libs, infos, seconds, found, netlists = characterise(names, chosen, a.jobs, a.work, lef_dir)
+        rows, wiring = second_extraction(names, chosen, a.jobs, a.work, infos, found, netlists)
+        paths = write_views(libs, infos, chosen, a.out, lef_paths, extraction_text(rows, wiring, chosen))
     except (CharError, lef.LefError, template.TemplateError, kit.KitError, cells.CellError) as e:
         for line in str(e).splitlines():
             print(f"error: {line}", file=sys.stderr)
