@@ -1,12 +1,31 @@
 PYTHON ?= python3
 KLAYOUT ?= klayout
 CELLS ?= all
+PYTHON312 ?= python3.12
+KPEX_VERSION = 0.6.12
+KPEX_VENV = build/venv-kpex
 
-.PHONY: deps cells check mutants lef area views pytest signoff test study build/lef
+.PHONY: deps kpex cells check mutants lef area views pytest signoff test study build/lef
 
 # the Python packages that the project imports, into $(PYTHON)
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+# klayout-pex wants Python 3.12, so it gets a venv of its own, kept while it answers with the
+# pinned version. PYENV_VERSION picks 3.12 where python3.12 is a pyenv shim and does nothing elsewhere.
+kpex:
+	@if $(KPEX_VENV)/bin/python -c "import importlib.metadata as m, sys; sys.exit(m.version('klayout-pex') != '$(KPEX_VERSION)')" 2>/dev/null \
+	    && $(KPEX_VENV)/bin/kpex --help >/dev/null 2>&1; then \
+	  echo "klayout-pex $(KPEX_VERSION) in $(KPEX_VENV)"; \
+	else \
+	  PYENV_VERSION=3.12 $(PYTHON312) -c "import sys; sys.exit(sys.version_info[:2] != (3, 12))" 2>/dev/null \
+	    || { echo "error: klayout-pex needs Python 3.12, and '$(PYTHON312)' is missing or not 3.12 (set PYTHON312)" >&2; exit 1; }; \
+	  rm -rf $(KPEX_VENV); \
+	  PYENV_VERSION=3.12 $(PYTHON312) -m venv $(KPEX_VENV) \
+	    && $(KPEX_VENV)/bin/pip install -q --disable-pip-version-check klayout-pex==$(KPEX_VERSION) \
+	    || { rm -rf $(KPEX_VENV); echo "error: klayout-pex $(KPEX_VERSION) could not be installed into $(KPEX_VENV)" >&2; exit 1; }; \
+	  echo "klayout-pex $(KPEX_VERSION) installed in $(KPEX_VENV)"; \
+	fi
 
 cells:
 	$(KLAYOUT) -zz -r kw/build.py -rd cells=$(CELLS)
@@ -28,7 +47,7 @@ views: lef area
 study: deps
 	$(PYTHON) -m kw.sketch --out build/study
 
-pytest: deps
+pytest: deps kpex
 	$(PYTHON) -m pytest -q tests
 
 build/lef: deps cells
@@ -38,7 +57,7 @@ signoff: cells build/lef
 	signoff run signoff/kw.toml
 
 # each part's time goes to build/test_times.txt, which .ci/run prints with its stage times
-test: deps cells build/lef
+test: deps kpex cells build/lef
 	@status=0; : > build/test_times.txt; \
 	t=$$(date +%s); $(PYTHON) -m pytest -q tests || status=1; \
 	echo "pytest $$(( $$(date +%s) - t )) s" >> build/test_times.txt; \
