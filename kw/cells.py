@@ -60,12 +60,12 @@ def _device_lines(name, path=None):
         yield m.group(1), (m.group(2), m.group(3), m.group(4)), m.group(5), dict(re.findall(r"(\w+)=(\S+)", m.group(6)))
 
 
-def devices(name):
-    """The schematic's devices, cells/CELL/CELL.spice: {instance: (model, w, l, ng)}, w and l in um,
-    w the total width over ng fingers. The layout takes its device sizes from here, the source of
-    truth; an unreadable line is an error."""
+def devices(name, path=None):
+    """The schematic's devices, cells/CELL/CELL.spice unless path is given: {instance: (model, w,
+    l, ng)}, w and l in um, w the total width over ng fingers. The layout takes its device sizes
+    from here, the source of truth; an unreadable line is an error."""
     out = {}
-    for inst, _, model, kv in _device_lines(name):
+    for inst, _, model, kv in _device_lines(name, path):
         try:
             w, l = (float(kv[k].rstrip("u")) for k in ("w", "l"))
         except (KeyError, ValueError):
