@@ -276,8 +276,8 @@ def rewrite(cell, raw, schematic):
     for name, a, b, text in netlist["capacitors"]:
         lines.append(f"{name} {names[a]} {names[b]} {text}")
 
-    # A net that only capacitors reach (a well piece that closes with the neighbours) leaves the
-    # operating point singular, so it gets a leak to ground, the value Magic's Rfloat lines use.
+    # A net that only capacitors reach leaves the operating point singular, so it gets a leak to
+    # ground of the value that Magic's Rfloat lines use.
     connected = set(ports) | {n for _, terminals, _, _ in netlist["devices"] for n in terminals}
     for index, net in enumerate(n for n in nets if n not in connected):
         lines.append(f"Rfloat{index} {names[net]} {GROUND} {FLOAT_LEAK}")

@@ -22,7 +22,7 @@ REAL_CELLS = ["kw_inv_1", "kw_nand2_1", "kw_tap_iso"]
 
 
 def variant(tmp_path, source, old, new, count=1):
-    """A copy of a case with one change, which must be there to make."""
+    """A copy of a case with old replaced by new; old must be in the case."""
     with open(source, encoding="utf-8") as f:
         text = f.read()
     assert text.count(old) >= count, f"{old!r} is not in {source}"
