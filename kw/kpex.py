@@ -269,8 +269,12 @@ def rewrite(cell, raw, schematic):
     names = clean_names(cell, nets, ports)
     names[SUBSTRATE] = GROUND
 
+    # The kit's device models add their own fringe and overlap estimate unless pre_layout=0, and
+    # the extracted capacitors already hold the wiring, so every device gets pre_layout=0 as in
+    # Magic's netlist.
     lines = [f".subckt {cell} {' '.join(ports)}"]
     for name, terminals, model, params in netlist["devices"]:
+        params = {**params, "pre_layout": "0"}
         lines.append(" ".join([name, *(names[n] for n in terminals), model,
                                *(f"{k}={v}" for k, v in params.items())]))
     for name, a, b, text in netlist["capacitors"]:

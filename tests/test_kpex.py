@@ -95,11 +95,11 @@ def test_ports_in_schematic_order():
                        "X$2": ["Y", "A", "VDD", "VDD", "sg13_hv_pmos"]}
 
 
-def test_devices_kept_as_extracted():
+def test_devices_kept_as_extracted_with_pre_layout_off():
     _, elements = subcircuit(kpex.rewrite("case_inv", INV, INV_SCHEMATIC))
     nmos = next(e for e in elements if e[0] == "X$1")
     assert nmos[6:] == ["w=6.8e-07", "l=6e-07", "as=2.312e-13", "ad=2.312e-13",
-                        "ps=2.04e-06", "pd=2.04e-06"]
+                        "ps=2.04e-06", "pd=2.04e-06", "pre_layout=0"]
 
 
 def test_net_names_made_legal():
