@@ -21,6 +21,7 @@ COMMAND = "python3 -m kw.char"
 CONFIG = os.path.join("signoff", "kw.toml")
 LIMITS = os.path.join("signoff", "kw.limits.toml")
 KIT = "ihp-sg13g2"
+GDS = os.path.join(ROOT, "build", "gds")  # the layouts that signoff/kw.toml names
 
 # INDEX GRID
 # The kit's own 7 x 7 grid, so that our tables and the kit's meet at the same points.
@@ -377,7 +378,7 @@ def extract(names, out, logs, jobs):
     """signoff's own extraction of each cell's GDS into out/CELL.spice, the netlist that signoff's
     arcs simulate again."""
     for name in names:
-        gds = os.path.join(ROOT, "build", "gds", f"{name}.gds")
+        gds = os.path.join(GDS, f"{name}.gds")
         if not os.path.isfile(gds):
             raise CharError(f"cell {name}: {os.path.relpath(gds, ROOT)} is missing (build it with "
                             f"`klayout -zz -r kw/build.py -rd cells=all`)")
@@ -842,7 +843,7 @@ def second_extraction(names, chosen, jobs, work, infos, found, netlists):
 
     def one(name):
         try:
-            return kpex.netlist(name, os.path.join(ROOT, "build", "gds", f"{name}.gds"),
+            return kpex.netlist(name, os.path.join(GDS, f"{name}.gds"),
                                 os.path.join(cells.CELLS_DIR, name, f"{name}.spice"),
                                 os.path.join(work, "kpex", name))
         except kpex.KpexError as e:
@@ -934,13 +935,13 @@ def main(argv=None):
                     "(the functional model with specify delays from the typ Liberty), through kw.lef "
                     "OUT/lef, and OUT/reports/extraction.md (the arcs at one grid point on klayout-pex's "
                     "netlists beside Magic's; klayout-pex from `make kpex`). Corners and their models "
-                    "come from the specification. On any error nothing is written.")
+                    "come from the specification, the layouts from build/gds. On any error nothing "
+                    "is written.")
     ap.add_argument("--corners", default="typ,slow", help="corners of the specification (default typ,slow)")
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
                     help="ngspice sessions at once, one thread each (default: every core)")
     ap.add_argument("--out", default=ROOT,
                     help="folder for lib/, verilog/, lef/ and reports/ (default: the repository)")
-    ap.add_argument("--gds", default=os.path.join(ROOT, "build", "gds"), help="folder of CELL.gds (default build/gds)")
     ap.add_argument("--work", default=os.path.join(ROOT, "build", "char"),
                     help="run folders, one per ngspice session (default build/char)")
     ap.add_argument("cells", nargs="*", help=f"cells (default: {', '.join(CHARACTERISED)})")
@@ -951,11 +952,8 @@ def main(argv=None):
             raise CharError(f"--jobs {a.jobs}: at least one session must run")
         names = pick_cells(a.cells)
         chosen = pick_corners(a.corners, corners())
-        if os.path.abspath(a.gds) != os.path.join(ROOT, "build", "gds"):
-            raise CharError(f"--gds {a.gds}: signoff extracts the layouts that signoff/kw.toml names "
-                            f"(build/gds), so only that folder can be characterised")
         lef_dir = os.path.join(a.work, "lef")
-        lef_paths = lef.generate(list(cells.ALL), a.gds, lef_dir)
+        lef_paths = lef.generate(list(cells.ALL), GDS, lef_dir)
         start = time.monotonic()
         libs, infos, seconds, found, netlists = characterise(names, chosen, a.jobs, a.work, lef_dir)
         rows, wiring = second_extraction(names, chosen, a.jobs, a.work, infos, found, netlists)
