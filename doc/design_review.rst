@@ -3,7 +3,7 @@ kauri-wells: design review table
 
 One row for each finding of kauri-wells: design review of the architecture (DR-1 to DR-29), for
 the cases of the plan's second review (6.1, 6.2) and for the repairs found at the reviews of the
-landings (8.4, 9.x and 16.x, by issue and item). A row whose part is not built yet says "Later" and names
+landings (8.4, 9.x, 10.x and 16.x, by issue and item). A row whose part is not built yet says "Later" and names
 its rows in signoff/pending. Run records stay in the closing notes and the history.
 
 Severity is the review's own for DR-15 to DR-29. The other rows are graded by what the case breaks:
@@ -21,8 +21,10 @@ high where sign-off or the silicon fails, medium where a check could miss a faul
        extraction.
      - high
      - Every cell ties its NWell (N+ under VDD) and its p-well (P+ to VPW).
-     - signoff's lvs and pex of each lone cell, and the kit's KLayout LVS in ``python -m kw.check``
-       (a port check stands in for the device-less tap).
+     - signoff's lvs and pex of each lone cell, the kit's KLayout LVS in ``python -m kw.check``
+       (a port check stands in for the device-less tap), and klayout-pex of each lone row cell and
+       the tap in tests/test_kpex.py (devices, sizes and ports against the schematic, and
+       klayout-pex's own LVS verdict).
    * - DR-2. A lone row cell cannot pass DRC, because its ring closes only with its neighbours.
      - high
      - DRC batches place each row cell between two kw_tap_iso. Only template.drc runs per cell.
@@ -80,8 +82,9 @@ high where sign-off or the silicon fails, medium where a check could miss a faul
    * - DR-13. CI had no time budget.
      - low
      - A 40-minute aim on 8 cores, each stage's time printed.
-     - ``.ci/run`` prints the stage times. kw.char and the link bench are later
-       (brief:char:kw.char, kw:spec:link_tokens).
+     - ``.ci/run`` prints the stage times, and ``make test`` the time of kw.char, which spreads
+       its ngspice sessions over every core (about 15 s for three cells at two corners on 8
+       cores, doc/char.md). The link bench is later (kw:spec:link_tokens).
    * - DR-14. A link lane as first block had to wait for second-tier cells.
      - high
      - As DR-3.
@@ -195,3 +198,30 @@ high where sign-off or the silicon fails, medium where a check could miss a faul
      - low
      - None yet. A gradient along the strip would shift level I against half of level 2I.
      - No bench measures a gradient (doc/kw_isteer.md, Layout).
+   * - 10.1. klayout-pex exits 0 when its own LVS finds that the layout does not match the
+       schematic, so a wrong schematic still gives a netlist.
+     - medium
+     - kw.kpex reads klayout-pex's LVS log and refuses a cell without a "Netlists match" verdict,
+       and compares the devices with the schematic itself.
+     - tests/test_kpex.py (a schematic with the NMOS at 0.73 um refused on the real cell, and the
+       stand-in runs with a mismatch and with no verdict).
+   * - 10.2. klayout-pex's netlist of a row cell holds a net that only capacitors reach, and
+       ngspice's operating point was singular on it.
+     - medium
+     - kw.kpex leaks each such net to ground through 1e15 ohm, as Magic's netlist does.
+     - tests/test_kpex.py (the leak on a case netlist, and kw_inv_1's klayout-pex netlist inverting
+       in ngspice with no warning).
+   * - 10.3. klayout-pex's devices carry no pre_layout=0, so the kit's models added their own
+       fringe and overlap estimate beside the extracted capacitors, and the second extraction's
+       delays came out 2 to 3 % slower than Magic's with 18 % less wiring.
+     - low
+     - kw.kpex sets pre_layout=0 on every device, as Magic's netlist does. The delays are now 0.3
+       to 0.8 % faster than Magic's (reports/extraction.md).
+     - tests/test_kpex.py (test_devices_kept_as_extracted_with_pre_layout_off).
+   * - 10.4. A comparison with the kit that read both libraries on one assumed grid, axis order
+       or unit would misstate every ratio without a sign.
+     - low
+     - kw.report compare reads every table on its own index and axis order, each library in its
+       own units, and refuses an unknown unit, a point outside a table and thresholds that differ.
+     - tests/test_compare.py (hand values on two stand-in libraries in different units and grids,
+       and the kit's typ library at its own nodes).

@@ -1,0 +1,102 @@
+# Characterisation: Liberty and timed Verilog
+
+`python3 -m kw.char` characterises the row cells and the tap at the corners of the specification
+and writes three views per cell: `lib/CORNER/CELL.lib` (Liberty), `verilog/CELL.v` (the functional
+model with a `specify` block) and, through `kw.lef`, `lef/CELL.lef`. The Liberty is taken from the
+netlist of `signoff extract` (Magic, capacitance only), because that is the netlist which signoff's
+arcs check simulates again. klayout-pex gives a second extraction, run on the same arcs at one grid
+point (`reports/extraction.md`).
+
+## What is simulated
+
+Each corner takes its process, supply, temperature and wiring from the specification (typ: tt,
+3.3 V, 25 C; slow: ss, 3.0 V, 125 C, wcs resistors and capacitors), and the matching sections of
+the kit's ngspice model files. VPW and VSS are at 0 V, VDD at the corner's supply.
+
+| item | how |
+|---|---|
+| index grid | the kit's own 7 x 7: input transition 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF, so that our tables and the kit's meet at the same points |
+| thresholds | delay at 50 %, transition from 20 % to 80 % of the supply, as in the kit's Liberty |
+| input | a straight ramp whose 20 to 80 % time is the index value (the full swing takes the index over 0.6), from an operating point at the start level |
+| load | an ideal capacitor on the output |
+| side inputs | every state of the other inputs under which the output follows the pin; each table entry is the slowest of them (and, for a non-unate arc, the slower input edge) |
+| energy | VDD's energy over the run, less the leakage and, on a rising output, the load's C V^2; the `internal_power` tables of the output pin per input |
+| pin capacitance | the charge that the input's source gives over one swing, divided by the supply, at 0.174 ns and 0.0234 pF, the larger over side states; `rise_capacitance` and `fall_capacitance` apart and `capacitance` their mean |
+| leakage | an operating point in every input state, the power of all sources (supply and inputs); `cell_leakage_power` is the mean over states |
+
+The functional model (`cells/CELL/CELL.v`) gives the function and the arcs; the Liberty's
+`function` is read from its `assign`. Each run lasts the ramp plus a window that grows with the
+load; an output that has not come within 2 % of its rail by the end is run again with the window
+doubled, at most three times in all, and then refused. Sessions of 25 runs each are spread over
+`--jobs` workers (every core by default), each in a folder of its own under `build/char/`, one
+ngspice thread each.
+
+The `specify` delays of `verilog/CELL.v` are the typ Liberty's cell_rise and cell_fall at
+0.174 ns input transition and 0.0234 pF load, one of the kit's own grid points, which is also the
+point of `reports/compare.md`.
+
+The tap has no signal pin, so its Liberty gives area and the three pg_pins only, marked
+`dont_use` and `dont_touch`.
+
+Not characterised yet: internal energy of an input whose output does not switch, setup, hold and
+pulse width (no sequential cell yet), a measured `max_capacitance` (the grid's largest load stands
+in) and current-source models.
+
+## Results at the comparison point
+
+Run: `python3 -m kw.char` at commit 7bd1515, both corners, 0.174 ns input transition, 0.0234 pF
+load. Delays and transitions in ns, capacitance in fF, leakage in pW.
+
+| cell, arc | corner | rise delay | fall delay | rise transition | fall transition | input capacitance | leakage (mean) |
+|---|---|---|---|---|---|---|---|
+| kw_inv_1, A to Y | typ | 0.288 | 0.205 | 0.304 | 0.198 | 4.14 | 0.20 |
+| kw_inv_1, A to Y | slow | 0.419 | 0.295 | 0.482 | 0.305 | 3.98 | 30.8 |
+| kw_nand2_1, A to Y | typ | 0.308 | 0.294 | 0.327 | 0.331 | 4.11 | 0.21 |
+| kw_nand2_1, A to Y | slow | 0.450 | 0.469 | 0.516 | 0.545 | 3.95 | 31.0 |
+| kw_nand2_1, B to Y | typ | 0.295 | 0.299 | 0.307 | 0.331 | 4.28 | 0.21 |
+| kw_nand2_1, B to Y | slow | 0.431 | 0.466 | 0.488 | 0.545 | 4.11 | 31.0 |
+
+The Liberty files have not changed since that commit (the later ones gave the same bytes).
+
+signoff's arcs check simulates one grid point of each table again, with its own decks, and the
+capacitance, leakage and energy of each pin. In `signoff run signoff/kw.toml --only
+liberty,arcs,logic` at the same commit every item passed (48 arcs items, 36 liberty items). For
+instance kw_inv_1's fall delay at typ, 0.3294 ns and 39 fF, is 340.4 ps in the table and 340.4 ps
+in signoff's run, and its input capacitance 4.144 fF against 4.142 fF. The largest difference
+among the delay and transition items of that run was 0.9 % (kw_nand2_1's B to Y rise transition at
+typ, 3709 ps against 3742 ps), within the check's 5 %.
+
+`reports/compare.md` sets these figures beside the kit's sg13g2_inv_1 and sg13g2_nand2_1 at the
+same point. Our cells are 1.67 and 1.75 times the kit's area, their delays 1.35 to 1.88 times and
+their input capacitance 1.38 to 1.50 times the kit's, all at 3.3 V against the kit's 1.2 V.
+
+## Second extraction
+
+klayout-pex (`kpex --pdk ihp-sg13g2 --2.5D --mode CC`, version 0.6.12 in its own venv) extracts
+each cell again, and `kw.kpex` rewrites its netlist for ngspice: the schematic's port order, legal
+net names, `pre_layout=0` on every device as in Magic's netlist (without it the kit's model adds
+its own fringe and overlap estimate beside the extracted capacitors), klayout-pex's substrate net
+`sub!` on ground, and a 1e15 ohm leak on each net that only capacitors reach. Before a netlist is
+used, its devices, sizes and ports are compared with the schematic, and klayout-pex's own LVS log
+must say that the netlists match.
+
+The same arcs then run at 0.174 ns and 0.0234 pF on these netlists. In `reports/extraction.md`
+(from `python3 -m kw.char` at commit ff3c799) klayout-pex's wiring capacitance is 82.6 % of
+Magic's on kw_inv_1, 82.1 % on kw_nand2_1 and 98.3 % on kw_tap_iso, and its delays are 0.3 to
+0.8 % shorter than Magic's at both corners. klayout-pex puts the substrate of a lone row cell on
+VPW, so the 0.07 fF between VPW and the substrate is dropped; Magic ties its untied_substrate to
+ground.
+
+## Run time
+
+ngspice time per cell and corner, summed over the sessions, from `python3 -m kw.char` at commit
+ff3c799 on 8 workers (the whole run, both extractions and both corners, took 14.4 s):
+
+| cell | typ | slow |
+|---|---|---|
+| kw_inv_1 (1 arc, 98 runs) | 3.7 s | 5.0 s |
+| kw_nand2_1 (2 arcs, 196 runs) | 12.3 s | 17.3 s |
+
+The time grows with the number of arcs and side states, about 4 to 9 s per arc and corner, and
+the sessions spread over every core. The slow corner retries a few runs at the largest loads whose
+first window was too short.
