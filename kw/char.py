@@ -13,7 +13,7 @@ try:
 except ModuleNotFoundError:  # Python 3.10
     import tomli as tomllib
 
-from kw import cells, kit
+from kw import cells, kit, kpex
 from kw.report import POINT_LOAD, POINT_TRANSITION
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -400,13 +400,9 @@ def extract(names, out, logs, jobs):
 
 def subckt_ports(path, cell):
     try:
-        text = open(path, encoding="utf-8").read()
-    except OSError as e:
-        raise CharError(f"cell {cell}: netlist {path} cannot be read: {e}") from None
-    m = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\b([^\n]*)$", text, re.I | re.M)
-    if not m:
-        raise CharError(f"cell {cell}: {path} holds no .subckt {cell}")
-    return m.group(1).split()
+        return kpex.schematic_ports(cell, path, "netlist")
+    except kpex.KpexError as e:
+        raise CharError(str(e)) from None
 
 
 # SIMULATION
@@ -839,8 +835,6 @@ def second_extraction(names, chosen, jobs, work, infos, found, netlists):
     """klayout-pex's netlist of every cell, checked against its schematic, and the arcs at POINT on
     it. Returns rows (corner, cell, pin, output, output rising, Magic's delay, klayout-pex's delay)
     in seconds, and {cell: (Magic's wiring capacitance, klayout-pex's)} in fF."""
-    from kw import kpex
-
     def one(name):
         try:
             return kpex.netlist(name, os.path.join(GDS, f"{name}.gds"),

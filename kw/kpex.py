@@ -61,6 +61,19 @@ def logical_lines(text):
     return out
 
 
+def spice_lines(path, what):
+    """The logical lines of a SPICE file; what names the file in an error ('cell X: netlist')."""
+    try:
+        with open(path, encoding="utf-8") as f:
+            text = f.read()
+    except OSError as e:
+        raise KpexError(f"{what} {path} cannot be read: {e}") from None
+    try:
+        return logical_lines(text)
+    except KpexError as e:
+        raise KpexError(f"{what} {path}, {e}") from None
+
+
 def unescape(name):
     """KLayout's SPICE writer escapes characters such as $ with a backslash."""
     return re.sub(r"\\(.)", r"\1", name)
@@ -70,16 +83,7 @@ def read(path, cell):
     """The subcircuit of a netlist in klayout-pex's form: {'ports', 'devices', 'capacitors'}.
     Devices are (name, nets, model, parameters), capacitors (name, net, net, value as written),
     every net name unescaped. Any line other than those is refused."""
-    try:
-        with open(path, encoding="utf-8") as f:
-            text = f.read()
-    except OSError as e:
-        raise KpexError(f"cell {cell}: netlist {path} cannot be read: {e}") from None
-    try:
-        lines = logical_lines(text)
-    except KpexError as e:
-        raise KpexError(f"cell {cell}: netlist {path}, {e}") from None
-
+    lines = spice_lines(path, f"cell {cell}: netlist")
     ports, devices, capacitors, state = None, [], [], "before"
     for number, line in lines:
         tokens = line.split()
@@ -117,16 +121,7 @@ def wiring_capacitance(path):
     """Sum of every capacitor of the netlist's one subcircuit, in fF. It reads klayout-pex's form
     and Magic's (which adds resistors that tie its substrate to ground). A netlist without any
     capacitor is refused, because every drawn cell has wiring."""
-    try:
-        with open(path, encoding="utf-8") as f:
-            text = f.read()
-    except OSError as e:
-        raise KpexError(f"netlist {path} cannot be read: {e}") from None
-    try:
-        lines = logical_lines(text)
-    except KpexError as e:
-        raise KpexError(f"netlist {path}, {e}") from None
-
+    lines = spice_lines(path, "netlist")
     total, count, state = 0.0, 0, "before"
     for number, line in lines:
         tokens = line.split()
@@ -154,21 +149,13 @@ def wiring_capacitance(path):
 
 # SCHEMATIC
 
-def schematic_ports(cell, schematic):
-    try:
-        with open(schematic, encoding="utf-8") as f:
-            text = f.read()
-    except OSError as e:
-        raise KpexError(f"cell {cell}: schematic {schematic} cannot be read: {e}") from None
-    try:
-        lines = logical_lines(text)
-    except KpexError as e:
-        raise KpexError(f"cell {cell}: schematic {schematic}, {e}") from None
-    for _, line in lines:
+def schematic_ports(cell, schematic, what="schematic"):
+    """The ports of .subckt cell in a SPICE file, a schematic or an extracted netlist."""
+    for _, line in spice_lines(schematic, f"cell {cell}: {what}"):
         tokens = line.split()
         if tokens[0].lower() == ".subckt" and len(tokens) > 1 and tokens[1] == cell:
             return tokens[2:]
-    raise KpexError(f"cell {cell}: schematic {schematic} has no .subckt {cell}")
+    raise KpexError(f"cell {cell}: {what} {schematic} has no .subckt {cell}")
 
 
 def device_key(model, w, l):

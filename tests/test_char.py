@@ -242,3 +242,12 @@ def test_window_retries_just_inside_and_just_past_the_count(monkeypatch, settles
     else:
         with pytest.raises(char.CharError, match="had not settled after 3 windows"):
             char.simulate(_sessions(), 1)
+
+
+def test_netlist_ports_and_a_missing_netlist():
+    assert char.subckt_ports(os.path.join(ROOT, "cells", "kw_nand2_1", "kw_nand2_1.spice"), "kw_nand2_1") == \
+        ["A", "B", "Y", "VDD", "VSS", "VPW"]
+    with pytest.raises(char.CharError, match="cannot be read"):
+        char.subckt_ports(case("no_such.spice"), "kw_inv_1")
+    with pytest.raises(char.CharError, match="has no .subckt kw_inv_1"):
+        char.subckt_ports(os.path.join(ROOT, "cells", "kw_nand2_1", "kw_nand2_1.spice"), "kw_inv_1")
