@@ -102,15 +102,15 @@ def test_bad_table_is_refused(name, message):
 
 
 def test_figures_are_read():
-    text = open(case("leakage_good.log")).read()
+    text = open(case("leakage_good.out")).read()
     assert char.read_figures(text, ["leak0", "leak1"], "leakage") == {"leak0": 5.47125e-14, "leak1": 3.52352e-13}
 
 
 def test_failed_or_garbled_measure_is_refused():
     with pytest.raises(char.CharError, match="printed no leak1"):
-        char.read_figures(open(case("leakage_failed.log")).read(), ["leak0", "leak1"], "leakage")
+        char.read_figures(open(case("leakage_failed.out")).read(), ["leak0", "leak1"], "leakage")
     with pytest.raises(char.CharError, match="not a number"):
-        char.read_figures(open(case("leakage_garbled.log")).read(), ["leak0", "leak1"], "leakage")
+        char.read_figures(open(case("leakage_garbled.out")).read(), ["leak0", "leak1"], "leakage")
 
 
 def test_measure_against_hand_values():
