@@ -14,6 +14,7 @@ except ModuleNotFoundError:  # Python 3.10
     import tomli as tomllib
 
 from kw import cells, kit, kpex
+from kw.files import write_texts
 from kw.report import POINT_LOAD, POINT_TRANSITION
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -898,7 +899,6 @@ def extraction_text(rows, wiring, chosen):
 def write_views(libs, infos, chosen, out, lef_paths=(), extraction=None):
     """lib/CORNER/CELL.lib, verilog/CELL.v, the LEF files and reports/extraction.md under out, all
     or nothing."""
-    from kw.files import Staged
     texts = {}
     if extraction is not None:
         texts[os.path.join(out, "reports", "extraction.md")] = extraction
@@ -912,12 +912,7 @@ def write_views(libs, infos, chosen, out, lef_paths=(), extraction=None):
     if typ is not None:
         for n in typ:
             texts[os.path.join(out, "verilog", f"{n}.v")] = verilog_text(n, infos[n], typ[n])
-    with Staged() as st:
-        for path, text in texts.items():
-            os.makedirs(os.path.dirname(path), exist_ok=True)
-            with open(st.add(path), "w", encoding="utf-8") as f:
-                f.write(text)
-    return st.paths
+    return write_texts(texts)
 
 
 def main(argv=None):

@@ -31,3 +31,13 @@ class Staged:
     @property
     def paths(self):
         return [p for _, p in self.items]
+
+
+def write_texts(texts):
+    """Writes {path: text}, all or nothing, making folders as needed; returns the paths."""
+    with Staged() as st:
+        for path, text in texts.items():
+            os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+            with open(st.add(path), "w", encoding="utf-8") as f:
+                f.write(text)
+    return st.paths

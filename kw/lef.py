@@ -4,7 +4,7 @@ import sys
 
 import klayout.db as db
 
-from kw.files import Staged
+from kw.files import write_texts
 from kw import cells, kit, template
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -251,12 +251,7 @@ def generate(names, gds_dir, out_dir, tpl_path=None):
     if errors:
         raise LefError("\n".join(errors))
     texts[f"{SITE}.lef"] = site_text(t)
-    os.makedirs(out_dir, exist_ok=True)
-    with Staged() as st:
-        for fname, text in texts.items():
-            with open(st.add(os.path.join(out_dir, fname)), "w", encoding="utf-8") as f:
-                f.write(text)
-    return st.paths
+    return write_texts({os.path.join(out_dir, fname): text for fname, text in texts.items()})
 
 
 def main(argv=None):

@@ -251,3 +251,15 @@ def test_netlist_ports_and_a_missing_netlist():
         char.subckt_ports(case("no_such.spice"), "kw_inv_1")
     with pytest.raises(char.CharError, match="has no .subckt kw_inv_1"):
         char.subckt_ports(os.path.join(ROOT, "cells", "kw_nand2_1", "kw_nand2_1.spice"), "kw_inv_1")
+
+
+def test_grid_and_point_are_the_kits_own():
+    import re
+    from kw import kit
+    path = os.path.join(kit.kit_root(), "libs.ref", "sg13g2_stdcell", "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
+    text = open(path, encoding="utf-8").read()
+    m = re.search(r"lu_table_template \(TIMING_DELAY_7x7ds1\) \{(.*?)\}", text, re.S)
+    assert m, f"no TIMING_DELAY_7x7ds1 template in {path}"
+    index = [[float(x) for x in found.split(",")] for found in re.findall(r'index_\d \("([^"]+)"\)', m.group(1))]
+    assert index == [list(char.SLEWS_NS), list(char.LOADS_PF)]
+    assert char.POINT == (index[0][2], index[1][1])

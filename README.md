@@ -91,7 +91,7 @@ Each prints its options with `--help`.
 | `python -m kw.check build [--skip-kit-drc] [--out DIR] [--jobs N]` | given the build folder (`build`, not `build/gds`, which it refuses), the kit's DRC (`run_drc.py --no_density`) and the own decks `iso_ring.drc` and `body_pin.drc` on every DRC batch, the kit's KLayout LVS on every cell and `template.drc` on every row cell and the tap; reports in `build/check/`, a summary table, exit 1 on any marker, mismatch or missing report (`make check`; CI runs it with `--skip-kit-drc`, because signoff runs the kit's DRC) |
 | `python -m kw.lef [--gds DIR] [--out DIR] [CELL ...]` | LEF views from the built GDS (default into `lef/`) and the site `kw_site` |
 | `python -m kw.report area [--gds DIR] [--out FILE]` | the area report (default `reports/area.md`) |
-| `python -m kw.char [--corners typ,slow] [--jobs N] [--out DIR] [--work DIR] [CELL ...]` | characterises the row cells and the tap (default all, at typ and slow, on every core, one ngspice thread each) from build/gds and writes `lib/`, `verilog/`, `lef/` and `reports/extraction.md` under OUT (default the repository). It needs klayout-pex (`make kpex`). An unknown corner or cell, a block, a specification for another kit and a failed measure are refused with a message that names them, and nothing is written. About 15 s on 8 cores |
+| `python -m kw.char [--corners typ,slow] [--jobs N] [--out DIR] [--work DIR] [CELL ...]` | characterises the row cells and the tap (default all, at typ and slow, on every core, one ngspice thread each) from build/gds and writes `lib/`, `verilog/`, `lef/` and `reports/extraction.md` under OUT (default the repository). It needs klayout-pex (`make kpex`). An unknown corner or cell, a block, a specification for another kit and a failed measure are refused with a message that names them, and nothing is written. It took 15 s on 8 cores in the clean-clone CI run of b5b3627 |
 | `python -m kw.kpex CELL ... [--gds DIR] [--out DIR]`, `python -m kw.kpex --capacitance NETLIST ...` | klayout-pex alone: each cell's netlist (`kpex --pdk ihp-sg13g2 --2.5D --mode CC`, one thread) with the schematic's ports, checked against the schematic; or the wiring capacitance of any netlist |
 | `python -m kw.report compare [--lib DIR] [--kit-lib FILE] [--out FILE]` | the comparison with the kit's cells (defaults `lib/typ`, the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`, `reports/compare.md`), each library read in its own units and on its own index |
 | `python -m kw.study [--variant V] [--out FILE \| --write]` | the template study's arithmetic; `--write` writes `template/kw_template.toml` |
