@@ -5,7 +5,7 @@ PYTHON312 ?= python3.12
 KPEX_VERSION = 0.6.12
 KPEX_VENV = build/venv-kpex
 
-.PHONY: deps kpex cells check mutants lef area views pytest signoff test study build/views
+.PHONY: deps kpex cells check mutants lef area views pytest signoff test study build/views block
 
 # the Python packages that the project imports, into $(PYTHON)
 deps:
@@ -33,6 +33,33 @@ cells:
 check: deps cells
 	$(PYTHON) -m kw.check build
 
+# THE DEMONSTRATOR
+# OpenROAD-flow-scripts on the generated design, once on the project's platform copy and once on
+# the kit's cells. A failed run keeps the last good build/block/kw_demo.odb and .gds.
+NPROC := $(shell nproc)
+ORFS = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile KW_ROOT=$(CURDIR) \
+	KW_BLOCK=$(CURDIR)/build/block NUM_CORES=$(NPROC)
+KW_RESULTS = build/block/kw/results/kw-sg13g2/kw_demo/base
+KIT_RESULTS = build/block/kit/results/ihp-sg13g2/kw_demo_kit/base
+
+block: deps cells
+	@test -n "$(FLOW_HOME)" -a -f "$(FLOW_HOME)/Makefile" \
+	  || { echo "error: make block needs OpenROAD-flow-scripts, and FLOW_HOME ('$(FLOW_HOME)') holds no Makefile" >&2; exit 1; }
+	$(PYTHON) -m kw.block design --out build/block
+	$(PYTHON) -m kw.block platform --out build/block/platform
+	rm -rf build/block/kw build/block/kit
+	@for run in kw:kw_demo kit:kw_demo_kit; do \
+	  dir=$${run%%:*}; design=$${run#*:}; t=$$(date +%s); \
+	  $(ORFS) DESIGN_CONFIG=$(CURDIR)/block/$$design.mk WORK_HOME=$(CURDIR)/build/block/$$dir \
+	    > build/block/$$design.flow.log 2>&1 \
+	    || { tail -n 30 build/block/$$design.flow.log; echo "error: the flow failed on $$design (build/block/$$design.flow.log)" >&2; exit 1; }; \
+	  echo "flow $$design $$(( $$(date +%s) - t )) s"; \
+	done
+	cp $(KW_RESULTS)/6_final.odb build/block/kw_demo.odb.part
+	cp $(KW_RESULTS)/6_final.gds build/block/kw_demo.gds.part
+	mv build/block/kw_demo.odb.part build/block/kw_demo.odb
+	mv build/block/kw_demo.gds.part build/block/kw_demo.gds
+
 mutants: cells build/views
 	signoff run signoff/kw.toml --only faults
 
@@ -47,6 +74,8 @@ views: deps kpex cells
 	$(PYTHON) -m kw.char
 	$(PYTHON) -m kw.report area
 	$(PYTHON) -m kw.report compare
+	$(MAKE) --no-print-directory block
+	$(PYTHON) -m kw.report block
 
 study: deps
 	$(PYTHON) -m kw.sketch --out build/study
@@ -66,6 +95,10 @@ test: deps kpex cells
 	@status=0; : > build/test_times.txt; \
 	t=$$(date +%s); $(PYTHON) -m kw.char --out build/views || status=1; \
 	echo "kw.char --out build/views $$(( $$(date +%s) - t )) s" >> build/test_times.txt; \
+	t=$$(date +%s); $(MAKE) --no-print-directory block || status=1; \
+	echo "make block $$(( $$(date +%s) - t )) s" >> build/test_times.txt; \
+	t=$$(date +%s); $(PYTHON) -m kw.report block --out build/block/block.md || status=1; \
+	echo "kw.report block $$(( $$(date +%s) - t )) s" >> build/test_times.txt; \
 	t=$$(date +%s); $(PYTHON) -m pytest -q tests || status=1; \
 	echo "pytest $$(( $$(date +%s) - t )) s" >> build/test_times.txt; \
 	t=$$(date +%s); $(PYTHON) -m kw.check build --skip-kit-drc || status=1; \
