@@ -11,16 +11,17 @@ The plan is the architecture (kauri-wells: architecture); what is not yet met is
 
 ## Set-up: two commands
 
-On a machine of the project's kind (the chip image: KLayout, Magic, Netgen, ngspice, OpenROAD and the
-kit under `$PDK_ROOT/ihp-sg13g2`):
+On a machine of the project's kind (the chip image: KLayout, Magic, Netgen, ngspice, OpenROAD,
+Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` and the kit under `$PDK_ROOT/ihp-sg13g2`):
 
     klayout -zz -r kw/build.py -rd cells=all     # builds every cell into build/gds/
-    make test                                    # the Python packages, the tests, kw.check, then the sign-off
+    make test                                    # the Python packages, the block, the tests, kw.check, then the sign-off
 
 `make test` first installs what the project imports (`requirements.txt`, with pip) into `python3`,
 or into the Python named by `make test PYTHON=...`, and klayout-pex into a venv of its own (below),
 so that a machine without pytest needs nothing more. It then characterises the cells afresh into
-`build/views/` (`python -m kw.char`), which signoff compares with the committed views. `-rd cells=kw_inv_1,kw_tap_iso` builds some cells only. A bad cell name, template key or
+`build/views/` (`python -m kw.char`), which signoff compares with the committed views, and places
+and routes the demonstrator (`make block`, below). `-rd cells=kw_inv_1,kw_tap_iso` builds some cells only. A bad cell name, template key or
 primitive parameter, an unset `PDK_ROOT` and an output folder that cannot be written are refused
 with a message that names them and exit 1. Files already in build/gds/ are kept, because a build
 writes to temporary files and moves them into place only when every cell has passed.
@@ -32,10 +33,15 @@ klayout-pex needs Python 3.12, so `make kpex` (which `make test` runs first) ins
 `make kpex PYTHON312=...` names another Python 3.12 where `python3.12` is not on PATH. A missing
 Python 3.12 stops the target with a message that says so.
 
-### Not built yet
+### The demonstrator block
 
-The architecture promises one command that does not exist yet: `make block` (the demonstrator
-block). Its row in `signoff/pending` (`kw:routed`) says what waits on it.
+`make block` places and routes the demonstrator with OpenROAD-flow-scripts (`$FLOW_HOME`), once on
+the project's cells and once on the kit's cells of the same functions, into `build/block/`
+(`kw_demo.odb` and `kw_demo.gds` for signoff's routed check). `make test` runs it before pytest,
+and then `python -m kw.report block`. The design, platform copy, body-net wiring and flow settings
+are in `doc/block.md`, the figures of both runs in `reports/block.md`. A missing `FLOW_HOME` stops
+the target with a message that names it, and a failed flow keeps the last good `kw_demo.odb` and
+`kw_demo.gds`.
 
 ## Views
 
@@ -66,6 +72,7 @@ and is never edited here.
 | `cells/kw_icmp3/` | the decoder front end, a block (LEF CLASS BLOCK, its own ring, no DigiBnd), described in `doc/kw_icmp3.md` |
 | `cells/kw_isteer/` | the encoder output stage, a block of the same kind, which sources 0, I or 2I into the line from (Q1, Q0), described in `doc/kw_isteer.md` |
 | `benches/` | ngspice benches on the extracted netlists. Rows bind `table3.sp` (Table 3 of kw_icmp3, rows table3_* and budget_th_*), `isteer.sp` (kw_isteer's levels into kw_icmp3 through the line's resistance, rows isteer_level_* and budget_level_*) and `pair.sp` (kw_isteer into kw_icmp3, each with its own reference, at ratios 0.85, 1 and 1.3, rows pair_*). The measured tables gate no row, so `signoff run` leaves them out: `icmp3.sp` and `icmp3_rate.sp` (kw_icmp3 without and through the paper's line, and its shortest hold per level), `isteer_table.sp`, `isteer_rate.sp` and `isteer_out.sp` (kw_isteer's levels, supply current, delays, overshoot, shortest hold and output compliance). The two rate benches take their random levels from `level_sequence.inc`. tests/test_icmp3_hand.py and tests/test_isteer_hand.py run them through `signoff sim` for their hand checks |
+| `kw/block.py`, `block/` | the demonstrator: its generator (`python -m kw.block design`), the platform copy (`python -m kw.block platform`), the flow's design configurations (`kw_demo.mk` on our cells, `kw_demo_kit.mk` on the kit's, `common.mk` shared), the constraints, the platform files (`block/platform/`: config, tracks, taps, power grid and the VPW straps and vias) and `figures.tcl`, which `python -m kw.report block` runs in OpenROAD (doc/block.md) |
 | `kw/build.py`, `kw/batch.py` | the build and the DRC batches: `batch_rows` (row cells between kw_tap_iso in two flipped rows), `batch_bodies` (two runs on different body nets in one row), `batch_edges` (a lone upright row, a lone flipped row and a staggered pair, so that taps meet other cells or nothing across VDD) and `batch_blocks` (each block standing alone) |
 | `rules/` | the own KLayout decks `iso_ring.drc`, `body_pin.drc` and `template.drc`, described in `doc/rules.md` |
 | `kw/check.py` | `python -m kw.check`, which runs the kit's DRC and KLayout LVS and the own decks on a build |
@@ -76,6 +83,7 @@ and is never edited here.
 | `kw/char.py`, `kw/kpex.py` | the characteriser, and the klayout-pex driver that it calls for the second extraction |
 | `reports/compare.md` | each cell's typ Liberty beside the kit's cell of the same function at one of the kit's index points (0.174 ns, 0.0234 pF): area, delays, transitions, input capacitance, leakage and switching energy, as ratios that gate nothing, generated by `python -m kw.report compare` |
 | `reports/extraction.md` | the arcs at one grid point on Magic's and klayout-pex's netlists, and the wiring capacitance of both, generated by `python -m kw.char` |
+| `reports/block.md` | the demonstrator on our cells beside the same netlist on the kit's: die and core area, rows, utilisation, cells, wire length, worst slack and path delay at typ and slow (OpenSTA), generated by `python -m kw.report block` from `make block`'s runs |
 | `reports/area.md` | area per cell against the kit's cells, generated by `python -m kw.report area` |
 | `reports/template_study.json` | the template study's sketch areas and DRC results, generated by `python -m kw.sketch --out build/study` (`make study`) |
 | `signoff/` | `kw.toml` (cells, views), `kw.limits.toml` (locked), `pending` |
@@ -93,6 +101,8 @@ Each prints its options with `--help`.
 | `python -m kw.report area [--gds DIR] [--out FILE]` | the area report (default `reports/area.md`) |
 | `python -m kw.char [--corners typ,slow] [--jobs N] [--out DIR] [--work DIR] [CELL ...]` | characterises the row cells and the tap (default all, at typ and slow, on every core, one ngspice thread each) from build/gds and writes `lib/`, `verilog/`, `lef/` and `reports/extraction.md` under OUT (default the repository). It needs klayout-pex (`make kpex`). An unknown corner or cell, a block, a specification for another kit and a failed measure are refused with a message that names them, and nothing is written. It took 15 s on 8 cores in the clean-clone CI run of b5b3627 |
 | `python -m kw.kpex CELL ... [--gds DIR] [--out DIR]`, `python -m kw.kpex --capacitance NETLIST ...` | klayout-pex alone: each cell's netlist (`kpex --pdk ihp-sg13g2 --2.5D --mode CC`, one thread) with the schematic's ports, checked against the schematic; or the wiring capacitance of any netlist |
+| `python -m kw.block design --out DIR [--cells LIST] [--copies N]`, `python -m kw.block platform --out DIR [--gds DIR]` | the demonstrator's Verilog on our cells and on the kit's (an unknown cell and an empty list are refused), and the platform copy that `make block` runs on |
+| `python -m kw.report block [--block DIR] [--out FILE]` | the block report (defaults `build/block`, `reports/block.md`). It runs `block/figures.tcl` in OpenROAD on each run at typ and slow, and refuses a block with a VPW pin off its strap |
 | `python -m kw.report compare [--lib DIR] [--kit-lib FILE] [--out FILE]` | the comparison with the kit's cells (defaults `lib/typ`, the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`, `reports/compare.md`), each library read in its own units and on its own index |
 | `python -m kw.study [--variant V] [--out FILE \| --write]` | the template study's arithmetic; `--write` writes `template/kw_template.toml` |
 | `python -m kw.sketch --out build/study [--no-drc]` | the template study's sketch batches through the kit's DRC (`make study`, about 4 minutes) |
@@ -150,7 +160,7 @@ kw_iso_nmos's body tie grows along y to meet Act.d.
 `make deps` (the Python packages of `requirements.txt`, which every target that runs Python
 installs first), `make kpex` (the klayout-pex venv), `make cells`, `make check`, `make lef`,
 `make area`, `make views` (`kw.char`, then the area and compare reports, into the committed
-views), `make study` (the template
+views, then `make block` and the block report), `make block` (the demonstrator), `make study` (the template
 study's sketch batches), `make mutants` (the planted faults alone, `signoff run signoff/kw.toml
---only faults`), `make test`. CI (`.ci/run`) installs make and git where they are missing, makes the klayout-pex
-venv, runs `make test`, prints each stage's time and, last, `signoff/pending`.
+--only faults`), `make test`. CI (`.ci/run`) installs make and git where they are missing, checks that the chip image's tools
+and `$FLOW_HOME` are there, makes the klayout-pex venv, runs `make test`, prints each stage's time and, last, `signoff/pending`.
