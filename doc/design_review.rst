@@ -35,7 +35,9 @@ high where sign-off or the silicon fails, medium where a check could miss a faul
      - high
      - The first block is generated from the row-cell list, every cell dont_touch. The lane comes
        second.
-     - Later (kw:routed).
+     - signoff's routed check on ``make block``'s kw_demo (every row cell, the tap and the fill
+       used as drawn, the kit's DRC and LVS), and tests/test_block.py (every row cell used, every
+       input driven and output read, a cell added to the list appears).
    * - DR-4. In flipped rows the kit's generated nBuLay sits 0.38 um from the drawn sheet (NBL.b).
      - high
      - nBuLay is drawn up to the VDD edge, and the template study runs on two flipped rows.
@@ -53,8 +55,10 @@ high where sign-off or the silicon fails, medium where a check could miss a faul
    * - DR-7. Row ends and rows cut by a macro were left open in the routed block.
      - high
      - kw_tap_iso, both walls inside it, is the end cap and the tap.
-     - Partly. tests/test_decks.py (row_end, macro_edge, block_edge) and the fault ring_gap_tap.
-       The routed block is later (kw:routed).
+     - tests/test_decks.py (row_end, macro_edge, block_edge), the fault ring_gap_tap, and
+       signoff's routed check on ``make block``'s kw_demo, whose rows are closed by kw_tap_iso
+       (``cut_rows`` and ``place_endcaps``). The demonstrator has no macro yet, so a row cut by
+       a macro is judged only by the deck case macro_edge.
    * - DR-8. Two planted faults were not caught as planned.
      - medium
      - The Table 3 fault patches schematic and layout, in two entries. The VPW/VSS swap is caught
@@ -88,11 +92,16 @@ high where sign-off or the silicon fails, medium where a check could miss a faul
    * - DR-14. A link lane as first block had to wait for second-tier cells.
      - high
      - As DR-3.
-     - Later (kw:routed).
+     - As DR-3.
    * - DR-15. VPW is a supply in the views, but nothing in the block wires it.
      - high
-     - One Metal3 strap per row on the body track with a Via2 onto every VPW pin, taps included.
-     - Later (kw:routed). The routed check must find exactly one VPW net.
+     - One Metal3 strap per row on the body track with a Via2 onto every VPW pin, taps included,
+       joined by a Metal4 trunk to the block pin (doc/block.md).
+     - signoff's routed check on ``make block``'s kw_demo, and the planted fault vpw_strap_row
+       (the second row's strap left out) in two entries. signoff's routed LVS still matched that
+       block, so the routed check fails it only on M3.d at the orphaned Via2 landings. The own
+       count in ``python -m kw.report block`` (every VPW pin under a Via2 on a strap that reaches
+       the trunk) fails it too and stands in for the one-net test (brief:block:vpw_one_net).
    * - DR-16. The level and threshold rows each pass while the pair fails at ratios 0.85 and 1.3.
      - medium
      - The project's own systematic budget at both corners, and a pair bench.
@@ -225,3 +234,26 @@ high where sign-off or the silicon fails, medium where a check could miss a faul
        own units, and refuses an unknown unit, a point outside a table and thresholds that differ.
      - tests/test_compare.py (hand values on two stand-in libraries in different units and grids,
        and the kit's typ library at its own nodes).
+   * - 11.1. signoff's routed LVS matched the demonstrator with one row's VPW strap and Via3 left
+       out, so it cannot show that the block has one VPW net.
+     - medium
+     - The flow's own count of VPW pins under a Via2 on a strap that reaches the trunk, in
+       ``python -m kw.report block``, which refuses a block with any pin off its strap.
+     - The planted fault vpw_strap_row (entries vpw_strap_row_routed and vpw_strap_row_report),
+       tests/test_block.py (test_unstrapped_body_pin_fails, test_every_body_pin_on_a_strap), and
+       the 'tool:' row brief:block:vpw_one_net.
+   * - 11.2. The library has no buffer, so OpenROAD's repair_design, repair_timing, port buffering
+       and clock tree stop the flow (RSZ-0022, RSZ-0110).
+     - medium
+     - Both runs leave these steps out (block/common.mk, block/no_buffer.tcl,
+       block/no_clock_tree.tcl). Every cell is dont_touch, so none of them would change the design,
+       and a clock with a source pin stops the flow with a message.
+     - ``make block`` in ``make test``. The steps come back with kw_buf_2.
+   * - 11.3. global_connect skips a dont_touch instance, and OpenROAD's Verilog reader takes the
+       attribute dont_touch as set, so cells marked in the Verilog lost their VDD, VSS and VPW
+       connections.
+     - high
+     - The Verilog carries only keep. OpenROAD marks the cells dont_touch before global placement,
+       after the power grid (block/dont_touch.tcl).
+     - signoff's routed LVS on kw_demo (every device's body and rails on their nets), and
+       test_every_body_pin_on_a_strap (a Via2 on every placed cell's VPW pin).
