@@ -94,6 +94,20 @@ def test_walls_lie_wholly_inside(tap):
         assert um(w.bbox().width()) == pytest.approx(t.ring.wall)
 
 
+def test_ties_of_shifted_taps_across_vdd_overlap_or_keep_their_space(tap):
+    """Two taps that meet across VDD, one shifted by whole sites (a fill or a narrow cell in one
+    row), put their N+ ties on the same line: the ties overlap or keep Act.b."""
+    _, d, t = tap
+    h = geom.to_dbu(t.height)
+    width = geom.to_dbu(t.width(t.tap.sites))
+    tie = d.region("Activ").interacting(db.Region(db.Box(0, h - 1, width, h + 1)))
+    assert tie.count() == 1
+    space = geom.to_dbu(kit.rule("Act_b"))
+    for k in range(1, t.tap.sites + 1):
+        both = tie + tie.transformed(db.Trans(k * geom.to_dbu(t.grid.site), 0))
+        assert both.space_check(space).is_empty(), f"shifted by {k} sites"
+
+
 # WIDTH IN THE TEMPLATE STUDY
 
 def _side_limit():

@@ -1,4 +1,4 @@
-from kw import prims, stack
+from kw import kit, prims, stack
 from kw.geom import snap
 
 
@@ -28,8 +28,20 @@ def draw(d, t, width):
     prims.draw_body_tie(d, t, xc - hw, xc + hw, y0, y1)
     prims.vpw_pin(d, t, xc)
 
-    # N+ ring tie under the VDD rail, short of the sides by TGO.a and NW.e1 because nothing covers
-    # beyond them at a row end
-    rules = stack.rules_for(t.cell.digibnd)
-    inset_tie = max(rules["tgo_a"][0], rules["nw_e"][0])
+    inset_tie = tie_inset(t, width)
     prims.ntie(d, t, inset_tie, width - inset_tie)
+
+
+def tie_inset(t, width):
+    """How far the N+ ring tie stops short of the tap's sides.
+
+    At least TGO.a and NW.e1, because nothing covers beyond them at a row end. Two taps can also
+    meet across VDD shifted by whole sites (a fill or a narrow cell in one row), and their ties lie
+    on the same line there, so each shift must leave the two tie ends overlapping or Act.b apart."""
+    rules = stack.rules_for(t.cell.digibnd)
+    inset = max(rules["tgo_a"][0], rules["nw_e"][0])
+    space = kit.rule("Act_b")
+    shifts = [k * t.grid.site for k in range(1, t.tap.sites + 1)]
+    while any(1e-9 < s - width + 2 * inset < space - 1e-9 for s in shifts):
+        inset = snap(inset + kit.rule("grid"))
+    return inset
