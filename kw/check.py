@@ -382,11 +382,11 @@ def parse_args(argv=None):
         prog="python -m kw.check",
         usage="python -m kw.check BUILD [--skip-kit-drc] [--out DIR] [--jobs N] [--template FILE] "
               "[--layers FILE]",
-        description="Checks a build: the kit's DRC (run_drc.py --no_density) and the own decks "
-                    "iso_ring.drc and body_pin.drc on every DRC batch BUILD/gds/batch_*.gds, the "
+        description="Checks a build: the kit's DRC (run_drc.py --no_density --density_thr=1) and "
+                    "the own decks iso_ring.drc and body_pin.drc on every DRC batch BUILD/gds/batch_*.gds, the "
                     "kit's KLayout LVS of every cell against cells/CELL/CELL.spice (a cell without "
-                    "devices is judged by its ports instead) and template.drc on every row cell and "
-                    "the tap (a block keeps no row template). "
+                    "devices is judged by its ports instead) and template.drc on every row cell, "
+                    "the tap and the fill (a block keeps no row template). "
                     "Writes DIR/summary.txt and exits 1 on any marker, mismatch or missing report.")
     ap.add_argument("build", metavar="BUILD", help="build folder holding gds/ (normally build/)")
     ap.add_argument("--skip-kit-drc", action="store_true", help="leave out the kit's DRC")

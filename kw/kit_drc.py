@@ -19,8 +19,10 @@ def script():
 
 
 def command(gds, topcell, run_dir, mp):
+    # One KLayout thread per deck: run_drc.py gives every deck --density_thr threads (default all
+    # cores), and KLayout 0.30.8 crashes now and then in the maximal deck's threaded deep mode.
     return [sys.executable, script(), f"--path={gds}", f"--topcell={topcell}", f"--run_dir={run_dir}",
-            "--no_density", f"--mp={mp}"]
+            "--no_density", f"--mp={mp}", "--density_thr=1"]
 
 
 def run(gds, topcell, run_dir, mp, log_name="run_drc.out"):
