@@ -81,9 +81,20 @@ def boundary_width(layout, cell):
     return round(r.bbox().width() * layout.dbu, 3)
 
 
-def make(layout, name, row_cells, tap, t):
+def with_fill(row_cells, fill):
+    """The row cells with the fill between each two of them."""
+    out = []
+    for c in row_cells:
+        if out:
+            out.append(fill)
+        out.append(c)
+    return out
+
+
+def make(layout, name, row_cells, tap, t, fill=None):
     """The batch top cell: every row cell in one run of two flipped rows, each row cell alone in a
-    run of its own, and the first two cells abutted and apart (the shared-ring pair).
+    run of its own, and the first two cells abutted and apart (the shared-ring pair). With a fill
+    cell, also the fill alone between two taps and the row cells with the fill between them.
 
     A row cell is never checked on its own because its ring closes only with its neighbours, so
     every run here ends in a kw_tap_iso on each side."""
@@ -100,17 +111,25 @@ def make(layout, name, row_cells, tap, t):
         rows_pair(layout, top, [a, b], tap, t, 0.0, y)
         w = rows_pair(layout, top, [a], tap, t, 0.0, y + pitch)
         rows_pair(layout, top, [b], tap, t, w + 6.0, y + pitch)
+        y += 2 * pitch
+    if fill is not None:
+        rows_pair(layout, top, [fill], tap, t, 0.0, y)
+        rows_pair(layout, top, with_fill(row_cells, fill), tap, t, 0.0, y + pitch)
     return top
 
 
-def edges(layout, name, row_cells, tap, t):
+def edges(layout, name, row_cells, tap, t, fill=None):
     """The batch top cell of runs whose VDD edge meets something other than their own mirror: a
-    lone upright row, a lone flipped row and a staggered pair, each holding every row cell."""
+    lone upright row, a lone flipped row and a staggered pair, each holding every row cell. With
+    a fill cell, also the fill alone between two taps in a lone upright and a lone flipped row."""
     top = layout.create_cell(name)
     pitch = structure_pitch(t)
     lone_row(layout, top, row_cells, tap, t, 0.0, 0.0)
     lone_row(layout, top, row_cells, tap, t, 0.0, pitch, flip=True)
     stagger_pair(layout, top, row_cells, tap, t, 0.0, 2 * pitch)
+    if fill is not None:
+        lone_row(layout, top, [fill], tap, t, 0.0, 3 * pitch)
+        lone_row(layout, top, [fill], tap, t, 0.0, 4 * pitch, flip=True)
     return top
 
 

@@ -78,20 +78,21 @@ def build(names, out_dir, tpl_path=None):
                 raise BuildError(f"cell {name} came out without layers {', '.join(missing)}")
             ly.write(st.add(os.path.join(out_dir, f"{name}.gds")))
         # the batches hold every cell by name, rebuilt together
-        row_set = cells.ROW_CELLS + [cells.TAP]
+        row_set = cells.ROW_CELLS + [cells.TAP, cells.FILL]
         ly = new_layout()
         drawn = {n: cells.draw_cell(ly, n, t) for n in row_set}
         row = [drawn[n] for n in cells.ROW_CELLS]
-        batch.make(ly, "batch_rows", row, drawn[cells.TAP], t)
+        batch.make(ly, "batch_rows", row, drawn[cells.TAP], t, drawn[cells.FILL])
         ly.write(st.add(os.path.join(out_dir, "batch_rows.gds")))
         ly = new_layout()
-        drawn = {n: cells.draw_cell(ly, n, t) for n in row_set}
+        drawn = {n: cells.draw_cell(ly, n, t) for n in cells.ROW_CELLS + [cells.TAP]}
         batch.bodies(ly, "batch_bodies", [drawn[n] for n in cells.ROW_CELLS], drawn[cells.TAP], t)
         ly.write(st.add(os.path.join(out_dir, "batch_bodies.gds")))
         ly = new_layout()
         drawn = {n: cells.draw_cell(ly, n, t) for n in row_set}
         try:
-            batch.edges(ly, "batch_edges", [drawn[n] for n in cells.ROW_CELLS], drawn[cells.TAP], t)
+            batch.edges(ly, "batch_edges", [drawn[n] for n in cells.ROW_CELLS], drawn[cells.TAP], t,
+                        drawn[cells.FILL])
         except ValueError as e:
             raise BuildError(f"batch_edges: {e}") from None
         ly.write(st.add(os.path.join(out_dir, "batch_edges.gds")))

@@ -11,9 +11,11 @@ CELLS_DIR = os.path.join(ROOT, "cells")
 # Row cells built so far, in the order the batches place them; the tap closes every run.
 ROW_CELLS = ["kw_inv_1", "kw_nand2_1"]
 TAP = "kw_tap_iso"
+# The block's only filler: one site of the row's frame, so that a run stays one p-well across a gap.
+FILL = "kw_fill_1"
 # Blocks: LEF CLASS BLOCK, their own ring, no DigiBnd; each is a DRC batch of its own.
 BLOCKS = ["kw_icmp3", "kw_isteer"]
-ALL = ROW_CELLS + [TAP] + BLOCKS
+ALL = ROW_CELLS + [TAP, FILL] + BLOCKS
 
 BASE_LAYERS = ("Activ", "Cont", "Metal1", "NWell", "nBuLay", "ThickGateOx", "prBoundary")
 

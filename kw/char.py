@@ -654,6 +654,8 @@ def library(corner, cell, area, info=None, tabs=None, caps=None, leaks=None):
     """The Liberty library of one cell at one corner, as a liberty-parser group."""
     from liberty.types import Attribute as A, Group as G
     vdd = corner["vdd"]
+    # the fill ties no body, so it has no VPW pin to name
+    body_pin = "VPW" in cells.module(cell).PINS
     lib = G("library", [f"kw_{corner['name']}_{cell}"], attributes=[
         A("delay_model", "table_lookup"), A("time_unit", _q("1ns")), A("voltage_unit", _q("1V")),
         A("current_unit", _q("1uA")), A("leakage_power_unit", _q("1pW")),
@@ -665,7 +667,9 @@ def library(corner, cell, area, info=None, tabs=None, caps=None, leaks=None):
         A("slew_lower_threshold_pct_rise", SLEW_LOW_PCT), A("slew_lower_threshold_pct_fall", SLEW_LOW_PCT),
         A("slew_upper_threshold_pct_rise", SLEW_HIGH_PCT), A("slew_upper_threshold_pct_fall", SLEW_HIGH_PCT),
         A("slew_derate_from_library", 1), A("default_max_transition", SLEWS_NS[-1]),
-        A("voltage_map", ["VDD", vdd]), A("voltage_map", ["VSS", 0]), A("voltage_map", ["VPW", 0])])
+        A("voltage_map", ["VDD", vdd]), A("voltage_map", ["VSS", 0])])
+    if body_pin:
+        lib.attributes.append(A("voltage_map", ["VPW", 0]))
     lib.groups.append(G("operating_conditions", [corner["name"]], attributes=[
         A("process", 1), A("voltage", vdd), A("temperature", corner["temp"])]))
     for name, kind in ((DELAY_TEMPLATE, "lu_table_template"), (ENERGY_TEMPLATE, "power_lut_template")):
@@ -677,12 +681,15 @@ def library(corner, cell, area, info=None, tabs=None, caps=None, leaks=None):
     body = G("cell", [cell], attributes=[A("area", round(area, 4))])
     if info is None:
         body.attributes += [A("dont_touch", "true"), A("dont_use", "true")]
+    ground = [A("voltage_name", "VSS"), A("pg_type", "primary_ground")]
+    if body_pin:
+        ground.append(A("related_bias_pin", "VPW"))
     body.groups += [
         G("pg_pin", ["VDD"], attributes=[A("voltage_name", "VDD"), A("pg_type", "primary_power")]),
-        G("pg_pin", ["VSS"], attributes=[A("voltage_name", "VSS"), A("pg_type", "primary_ground"),
-                                        A("related_bias_pin", "VPW")]),
-        G("pg_pin", ["VPW"], attributes=[A("voltage_name", "VPW"), A("pg_type", "pwell"),
-                                        A("physical_connection", "device_layer")])]
+        G("pg_pin", ["VSS"], attributes=ground)]
+    if body_pin:
+        body.groups.append(G("pg_pin", ["VPW"], attributes=[
+            A("voltage_name", "VPW"), A("pg_type", "pwell"), A("physical_connection", "device_layer")]))
     if info is not None:
         inputs, outputs, trees, cell_arcs = info
         mean = sum(w for _, w in leaks) / len(leaks)
@@ -764,7 +771,7 @@ def verilog_text(cell, info, typ_lib, source=None):
 
 # COMMAND
 
-CHARACTERISED = cells.ROW_CELLS + [cells.TAP]
+CHARACTERISED = cells.ROW_CELLS + [cells.TAP, cells.FILL]
 
 
 def pick_cells(names):

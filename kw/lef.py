@@ -181,7 +181,8 @@ def _rect(box, dbu):
 def macro_text(a):
     name, dbu = a["name"], a["dbu"]
     block = name in cells.BLOCKS
-    cls = "BLOCK" if block else "CORE WELLTAP" if name == cells.TAP else "CORE"
+    cls = ("BLOCK" if block else "CORE WELLTAP" if name == cells.TAP
+           else "CORE SPACER" if name == cells.FILL else "CORE")
     kind = "block" if block else "row cell"
     out = [header(f"LEF abstract of {name}, a kauri-wells {kind} for IHP SG13G2."),
            "VERSION 5.8 ;",

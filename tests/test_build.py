@@ -55,6 +55,24 @@ def test_rows_batch_taps_meet_their_mirror(built):
     assert taps and all(across_vdd(placements, i) == [cells.TAP] for i in taps)
 
 
+def run_names(path):
+    return [(flipped, [n for n, _ in members]) for flipped, members, _ in batch.runs(batch.placed(path))]
+
+
+def test_batches_hold_the_fill(built):
+    """The fill alone between two taps in both batches, in every arrangement of its VDD edge, and
+    between two row cells in batch_rows."""
+    tap, fill = cells.TAP, cells.FILL
+    rows = run_names(str(built / "batch_rows.gds"))
+    edges = run_names(str(built / "batch_edges.gds"))
+    alone = [tap, fill, tap]
+    between = [tap] + batch.with_fill(cells.ROW_CELLS, fill) + [tap]
+    for flipped in (False, True):
+        assert (flipped, alone) in rows and (flipped, alone) in edges
+    # the flipped row holds its run reversed
+    assert (False, between) in rows and (True, between[::-1]) in rows
+
+
 @pytest.mark.parametrize("run_cell,fits", [("kw_nand2_1", True), ("kw_inv_1", False)])
 def test_staggered_pair_needs_a_run_a_tap_wide(run_cell, fits):
     """kw_nand2_1 is exactly as wide as the tap (7 sites), kw_inv_1 narrower (5 sites)."""

@@ -67,7 +67,7 @@ def test_summary_lists_every_batch_and_cell(checked, built):
     assert "batch_rows" in batches and "batch_blocks" in batches
     for b in batches:
         assert ("iso_ring", b, "PASS") in rows and ("body_pin", b, "PASS") in rows
-    for cell in cells.ROW_CELLS + [cells.TAP]:
+    for cell in cells.ROW_CELLS + [cells.TAP, cells.FILL]:
         assert ("template", cell, "PASS") in rows
     for cell in cells.BLOCKS:
         assert not any(r[:2] == ("template", cell) for r in rows)
@@ -75,12 +75,13 @@ def test_summary_lists_every_batch_and_cell(checked, built):
         assert ("kit_lvs", cell, "PASS") in rows
 
 
-def test_deviceless_tap_judged_by_ports(checked):
+@pytest.mark.parametrize("cell", [cells.TAP, cells.FILL])
+def test_deviceless_cell_judged_by_ports(checked, cell):
     _, r, lines, _ = checked
-    lvs = next(ln for ln in lines if ln.startswith("kit_lvs") and cells.TAP in ln)
+    lvs = next(ln for ln in lines if ln.startswith("kit_lvs") and cell in ln)
     assert "not judged" in lvs and "cannot judge a cell without devices" in lvs
     assert "port check stood in" in lvs
-    assert any(ln.split()[:3] == ["port_check", cells.TAP, "PASS"] for ln in lines)
+    assert any(ln.split()[:3] == ["port_check", cell, "PASS"] for ln in lines)
 
 
 # OWN DECK REPORTS

@@ -78,6 +78,8 @@ DRAWINGS = {
 
     # row ends
     "row_end": rows.row_end,
+    "tap_fill_tap": rows.tap_fill_tap,
+    "fill_between": rows.fill_between,
     "macro_edge": rows.macro_edge,
     "block_edge": rows.block_edge,
 
@@ -126,6 +128,10 @@ RUNS = [
     ("iso_ring", "vpw_to_vss", ("KW.body.a",)),
     ("iso_ring", "row_end", ()),
     ("body_pin", "row_end", ()),
+    ("iso_ring", "tap_fill_tap", ()),
+    ("body_pin", "tap_fill_tap", ()),
+    ("iso_ring", "fill_between", ()),
+    ("body_pin", "fill_between", ()),
     ("iso_ring", "macro_edge", ()),
     ("body_pin", "macro_edge", ()),
     ("iso_ring", "block_edge", ()),
@@ -208,7 +214,7 @@ def runs(built, tmp_path_factory):
     for gds in sorted(built.glob("batch_*.gds")):
         for deck in ("iso_ring", "body_pin"):
             jobs[f"{deck}-built-{gds.stem}"] = (deck, {"input": str(gds)}, None)
-    for name in cells.ROW_CELLS + [cells.TAP]:
+    for name in cells.ROW_CELLS + [cells.TAP, cells.FILL]:
         jobs[f"template-built-{name}"] = ("template", {"input": str(built / f"{name}.gds")}, None)
 
     # drawn cases
@@ -252,7 +258,7 @@ def test_built_batches_clean(runs, deck):
         check_rules(runs, deck, job, ())
 
 
-@pytest.mark.parametrize("name", cells.ROW_CELLS + [cells.TAP])
+@pytest.mark.parametrize("name", cells.ROW_CELLS + [cells.TAP, cells.FILL])
 def test_built_cells_fit_template(runs, name):
     check_rules(runs, "template", f"template-built-{name}", ())
 

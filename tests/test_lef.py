@@ -154,7 +154,8 @@ def test_class_site_symmetry_header(lef_dir, cell):
     if cell in cells.BLOCKS:
         assert a["class"] == "BLOCK" and a["site"] is None
     else:
-        assert a["class"] == ("CORE WELLTAP" if cell == cells.TAP else "CORE")
+        want = {cells.TAP: "CORE WELLTAP", cells.FILL: "CORE SPACER"}.get(cell, "CORE")
+        assert a["class"] == want
         assert a["site"] == "kw_site"
     assert a["symmetry"] == "X Y"
     assert "VERSION 5.8 ;" in a["text"]

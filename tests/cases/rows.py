@@ -81,6 +81,23 @@ def row_end(path):
     return _pair(layout, cell_map, [cells.TAP] + cells.ROW_CELLS, path, t)
 
 
+def tap_fill_tap(path):
+    """The fill alone between two taps: tap, kw_fill_1, tap (and its mirror above). The p-region
+    between the taps' walls holds no Activ."""
+    t = template.load()
+    layout, cell_map = drawn([cells.TAP, cells.FILL], t)
+    return _pair(layout, cell_map, [cells.FILL], path, t)
+
+
+def fill_between(path):
+    """The fill between two row cells, so that their p-well runs on across it: tap, kw_inv_1,
+    kw_fill_1, kw_nand2_1, tap (and its mirror above)."""
+    t = template.load()
+    layout, cell_map = drawn(cells.ROW_CELLS + [cells.TAP, cells.FILL], t)
+    run = batch.with_fill(cells.ROW_CELLS, cells.FILL)
+    return _pair(layout, cell_map, run, path, t)
+
+
 def block(layout, t):
     """A stand-in macro two rows high: its own full ring tied to VDD and its own p-well tied to VPW
     on Metal2, the ring's NWell flush with its outline."""

@@ -10,7 +10,8 @@ The Liberty of lib/ is characterised on the netlist of `signoff extract` (Magic,
 |---|---|---|---|
 | kw_inv_1 | 1.327 | 1.096 | 0.826 |
 | kw_nand2_1 | 2.003 | 1.644 | 0.821 |
-| kw_tap_iso | 0.613 | 0.603 | 0.983 |
+| kw_tap_iso | 0.613 | 0.603 | 0.984 |
+| kw_fill_1 | 0.135 | 0.135 | 1.000 |
 
 ## Delays at the point
 
