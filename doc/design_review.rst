@@ -103,8 +103,9 @@ high where sign-off or the silicon fails, medium where a check could miss a faul
    * - DR-17. The ring deck as first written flags the plan's own tap.
      - medium
      - The deck judges p-regions over nBuLay that hold Activ.
-     - Partly. tests/test_decks.py (row_end, tap against tap). The case tap, kw_fill_1, tap is
-       later (brief:cell:kw_fill_1).
+     - tests/test_decks.py (row_end with tap against tap, tap_fill_tap, fill_between), and the
+       runs tap, kw_fill_1, tap in batch_rows and batch_edges, clean in the kit's DRC, iso_ring.drc
+       and body_pin.drc (``python -m kw.check build --jobs 4`` at 6c38e00).
    * - DR-18. The isteer delay's hand check could not catch a factor of 2.
      - medium
      - Time from the switch gate's crossing against the node term at the decoder input.

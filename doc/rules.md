@@ -41,8 +41,8 @@ a wrong layer map cannot pass quietly.
 ## iso_ring.drc
 
 An isolated p-well is a region over nBuLay and outside NWell that holds Activ. Slivers of that
-region without Activ (outside a kw_tap_iso's inset walls at a row end, between two abutted taps) are
-not wells and are not judged (design review, DR-17).
+region without Activ (outside a kw_tap_iso's inset walls at a row end, between two abutted taps, in
+tap, kw_fill_1, tap) are not wells and are not judged (design review, DR-17).
 
 | rule | checks | why |
 |---|---|---|
