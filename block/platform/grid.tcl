@@ -5,7 +5,7 @@ global_connect
 
 # GRID
 # Metal1 rails under every row, joined by vertical Metal4 stripes that reach the die's top and
-# bottom edges as the block's VDD and VSS pins, as in the project's own block (block/platform/pdn.tcl).
+# bottom edges as the block's VDD and VSS pins. The kit's run of the demonstrator uses it alone.
 set_voltage_domain -name CORE -power VDD -ground VSS
 define_pdn_grid -name grid -voltage_domains CORE -pins Metal4
 add_pdn_stripe -grid grid -layer Metal1 -width 0.44 -followpins
