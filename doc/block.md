@@ -81,6 +81,19 @@ failed only on the kit's M3.d at the orphaned Via2 landings). The planted fault
 
 ## Figures
 
+At commit b8dedf1 (`make block`, then `python -m kw.report block`, reports/block.md) the
+demonstrator on our cells has four rows of 37 sites in a core of 268.5 um2 (die 992.9 um2), with
+twelve logic cells (130.6 um2), eight kw_tap_iso (101.6 um2) and twenty kw_fill_1. The placed
+share of the core is 86.5 %, because the taps come on top of the 40 % that sized the core. On the
+kit's cells the same netlist needs three rows in 152.4 um2 with 50 % placed. The worst path, in0
+to out through all twelve stages, takes 1.371 ns at typ and 2.145 ns at slow (slack 8.629 and
+7.855 ns against the 10 ns clock), against 0.625 and 0.971 ns on the kit's cells at their own
+1.2 V and 1.08 V. The routed wire length is 148.7 um on ours and 149.4 um on the kit's. Two runs
+of `make block` on the same sources gave the same report.
+
+In rows this short the taps cost as much as the logic: two taps of seven sites close every row
+of 37. A wider block, or rows that hold more cells, spreads that cost.
+
 `reports/block.md` gives the die and core area, rows, utilisation, cell area by cell, wire length
 beside the half-perimeter of each net's pins, and the worst slack and path delay at typ and slow
 from OpenSTA, for both runs, and names its run. tests/test_block.py holds three of them against a
