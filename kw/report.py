@@ -11,7 +11,7 @@ import liberty.parser as liberty_parser
 import liberty.types as liberty_types
 
 from kw import cells, kit, template
-from kw.files import Staged
+from kw.files import Staged, write_texts
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -669,9 +669,7 @@ def block_report(block_dir):
 
 def write_block(block_dir, out):
     text_out = block_report(block_dir)
-    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
-    with Staged() as st, open(st.add(out), "w", encoding="utf-8") as f:
-        f.write(text_out)
+    write_texts({out: text_out})
     return text_out
 
 

@@ -235,3 +235,12 @@ def test_every_body_pin_on_a_strap(runs):
     f = runs["kw"]
     placed = sum(n for kind, n, _ in f["cells"].values() if kind != "CORE_SPACER")
     assert f["vpw_pins"] == placed and f["vpw_unstrapped"] == 0
+
+
+def test_report_without_runs_fails_and_keeps_the_last_report(tmp_path):
+    out = tmp_path / "block.md"
+    out.write_text("kept")
+    r = run([sys.executable, "-m", "kw.report", "block", "--block", str(tmp_path / "none"), "--out", str(out)])
+    assert r.returncode == 1
+    assert "6_final.odb is missing; run make block first" in r.stderr
+    assert out.read_text() == "kept"
