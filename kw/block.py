@@ -12,7 +12,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BLOCK_DIR = os.path.join(ROOT, "block")
 DESIGN = "kw_demo"
 COPIES = 6  # chain copies, enough for several rows under the endcaps
-SUPPLIES = ("VDD", "VSS", "VPW")
 
 
 class BlockError(ValueError):
@@ -102,7 +101,10 @@ def platform_files(gds_dir):
     """{destination under the platform folder: source} for the platform copy: the kit's technology
     LEF, the project's site, LEF, Liberty and GDS, and the flow files under block/platform/."""
     kit_lef = os.path.join(kit.kit_root(), "libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef")
-    flow_platform = os.path.join(os.environ.get("FLOW_HOME", ""), "platforms", "ihp-sg13g2")
+    if not os.environ.get("FLOW_HOME"):
+        raise BlockError("FLOW_HOME is not set: the platform copy takes the flow's KLayout technology, "
+                         "layer map and extraction rules from its ihp-sg13g2 platform")
+    flow_platform = os.path.join(os.environ["FLOW_HOME"], "platforms", "ihp-sg13g2")
     row = cells.ROW_CELLS + [cells.TAP, cells.FILL]
     files = {"lef/sg13g2_tech.lef": kit_lef,
              "lef/kw_site.lef": os.path.join(ROOT, "lef", "kw_site.lef")}
@@ -159,7 +161,7 @@ def main(argv=None):
             for p in write_texts(texts):
                 print(f"wrote {p}")
         else:
-            make_platform(os.path.join(a.out), a.gds)
+            make_platform(a.out, a.gds)
             print(f"wrote the platform copy in {a.out}")
     except (BlockError, kit.KitError, cells.CellError, OSError) as e:
         print(f"error: {e}", file=sys.stderr)

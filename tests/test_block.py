@@ -244,3 +244,22 @@ def test_report_without_runs_fails_and_keeps_the_last_report(tmp_path):
     assert r.returncode == 1
     assert "6_final.odb is missing; run make block first" in r.stderr
     assert out.read_text() == "kept"
+
+
+def test_copies_limit():
+    assert len(instances(block.design(cells.ROW_CELLS, copies=1))) == len(cells.ROW_CELLS)
+    with pytest.raises(block.BlockError, match="copies = 0"):
+        block.design(cells.ROW_CELLS, copies=0)
+
+
+def test_platform_without_flow_refused(tmp_path, monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(block.BlockError, match="FLOW_HOME is not set"):
+        block.make_platform(str(tmp_path / "platform"), str(tmp_path))
+    assert not (tmp_path / "platform").exists()
+
+
+def test_platform_with_a_missing_layout_refused(tmp_path):
+    with pytest.raises(block.BlockError, match="missing: .*kw_inv_1.gds"):
+        block.make_platform(str(tmp_path / "platform"), str(tmp_path))
+    assert not (tmp_path / "platform").exists()
