@@ -263,3 +263,15 @@ def test_platform_with_a_missing_layout_refused(tmp_path):
     with pytest.raises(block.BlockError, match="missing: .*kw_inv_1.gds"):
         block.make_platform(str(tmp_path / "platform"), str(tmp_path))
     assert not (tmp_path / "platform").exists()
+
+
+def test_core_area_against_cells(runs):
+    # by hand: fill closes every gap, so the cells' areas add up to the core, and each row holds a
+    # whole number of sites of the template's height
+    from kw import template
+    t = template.load()
+    f = runs["kw"]
+    placed = sum(n * each for kind, n, each in f["cells"].values())
+    assert f["core_area_um2"] == pytest.approx(placed, rel=1e-3)
+    sites_per_row = f["core_area_um2"] / f["rows"] / (t.grid.site * t.height)
+    assert sites_per_row == pytest.approx(round(sites_per_row), abs=1e-3)

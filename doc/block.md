@@ -102,4 +102,6 @@ hand calculation on the built block:
 - the worst path's delay against the sum of each stage's Liberty delay, at the slew of the stage
   before and at the next input's capacitance plus an average net's wire, within 25 %;
 - the routed wire length against the half-perimeter of each net's pins, within 25 %;
-- the utilisation against the Liberty areas of the logic cells and two taps a row, within 1 %.
+- the utilisation against the Liberty areas of the logic cells and two taps a row, within 1 %;
+- the core area against the placed cells' areas, fill included, which close every row, within
+  0.1 %.
