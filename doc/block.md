@@ -96,7 +96,7 @@ of 37. A wider block, or rows that hold more cells, spreads that cost.
 
 `reports/block.md` gives the die and core area, rows, utilisation, cell area by cell, wire length
 beside the half-perimeter of each net's pins, and the worst slack and path delay at typ and slow
-from OpenSTA, for both runs, and names its run. tests/test_block.py holds three of them against a
+from OpenSTA, for both runs, and names its run. tests/test_block.py holds four of them against a
 hand calculation on the built block:
 
 - the worst path's delay against the sum of each stage's Liberty delay, at the slew of the stage
