@@ -174,8 +174,9 @@ high where sign-off or the silicon fails, medium where a check could miss a faul
      - high
      - The tap's inside is an isolated p-well with a P+ tie to VPW on the body track. The
        substrate is tied at the block's edge.
-     - tests/test_tap.py, and signoff's drc, abutment, lvs and lef on the tap. The substrate tie
-       is later (brief:block:substrate_tie).
+     - tests/test_tap.py, and signoff's drc, abutment, lvs and lef on the tap. The demonstrator
+       passed signoff's routed check without a substrate tie, and the tie waits for the first
+       block that meets other circuits (brief:block:substrate_tie).
    * - 16.1. A misspelt PCell parameter drew the default, a w wider than its band drew nothing,
        and an NMOS under 0.41 um wide drew a body tie under Act.d.
      - medium

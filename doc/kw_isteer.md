@@ -417,4 +417,5 @@ a failed operating point leaves its figure without a value.
 - The sources are not placed symmetrically about MP0, and no bench measures a gradient.
 - The rate and the delays cover kw_isteer into the decoder's pin. The link's rate, with the line's
   capacitance, D0 and the latch, waits for the link bench.
-- The block sits in no routed design yet (kw:routed).
+- The block sits in no routed design yet. The demonstrator holds the row cells only, and the
+  link lane, which will place kw_isteer and kw_icmp3 as macros, is not built.
