@@ -9,7 +9,15 @@ from conftest import ROOT, run
 from kw import block, cells, report
 
 BLOCK = os.path.join(ROOT, "build", "block")
-WIRE_PF_PER_UM = 1.73072e-4  # the flow's set_wire_rc -signal for ihp-sg13g2 (setRC.tcl)
+
+
+def wire_pf_per_um():
+    """The flow's own signal wire capacitance for ihp-sg13g2 (setRC.tcl), which the platform copy
+    takes."""
+    path = os.path.join(os.environ["FLOW_HOME"], "platforms", "ihp-sg13g2", "setRC.tcl")
+    m = re.search(r"^set_wire_rc -signal .*-capacitance (\S+)", open(path, encoding="utf-8").read(), re.M)
+    assert m, f"no signal wire RC in {path}"
+    return float(m.group(1))
 
 
 # GENERATOR
@@ -187,7 +195,7 @@ def chain_delay(run_name, fig):
         master = n if run_name == "kw" else report.KIT_EQUIVALENT[n]
         path = (os.path.join(ROOT, "lib", "typ", f"{n}.lib") if run_name == "kw" else report.kit_typ_lib())
         libs[n] = (master, report.Liberty(path, [master]))
-    wire = fig["wire_length_um"] / fig["signal_nets"] * WIRE_PF_PER_UM
+    wire = fig["wire_length_um"] / fig["signal_nets"] * wire_pf_per_um()
     stages = names * block.COPIES
     pin_cap = {n: libs[n][1].figures(libs[n][0])["inputs"]["A"]["capacitance"] for n in names}
     worst = 0.0
@@ -275,3 +283,40 @@ def test_core_area_against_cells(runs):
     assert f["core_area_um2"] == pytest.approx(placed, rel=1e-3)
     sites_per_row = f["core_area_um2"] / f["rows"] / (t.grid.site * t.height)
     assert sites_per_row == pytest.approx(round(sites_per_row), abs=1e-3)
+
+
+# FLOW SETTINGS AGAINST THEIR SOURCES
+def test_tracks_follow_the_template():
+    from kw import template
+    t = template.load()
+    lines = [ln for ln in block.tracks_text(t).splitlines() if ln.startswith("make_tracks")]
+    assert len(lines) == 5
+    for ln in lines:
+        words = ln.split()
+        opts = dict(zip(words[2::2], map(float, words[3::2])))
+        assert opts == {"-x_offset": t.pins.x_offset, "-x_pitch": t.pins.x_grid,
+                        "-y_offset": 0.0, "-y_pitch": t.grid.track}
+
+
+def on_grid(value, pitch):
+    return abs(value / pitch - round(value / pitch)) < 1e-6
+
+
+def test_on_grid_limit():
+    assert on_grid(6.72, 0.48) and on_grid(6.72, 0.42)
+    assert not on_grid(6.725, 0.48) and not on_grid(6.48, 0.42)
+
+
+def test_core_margin_on_sites_and_tracks():
+    from kw import template
+    t = template.load()
+    text = open(os.path.join(ROOT, "block", "common.mk"), encoding="utf-8").read()
+    margin = float(re.search(r"^export CORE_MARGIN = (\S+)$", text, re.M).group(1))
+    assert on_grid(margin, t.grid.site) and on_grid(margin, t.grid.track)
+
+
+def test_constraints_at_the_reports_point():
+    text = open(os.path.join(ROOT, "block", "constraint.sdc"), encoding="utf-8").read()
+    slew = float(re.search(r"^set_input_transition (\S+) ", text, re.M).group(1))
+    load = float(re.search(r"^set_load (\S+) ", text, re.M).group(1))
+    assert (slew, load) == (report.POINT_TRANSITION, report.POINT_LOAD)

@@ -108,6 +108,28 @@ def test_ties_of_shifted_taps_across_vdd_overlap_or_keep_their_space(tap):
         assert both.space_check(space).is_empty(), f"shifted by {k} sites"
 
 
+def test_shift_check_sees_the_rule_inset(tap):
+    """The same check on ties inset by TGO.a and NW.e1 alone, as the tap drew them before the fill
+    existed: it must flag exactly the shifts whose tie ends lie closer than Act.b. With DigiBnd
+    that is the shift by six sites (0.06 um)."""
+    _, d, t = tap
+    rules = stack.rules_for(t.cell.digibnd)
+    inset = max(rules["tgo_a"][0], rules["nw_e"][0])
+    width = t.width(t.tap.sites)
+    tie = db.Region(db.Box(geom.to_dbu(inset), 0, geom.to_dbu(width - inset), geom.to_dbu(0.3)))
+    space = kit.rule("Act_b")
+    flagged = []
+    for k in range(1, t.tap.sites + 1):
+        shifted = tie + tie.transformed(db.Trans(k * geom.to_dbu(t.grid.site), 0))
+        found = not shifted.space_check(geom.to_dbu(space)).is_empty()
+        gap = k * t.grid.site - width + 2 * inset
+        assert found == (1e-9 < gap < space - 1e-9), f"shifted by {k} sites, gap {gap:.3f} um"
+        if found:
+            flagged.append(k)
+    if t.cell.digibnd:
+        assert flagged == [6]
+
+
 # WIDTH IN THE TEMPLATE STUDY
 
 def _side_limit():

@@ -73,7 +73,7 @@ and is never edited here.
 | `cells/kw_icmp3/` | the decoder front end, a block (LEF CLASS BLOCK, its own ring, no DigiBnd), described in `doc/kw_icmp3.md` |
 | `cells/kw_isteer/` | the encoder output stage, a block of the same kind, which sources 0, I or 2I into the line from (Q1, Q0), described in `doc/kw_isteer.md` |
 | `benches/` | ngspice benches on the extracted netlists. Rows bind `table3.sp` (Table 3 of kw_icmp3, rows table3_* and budget_th_*), `isteer.sp` (kw_isteer's levels into kw_icmp3 through the line's resistance, rows isteer_level_* and budget_level_*) and `pair.sp` (kw_isteer into kw_icmp3, each with its own reference, at ratios 0.85, 1 and 1.3, rows pair_*). The measured tables gate no row, so `signoff run` leaves them out: `icmp3.sp` and `icmp3_rate.sp` (kw_icmp3 without and through the paper's line, and its shortest hold per level), `isteer_table.sp`, `isteer_rate.sp` and `isteer_out.sp` (kw_isteer's levels, supply current, delays, overshoot, shortest hold and output compliance). The two rate benches take their random levels from `level_sequence.inc`. tests/test_icmp3_hand.py and tests/test_isteer_hand.py run them through `signoff sim` for their hand checks |
-| `kw/block.py`, `block/` | the demonstrator: its generator (`python -m kw.block design`), the platform copy (`python -m kw.block platform`), the flow's design configurations (`kw_demo.mk` on our cells, `kw_demo_kit.mk` on the kit's, `common.mk` shared), the constraints, the platform files (`block/platform/`: config, tracks, taps, power grid and the VPW straps and vias) and `figures.tcl`, which `python -m kw.report block` runs in OpenROAD (doc/block.md) |
+| `kw/block.py`, `block/` | the demonstrator: its generator (`python -m kw.block design`), the platform copy (`python -m kw.block platform`), the flow's design configurations (`kw_demo.mk` on our cells, `kw_demo_kit.mk` on the kit's, `common.mk` shared), the constraints, the platform files (`block/platform/`: config, taps, power grid and the VPW straps and vias; the tracks are written from the template) and `figures.tcl`, which `python -m kw.report block` runs in OpenROAD (doc/block.md) |
 | `kw/build.py`, `kw/batch.py` | the build and the DRC batches: `batch_rows` (row cells between kw_tap_iso in two flipped rows, also kw_fill_1 alone between two taps and between two row cells), `batch_bodies` (two runs on different body nets in one row), `batch_edges` (a lone upright row, a lone flipped row and a staggered pair, so that taps meet other cells or nothing across VDD, and tap, kw_fill_1, tap in a lone upright and a lone flipped row) and `batch_blocks` (each block standing alone) |
 | `rules/` | the own KLayout decks `iso_ring.drc`, `body_pin.drc` and `template.drc`, described in `doc/rules.md` |
 | `kw/check.py` | `python -m kw.check`, which runs the kit's DRC and KLayout LVS and the own decks on a build |

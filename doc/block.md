@@ -39,7 +39,7 @@ KLayout technology, layer map, extraction rules and layer RC of the flow's own i
 | site | kw_site, 0.48 by 3.78 um | the template's site and height |
 | core margin | 6.72 um | 14 sites and 16 tracks, so the core's corner lies on both grids |
 | core utilisation | 40 % of the synthesised area | the taps come on top, so the placed share is higher (reports/block.md) |
-| Metal2 to Metal5 tracks | x = 0.24 um + k x 0.48 um, y on 0.42 um | the cells' pin grid (template rule KW.tpl.c), so every Via1 of a pin lies on a Metal2 track |
+| Metal1 to Metal5 tracks | x = 0.24 um + k x 0.48 um, y on 0.42 um, written from the template into the platform copy | the cells' pin grid (template rule KW.tpl.c), so every Via1 of a pin lies on a Metal2 track |
 | taps | kw_tap_iso at both ends of every row (`cut_rows`, `place_endcaps`) | the template's tap policy "ends"; every row cell ties its own wells |
 | fill | kw_fill_1 | keeps a run one p-well across a gap |
 | power grid | Metal1 rails, vertical Metal4 stripes (1.2 um, pitch 19.2 um) to the die's top and bottom edges as the VDD and VSS pins | no core ring, because the block is far smaller than the 100 um core that the flow's ring wants |
