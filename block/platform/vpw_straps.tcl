@@ -35,7 +35,8 @@ set via3 [$tech findVia Via3_XX]
 set strap_half [expr { [$m3 getWidth] / 2 }]
 set trunk_half [expr { 3 * [$m4 getWidth] / 2 }]
 set core [$block getCoreArea]
-set trunk_x [expr { [$core xMin] - 5 * [$m4 getWidth] * 2 }]
+# the trunk 2 um (ten Metal4 widths) left of the core, inside the margin
+set trunk_x [expr { [$core xMin] - 10 * [$m4 getWidth] }]
 set swire [odb::dbSWire_create $net ROUTED]
 
 # STRAPS
