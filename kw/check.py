@@ -16,7 +16,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # Sections every report of an own deck must hold, even when empty
 DECKS = {
-    "iso_ring": ("KW.ring.a", "KW.ring.b", "KW.ring.c", "KW.ring.d", "KW.body.a"),
+    "iso_ring": ("KW.ring.a", "KW.ring.b", "KW.ring.c", "KW.ring.d", "KW.body.a", "KW.body.b",
+                 "KW.body.c"),
     "body_pin": ("KW.pin.a", "KW.pin.b"),
     "template": ("KW.tpl.a", "KW.tpl.b", "KW.tpl.c", "KW.tpl.d"),
 }
@@ -342,6 +343,40 @@ def inside(path, folder):
     return path == folder or path.startswith(folder + os.sep)
 
 
+def read_only(folder):
+    """True for a folder without a write bit. The bits are read as well as os.access, because
+    os.access lets root write anywhere."""
+    return not os.access(folder, os.W_OK) or not os.stat(folder).st_mode & 0o222
+
+
+def out_problem(out, build):
+    """Why the report folder cannot be used, or None. It must be a writable folder (or one that
+    can be made), and hold none of what kw.check reads: the build's gds folder, the cells, the
+    decks and the template."""
+    if os.path.exists(out) and not os.path.isdir(out):
+        return f"report folder {out} is a file, not a folder"
+    read = [os.path.join(build, "gds")] + [os.path.join(ROOT, n) for n in ("cells", "rules", "template")]
+    for folder in read:
+        if inside(out, folder) or inside(folder, out):
+            return (f"report folder {out} holds or lies inside {folder}, which kw.check reads: "
+                    f"give a folder of its own (default {os.path.join(build, 'check')})")
+    if inside(build, out):
+        return f"report folder {out} holds the build folder {build}, which kw.check reads"
+    parent = out
+    while not os.path.exists(parent):
+        parent = os.path.dirname(os.path.abspath(parent))
+    if read_only(parent):
+        if inside(parent, out):
+            return f"report folder {out} is read-only"
+        return f"report folder {out} cannot be made: {parent} is read-only"
+    return None
+
+
+def core_count():
+    """The CPUs this process may run on."""
+    return len(os.sched_getaffinity(0))
+
+
 # SUMMARY
 
 def summary(rows):
@@ -391,8 +426,8 @@ def parse_args(argv=None):
     ap.add_argument("build", metavar="BUILD", help="build folder holding gds/ (normally build/)")
     ap.add_argument("--skip-kit-drc", action="store_true", help="leave out the kit's DRC")
     ap.add_argument("--out", metavar="DIR", help="report folder (default BUILD/check)")
-    ap.add_argument("--jobs", metavar="N", type=jobs_count, default=os.cpu_count() or 1,
-                    help="steps run at once (default the number of CPUs)")
+    ap.add_argument("--jobs", metavar="N", type=jobs_count, default=core_count(),
+                    help="steps run at once (default the CPUs this process may run on)")
     ap.add_argument("--template", metavar="FILE", help="template for the own decks")
     ap.add_argument("--layers", metavar="FILE",
                     help="layer map (.lyp) for the own decks and the port check")
@@ -405,18 +440,24 @@ def main(argv=None):
     gds_dir = os.path.join(a.build, "gds")
 
     setup = tool_failures(a)
-    if not os.path.isdir(a.build):
+    if os.path.isfile(a.build):
+        setup.fail("BUILD", f"build folder {a.build} is a file, not a folder")
+        out = None
+    elif not os.path.isdir(a.build):
         setup.fail("BUILD", f"build folder {a.build} not found")
+        out = None
     elif gds_folder(a.build):
         setup.fail("BUILD", f"{a.build} holds GDS files and no gds/ folder: give the build folder "
                             f"(build), not its gds folder")
-        out = a.out
-    elif inside(out, gds_dir):
-        setup.fail("out", f"report folder {out} is inside {gds_dir}, which kw.check never writes")
-        out = None
+        out = a.out if a.out and not out_problem(a.out, a.build) else None
+    else:
+        problem = out_problem(out, a.build)
+        if problem:
+            setup.fail("out", problem)
+            out = None
     if setup.failures:
         setup.detail = "cannot run"
-        return finish([setup], out if out and os.path.isdir(a.build) else None)
+        return finish([setup], out)
     os.makedirs(out, exist_ok=True)
     stale = os.path.join(out, "summary.txt")
     if os.path.exists(stale):

@@ -8,6 +8,7 @@ wall = kw_value(tpl, "ring", "wall")
 height = kw_value(tpl, "grid", "track") * kw_value(tpl, "cell", "height_tracks")
 nwell_bottom = kw_value(tpl, "bands", "nwell_bottom")
 supply = $supply.to_s.empty? ? "VDD" : $supply
+body = $body.to_s.empty? ? "VPW" : $body
 rails = ($rails.to_s.empty? ? "VDD,VSS" : $rails).split(",")
 
 File.file?(input_path) or raise "layout #{input_path} not found"
@@ -20,9 +21,11 @@ nbulay = kw_layer(lyp, "nBuLay.drawing")
 activ = kw_layer(lyp, "Activ.drawing")
 psd = kw_layer(lyp, "pSD.drawing")
 cont = kw_layer(lyp, "Cont.drawing")
+gatpoly = kw_layer(lyp, "GatPoly.drawing")
 metals = (1..5).map { |i| kw_layer(lyp, "Metal#{i}.drawing") }
 vias = (1..4).map { |i| kw_layer(lyp, "Via#{i}.drawing") }
-texts = (1..5).map { |i| kw_text(lyp, "Metal#{i}.text") }
+text_names = (1..5).map { |i| "Metal#{i}.text" }
+texts = text_names.map { |n| kw_text(lyp, n) }
 
 # ROW BANDS
 # Each row cell's NWell band, from nwell_bottom up to its VDD edge in the cell's own coordinates. A
@@ -114,3 +117,50 @@ wells.data.each do |poly|
   bodies.insert(poly)
 end
 bodies.output("KW.body.a", "KW.body.a : Isolated p-well not on exactly one body net, or on a rail (#{rails.join(", ")})")
+
+# BODY PINS
+# Every body label (VPW, or VPW_x for a body net of its own) with the cell that holds it. That
+# cell's outline, its prBoundary or else its extent, is where its NMOS must lie in a p-well.
+is_body = lambda { |s| s == body || s.start_with?(body + "_") }
+pins = []
+scope = polygon_layer
+text_names.each_with_index do |name, i|
+  lyp.key?(name) or raise "layer #{name} is not in the layer map"
+  li = ly.find_layer(*lyp[name])
+  next unless li
+  it = RBA::RecursiveShapeIterator::new(ly, source.cell_obj, li)
+  it.shape_flags = RBA::Shapes::STexts
+  while !it.at_end?
+    text = it.shape.text_string
+    if is_body.call(text)
+      cell = ly.cell(it.cell_index)
+      own = boundary_li ? RBA::Region::new(cell.shapes(boundary_li)).bbox : RBA::Box::new
+      own = cell.bbox if own.empty?
+      scope.data.insert(RBA::Polygon::new(own).transformed(it.trans))
+      pins << [text, cell.name, it.trans * (RBA::Point::new + it.shape.text_pos), i]
+    end
+    it.next
+  end
+end
+
+log("Executing rule KW.body.b")
+loose_pins = polygon_layer
+judged = {}
+pins.each do |text, cell_name, where, i|
+  net = l2n.probe_net(metals[i].data, where)
+  tied = net && judged.fetch(net.cluster_id) do
+    judged[net.cluster_id] = !l2n.shapes_of_net(net, ptie.data, true).is_empty?
+  end
+  next if tied
+  puts "KW.body.b: #{text} pin of #{cell_name} at #{kw_um(where, dbu)} reaches no P+ tie in an isolated p-well"
+  loose_pins.insert(RBA::Box::new(where, where).enlarged(50))
+end
+loose_pins.output("KW.body.b", "KW.body.b : #{body} pin whose net reaches no P+ tie in an isolated p-well")
+
+log("Executing rule KW.body.c")
+nmos = (gatpoly & activ) - psd
+loose = nmos.interacting(scope).not_inside(wells)
+loose.data.each do |poly|
+  puts "KW.body.c: NMOS gate at #{kw_um(kw_inside_point(poly), dbu)} outside an isolated p-well"
+end
+loose.output("KW.body.c", "KW.body.c : NMOS of a cell with a #{body} pin outside an isolated p-well")

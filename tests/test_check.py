@@ -454,6 +454,88 @@ def test_out_inside_gds_refused(built, tmp_path):
     assert snapshot(built) == before
 
 
+def test_build_that_is_a_file_named(tmp_path):
+    build = tmp_path / "build"
+    build.write_text("not a folder", encoding="utf-8")
+    r, lines = kw_check(build, "--skip-kit-drc")
+    assert r.returncode == 1
+    assert any(f"BUILD: build folder {build} is a file, not a folder" in ln for ln in lines)
+    assert build.read_text(encoding="utf-8") == "not a folder"
+
+
+def test_out_that_is_a_file_refused(built, tmp_path):
+    build = make_build(tmp_path, built)
+    out = tmp_path / "reports"
+    out.write_text("kept", encoding="utf-8")
+    r, lines = kw_check(build, "--skip-kit-drc", "--out", out)
+    assert r.returncode == 1
+    assert any(f"out: report folder {out} is a file, not a folder" in ln for ln in lines)
+    assert out.read_text(encoding="utf-8") == "kept"
+
+
+def test_read_only_out_refused(built, tmp_path):
+    build = make_build(tmp_path, built)
+    out = tmp_path / "reports"
+    out.mkdir()
+    (out / "old.txt").write_text("kept", encoding="utf-8")
+    out.chmod(0o555)
+    try:
+        r, lines = kw_check(build, "--skip-kit-drc", "--out", out)
+        assert r.returncode == 1
+        assert any(f"out: report folder {out} is read-only" in ln for ln in lines)
+        assert sorted(os.listdir(out)) == ["old.txt"]
+    finally:
+        out.chmod(0o755)
+
+
+def test_out_under_a_read_only_folder_refused(built, tmp_path):
+    build = make_build(tmp_path, built)
+    locked = tmp_path / "locked"
+    locked.mkdir()
+    locked.chmod(0o555)
+    try:
+        r, lines = kw_check(build, "--skip-kit-drc", "--out", locked / "a" / "reports")
+        assert r.returncode == 1
+        assert any("cannot be made" in ln and f"{locked} is read-only" in ln for ln in lines)
+        assert os.listdir(locked) == []
+    finally:
+        locked.chmod(0o755)
+
+
+def test_read_only_build_refused_for_the_default_out(built, tmp_path):
+    build = make_build(tmp_path, built)
+    build.chmod(0o555)
+    try:
+        r, lines = kw_check(build, "--skip-kit-drc")
+        assert r.returncode == 1
+        assert any("cannot be made" in ln and f"{build} is read-only" in ln for ln in lines)
+        assert sorted(os.listdir(build)) == ["gds"]
+    finally:
+        build.chmod(0o755)
+
+
+@pytest.mark.parametrize("where", ["build", "gds", "cells", "rules"])
+def test_out_on_what_is_read_refused(built, tmp_path, where):
+    build = make_build(tmp_path, built)
+    out = {"build": build, "gds": build / "gds", "cells": os.path.join(cells.CELLS_DIR, "kw_inv_1"),
+           "rules": os.path.join(check.ROOT, "rules")}[where]
+    before = {p: sorted(os.listdir(p)) for p in (build, built, out)}
+    r, lines = kw_check(build, "--skip-kit-drc", "--out", out)
+    assert r.returncode == 1
+    assert any(ln.startswith("FAIL setup") and "out: report folder" in ln and "which kw.check reads" in ln
+               for ln in lines), lines
+    assert {p: sorted(os.listdir(p)) for p in before} == before
+
+
+def test_out_problem_accepts_a_fresh_folder(tmp_path):
+    assert check.out_problem(str(tmp_path / "a" / "check"), str(tmp_path / "build")) is None
+    assert check.out_problem(str(tmp_path / "build" / "check"), str(tmp_path / "build")) is None
+
+
+def test_jobs_default_is_the_affinity():
+    assert check.parse_args(["build"]).jobs == len(os.sched_getaffinity(0))
+
+
 def test_jobs_limit():
     assert check.parse_args(["build", "--jobs", "1"]).jobs == 1
     with pytest.raises(SystemExit):

@@ -33,7 +33,8 @@ def known_miss(name):
 
 
 RULES = {
-    "iso_ring": ("KW.ring.a", "KW.ring.b", "KW.ring.c", "KW.ring.d", "KW.body.a"),
+    "iso_ring": ("KW.ring.a", "KW.ring.b", "KW.ring.c", "KW.ring.d", "KW.body.a", "KW.body.b",
+                 "KW.body.c"),
     "body_pin": ("KW.pin.a", "KW.pin.b"),
     "template": ("KW.tpl.a", "KW.tpl.b", "KW.tpl.c", "KW.tpl.d"),
 }
@@ -75,6 +76,16 @@ DRAWINGS = {
     "pin_metal_taller": lambda p: rows.inverter_row(p, rows.vpw_metal_taller),
     "pin_on_metal1": lambda p: rows.inverter_row(p, rows.vpw_label_on_metal1),
     "vpw_to_vss": lambda p: rows.inverter_row(p, rows.vpw_to_vss),
+
+    # body ties and NMOS in their p-wells
+    "pin_untied": lambda p: rows.pair_row(p, rows.untied_inverter),
+    "tap_untied": rows.tap_untied,
+    "tie_on_substrate": lambda p: wells.tie_on_substrate(p, WALL),
+    "nmos_at_wall": lambda p: wells.nmos_in_well(p, 0.0, WALL),
+    "nmos_into_wall": lambda p: wells.nmos_in_well(p, GRID, WALL),
+    "nmos_outside": lambda p: wells.nmos_outside(p, WALL),
+    "nmos_outside_own_cell": lambda p: wells.nmos_outside(p, WALL, own_cell=True),
+    "nmos_off_nbulay": lambda p: rows.inverter_row(p, rows.inverter_off_nbulay),
 
     # row ends
     "row_end": rows.row_end,
@@ -126,6 +137,14 @@ RUNS = [
     ("body_pin", "pin_on_metal1", ("KW.pin.a",)),
     ("body_pin", "vpw_to_vss", ("KW.pin.b",)),
     ("iso_ring", "vpw_to_vss", ("KW.body.a",)),
+    ("iso_ring", "pin_untied", ("KW.body.b",)),
+    ("iso_ring", "tap_untied", ("KW.body.b",)),
+    ("iso_ring", "tie_on_substrate", ("KW.body.b",)),
+    ("iso_ring", "nmos_at_wall", ()),
+    ("iso_ring", "nmos_into_wall", ("KW.body.c",)),
+    ("iso_ring", "nmos_outside", ("KW.body.c",)),
+    ("iso_ring", "nmos_outside_own_cell", ()),
+    ("iso_ring", "nmos_off_nbulay", ("KW.body.b", "KW.body.c")),
     ("iso_ring", "row_end", ()),
     ("body_pin", "row_end", ()),
     ("iso_ring", "tap_fill_tap", ()),

@@ -74,6 +74,56 @@ def vpw_to_vss(layout, cell):
     cell.shapes(layer_index(layout, "Metal1")).insert(strap)
 
 
+def _erase_at(layout, cell, keys, x):
+    """Shapes of the given layers centred on x (dbu) taken out of cell."""
+    for key in keys:
+        shapes = cell.shapes(layer_index(layout, key))
+        for s in [s for s in shapes.each() if s.bbox().center().x == x]:
+            shapes.erase(s)
+
+
+def untied_inverter(layout, cell):
+    """The inverter's body tie without its contacts, so that its Metal1 column and the VPW pin on
+    it reach no P+ tie."""
+    vias = db.Region(cell.shapes(layer_index(layout, "Via1")))
+    assert vias.count() == 1, "kw_inv_1 should hold exactly one Via1, on its body tie"
+    _erase_at(layout, cell, ("Cont",), vias.bbox().center().x)
+
+
+def untied_tap(layout, cell):
+    """The tap's P+ tie without its Activ and contacts; its pSD, Metal1 column and VPW pin stay."""
+    vias = db.Region(cell.shapes(layer_index(layout, "Via1")))
+    assert vias.count() == 1, "kw_tap_iso should hold exactly one Via1, on its body tie"
+    _erase_at(layout, cell, ("Activ", "Cont"), vias.bbox().center().x)
+
+
+def inverter_off_nbulay(layout, cell):
+    """The inverter's nBuLay cut back to its NWell band, so that its NMOS and body tie lie on the
+    global substrate."""
+    t = template.load()
+    li = layer_index(layout, "nBuLay")
+    box = db.Region(cell.shapes(li)).bbox()
+    cell.shapes(li).clear()
+    cell.shapes(li).insert(db.Box(box.left, geom.to_dbu(t.bands.nwell_bottom), box.right, box.top))
+
+
+def pair_row(path, change):
+    """kw_inv_1 and kw_nand2_1 between taps in two flipped rows, the inverter first changed, so
+    that its p-well runs on into the NAND's."""
+    t = template.load()
+    layout, cell_map = drawn(["kw_inv_1", "kw_nand2_1", cells.TAP], t)
+    change(layout, cell_map["kw_inv_1"])
+    return _pair(layout, cell_map, ["kw_inv_1", "kw_nand2_1"], path, t)
+
+
+def tap_untied(path):
+    """kw_inv_1 between taps whose P+ tie is taken out (untied_tap)."""
+    t = template.load()
+    layout, cell_map = drawn(["kw_inv_1", cells.TAP], t)
+    untied_tap(layout, cell_map[cells.TAP])
+    return _pair(layout, cell_map, ["kw_inv_1"], path, t)
+
+
 def row_end(path):
     """Tap against tap at a row end: tap, tap, kw_inv_1, kw_nand2_1, tap (and its mirror above)."""
     t = template.load()

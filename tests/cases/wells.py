@@ -1,11 +1,11 @@
-from common import cells, geom, new_layout, template, tie, write
+from common import cells, db, geom, new_layout, template, tie, write
 
 WELL_X, WELL_Y = 2.0, 1.5  # inside of one p-well
 TOP_WALL = 1.0  # wide enough for the ring's N+ tie
 BLOCK_SITES = 10  # width of the layout without a well
 
 
-def iso_wells(path, bodies, wall, shared=None, gap=None, ring_net="VDD", open_left=False):
+def iso_wells(path, bodies, wall, shared=None, gap=None, ring_net="VDD", open_left=False, extra=None):
     """One ring holding a p-well for each name in bodies, side by side. The outer walls are `wall`
     wide and the walls between wells `shared` wide. With `gap`, the NWell of each wall between
     wells is cut across its middle by a gap that many um tall. Every well has a P+ tie labelled
@@ -49,7 +49,51 @@ def iso_wells(path, bodies, wall, shared=None, gap=None, ring_net="VDD", open_le
             d.box("Activ", x + WELL_X / 2 - 0.2, y_mid - 0.2, x + WELL_X / 2 + 0.2, y_mid + 0.2)
         x += WELL_X + shared
     cells.merge(layout, cell)
+    if extra:
+        extra(layout, cell, width)
     return write(layout, path)
+
+
+# NMOS AND TIES AROUND ONE WELL
+
+NMOS_W, NMOS_L = 0.4, 0.3  # Activ height and gate length of a stand-in NMOS
+
+
+def nmos(d, x1, y0):
+    """A stand-in NMOS: Activ NMOS_W tall ending at x1, crossed by GatPoly NMOS_L wide that ends at
+    x1 too, so that the gate's right edge is the Activ's."""
+    d.box("Activ", x1 - 3 * NMOS_L, y0, x1, y0 + NMOS_W)
+    d.box("GatPoly", x1 - NMOS_L, y0 - 0.2, x1, y0 + NMOS_W + 0.2)
+
+
+def nmos_in_well(path, step, wall):
+    """One tied well holding an NMOS at its right wall: the gate ends at the wall's inner edge
+    and then `step` um into the wall."""
+    def add(layout, cell, width):
+        nmos(geom.Drawer(layout, cell), wall + WELL_X + step, wall + 0.1)
+    return iso_wells(path, ["VPW"], wall, extra=add)
+
+
+def nmos_outside(path, wall, own_cell=False):
+    """One tied well and an NMOS on the substrate to its right, in the same cell as the well's
+    VPW label or (own_cell) in a cell of its own without a body pin beside it."""
+    def add(layout, cell, width):
+        if not own_cell:
+            nmos(geom.Drawer(layout, cell), width + 2.0, wall + 0.1)
+            return
+        loose = layout.create_cell("loose_nmos")
+        nmos(geom.Drawer(layout, loose), 1.0, 0.2)
+        top = layout.create_cell("case")
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
+        top.insert(db.CellInstArray(loose.cell_index(), db.Trans(geom.to_dbu(width + 1.0), 0)))
+    return iso_wells(path, ["VPW"], wall, extra=add)
+
+
+def tie_on_substrate(path, wall):
+    """One tied well and a P+ tie on the substrate to its right, labelled VPW_C."""
+    def add(layout, cell, width):
+        tie(geom.Drawer(layout, cell), width + 2.0, wall + 0.5, "VPW_C", p_plus=True)
+    return iso_wells(path, ["VPW"], wall, extra=add)
 
 
 def no_well(path):

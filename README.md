@@ -97,7 +97,7 @@ Each prints its options with `--help`.
 | command | what it does |
 |---|---|
 | `python -m kw.build --cells all [--out DIR] [--template FILE]` | the build outside KLayout; under KLayout, `-rd out=DIR` and `-rd template=FILE` do the same |
-| `python -m kw.check build [--skip-kit-drc] [--out DIR] [--jobs N]` | given the build folder (`build`, not `build/gds`, which it refuses), the kit's DRC (`run_drc.py --no_density --density_thr=1`, one KLayout thread per deck) and the own decks `iso_ring.drc` and `body_pin.drc` on every DRC batch, the kit's KLayout LVS on every cell and `template.drc` on every row cell, the tap and the fill; reports in `build/check/`, a summary table, exit 1 on any marker, mismatch or missing report (`make check`; CI runs it with `--skip-kit-drc`, because signoff runs the kit's DRC) |
+| `python -m kw.check build [--skip-kit-drc] [--out DIR] [--jobs N]` | given the build folder (`build`, not `build/gds`, which it refuses), the kit's DRC (`run_drc.py --no_density --density_thr=1`, one KLayout thread per deck) and the own decks `iso_ring.drc` and `body_pin.drc` on every DRC batch, the kit's KLayout LVS on every cell and `template.drc` on every row cell, the tap and the fill; reports in `build/check/`, a summary table, exit 1 on any marker, mismatch or missing report (`make check`; CI runs it with `--skip-kit-drc`, because signoff runs the kit's DRC). `--jobs` defaults to the CPUs the process may run on (its affinity). A BUILD or `--out` that is a file, a read-only report folder and a report folder on what it reads (the build, its gds folder, cells/, rules/, template/) are refused, and nothing is written |
 | `python -m kw.lef [--gds DIR] [--out DIR] [CELL ...]` | LEF views from the built GDS (default into `lef/`) and the site `kw_site` |
 | `python -m kw.report area [--gds DIR] [--out FILE]` | the area report (default `reports/area.md`) |
 | `python -m kw.char [--corners typ,slow] [--jobs N] [--out DIR] [--work DIR] [CELL ...]` | characterises the row cells, the tap and the fill (default all, at typ and slow, on every core, one ngspice thread each) from build/gds and writes `lib/`, `verilog/`, `lef/` and `reports/extraction.md` under OUT (default the repository). It needs klayout-pex (`make kpex`). An unknown corner or cell, a block, a specification for another kit and a failed measure are refused with a message that names them, and nothing is written. It took 15 s on 8 cores in the clean-clone CI run of b5b3627 |

@@ -29,7 +29,8 @@ build/check (see the README's "Commands"). A deck can also be run alone:
 | `template` | template/kw_template.toml |
 | `rules` (template.drc) | the kit's rule table (`sg13g2_tech_default.json` of its DRC decks) |
 | `supply` (iso_ring.drc) | VDD |
-| `body`, `rails` (body_pin.drc, template.drc) | VPW, and VDD,VSS |
+| `body` (every deck) | VPW |
+| `rails` (every deck) | VDD,VSS |
 
 Layer numbers come from the kit's layer properties by the kit's names (NWell.drawing, Metal2.text),
 and every geometry number from the template, so no number is typed twice. Each deck writes one
@@ -51,10 +52,40 @@ tap, kw_fill_1, tap) are not wells and are not judged (design review, DR-17).
 | KW.ring.c | no isolated p-well reaches the edge of its nBuLay | an open ring (a row end without its tap) |
 | KW.ring.d | no isolated p-well enters the NWell band of a row cell, from bands.nwell_bottom up to the cell's VDD edge in its own coordinates | the band is the top wall of every well in the row. A well through a gap in it is closed only by what lies beyond the VDD edge (the mirror row, another cell, or nothing at a block's edge) |
 | KW.body.a | each isolated p-well, traced through its P+ ties, contacts, Metal1 to Metal5 and vias, reaches exactly one net, and that net is not a rail (VDD, VSS) | a gap between two wells of different body nets shorts them, a well without a tie floats, and a well tied only to a rail has no body pin (design review, DR-6) |
+| KW.body.b | the net of every body label (VPW, or VPW_x), traced the same way, reaches a P+ tie inside an isolated p-well | a body pin that ties nothing leaves its cell's well to its neighbours' ties, or floating in a cell alone. The tap is judged too |
+| KW.body.c | every NMOS gate (GatPoly over Activ, outside pSD) within the outline of a cell that holds a body label lies inside an isolated p-well | an NMOS left on the global substrate (by a missing or cut nBuLay) has no body pin at all |
 
 The trace joins the labels of each net as KLayout's netlist extraction does (texts on MetalN.text).
 Two labels of one name on separate wires count as one body net, so the VPW pins of all cells of a
 run, which the block joins by a Metal3 strap, do not fail KW.body.a.
+
+KW.body.a judges wells and KW.body.b judges pins. A row cell's well runs on into its neighbours',
+so a cell whose own tie is open still has its well named by the next cell's pin and passes KW.body.a.
+A tap whose tie has lost its Activ holds no well at all. Neither the kit's LVS (which cannot judge a
+cell without devices) nor the port check sees that, so KW.body.b asks every body pin for a P+ tie on
+its own net.
+
+KW.body.c takes its scope from the cell that holds each body label, its prBoundary or else its
+extent, placed by that label's instance. A layout whose top cell holds the label (a block) is judged
+whole. An NMOS in a cell without a body pin is not judged, because such a cell would tie its NMOS to
+the substrate on purpose. The kit's LVS matched kw_inv_1 with its nBuLay cut back to the NWell band
+(design review, 22.2), so the cell's own LVS does not see a misplaced NMOS either.
+
+tests/test_decks.py holds the cases of both rules:
+
+| case | drawing | fires |
+|---|---|---|
+| pin_untied | kw_inv_1 beside kw_nand2_1 between taps, the inverter's tie without its contacts | KW.body.b |
+| tap_untied | kw_inv_1 between taps whose tie has lost its Activ and contacts | KW.body.b |
+| tie_on_substrate | a tied well and, beside its ring, a P+ tie on the substrate labelled VPW_C | KW.body.b |
+| nmos_at_wall | an NMOS whose gate ends on the inner edge of the well's wall | none |
+| nmos_into_wall | the same gate one grid step (5 nm) into the wall | KW.body.c |
+| nmos_outside | an NMOS on the substrate beside the ring, in the cell that holds VPW | KW.body.c |
+| nmos_outside_own_cell | the same NMOS in a cell of its own without a body pin | none |
+| nmos_off_nbulay | kw_inv_1 between taps, its nBuLay cut back to the NWell band | KW.body.b, KW.body.c |
+
+In nmos_off_nbulay no ring rule fires, because beside the inverter lie only the slivers outside the
+taps' walls, which hold no Activ.
 
 A gap in a wall between two wells of the same body net merges them into one well. That is not an
 isolation fault, and KW.ring.a does not flag it when what remains around the merged well is still a
@@ -121,6 +152,11 @@ against its empty subcircuit, so it cannot judge such a cell. It is still run, i
 in the summary as "not judged", and the port check stands in for it. signoff's lvs judges the same
 ports with its own extraction.
 
+kw.check refuses a BUILD or `--out` that is a file, a report folder that is read-only (no write
+bit, which it reads from the mode as well, because root may write anywhere) or cannot be made, and a
+report folder that is or holds what it reads (the build folder, its gds folder, cells/, rules/,
+template/). It then writes nothing and leaves every file as it was.
+
 Each failure is printed as `FAIL STEP INPUT RULE: DETAIL`, and the last line is `kw.check: PASS` or
 `kw.check: FAIL (N failures)`. A missing tool, input or report, a deck that stops on an error, and a
 kit script that drops a rule table all fail.
@@ -135,6 +171,13 @@ gap of ring_gap_band is an exception, because the tap's N+ tie under VDD runs ac
 of commit 91b97d8 with that patch applied, `python -m kw.check build` with the kit's DRC reported
 NW.e1.dig, nmosi.b and nmosi.c in batch_rows, batch_bodies and batch_edges.
 
+The two body faults were run the same way on the sources of 5edeaa2 with the new rules (kw.check with
+the kit's DRC). With tap_tie_removed the kit's DRC had no marker on any batch, the kit's LVS
+matched every cell with devices, the tap's port check passed, and KW.body.b was the only failure
+(32 markers in batch_rows). With nmos_on_substrate the kit's LVS matched kw_inv_1, and the kit's DRC
+reported NBL.f and nmosi.b in the batches (where the cut nBuLay meets the neighbours' wells), beside
+KW.body.b, KW.body.c, KW.ring.a, KW.ring.c and KW.tpl.d.
+
 | fault | patch | caught by |
 |---|---|---|
 | ring_gap_tap | a gap one wall width tall in the NWell of kw_tap_iso's left wall | kw.check: KW.ring.c (and KW.ring.a) at every row's left end |
@@ -144,3 +187,5 @@ NW.e1.dig, nmosi.b and nmosi.c in batch_rows, batch_bodies and batch_edges.
 | body_on_vss_lvs | the same patch | signoff's lvs |
 | icmp3_threshold_width_b_at_1, _th_b | kw_icmp3's MP2 given MP1's width (doc/kw_icmp3.md) | signoff's spec: rows table3_b_at_1 and table3_th_b |
 | icmp3_vpw_vss_swap | VPW and VSS swapped in kw_icmp3's subcircuit line, the LEF left as built | signoff's lvs (port order) |
+| tap_tie_removed | kw_tap_iso's P+ tie without its Activ and contacts, its pSD, Metal1 column and VPW pin left | kw.check: KW.body.b in every batch, and nothing else |
+| nmos_on_substrate | kw_inv_1's nBuLay drawn under its NWell band alone | kw.check: KW.body.c and KW.body.b (and KW.ring.a, KW.ring.c where the inverter meets another cell, KW.tpl.d on the cell) |
