@@ -119,8 +119,9 @@ end
 bodies.output("KW.body.a", "KW.body.a : Isolated p-well not on exactly one body net, or on a rail (#{rails.join(", ")})")
 
 # BODY PINS
-# Every body label (VPW, or VPW_x for a body net of its own) with the cell that holds it. That
-# cell's outline, its prBoundary or else its extent, is where its NMOS must lie in a p-well.
+# Every body label (VPW, or VPW_x for a body net of its own) and the cell placed in the top cell
+# that holds it, however deep. That cell's outline, its prBoundary or else its extent, is where its
+# NMOS must lie in a p-well, and a label of the top cell itself takes in the whole layout.
 is_body = lambda { |s| s == body || s.start_with?(body + "_") }
 pins = []
 scope = polygon_layer
@@ -134,9 +135,11 @@ text_names.each_with_index do |name, i|
     text = it.shape.text_string
     if is_body.call(text)
       cell = ly.cell(it.cell_index)
-      own = boundary_li ? RBA::Region::new(cell.shapes(boundary_li)).bbox : RBA::Box::new
-      own = cell.bbox if own.empty?
-      scope.data.insert(RBA::Polygon::new(own).transformed(it.trans))
+      placed = it.path.empty? ? source.cell_obj : it.path[0].inst.cell
+      own = boundary_li ? RBA::Region::new(placed.shapes(boundary_li)).bbox : RBA::Box::new
+      own = placed.bbox if own.empty?
+      where = it.path.empty? ? RBA::ICplxTrans::new : it.path[0].specific_cplx_trans
+      scope.data.insert(RBA::Polygon::new(own).transformed(where))
       pins << [text, cell.name, it.trans * (RBA::Point::new + it.shape.text_pos), i]
     end
     it.next

@@ -1,4 +1,4 @@
-from common import cells, db, geom, new_layout, template, tie, write
+from common import cells, db, geom, kit, new_layout, template, tie, write
 
 WELL_X, WELL_Y = 2.0, 1.5  # inside of one p-well
 TOP_WALL = 1.0  # wide enough for the ring's N+ tie
@@ -74,10 +74,22 @@ def nmos_in_well(path, step, wall):
     return iso_wells(path, ["VPW"], wall, extra=add)
 
 
-def nmos_outside(path, wall, own_cell=False):
+def nmos_outside(path, wall, own_cell=False, label_in_child=False):
     """One tied well and an NMOS on the substrate to its right, in the same cell as the well's
-    VPW label or (own_cell) in a cell of its own without a body pin beside it."""
+    VPW label or (own_cell) in a cell of its own without a body pin beside it. With label_in_child
+    the VPW label moves into a small cell placed inside the well's cell, which sits in a top cell."""
     def add(layout, cell, width):
+        if label_in_child:
+            nmos(geom.Drawer(layout, cell), width + 2.0, wall + 0.1)
+            texts = cell.shapes(layout.layer(*kit.layer("Metal1.text")))
+            label = [s for s in texts.each() if s.is_text() and s.text_string == "VPW"][0]
+            pin = layout.create_cell("vpw_label")
+            pin.shapes(layout.layer(*kit.layer("Metal1.text"))).insert(label.text)
+            texts.erase(label)
+            cell.insert(db.CellInstArray(pin.cell_index(), db.Trans()))
+            top = layout.create_cell("case")
+            top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
+            return
         if not own_cell:
             nmos(geom.Drawer(layout, cell), width + 2.0, wall + 0.1)
             return

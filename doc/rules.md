@@ -65,9 +65,9 @@ A tap whose tie has lost its Activ holds no well at all. Neither the kit's LVS (
 cell without devices) nor the port check sees that, so KW.body.b asks every body pin for a P+ tie on
 its own net.
 
-KW.body.c takes its scope from the cell that holds each body label, its prBoundary or else its
-extent, placed by that label's instance. A layout whose top cell holds the label (a block) is judged
-whole. An NMOS in a cell without a body pin is not judged, because such a cell would tie its NMOS to
+KW.body.c takes its scope from each body label's cell as placed in the top cell (the row cell, also
+when the label lies deeper, in a cell placed inside it), its prBoundary or else its extent. A layout
+whose top cell holds the label (a routed block) is judged whole. An NMOS in a cell without a body pin is not judged, because such a cell would tie its NMOS to
 the substrate on purpose. The kit's LVS matched kw_inv_1 with its nBuLay cut back to the NWell band
 (design review, 22.2), so the cell's own LVS does not see a misplaced NMOS either.
 
@@ -82,6 +82,7 @@ tests/test_decks.py holds the cases of both rules:
 | nmos_into_wall | the same gate one grid step (5 nm) into the wall | KW.body.c |
 | nmos_outside | an NMOS on the substrate beside the ring, in the cell that holds VPW | KW.body.c |
 | nmos_outside_own_cell | the same NMOS in a cell of its own without a body pin | none |
+| nmos_outside_label_in_child | the NMOS of nmos_outside, the VPW label moved into a small cell inside the well's cell | KW.body.c |
 | nmos_off_nbulay | kw_inv_1 between taps, its nBuLay cut back to the NWell band | KW.body.b, KW.body.c |
 
 In nmos_off_nbulay no ring rule fires, because beside the inverter lie only the slivers outside the
