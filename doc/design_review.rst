@@ -259,3 +259,19 @@ high where sign-off or the silicon fails, medium where a check could miss a faul
        after the power grid (block/dont_touch.tcl).
      - signoff's routed LVS on kw_demo (every device's body and rails on their nets), and
        test_every_body_pin_on_a_strap (a Via2 on every placed cell's VPW pin).
+   * - 22.1. A body pin that ties nothing passed every own deck: a row cell's well runs on into
+       its neighbours' and stays named by their pins, and a tap whose tie has lost its Activ holds
+       no well to judge. The kit's LVS cannot judge the tap and the port check only counts labels.
+     - medium
+     - iso_ring.drc's KW.body.b asks the net of every body label for a P+ tie inside an isolated
+       p-well.
+     - tests/test_decks.py (pin_untied, tap_untied, tie_on_substrate) and the planted fault
+       tap_tie_removed, which KW.body.b alone reports.
+   * - 22.2. An NMOS of a cell with a body pin could sit on the global substrate. The kit's LVS
+       matched kw_inv_1 with its nBuLay cut back to the NWell band, and in a run between two taps
+       no ring rule fires, because only the slivers outside the taps' walls lie beside it.
+     - medium
+     - iso_ring.drc's KW.body.c asks every NMOS gate within the outline of a cell that holds a body
+       label to lie inside an isolated p-well.
+     - tests/test_decks.py (nmos_at_wall, nmos_into_wall, nmos_outside, nmos_outside_own_cell,
+       nmos_outside_label_in_child, nmos_off_nbulay) and the planted fault nmos_on_substrate.
