@@ -1,9 +1,10 @@
 import math
 
-from kw import geom, kit, pcells
+from kw import geom, kit, limits
 from kw.geom import cont_column, cont_row, finger_row, snap
+from kw.stack import rules_for, wall_gap
 
-RINGS = ("full", "shared_left", "shared_right", "shared_both")
+RINGS = limits.RINGS
 
 
 def _gate_list(l, nf, stack):
@@ -14,8 +15,7 @@ def _gate_list(l, nf, stack):
 def wall_room(t):
     """Width a side wall takes from a primitive's extent: the wall and the space from it to the
     nearest iso-PWell Activ (nmosi.c, NW.d1 or NW.d1.dig, NW.f1 by the template's DigiBnd choice)."""
-    from kw import stack
-    return t.ring.wall, stack.wall_gap(t.cell.digibnd)
+    return t.ring.wall, wall_gap(t.cell.digibnd)
 
 
 def tie_beside_room(t):
@@ -145,11 +145,12 @@ def gate_contact(d, t, xc, y=None, pad=True):
 
 def iso_nmos(d, t, x0, l, w, nf, ring="shared_both", stack="parallel", tie=True, series_gap=None,
              gate_to="contact"):
-    """hv NMOS fingers in the isolated p-well, with the body tie and walls as `ring` says.
+    """hv NMOS fingers in the isolated p-well, with the body tie and walls as `ring` says. The
+    side walls close into a ring only with the row's frame (kw.pcells draws a lone full ring).
 
     Activ top at the template's nmos_top (the gate side); gates run up to gate_y and end in a
     contact unless gate_to is 'none' (the cell wires them). Returns a dict of positions."""
-    pcells.check("kw_iso_nmos", {"l": f"{l}u", "w": f"{w}u", "nf": str(nf), "ring": ring,
+    limits.check("kw_iso_nmos", {"l": f"{l}u", "w": f"{w}u", "nf": str(nf), "ring": ring,
                                  "stack": stack}, t)
     wall, gap = wall_room(t)
     x = x0
@@ -164,7 +165,7 @@ def iso_nmos(d, t, x0, l, w, nf, ring="shared_both", stack="parallel", tie=True,
         a0, a1, p1, n0 = tie_beside_room(t)
         ty0 = t.bands.nmos_bottom
         # a narrow finger's tie grows to Act.d, up into the band
-        ty1 = ty0 + max(w, t.body.tie_width, pcells.tie_min_length(t))
+        ty1 = ty0 + max(w, t.body.tie_width, limits.tie_min_length(t))
         tx, span = draw_body_tie(d, t, x + a0, x + a1, ty0, ty1)
         info["tie_x"] = tx
         info["tie_m1"] = span
@@ -228,7 +229,8 @@ def _finger_row(d, x, y0, w, gl, series_gap):
 
 def hv_pmos(d, t, x0, l, w, nf, stack="parallel", gate_to="contact"):
     """hv PMOS fingers in the top NWell band, Activ bottom at pmos_bottom (the gate side)."""
-    pcells.check("kw_hv_pmos", {"l": f"{l}u", "w": f"{w}u", "nf": str(nf), "stack": stack}, t)
+    limits.check("kw_hv_pmos", {"l": f"{l}u", "w": f"{w}u", "nf": str(nf), "stack": stack,
+                                "tie": "false"}, t)
     yb = t.bands.pmos_bottom
     yt = snap(yb + w)
     gl = _gate_list(l, nf, stack)
@@ -243,9 +245,8 @@ def hv_pmos(d, t, x0, l, w, nf, stack="parallel", gate_to="contact"):
     row["m1"] = [sd_metal(d, xc, yb, yt) if xc is not None else None for xc in row["diff"]]
     # NWell band and pSD over the PMOS (the cell frame draws them across the whole cell too);
     # NWell past the Activ's ends by NW.c1 (or its DigiBnd value, by the template)
-    from kw import stack
     ps = kit.rule("pSD_i1")
-    nwc = max(ps, stack.rules_for(t.cell.digibnd)["nw_c"][0])
+    nwc = max(ps, rules_for(t.cell.digibnd)["nw_c"][0])
     d.box("pSD", x0 - ps, t.bands.psd_bottom, row["x1"] + ps, t.bands.psd_top)
     d.box("NWell", x0 - nwc, t.bands.nwell_bottom, row["x1"] + nwc, t.bands.nwell_top)
     row["y0"], row["y1"] = yb, yt

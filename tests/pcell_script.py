@@ -27,11 +27,12 @@ TAP_ISO = {"kind": "iso", "length": "1u"}
 DEVICES = ("kw_iso_nmos", "kw_hv_pmos")
 
 # further cases of the 'all' set: (pcell, params), each placed alone, far from the others.
-# A lone PMOS has no NWell tie beside it, so the kit's DRC reports LU.a on it.
+# A PMOS with tie false has no NWell tie beside it, so the kit's DRC reports LU.a on it.
 VARIANTS = [
     ("kw_iso_nmos", {}),
     ("kw_iso_nmos", {"l": "0.45u", "nf": "4", "ring": "full"}),
     ("kw_hv_pmos", {}),
+    ("kw_hv_pmos", {"tie": "false"}),
     ("kw_hv_pmos", {"l": "0.4u", "nf": "3", "stack": "series"}),
     ("kw_iso_ring", {"w": "0.62u", "h": "0.62u"}),
     ("kw_iso_ring", {"w": "10u", "h": "2u"}),
@@ -42,8 +43,9 @@ VARIANTS = [
     ("kw_tap", {"kind": "sub", "length": "3u"}),
 ]
 
-# the 'limits' set: each device at a limit of its parameters, an NMOS in its own closed ring and a
-# PMOS with an N+ tie in its NWell, so that the kit's DRC judges the device and not a fragment
+# the 'limits' set: each device at a limit of its parameters, an NMOS without walls in a
+# kw_iso_ring and a PMOS without its own tie under a kw_tap of kind nwell, as a row would place
+# them, so that the kit's DRC judges the device and not a fragment
 LIMIT_NMOS = [
     {"w": "0.3u"},
     {"w": "0.4u"},
@@ -104,9 +106,9 @@ def nmos_in_ring(ly, top, params, x, y):
 
 
 def pmos_with_tie(ly, top, params, x, y):
-    """kw_hv_pmos at (x, y) under a kw_tap of kind nwell as long as the device, on its VDD edge as
-    in a row (LU.a). Returns the device's width."""
-    c = place(ly, top, "kw_hv_pmos", params, x, y)
+    """kw_hv_pmos with tie false at (x, y) under a kw_tap of kind nwell as long as the device, on
+    its VDD edge as in a row (LU.a). Returns the device's width."""
+    c = place(ly, top, "kw_hv_pmos", {**params, "tie": "false"}, x, y)
     under_digibnd(ly, top, c, x, y)
     box = c.dbbox()
     tx, ty = x + box.left, y + template.load().height

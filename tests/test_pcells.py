@@ -349,6 +349,9 @@ def test_defaults(lib):
     decl = lib.layout().pcell_declaration("kw_iso_nmos")
     d = {p.name: p.default for p in decl.get_parameters()}
     assert d == {"l": "0.6u", "w": "0.68u", "nf": "1", "ring": "shared_both", "stack": "parallel"}
+    decl = lib.layout().pcell_declaration("kw_hv_pmos")
+    d = {p.name: p.default for p in decl.get_parameters()}
+    assert d == {"l": "0.5u", "w": "1.02u", "nf": "1", "stack": "parallel", "tie": "true"}
 
 
 @pytest.mark.parametrize("name,params", GOOD, ids=[f"{n}-{i}" for i, (n, _) in enumerate(GOOD)])
@@ -483,7 +486,75 @@ def test_nmos_walls_by_ring(lib):
     nw = L("NWell.drawing")
     counts = {r: region(ly, ly.create_cell("kw_iso_nmos", {"ring": r, "nf": "7"}), *nw).count()
               for r in ("full", "shared_left", "shared_right", "shared_both")}
-    assert counts == {"full": 2, "shared_left": 1, "shared_right": 1, "shared_both": 0}
+    assert counts == {"full": 1, "shared_left": 1, "shared_right": 1, "shared_both": 0}
+
+
+def texts(ly, c, name):
+    li = ly.find_layer(*L(name))
+    return [s.text.string for s in c.shapes(li).each() if s.is_text()] if li is not None else []
+
+
+@pytest.mark.parametrize("params", [{}, {"l": "0.45u", "w": "0.3u", "nf": "3", "stack": "series"}])
+def test_full_ring_closed_around_the_device(lib, params):
+    ly = lib.layout()
+    c = create(ly, "kw_iso_nmos", {**params, "ring": "full"})
+    [ring] = list(region(ly, c, *L("NWell.drawing")).each())
+    assert ring.holes() == 1
+    hole = db.Region(db.Polygon(list(ring.each_point_hole(0))))
+    device = region(ly, c, *L("Activ.drawing")) - region(ly, c, *L("NWell.drawing"))
+    assert device.count() == 2 and (device - hole).is_empty()
+    # the device keeps NW.d1 and NW.f1 from the ring (outside DigiBnd)
+    gap = int(round(kit.rule("NW_d1") * 1000))
+    assert (device.sized(gap) - hole).is_empty()
+    assert (hole - region(ly, c, *L("nBuLay.drawing"))).is_empty()
+
+
+def test_full_ring_tied_to_vdd(lib):
+    ly = lib.layout()
+    c = create(ly, "kw_iso_nmos", {"ring": "full"})
+    nwell = region(ly, c, *L("NWell.drawing"))
+    tie = region(ly, c, *L("Activ.drawing")) & nwell
+    assert tie.count() == 1 and (tie & region(ly, c, *L("pSD.drawing"))).is_empty()
+    assert not (region(ly, c, *L("Cont.drawing")) & tie).is_empty()
+    assert texts(ly, c, "Metal1.text") == ["VDD"]
+
+
+def test_shared_rings_draw_no_tie(lib):
+    ly = lib.layout()
+    for ring in ("shared_left", "shared_right", "shared_both"):
+        c = create(ly, "kw_iso_nmos", {"ring": ring})
+        assert texts(ly, c, "Metal1.text") == [], ring
+
+
+def test_pmos_tie_default_true():
+    assert check("kw_hv_pmos", {})["tie"] == "true"
+
+
+def test_pmos_tie_bogus_refused():
+    refused("kw_hv_pmos", {**PMOS, "tie": "yes"}, "tie", "yes", "true, false")
+
+
+@pytest.mark.parametrize("params", [{}, {"l": "0.4u", "w": "0.3u"}, {"nf": "3", "stack": "series"}])
+def test_pmos_own_tie(lib, params):
+    ly = lib.layout()
+    c = create(ly, "kw_hv_pmos", params)
+    act = sorted(region(ly, c, *L("Activ.drawing")).each(), key=lambda p: p.bbox().bottom)
+    device, tie = db.Region(act[0]), db.Region(act[1])
+    assert len(act) == 2 and (tie & region(ly, c, *L("pSD.drawing"))).is_empty()
+    nwell = region(ly, c, *L("NWell.drawing"))
+    enc = int(round(kit.rule("NW_c1") * 1000))
+    assert (device.sized(enc) - nwell).is_empty() and (tie.sized(enc) - nwell).is_empty()
+    assert not (region(ly, c, *L("Cont.drawing")) & tie).is_empty()
+    assert texts(ly, c, "Metal1.text") == ["VDD"]
+    # on the VDD edge, as a row puts it
+    assert tie.bbox().center().y == int(round(template.load().height * 1000))
+
+
+def test_pmos_without_tie_is_the_rows(lib):
+    ly = lib.layout()
+    c = create(ly, "kw_hv_pmos", {"tie": "false"})
+    assert region(ly, c, *L("Activ.drawing")).count() == 1
+    assert texts(ly, c, "Metal1.text") == []
 
 
 def test_tap_kinds_layers(lib):

@@ -1,4 +1,4 @@
-from kw import cells, geom, kit, pcells, prims
+from kw import cells, geom, kit, limits, prims
 from kw.geom import snap
 
 # NMOS and PMOS band heights: one finger of the drivers' NMOS and of the strip, from the schematic
@@ -199,7 +199,7 @@ def draw(d, t):
     edge = tie_x0 - a0 - gap  # the pocket's NWell ends here
     if pocket["x1"] + nwc > edge + 1e-9:
         raise ValueError("kw_isteer: the pocket's PMOS reach into the NMOS p-well")
-    tie_top = nb + max(wb, t.body.tie_width, pcells.tie_min_length(t))
+    tie_top = nb + max(wb, t.body.tie_width, limits.tie_min_length(t))
     tie_column, tie_metal = prims.draw_body_tie(d, t, tie_x0, tie_x1, nb, tie_top)
 
     # OUTLINE: pocket NWell, right wall, frame

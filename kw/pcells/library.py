@@ -3,9 +3,10 @@ import sys
 
 import klayout.db as db
 
-from kw import geom, kit, pcells, prims, template
-from kw.geom import snap, to_dbu
+from kw import geom, kit, limits, prims, template
+from kw.geom import cont_row, snap, to_dbu
 from kw.pcells import ring as ring_draw
+from kw.stack import wall_gap
 
 LIB_NAME = "KW"
 DESCRIPTION = "kauri-wells primitives: isolated hv NMOS, hv PMOS, isolation ring, ties"
@@ -78,18 +79,19 @@ def _cover_tgo(d, enclosure):
 
 
 class _Primitive(db.PCellDeclarationHelper):
-    """One primitive: NAME, its parameters declared from kw.pcells.TABLE, which check() reads too.
+    """One primitive: NAME, its parameters declared from kw.limits.TABLE, which check() reads too.
 
     The drawing is kw.prims's, in a cell's coordinates, so a device lies at its template band above
     the VSS edge (y = 0), not at the origin. A PCell adds what a primitive needs when it stands
-    alone (ThickGateOx over it, and for kw_tap the Metal1 and, for kind nwell, the NWell)."""
+    alone: ThickGateOx over it, for kw_tap the Metal1 and, for kind nwell, the NWell, and the
+    closed ring of kw_iso_nmos (ring full) and the N+ tie of kw_hv_pmos (tie true)."""
 
     NAME = None
 
     def __init__(self):
         super().__init__()
         self._names = []
-        for name, desc, default, choices in pcells.declarations(self.NAME):
+        for name, desc, default, choices in limits.declarations(self.NAME):
             kw = {"default": default}
             if choices:
                 kw["choices"] = [(c, c) for c in choices]
@@ -105,7 +107,7 @@ class _Primitive(db.PCellDeclarationHelper):
     def produce_impl(self):
         try:
             t = template.load()
-            p = pcells.check(self.NAME, self.values(), t)
+            p = limits.check(self.NAME, self.values(), t)
             d = geom.Drawer(self.layout, self.cell)
             self.draw(d, t, p)
         except Exception as e:  # noqa: BLE001 - KLayout would swallow it, so log it and draw nothing
@@ -123,7 +125,10 @@ class IsoNmos(_Primitive):
     NAME = "kw_iso_nmos"
 
     def draw(self, d, t, p):
-        prims.iso_nmos(d, t, 0.0, p["l"], p["w"], p["nf"], ring=p["ring"], stack=p["stack"])
+        if p["ring"] == "full":
+            lone_nmos(d, t, p)
+        else:
+            prims.iso_nmos(d, t, 0.0, p["l"], p["w"], p["nf"], ring=p["ring"], stack=p["stack"])
         _cover_tgo(d, kit.rule("TGO_c"))
 
 
@@ -132,6 +137,8 @@ class HvPmos(_Primitive):
 
     def draw(self, d, t, p):
         prims.hv_pmos(d, t, 0.0, p["l"], p["w"], p["nf"], stack=p["stack"])
+        if p["tie"] == "true":
+            pmos_tie(d, t)
         _cover_tgo(d, kit.rule("TGO_c"))
 
 
@@ -149,6 +156,38 @@ class Tap(_Primitive):
         draw_tap(d, t, p["kind"], p["length"])
 
 
+def lone_nmos(d, t, p):
+    """kw_iso_nmos with ring full: the device without side walls, in a closed ring of its own
+    whose bottom wall holds the N+ tie to VDD.
+
+    No DigiBnd covers a lone instance, so the ring keeps the space outside DigiBnd from the
+    device's Activ (NW.d1, NW.f1, nmosi.c), which holds inside DigiBnd too. A row cell draws its
+    full ring with kw.prims.iso_nmos instead, closed by the row's frame."""
+    prims.iso_nmos(d, t, 0.0, p["l"], p["w"], p["nf"], ring="shared_both", stack=p["stack"])
+    gap = to_dbu(wall_gap(False))
+    hole = d.region("Activ").bbox().enlarged(gap, gap) + d.region("GatPoly").bbox()
+    x0, y0, x1, y1 = _box_um(hole)
+    ring_draw.draw_ring(d, t, round(x1 - x0, 6), round(y1 - y0, 6), x0, y0)
+
+
+def pmos_tie(d, t):
+    """The N+ tie of a lone kw_hv_pmos, where a row puts it: on the VDD edge along the device, with
+    Metal1 as pin VDD. The NWell encloses the device's P+ Activ by NW.c1 and the tie by NW.e1,
+    the values outside DigiBnd, which the row's NWell band keeps only under DigiBnd."""
+    act = _box_um(d.region("Activ").bbox())
+    hw = t.body.tie_width / 2
+    h = t.height
+    need = ring_draw.ring_rules(t)["act_min"]
+    grow = snap(max(0.0, need - (act[2] - act[0])) / 2, "up")
+    tx0, tx1 = act[0] - grow, act[2] + grow
+    d.box("Activ", tx0, h - hw, tx1, h + hw)
+    c0, c1 = cont_row(d, h, tx0, tx1)
+    d.pin("Metal1", "VDD", *ring_draw._metal_over(d, c0, c1, h))
+    nw_c, nw_e = kit.rule("NW_c1"), kit.rule("NW_e1")
+    d.box("NWell", min(act[0] - nw_c, tx0 - nw_e), act[1] - nw_c, max(act[2] + nw_c, tx1 + nw_e),
+          h + hw + nw_e)
+
+
 def draw_tap(d, t, kind, length):
     """A tie of the template's tie width from x = 0 to length, centred on y = 0."""
     hw = t.body.tie_width / 2
@@ -164,7 +203,7 @@ def draw_tap(d, t, kind, length):
         prims.ptie_sub(d, t, 0.0, length, 0.0)
     cont = d.region("Cont")
     if cont.is_empty():
-        raise ValueError(f"kw_tap: no contact fits a tie of length {pcells.um(length)}")
+        raise ValueError(f"kw_tap: no contact fits a tie of length {limits.um(length)}")
     # Metal1 over the contacts (ntie and ptie_sub draw none), M1.c1 at the ends, M1.d in area
     c0, cy0, c1, cy1 = _box_um(cont.bbox())
     x0, y0, x1, y1 = ring_draw._metal_over(d, c0, c1, (cy0 + cy1) / 2)

@@ -30,37 +30,38 @@ def _metal_over(d, c0, c1, yc):
     return x0, yc - a / 2, x1, yc + a / 2
 
 
-def draw_ring(d, t, w, h):
-    """Draws the ring into Drawer d around the inner rectangle (0, 0)-(w, h). Returns a dict with
-    the NWell outline ('outer'), the nBuLay box, the tie's Activ box and its Metal1 (the VDD pin).
+def draw_ring(d, t, w, h, x=0.0, y=0.0):
+    """Draws the ring into Drawer d around the inner rectangle (x, y)-(x + w, y + h). Returns a dict
+    with the NWell outline ('outer'), the nBuLay box, the tie's Activ box and its Metal1 (the VDD
+    pin).
 
     The ring carries no DigiBnd (blocks never do), so it takes the NWell rules outside DigiBnd
     (NW.e1), which hold inside DigiBnd too."""
     r = ring_rules(t)
     wall, e1, tie_w, ext, tw = r["wall"], r["e1"], r["tie_w"], r["ext"], r["tie_wall"]
     # the N+ tie in the bottom wall: as long as the wall allows, at least act_min, centred
-    xc = w / 2
+    xc = x + w / 2
     length = max(w + 2 * (wall - e1), r["act_min"])
     tx0, tx1 = snap(xc - length / 2, "down"), snap(xc + length / 2, "up")
-    ty1 = -e1
+    ty1 = y - e1
     ty0 = ty1 - tie_w
     # NWell: the widened bottom wall (reaching NW.e1 past the tie), the side walls, the top wall
-    bx0, bx1 = min(-wall, tx0 - e1), max(w + wall, tx1 + e1)
-    d.box("NWell", bx0, -tw, bx1, 0)
-    d.box("NWell", -wall, -tw, 0, h + wall)
-    d.box("NWell", w, -tw, w + wall, h + wall)
-    d.box("NWell", -wall, h, w + wall, h + wall)
+    bx0, bx1 = min(x - wall, tx0 - e1), max(x + w + wall, tx1 + e1)
+    d.box("NWell", bx0, y - tw, bx1, y)
+    d.box("NWell", x - wall, y - tw, x, y + h + wall)
+    d.box("NWell", x + w, y - tw, x + w + wall, y + h + wall)
+    d.box("NWell", x - wall, y + h, x + w + wall, y + h + wall)
     # nBuLay under the ring and the whole inside
-    nx0, nx1 = min(-ext, bx0), max(w + ext, bx1)
-    ny0, ny1 = -max(ext, tw), h + ext
+    nx0, nx1 = min(x - ext, bx0), max(x + w + ext, bx1)
+    ny0, ny1 = y - max(ext, tw), y + h + ext
     d.box("nBuLay", nx0, ny0, nx1, ny1)
     # ThickGateOx over all (it encloses the tie by NW.e1, more than TGO.a)
-    d.box("ThickGateOx", min(nx0, bx0), min(ny0, -tw), max(nx1, bx1), max(ny1, h + wall))
+    d.box("ThickGateOx", min(nx0, bx0), min(ny0, y - tw), max(nx1, bx1), max(ny1, y + h + wall))
     # the tie: Activ (N+: no pSD), a row of contacts, Metal1 over them, pin VDD
     d.box("Activ", tx0, ty0, tx1, ty1)
     yc = (ty0 + ty1) / 2
     c0, c1 = cont_row(d, yc, tx0, tx1)
     m = _metal_over(d, c0, c1, yc)
     d.pin("Metal1", "VDD", *m)
-    return {"outer": (-wall, -tw, w + wall, h + wall), "nbulay": (nx0, ny0, nx1, ny1),
+    return {"outer": (x - wall, y - tw, x + w + wall, y + h + wall), "nbulay": (nx0, ny0, nx1, ny1),
             "tie": (tx0, ty0, tx1, ty1), "vdd": m}
