@@ -6,6 +6,7 @@ import pytest
 
 from conftest import ROOT, run
 from kw import char
+from kw.char import sessions
 
 CASES = os.path.join(ROOT, "tests", "cases", "char")
 COLUMNS = ("v(in)", "v(out)", "i(vin)", "i(vvdd)")
@@ -234,7 +235,7 @@ def test_window_retries_just_inside_and_just_past_the_count(monkeypatch, settles
         windows.append(job[7][0]["settle"])
         return ([{"delay": 1e-10}] if len(windows) >= settles_after else [None]), 0.1
 
-    monkeypatch.setattr(char, "run_session", fake)
+    monkeypatch.setattr(sessions, "run_session", fake)
     if passes:
         found = char.simulate(_sessions(), 1)
         assert list(found.values()) == [{"delay": 1e-10}]

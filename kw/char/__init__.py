@@ -1,0 +1,215 @@
+import argparse
+import os
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+from kw import cells, kit, kpex
+from kw.char.liberty import library, liberty_text
+from kw.char.sessions import GDS, corners, extract, leakage, pick_corners, simulate, subckt_ports
+from kw.char.timing import COMMAND, POINT, ROOT, CharError, arcs, capacitances, entry, logic, plan, tables
+from kw.char.verilog import verilog_text
+from kw.files import write_texts
+
+# the names that the tests and the other modules use
+from kw.char.liberty import liberty_function, table_value
+from kw.char.sessions import SETTLE_TRIES, crossing, measure, read_figures, read_table, settled
+from kw.char.timing import LOADS_PF, SLEWS_NS, parse_expr, states, worst
+
+# COMMAND
+
+CHARACTERISED = cells.ROW_CELLS + [cells.TAP, cells.FILL]
+
+
+def pick_cells(names):
+    names = names or list(CHARACTERISED)
+    for n in names:
+        if n in cells.BLOCKS:
+            raise CharError(f"{n} is a block, judged by its benches; kw.char characterises the row "
+                            f"cells and the tap ({', '.join(CHARACTERISED)})")
+        if n not in CHARACTERISED:
+            raise CharError(f"unknown cell {n!r}; cells: {', '.join(CHARACTERISED)}")
+    return names
+
+
+def lef_area(path, cell):
+    try:
+        text = open(path, encoding="utf-8").read()
+    except OSError as e:
+        raise CharError(f"cell {cell}: LEF {path} cannot be read: {e}") from None
+    m = re.search(r"\bSIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", text)
+    if not m:
+        raise CharError(f"cell {cell}: {path} has no SIZE")
+    return float(m.group(1)) * float(m.group(2))
+
+
+def characterise(names, chosen, jobs, work, lef_dir):
+    """({corner: {cell: library group}}, the cells' logic, {(corner, cell): seconds of ngspice's
+    transient runs}, every measurement, {cell: netlist}) for every cell at every chosen corner."""
+    netlists = extract(names, os.path.join(ROOT, "build", "extracted"), os.path.join(work, "extract"), jobs)
+    infos, ports = {}, {}
+    for n in names:
+        inputs, outputs, trees = logic(n)
+        infos[n] = (inputs, outputs, trees, arcs(inputs, trees)) if outputs else None
+        ports[n] = subckt_ports(netlists[n], n)
+        for p in inputs + outputs:
+            if p not in ports[n]:
+                raise CharError(f"cell {n}: pin {p} of the functional model is not a port of {netlists[n]}")
+    sessions, leak_jobs = [], []
+    for corner in chosen:
+        for n in names:
+            if infos[n] is None:
+                continue
+            sessions += plan(corner, n, netlists[n], ports[n], infos[n], work)
+            leak_jobs.append((corner, n))
+    leak_keys = [(corner["name"], n) for corner, n in leak_jobs]
+    seconds = {}
+    found = simulate(sessions, jobs, seconds)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        leaks = dict(zip(leak_keys, pool.map(
+            lambda job: leakage(job[0], job[1], netlists[job[1]], ports[job[1]], infos[job[1]][0],
+                                os.path.join(work, job[0]["name"], job[1], "leakage")), leak_jobs)))
+    out = {}
+    for corner in chosen:
+        out[corner["name"]] = {}
+        for n in names:
+            area = lef_area(os.path.join(lef_dir, f"{n}.lef"), n)
+            info = infos[n]
+            if info is None:
+                out[corner["name"]][n] = library(corner, n, area)
+                continue
+            mine = {k[1:]: v for k, v in found.items() if k[0] == (corner["name"], n)}
+            out[corner["name"]][n] = library(corner, n, area, info, tables(info, mine),
+                                            capacitances(info, mine), leaks[(corner["name"], n)])
+    return out, infos, seconds, found, netlists
+
+
+# SECOND EXTRACTION
+
+def second_extraction(names, chosen, jobs, work, infos, found, netlists):
+    """klayout-pex's netlist of every cell, checked against its schematic, and the arcs at POINT on
+    it. Returns rows (corner, cell, pin, output, output rising, Magic's delay, klayout-pex's delay)
+    in seconds, and {cell: (Magic's wiring capacitance, klayout-pex's)} in fF."""
+    def one(name):
+        try:
+            return kpex.netlist(name, os.path.join(GDS, f"{name}.gds"),
+                                os.path.join(cells.CELLS_DIR, name, f"{name}.spice"),
+                                os.path.join(work, "kpex", name))
+        except kpex.KpexError as e:
+            raise CharError(f"klayout-pex: {e}") from None
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        paths = dict(zip(names, pool.map(one, names)))
+    wiring = {n: (kpex.wiring_capacitance(netlists[n]), kpex.wiring_capacitance(paths[n])) for n in names}
+    sessions = []
+    for corner in chosen:
+        for n in names:
+            if infos[n] is not None:
+                sessions += plan(corner, n, paths[n], subckt_ports(paths[n], n), infos[n],
+                                 os.path.join(work, "kpex-arcs"), only=[POINT])
+    second = simulate(sessions, jobs)
+    rows = []
+    for corner in chosen:
+        for n in names:
+            if infos[n] is None:
+                continue
+            key = (corner["name"], n)
+            magic = {k[1:]: v for k, v in found.items() if k[0] == key}
+            other = {k[1:]: v for k, v in second.items() if k[0] == key}
+            for arc in infos[n][3]:
+                for rising in (True, False):
+                    rows.append((corner["name"], n, arc[0], arc[1], rising,
+                                 entry(infos[n][2], arc, magic, "delay", rising, *POINT),
+                                 entry(infos[n][2], arc, other, "delay", rising, *POINT)))
+    return rows, wiring
+
+
+def extraction_text(rows, wiring, chosen):
+    lines = [f"Generated by `{COMMAND}` from the cells' layouts. Do not edit.", "",
+             "# Two extractions of the same cells", "",
+             "The Liberty of lib/ is characterised on the netlist of `signoff extract` (Magic, "
+             "capacitance only), because that is the netlist which signoff's arcs check simulates "
+             "again. klayout-pex (`kpex --pdk ihp-sg13g2 --2.5D --mode CC`) extracts the same layouts a "
+             "second time, and the same arcs are run on its netlists at one point of the grid, "
+             f"{POINT[0]} ns input transition and {POINT[1]} pF load, each the slowest side state. "
+             "Each klayout-pex netlist was checked against the schematic (devices, sizes and ports) "
+             "before it was simulated.", "",
+             "## Wiring capacitance", "",
+             "| cell | Magic (fF) | klayout-pex (fF) | ratio |", "|---|---|---|---|"]
+    for n, (magic, other) in wiring.items():
+        lines.append(f"| {n} | {magic:.3f} | {other:.3f} | {other / magic:.3f} |" if magic else
+                     f"| {n} | {magic:.3f} | {other:.3f} | - |")
+    lines += ["", "## Delays at the point", "",
+              "| cell | arc | corner | output | Magic (ps) | klayout-pex (ps) | ratio |",
+              "|---|---|---|---|---|---|---|"]
+    for corner, n, pin, y, rising, magic, other in rows:
+        lines.append(f"| {n} | {pin} to {y} | {corner} | {'rise' if rising else 'fall'} | "
+                     f"{magic * 1e12:.1f} | {other * 1e12:.1f} | {other / magic:.3f} |")
+    lines += ["", "The ratio is klayout-pex's over Magic's. Corners: " +
+              "; ".join(f"{c['name']} ({c['process']}, {c['vdd']:g} V, {c['temp']:g} C)" for c in chosen) + ".", ""]
+    return "\n".join(lines)
+
+
+def write_views(libs, infos, chosen, out, lef_paths=(), extraction=None):
+    """lib/CORNER/CELL.lib, verilog/CELL.v, the LEF files and reports/extraction.md under out, all
+    or nothing."""
+    texts = {}
+    if extraction is not None:
+        texts[os.path.join(out, "reports", "extraction.md")] = extraction
+    for path in lef_paths:
+        with open(path, encoding="utf-8") as f:
+            texts[os.path.join(out, "lef", os.path.basename(path))] = f.read()
+    for corner in chosen:
+        for n, lib in libs[corner["name"]].items():
+            texts[os.path.join(out, "lib", corner["name"], f"{n}.lib")] = liberty_text(corner, n, lib)
+    typ = libs.get("typ")
+    if typ is not None:
+        for n in typ:
+            texts[os.path.join(out, "verilog", f"{n}.v")] = verilog_text(n, infos[n], typ[n])
+    return write_texts(texts)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(
+        prog="python -m kw.char",
+        description="Characterises the row cells and the tap on signoff's extraction of their layout "
+                    "and writes OUT/lib/CORNER/CELL.lib (NLDM delay, transition and energy tables on "
+                    "the kit's 7 x 7 grid, pin capacitance, leakage per input state), OUT/verilog/CELL.v "
+                    "(the functional model with specify delays from the typ Liberty), through kw.lef "
+                    "OUT/lef, and OUT/reports/extraction.md (the arcs at one grid point on klayout-pex's "
+                    "netlists beside Magic's; klayout-pex from `make kpex`). Corners and their models "
+                    "come from the specification, the layouts from build/gds. On any error nothing "
+                    "is written.")
+    ap.add_argument("--corners", default="typ,slow", help="corners of the specification (default typ,slow)")
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
+                    help="ngspice sessions at once, one thread each (default: every core)")
+    ap.add_argument("--out", default=ROOT,
+                    help="folder for lib/, verilog/, lef/ and reports/ (default: the repository)")
+    ap.add_argument("--work", default=os.path.join(ROOT, "build", "char"),
+                    help="run folders, one per ngspice session (default build/char)")
+    ap.add_argument("cells", nargs="*", help=f"cells (default: {', '.join(CHARACTERISED)})")
+    a = ap.parse_args(argv)
+    from kw import lef, template
+    try:
+        if a.jobs < 1:
+            raise CharError(f"--jobs {a.jobs}: at least one session must run")
+        names = pick_cells(a.cells)
+        chosen = pick_corners(a.corners, corners())
+        lef_dir = os.path.join(a.work, "lef")
+        lef_paths = lef.generate(list(cells.ALL), GDS, lef_dir)
+        start = time.monotonic()
+        libs, infos, seconds, found, netlists = characterise(names, chosen, a.jobs, a.work, lef_dir)
+        rows, wiring = second_extraction(names, chosen, a.jobs, a.work, infos, found, netlists)
+        paths = write_views(libs, infos, chosen, a.out, lef_paths, extraction_text(rows, wiring, chosen))
+    except (CharError, lef.LefError, template.TemplateError, kit.KitError, cells.CellError) as e:
+        for line in str(e).splitlines():
+            print(f"error: {line}", file=sys.stderr)
+        print("error: no Liberty or Verilog written", file=sys.stderr)
+        return 1
+    for p in paths:
+        print(f"wrote {os.path.relpath(p)}")
+    for (corner, n), spent in sorted(seconds.items()):
+        print(f"{n} at {corner}: {spent:.1f} s of ngspice")
+    print(f"characterised in {time.monotonic() - start:.1f} s on {a.jobs} workers")
+    return 0

@@ -1,0 +1,5 @@
+import sys
+
+from kw.char import main
+
+sys.exit(main())

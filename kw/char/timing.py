@@ -1,0 +1,274 @@
+import math
+import os
+import re
+
+from kw.report import POINT_LOAD, POINT_TRANSITION
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+COMMAND = "python3 -m kw.char"
+
+
+class CharError(RuntimeError):
+    """A cell, corner, netlist or simulation that cannot give a sound Liberty."""
+
+
+# INDEX GRID
+# The kit's own 7 x 7 grid, so that our tables and the kit's meet at the same points.
+SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+# the point of the Verilog specify delays, the pin capacitance and reports/extraction.md, which is
+# also reports/compare.md's
+POINT = (POINT_TRANSITION, POINT_LOAD)
+
+# THRESHOLDS (percent of the supply)
+DELAY_PCT = 50
+SLEW_LOW_PCT, SLEW_HIGH_PCT = 20, 80
+
+
+# STIMULI
+START_NS = 0.05           # the input edge starts here, after the operating point
+SETTLE_NS = 1.0           # first guess of the settling time past the ramp ...
+SETTLE_OHM = 40e3         # ... plus this resistance times the load
+POINTS_PER_SESSION = 25   # transient runs in one ngspice session
+
+
+# LOGIC, FROM THE FUNCTIONAL MODEL
+
+def _tokens(text):
+    pos = 0
+    out = []
+    for m in re.finditer(r"\s*(?:([A-Za-z_]\w*)|(1'b[01])|([~&|^()]))", text):
+        if m.start() != pos:
+            break
+        out.append(m.group(1) or m.group(2) or m.group(3))
+        pos = m.end()
+    if text[pos:].strip():
+        raise CharError(f"expression {text!r}: cannot read {text[pos:].strip()!r}")
+    return out
+
+
+def parse_expr(text):
+    """A Verilog expression of ~ & ^ | and parentheses as a tree of tuples: ("var", name),
+    ("const", bit), ("not", x), (op, a, b) with op in and, xor, or."""
+    toks = _tokens(text)
+    pos = [0]
+
+    def peek():
+        return toks[pos[0]] if pos[0] < len(toks) else None
+
+    def take():
+        pos[0] += 1
+        return toks[pos[0] - 1]
+
+    def atom():
+        t = peek()
+        if t is None:
+            raise CharError(f"expression {text!r} ends too early")
+        take()
+        if t == "~":
+            return ("not", atom())
+        if t == "(":
+            e = binary(0)
+            if peek() != ")":
+                raise CharError(f"expression {text!r}: a parenthesis is not closed")
+            take()
+            return e
+        if t.startswith("1'b"):
+            return ("const", int(t[-1]))
+        if re.match(r"[A-Za-z_]", t):
+            return ("var", t)
+        raise CharError(f"expression {text!r}: unexpected {t!r}")
+
+    levels = (("|", "or"), ("^", "xor"), ("&", "and"))
+
+    def binary(level):
+        if level == len(levels):
+            return atom()
+        sym, op = levels[level]
+        e = binary(level + 1)
+        while peek() == sym:
+            take()
+            e = (op, e, binary(level + 1))
+        return e
+
+    tree = binary(0)
+    if pos[0] != len(toks):
+        raise CharError(f"expression {text!r}: unexpected {toks[pos[0]]!r}")
+    return tree
+
+
+def evaluate(tree, values):
+    kind = tree[0]
+    if kind == "var":
+        return values[tree[1]]
+    if kind == "const":
+        return tree[1]
+    if kind == "not":
+        return 1 - evaluate(tree[1], values)
+    a, b = evaluate(tree[1], values), evaluate(tree[2], values)
+    return {"and": a & b, "or": a | b, "xor": a ^ b}[kind]
+
+
+def logic(cell, path=None):
+    """(inputs, outputs, {output: tree}) from the functional model cells/CELL/CELL.v."""
+    path = path or os.path.join(ROOT, "cells", cell, f"{cell}.v")
+    try:
+        text = open(path, encoding="utf-8").read()
+    except OSError as e:
+        raise CharError(f"cell {cell}: functional model {path} cannot be read: {e}") from None
+    body = re.sub(r"//[^\n]*", "", text)
+    inputs, outputs = [], []
+    for kind, names in re.findall(r"\b(input|output)\s+([^;]+);", body):
+        (inputs if kind == "input" else outputs).extend(n.strip() for n in names.split(","))
+    trees = {}
+    for name, expr in re.findall(r"\bassign\s+(\w+)\s*=\s*([^;]+);", body):
+        try:
+            trees[name] = parse_expr(expr)
+        except CharError as e:
+            raise CharError(f"cell {cell}: {path}: {e}") from None
+    for out in outputs:
+        if out not in trees:
+            raise CharError(f"cell {cell}: {path} gives output {out} no assign")
+    for tree in trees.values():
+        for var in _vars(tree):
+            if var not in inputs:
+                raise CharError(f"cell {cell}: {path} uses {var}, which is not an input")
+    return inputs, outputs, trees
+
+
+def _vars(tree):
+    if tree[0] == "var":
+        return {tree[1]}
+    if tree[0] == "const":
+        return set()
+    return set().union(*(_vars(t) for t in tree[1:]))
+
+
+def states(names):
+    """Every assignment of 0 and 1 to the names, the first name the most significant."""
+    return [dict(zip(names, ((k >> (len(names) - 1 - i)) & 1 for i in range(len(names)))))
+            for k in range(2 ** len(names))]
+
+
+def arcs(inputs, trees):
+    """[(pin, output, sense, sides)], sides being the states of the other inputs under which the
+    output follows pin."""
+    out = []
+    for y, tree in trees.items():
+        for pin in inputs:
+            others = [p for p in inputs if p != pin]
+            sides, senses = [], set()
+            for side in states(others):
+                low = evaluate(tree, {**side, pin: 0})
+                high = evaluate(tree, {**side, pin: 1})
+                if low != high:
+                    sides.append(side)
+                    senses.add("positive_unate" if high else "negative_unate")
+            if sides:
+                sense = senses.pop() if len(senses) == 1 else "non_unate"
+                out.append((pin, y, sense, sides))
+    return out
+
+
+def when(state):
+    return "&".join(n if v else f"!{n}" for n, v in state.items())
+
+
+def worst(values, what="figure"):
+    """The greatest of the values; a missing or non-finite value is an error, never ignored."""
+    values = list(values)
+    if not values:
+        raise CharError(f"no value of {what} to pick the worst from")
+    for v in values:
+        if v is None or not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise CharError(f"{what}: a side state gave no value ({v!r})")
+    return max(values)
+
+
+# STIMULI OF EACH ARC
+
+def window(slew_ns, load_pf, settle):
+    ramp = slew_ns * 1e-9 * 100 / (SLEW_HIGH_PCT - SLEW_LOW_PCT)
+    stop = START_NS * 1e-9 + ramp + settle * (SETTLE_NS * 1e-9 + SETTLE_OHM * load_pf * 1e-12)
+    return ramp, stop
+
+
+def pwl(rising, vdd, ramp):
+    a, b = (0.0, vdd) if rising else (vdd, 0.0)
+    t0 = START_NS * 1e-9
+    return f"[ 0 {a} {t0:.6g} {a} {t0 + ramp:.6g} {b} 1 {b} ]"
+
+
+def plan(corner, cell, netlist, ports, info, workdir, settle=1.0, only=None):
+    """The sessions of one cell at one corner: (job, keys), a key per run being ((corner, cell), pin,
+    output, side index, input rising, slew, load). only limits the grid to the given (slew, load)
+    points."""
+    inputs, outputs, trees, cell_arcs = info
+    points = only or [(s, c) for s in SLEWS_NS for c in LOADS_PF]
+    sessions = []
+    for pin, y, _, sides in cell_arcs:
+        for si, side in enumerate(sides):
+            runs, keys = [], []
+            for slew, load in points:
+                for in_rising in (True, False):
+                    out_rising = bool(evaluate(trees[y], {**side, pin: int(in_rising)}))
+                    runs.append({"slew": slew, "load": load, "in_rising": in_rising,
+                                 "out_rising": out_rising, "settle": settle})
+                    keys.append(((corner["name"], cell), pin, y, si, in_rising, slew, load))
+            for part in range(0, len(runs), POINTS_PER_SESSION):
+                folder = os.path.join(workdir, corner["name"], cell, f"{pin}-{y}-s{si}-{part // POINTS_PER_SESSION}")
+                sessions.append(((corner, cell, netlist, ports, pin, y, side,
+                                  runs[part:part + POINTS_PER_SESSION], folder),
+                                 keys[part:part + POINTS_PER_SESSION]))
+    return sessions
+
+
+# TABLES FROM THE MEASUREMENTS
+
+TABLES = (("cell_rise", "delay", True, 1e9), ("cell_fall", "delay", False, 1e9),
+          ("rise_transition", "slew", True, 1e9), ("fall_transition", "slew", False, 1e9),
+          ("rise_power", "energy", True, 1e12), ("fall_power", "energy", False, 1e12))
+
+
+def entry(trees, arc, found, field, out_rising, slew, load):
+    """One table entry: the worst over the arc's side states (and, for a non-unate arc, over both
+    input edges) of the runs whose output moves in the given sense."""
+    pin, y, _, sides = arc
+    values = []
+    for si, side in enumerate(sides):
+        for in_rising in (True, False):
+            if bool(evaluate(trees[y], {**side, pin: int(in_rising)})) != out_rising:
+                continue
+            res = found.get((pin, y, si, in_rising, slew, load))
+            values.append(None if res is None else res[field])
+    return worst(values, f"{field} of {pin} to {y} ({'rise' if out_rising else 'fall'}) at {slew} ns, {load} pF")
+
+
+def tables(info, found):
+    """{(pin, output): {table name: rows over SLEWS_NS of values over LOADS_PF}} in ns and pJ."""
+    inputs, outputs, trees, cell_arcs = info
+    out = {}
+    for arc in cell_arcs:
+        out[arc[:2]] = {name: [[entry(trees, arc, found, field, rising, slew, load) * scale for load in LOADS_PF]
+                               for slew in SLEWS_NS]
+                        for name, field, rising, scale in TABLES}
+    return out
+
+
+def capacitances(info, found):
+    """{pin: (rise, fall)} in pF at POINT, the charge that the input's source gives over the swing,
+    the larger over side states."""
+    inputs, outputs, trees, cell_arcs = info
+    caps = {}
+    for pin, y, sense, sides in cell_arcs:
+        for in_rising in (True, False):
+            values = [found[(pin, y, si, in_rising, *POINT)]["cap"] * 1e12
+                      if (pin, y, si, in_rising, *POINT) in found else None for si in range(len(sides))]
+            cap = worst(values, f"capacitance of {pin}")
+            old = caps.get(pin, [0.0, 0.0])
+            old[0 if in_rising else 1] = max(old[0 if in_rising else 1], cap)
+            caps[pin] = old
+    for pin in inputs:
+        if pin not in caps:
+            raise CharError(f"input {pin} drives no output, so it has no measured capacitance")
+    return {p: tuple(v) for p, v in caps.items()}

@@ -100,3 +100,16 @@ ff3c799 on 8 workers (the whole run, both extractions and both corners, took 14.
 The time grows with the number of arcs and side states, about 4 to 9 s per arc and corner, and
 the sessions spread over every core. The slow corner retries a few runs at the largest loads whose
 first window was too short.
+
+## Code
+
+The package `kw/char/` holds one module per part. The latch's arcs (setup, hold and pulse width)
+will go into `timing.py` with their stimuli and tables, and their Liberty groups into `liberty.py`.
+
+| module | contents |
+|---|---|
+| `timing.py` | the index grid and thresholds, the arcs read from the functional model, the runs of each arc and the tables made from their measurements |
+| `sessions.py` | the corners and their model sections, the extraction, the ngspice decks and sessions, the reading of their output and the retries of an output that has not settled |
+| `liberty.py` | the Liberty library of a cell at a corner |
+| `verilog.py` | the functional model with its `specify` block |
+| `__init__.py` | the command (`python3 -m kw.char`), the second extraction and its report |
