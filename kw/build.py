@@ -15,7 +15,7 @@ if ROOT not in sys.path:
 import klayout.db as db  # noqa: E402
 
 from kw import batch, cells, kit, template  # noqa: E402
-from kw.files import Staged  # noqa: E402
+from kw.files import Staged, folder_problem  # noqa: E402
 from kw.pcells import ParamError  # noqa: E402
 
 
@@ -36,25 +36,8 @@ def parse_cells(text):
 
 
 def out_problem(out):
-    """Why the output folder cannot take a build, or None.
-
-    os.access, not a trial write, so that nothing is left behind in a folder that is refused. Note
-    that root passes os.access on a folder without write bits (though not on a read-only mount)."""
-    path = os.path.abspath(out)
-    if os.path.exists(path):
-        if not os.path.isdir(path):
-            return f"output folder {out} is a file, not a folder"
-        if not os.access(path, os.W_OK | os.X_OK):
-            return f"output folder {out} is read-only"
-        return None
-    parent = os.path.dirname(path)
-    while not os.path.exists(parent):
-        parent = os.path.dirname(parent)
-    if not os.path.isdir(parent):
-        return f"output folder {out} cannot be made, because {parent} is a file"
-    if not os.access(parent, os.W_OK | os.X_OK):
-        return f"output folder {out} cannot be made, because {parent} is read-only"
-    return None
+    """Why the output folder cannot take a build, or None."""
+    return folder_problem(out, "output folder")
 
 
 def new_layout():

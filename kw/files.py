@@ -41,3 +41,25 @@ def write_texts(texts):
             with open(st.add(path), "w", encoding="utf-8") as f:
                 f.write(text)
     return st.paths
+
+
+def folder_problem(folder, what="output folder"):
+    """Why the folder cannot be written, or None.
+
+    os.access, not a trial write, so that nothing is left behind in a folder that is refused. Note
+    that root passes os.access on a folder without write bits (though not on a read-only mount)."""
+    path = os.path.abspath(folder)
+    if os.path.exists(path):
+        if not os.path.isdir(path):
+            return f"{what} {folder} is a file, not a folder"
+        if not os.access(path, os.W_OK | os.X_OK):
+            return f"{what} {folder} is read-only"
+        return None
+    parent = os.path.dirname(path)
+    while not os.path.exists(parent):
+        parent = os.path.dirname(parent)
+    if not os.path.isdir(parent):
+        return f"{what} {folder} cannot be made, because {parent} is a file"
+    if not os.access(parent, os.W_OK | os.X_OK):
+        return f"{what} {folder} cannot be made, because {parent} is read-only"
+    return None

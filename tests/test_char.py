@@ -1,5 +1,7 @@
 import itertools
 import os
+import shutil
+import subprocess
 import sys
 
 import pytest
@@ -55,6 +57,88 @@ def test_bad_corner_on_the_command_line_keeps_what_was_built(tmp_path):
     assert r.returncode == 1
     assert "unknown corner 'fast'" in r.stderr
     assert lib.read_text() == "built before\n"
+
+
+# FOLDERS AND NAMED CELLS
+
+def contents(folder):
+    return {str(p.relative_to(folder)): p.read_bytes() if p.is_file() else None
+            for p in folder.rglob("*")}
+
+
+def mode_access(real):
+    """os.access as a user who is not root sees it: the write bits count."""
+    def access(path, mode):
+        if mode & os.W_OK and not os.stat(path).st_mode & 0o222:
+            return False
+        return real(path, mode)
+    return access
+
+
+@pytest.mark.parametrize("option, what, made", [
+    ("--out", "output folder", True), ("--out", "output folder", False),
+    ("--work", "work folder", True), ("--work", "work folder", False)])
+def test_read_only_folder_refused_before_anything_is_written(tmp_path, monkeypatch, capsys, option,
+                                                            what, made):
+    parent = tmp_path / "ro"
+    parent.mkdir()
+    folder = parent / "views"
+    if made:
+        folder.mkdir()
+        (folder / "kept.txt").write_text("built before\n")
+    target = folder if made else parent
+    other = tmp_path / ("work" if option == "--out" else "out")
+    before = contents(tmp_path)
+    target.chmod(0o555)
+    try:
+        # root writes into a folder without write bits and os.access says so, so for root the
+        # test reads the bits as any other user's os.access would
+        if os.access(target, os.W_OK):
+            monkeypatch.setattr(os, "access", mode_access(os.access))
+        rc = char.main([option, str(folder), "--out" if option == "--work" else "--work", str(other),
+                        "--jobs", "1", "kw_inv_1"])
+    finally:
+        target.chmod(0o755)
+    err = capsys.readouterr().err
+    assert rc == 1
+    want = (f"{what} {folder} is read-only" if made
+            else f"{what} {folder} cannot be made, because {parent} is read-only")
+    assert err.splitlines() == [f"error: {want}"]
+    assert contents(tmp_path) == before
+
+
+@pytest.mark.parametrize("option, what", [("--out", "output folder"), ("--work", "work folder")])
+def test_folder_that_is_a_file_refused(tmp_path, option, what):
+    blocker = tmp_path / "file"
+    blocker.write_text("not a folder\n")
+    other = tmp_path / "other"
+    r = run([sys.executable, "-m", "kw.char", option, str(blocker),
+             "--work" if option == "--out" else "--out", str(other), "--jobs", "1", "kw_inv_1"])
+    assert r.returncode == 1
+    assert r.stderr.splitlines() == [f"error: {what} {blocker} is a file, not a folder"]
+    assert blocker.read_text() == "not a folder\n"
+    assert not other.exists()
+
+
+def test_named_cell_needs_only_its_layout_and_writes_only_its_views(tmp_path):
+    gds = os.path.join(ROOT, "build", "gds", "kw_inv_1.gds")
+    venv = os.path.join(ROOT, "build", "venv-kpex")
+    assert os.path.isfile(gds), f"{gds} is missing (make cells)"
+    assert os.path.isdir(venv), f"{venv} is missing (make kpex)"
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns("build", ".git", ".pytest_cache", "__pycache__"))
+    (copy / "build" / "gds").mkdir(parents=True)
+    shutil.copy(gds, copy / "build" / "gds")
+    os.symlink(venv, copy / "build" / "venv-kpex")
+    out = tmp_path / "out"
+    r = subprocess.run([sys.executable, "-m", "kw.char", "--corners", "typ", "--jobs", "2", "--out", str(out),
+                        "--work", str(tmp_path / "work"), "kw_inv_1"],
+                       cwd=copy, capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    written = sorted(str(p.relative_to(out)) for p in out.rglob("*") if p.is_file())
+    assert written == ["lef/kw_inv_1.lef", "lib/typ/kw_inv_1.lib", "verilog/kw_inv_1.v"]
+    for path in written:
+        assert (out / path).read_bytes() == open(os.path.join(ROOT, path), "rb").read(), path
 
 
 # LOGIC

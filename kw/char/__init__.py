@@ -10,7 +10,7 @@ from kw.char.liberty import library, liberty_text
 from kw.char.sessions import GDS, corners, extract, leakage, pick_corners, simulate, subckt_ports
 from kw.char.timing import COMMAND, POINT, ROOT, CharError, arcs, capacitances, entry, logic, plan, tables
 from kw.char.verilog import verilog_text
-from kw.files import write_texts
+from kw.files import folder_problem, write_texts
 
 # the names that the tests and the other modules use
 from kw.char.liberty import liberty_function, table_value
@@ -170,6 +170,24 @@ def write_views(libs, infos, chosen, out, lef_paths=(), extraction=None):
     return write_texts(texts)
 
 
+def folders(out, work, chosen, every):
+    """(what, folder) of every folder that a run writes, each before the folders inside it."""
+    names = [c["name"] for c in chosen]
+    written = [("output folder", out)]
+    written += [("output folder", os.path.join(out, "lib", n)) for n in names]
+    if "typ" in names:
+        written.append(("output folder", os.path.join(out, "verilog")))
+    written.append(("output folder", os.path.join(out, "lef")))
+    if every:
+        written.append(("output folder", os.path.join(out, "reports")))
+    written.append(("work folder", work))
+    written += [("work folder", os.path.join(work, n)) for n in ["lef", "extract"] + names]
+    if every:
+        written += [("work folder", os.path.join(work, n)) for n in ("kpex", "kpex-arcs")]
+    written.append(("extraction folder", os.path.join(ROOT, "build", "extracted")))
+    return written
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(
         prog="python -m kw.char",
@@ -179,8 +197,9 @@ def main(argv=None):
                     "(the functional model with specify delays from the typ Liberty), through kw.lef "
                     "OUT/lef, and OUT/reports/extraction.md (the arcs at one grid point on klayout-pex's "
                     "netlists beside Magic's; klayout-pex from `make kpex`). Corners and their models "
-                    "come from the specification, the layouts from build/gds. On any error nothing "
-                    "is written.")
+                    "come from the specification, the layouts from build/gds. With cells named, only "
+                    "their layouts are read and only their Liberty, Verilog and LEF are written. Every "
+                    "folder to be written is checked first, and on any error nothing is written.")
     ap.add_argument("--corners", default="typ,slow", help="corners of the specification (default typ,slow)")
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
                     help="ngspice sessions at once, one thread each (default: every core)")
@@ -196,20 +215,37 @@ def main(argv=None):
             raise CharError(f"--jobs {a.jobs}: at least one session must run")
         names = pick_cells(a.cells)
         chosen = pick_corners(a.corners, corners())
+        every = set(names) == set(CHARACTERISED)
+        for what, folder in folders(a.out, a.work, chosen, every):
+            problem = folder_problem(folder, what)
+            if problem:
+                print(f"error: {problem}", file=sys.stderr)
+                return 1
         lef_dir = os.path.join(a.work, "lef")
-        lef_paths = lef.generate(list(cells.ALL), GDS, lef_dir)
+        lef_paths = lef.generate(list(cells.ALL) if every else names, GDS, lef_dir)
+        if not every:
+            lef_paths = [p for p in lef_paths if os.path.basename(p)[:-len(".lef")] in names]
         start = time.monotonic()
         libs, infos, seconds, found, netlists = characterise(names, chosen, a.jobs, a.work, lef_dir)
-        rows, wiring = second_extraction(names, chosen, a.jobs, a.work, infos, found, netlists)
-        paths = write_views(libs, infos, chosen, a.out, lef_paths, extraction_text(rows, wiring, chosen))
+        extraction = None
+        if every:
+            rows, wiring = second_extraction(names, chosen, a.jobs, a.work, infos, found, netlists)
+            extraction = extraction_text(rows, wiring, chosen)
+        paths = write_views(libs, infos, chosen, a.out, lef_paths, extraction)
     except (CharError, lef.LefError, template.TemplateError, kit.KitError, cells.CellError) as e:
         for line in str(e).splitlines():
             print(f"error: {line}", file=sys.stderr)
+        print("error: no Liberty or Verilog written", file=sys.stderr)
+        return 1
+    except OSError as e:
+        print(f"error: {e}", file=sys.stderr)
         print("error: no Liberty or Verilog written", file=sys.stderr)
         return 1
     for p in paths:
         print(f"wrote {os.path.relpath(p)}")
     for (corner, n), spent in sorted(seconds.items()):
         print(f"{n} at {corner}: {spent:.1f} s of ngspice")
+    if not every:
+        print("only a run on every cell writes reports/extraction.md and lef/kw_site.lef")
     print(f"characterised in {time.monotonic() - start:.1f} s on {a.jobs} workers")
     return 0

@@ -35,6 +35,12 @@ The `specify` delays of `verilog/CELL.v` are the typ Liberty's cell_rise and cel
 0.174 ns input transition and 0.0234 pF load, one of the kit's own grid points, which is also the
 point of `reports/compare.md`.
 
+A run on named cells (`python3 -m kw.char kw_inv_1`) reads only their layouts and writes only
+their Liberty, Verilog and LEF. The second extraction and `reports/extraction.md` cover every cell,
+so only a run on every cell makes them. Before anything runs, every folder that the run will write
+(under `--out`, under `--work`, and `build/extracted`) must be a folder that can be written or made.
+Otherwise the run stops with one line that names the folder, and nothing is written.
+
 The tap has no signal pin, so its Liberty gives area and the three pg_pins only, marked
 `dont_use` and `dont_touch`.
 
