@@ -141,6 +141,24 @@ def test_named_cell_needs_only_its_layout_and_writes_only_its_views(tmp_path):
         assert (out / path).read_bytes() == open(os.path.join(ROOT, path), "rb").read(), path
 
 
+# WORKERS
+
+def test_default_jobs_follow_the_affinity_not_the_machine(monkeypatch):
+    monkeypatch.setattr(os, "cpu_count", lambda: 8)
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {2, 5})
+    assert char.parser().parse_args([]).jobs == 2
+    assert char.parser().parse_args(["--jobs", "3"]).jobs == 3
+
+
+def test_default_jobs_under_a_one_core_affinity():
+    first = min(os.sched_getaffinity(0))
+    r = subprocess.run([sys.executable, "-c", "from kw import char; print(char.parser().parse_args([]).jobs)"],
+                       cwd=ROOT, capture_output=True, text=True,
+                       preexec_fn=lambda: os.sched_setaffinity(0, {first}))
+    assert r.returncode == 0, r.stderr
+    assert r.stdout.strip() == "1"
+
+
 # LOGIC
 
 def test_function_and_senses_of_the_row_cells():

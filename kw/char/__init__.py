@@ -188,7 +188,13 @@ def folders(out, work, chosen, every):
     return written
 
 
-def main(argv=None):
+def cores():
+    """The cores that this process may run on, which a container or taskset can make fewer than the
+    machine's."""
+    return len(os.sched_getaffinity(0))
+
+
+def parser():
     ap = argparse.ArgumentParser(
         prog="python -m kw.char",
         description="Characterises the row cells and the tap on signoff's extraction of their layout "
@@ -201,14 +207,19 @@ def main(argv=None):
                     "their layouts are read and only their Liberty, Verilog and LEF are written. Every "
                     "folder to be written is checked first, and on any error nothing is written.")
     ap.add_argument("--corners", default="typ,slow", help="corners of the specification (default typ,slow)")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
-                    help="ngspice sessions at once, one thread each (default: every core)")
+    ap.add_argument("--jobs", type=int, default=cores(),
+                    help="ngspice sessions at once, one thread each (default: every core that this "
+                         "process may run on)")
     ap.add_argument("--out", default=ROOT,
                     help="folder for lib/, verilog/, lef/ and reports/ (default: the repository)")
     ap.add_argument("--work", default=os.path.join(ROOT, "build", "char"),
                     help="run folders, one per ngspice session (default build/char)")
     ap.add_argument("cells", nargs="*", help=f"cells (default: {', '.join(CHARACTERISED)})")
-    a = ap.parse_args(argv)
+    return ap
+
+
+def main(argv=None):
+    a = parser().parse_args(argv)
     from kw import lef, template
     try:
         if a.jobs < 1:

@@ -28,8 +28,9 @@ The functional model (`cells/CELL/CELL.v`) gives the function and the arcs; the 
 `function` is read from its `assign`. Each run lasts the ramp plus a window that grows with the
 load; an output that has not come within 2 % of its rail by the end is run again with the window
 doubled, at most three times in all, and then refused. Sessions of 25 runs each are spread over
-`--jobs` workers (every core by default), each in a folder of its own under `build/char/`, one
-ngspice thread each.
+`--jobs` workers, each in a folder of its own under `build/char/`, one ngspice thread each.
+By default `--jobs` is the number of cores that the process may run on
+(`os.sched_getaffinity`), not the machine's count, so a container's or `taskset`'s limit holds.
 
 The `specify` delays of `verilog/CELL.v` are the typ Liberty's cell_rise and cell_fall at
 0.174 ns input transition and 0.0234 pF load, one of the kit's own grid points, which is also the
