@@ -34,7 +34,9 @@ By default `--jobs` is the number of cores that the process may run on
 
 The `specify` delays of `verilog/CELL.v` are the typ Liberty's cell_rise and cell_fall at
 0.174 ns input transition and 0.0234 pF load, one of the kit's own grid points, which is also the
-point of `reports/compare.md`.
+point of `reports/compare.md`. They are written in whole picoseconds under
+`` `timescale 1ps/1ps ``, because Yosys (`read_verilog -specify`) turns a real delay into a string
+with a warning. A test reads every committed Verilog view in Yosys and fails on any warning.
 
 A run on named cells (`python3 -m kw.char kw_inv_1`) reads only their layouts and writes only
 their Liberty, Verilog and LEF. The second extraction and `reports/extraction.md` cover every cell,
