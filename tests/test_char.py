@@ -1,11 +1,14 @@
 import itertools
 import os
+import shutil
+import subprocess
 import sys
 
 import pytest
 
 from conftest import ROOT, run
 from kw import char
+from kw.char import sessions
 
 CASES = os.path.join(ROOT, "tests", "cases", "char")
 COLUMNS = ("v(in)", "v(out)", "i(vin)", "i(vvdd)")
@@ -54,6 +57,106 @@ def test_bad_corner_on_the_command_line_keeps_what_was_built(tmp_path):
     assert r.returncode == 1
     assert "unknown corner 'fast'" in r.stderr
     assert lib.read_text() == "built before\n"
+
+
+# FOLDERS AND NAMED CELLS
+
+def contents(folder):
+    return {str(p.relative_to(folder)): p.read_bytes() if p.is_file() else None
+            for p in folder.rglob("*")}
+
+
+def mode_access(real):
+    """os.access as a user who is not root sees it: the write bits count."""
+    def access(path, mode):
+        if mode & os.W_OK and not os.stat(path).st_mode & 0o222:
+            return False
+        return real(path, mode)
+    return access
+
+
+@pytest.mark.parametrize("option, what, made", [
+    ("--out", "output folder", True), ("--out", "output folder", False),
+    ("--work", "work folder", True), ("--work", "work folder", False)])
+def test_read_only_folder_refused_before_anything_is_written(tmp_path, monkeypatch, capsys, option,
+                                                            what, made):
+    parent = tmp_path / "ro"
+    parent.mkdir()
+    folder = parent / "views"
+    if made:
+        folder.mkdir()
+        (folder / "kept.txt").write_text("built before\n")
+    target = folder if made else parent
+    other = tmp_path / ("work" if option == "--out" else "out")
+    before = contents(tmp_path)
+    target.chmod(0o555)
+    try:
+        # root writes into a folder without write bits and os.access says so, so for root the
+        # test reads the bits as any other user's os.access would
+        if os.access(target, os.W_OK):
+            monkeypatch.setattr(os, "access", mode_access(os.access))
+        rc = char.main([option, str(folder), "--out" if option == "--work" else "--work", str(other),
+                        "--jobs", "1", "kw_inv_1"])
+    finally:
+        target.chmod(0o755)
+    err = capsys.readouterr().err
+    assert rc == 1
+    want = (f"{what} {folder} is read-only" if made
+            else f"{what} {folder} cannot be made, because {parent} is read-only")
+    assert err.splitlines() == [f"error: {want}"]
+    assert contents(tmp_path) == before
+
+
+@pytest.mark.parametrize("option, what", [("--out", "output folder"), ("--work", "work folder")])
+def test_folder_that_is_a_file_refused(tmp_path, option, what):
+    blocker = tmp_path / "file"
+    blocker.write_text("not a folder\n")
+    other = tmp_path / "other"
+    r = run([sys.executable, "-m", "kw.char", option, str(blocker),
+             "--work" if option == "--out" else "--out", str(other), "--jobs", "1", "kw_inv_1"])
+    assert r.returncode == 1
+    assert r.stderr.splitlines() == [f"error: {what} {blocker} is a file, not a folder"]
+    assert blocker.read_text() == "not a folder\n"
+    assert not other.exists()
+
+
+def test_named_cell_needs_only_its_layout_and_writes_only_its_views(tmp_path):
+    gds = os.path.join(ROOT, "build", "gds", "kw_inv_1.gds")
+    venv = os.path.join(ROOT, "build", "venv-kpex")
+    assert os.path.isfile(gds), f"{gds} is missing (make cells)"
+    assert os.path.isdir(venv), f"{venv} is missing (make kpex)"
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns("build", ".git", ".pytest_cache", "__pycache__"))
+    (copy / "build" / "gds").mkdir(parents=True)
+    shutil.copy(gds, copy / "build" / "gds")
+    os.symlink(venv, copy / "build" / "venv-kpex")
+    out = tmp_path / "out"
+    r = subprocess.run([sys.executable, "-m", "kw.char", "--corners", "typ", "--jobs", "2", "--out", str(out),
+                        "--work", str(tmp_path / "work"), "kw_inv_1"],
+                       cwd=copy, capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    written = sorted(str(p.relative_to(out)) for p in out.rglob("*") if p.is_file())
+    assert written == ["lef/kw_inv_1.lef", "lib/typ/kw_inv_1.lib", "verilog/kw_inv_1.v"]
+    for path in written:
+        assert (out / path).read_bytes() == open(os.path.join(ROOT, path), "rb").read(), path
+
+
+# WORKERS
+
+def test_default_jobs_follow_the_affinity_not_the_machine(monkeypatch):
+    monkeypatch.setattr(os, "cpu_count", lambda: 8)
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {2, 5})
+    assert char.parser().parse_args([]).jobs == 2
+    assert char.parser().parse_args(["--jobs", "3"]).jobs == 3
+
+
+def test_default_jobs_under_a_one_core_affinity():
+    first = min(os.sched_getaffinity(0))
+    r = subprocess.run([sys.executable, "-c", "from kw import char; print(char.parser().parse_args([]).jobs)"],
+                       cwd=ROOT, capture_output=True, text=True,
+                       preexec_fn=lambda: os.sched_setaffinity(0, {first}))
+    assert r.returncode == 0, r.stderr
+    assert r.stdout.strip() == "1"
 
 
 # LOGIC
@@ -203,8 +306,30 @@ def test_library_round_trip_and_specify_come_from_the_typ_point():
     back = parse_liberty(str(lib))
     assert char.table_value(back, "kw_inv_1", "Y", "A", "cell_rise") == pytest.approx(0.32)
     text = char.verilog_text("kw_inv_1", info, back)
-    assert "(A => Y) = (0.320, 0.320);" in text
+    assert "(A => Y) = (320, 320);" in text
+    assert "`timescale 1ps/1ps" in text.splitlines()
     assert text.splitlines()[0].startswith("// kw_inv_1, generated by")
+
+
+def yosys_read(path):
+    """(exit code, warning lines) of Yosys reading path with its specify blocks."""
+    yosys = shutil.which("yosys")
+    assert yosys, "yosys is not on PATH"
+    r = subprocess.run([yosys, "-p", f"read_verilog -specify {path}"], cwd=ROOT, capture_output=True, text=True)
+    return r.returncode, [ln for ln in (r.stdout + r.stderr).splitlines() if "Warning" in ln]
+
+
+def test_committed_verilog_reads_in_yosys_without_a_warning():
+    paths = sorted(f"verilog/{n}" for n in os.listdir(os.path.join(ROOT, "verilog")) if n.endswith(".v"))
+    assert paths == sorted(f"verilog/{n}.v" for n in char.CHARACTERISED)
+    for path in paths:
+        assert yosys_read(path) == (0, []), path
+
+
+def test_yosys_read_catches_a_real_delay_and_a_garbled_file():
+    code, warnings = yosys_read(case("specify_real.v"))
+    assert code == 0 and warnings and "Replacing floating point parameter" in warnings[0]
+    assert yosys_read(case("specify_garbled.v"))[0] != 0
 
 
 def test_extraction_report_gives_both_delays_and_their_ratio():
@@ -234,7 +359,7 @@ def test_window_retries_just_inside_and_just_past_the_count(monkeypatch, settles
         windows.append(job[7][0]["settle"])
         return ([{"delay": 1e-10}] if len(windows) >= settles_after else [None]), 0.1
 
-    monkeypatch.setattr(char, "run_session", fake)
+    monkeypatch.setattr(sessions, "run_session", fake)
     if passes:
         found = char.simulate(_sessions(), 1)
         assert list(found.values()) == [{"delay": 1e-10}]

@@ -28,12 +28,21 @@ The functional model (`cells/CELL/CELL.v`) gives the function and the arcs; the 
 `function` is read from its `assign`. Each run lasts the ramp plus a window that grows with the
 load; an output that has not come within 2 % of its rail by the end is run again with the window
 doubled, at most three times in all, and then refused. Sessions of 25 runs each are spread over
-`--jobs` workers (every core by default), each in a folder of its own under `build/char/`, one
-ngspice thread each.
+`--jobs` workers, each in a folder of its own under `build/char/`, one ngspice thread each.
+By default `--jobs` is the number of cores that the process may run on
+(`os.sched_getaffinity`), not the machine's count, so a container's or `taskset`'s limit holds.
 
 The `specify` delays of `verilog/CELL.v` are the typ Liberty's cell_rise and cell_fall at
 0.174 ns input transition and 0.0234 pF load, one of the kit's own grid points, which is also the
-point of `reports/compare.md`.
+point of `reports/compare.md`. They are written in whole picoseconds under
+`` `timescale 1ps/1ps ``, because Yosys (`read_verilog -specify`) turns a real delay into a string
+with a warning. A test reads every committed Verilog view in Yosys and fails on any warning.
+
+A run on named cells (`python3 -m kw.char kw_inv_1`) reads only their layouts and writes only
+their Liberty, Verilog and LEF. The second extraction and `reports/extraction.md` cover every cell,
+so only a run on every cell makes them. Before anything runs, every folder that the run will write
+(under `--out`, under `--work`, and `build/extracted`) must be a folder that can be written or made.
+Otherwise the run stops with one line that names the folder, and nothing is written.
 
 The tap has no signal pin, so its Liberty gives area and the three pg_pins only, marked
 `dont_use` and `dont_touch`.
@@ -100,3 +109,16 @@ ff3c799 on 8 workers (the whole run, both extractions and both corners, took 14.
 The time grows with the number of arcs and side states, about 4 to 9 s per arc and corner, and
 the sessions spread over every core. The slow corner retries a few runs at the largest loads whose
 first window was too short.
+
+## Code
+
+The package `kw/char/` holds one module per part. The latch's arcs (setup, hold and pulse width)
+will go into `timing.py` with their stimuli and tables, and their Liberty groups into `liberty.py`.
+
+| module | contents |
+|---|---|
+| `timing.py` | the index grid and thresholds, the arcs read from the functional model, the runs of each arc and the tables made from their measurements |
+| `sessions.py` | the corners and their model sections, the extraction, the ngspice decks and sessions, the reading of their output and the retries of an output that has not settled |
+| `liberty.py` | the Liberty library of a cell at a corner |
+| `verilog.py` | the functional model with its `specify` block |
+| `__init__.py` | the command (`python3 -m kw.char`), the second extraction and its report |
