@@ -10,7 +10,7 @@ import sys
 
 import klayout.db as db
 
-from kw import cells, kit, kit_drc
+from kw import cells, files, kit, kit_drc
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -343,33 +343,18 @@ def inside(path, folder):
     return path == folder or path.startswith(folder + os.sep)
 
 
-def read_only(folder):
-    """True for a folder without a write bit. The bits are read as well as os.access, because
-    os.access lets root write anywhere."""
-    return not os.access(folder, os.W_OK) or not os.stat(folder).st_mode & 0o222
-
-
 def out_problem(out, build):
     """Why the report folder cannot be used, or None. It must be a writable folder (or one that
     can be made), and hold none of what kw.check reads: the build's gds folder, the cells, the
     decks and the template."""
     if os.path.exists(out) and not os.path.isdir(out):
-        return f"report folder {out} is a file, not a folder"
+        return files.folder_problem(out, "report folder")
     read = [os.path.join(build, "gds")] + [os.path.join(ROOT, n) for n in ("cells", "rules", "template")]
     for folder in read:
         if inside(out, folder) or inside(folder, out):
             return (f"report folder {out} holds or lies inside {folder}, which kw.check reads: "
                     f"give a folder of its own (default {os.path.join(build, 'check')})")
-    if inside(build, out):
-        return f"report folder {out} holds the build folder {build}, which kw.check reads"
-    parent = out
-    while not os.path.exists(parent):
-        parent = os.path.dirname(os.path.abspath(parent))
-    if read_only(parent):
-        if inside(parent, out):
-            return f"report folder {out} is read-only"
-        return f"report folder {out} cannot be made: {parent} is read-only"
-    return None
+    return files.folder_problem(out, "report folder")
 
 
 def core_count():

@@ -46,13 +46,14 @@ def write_texts(texts):
 def folder_problem(folder, what="output folder"):
     """Why the folder cannot be written, or None.
 
-    os.access, not a trial write, so that nothing is left behind in a folder that is refused. Note
-    that root passes os.access on a folder without write bits (though not on a read-only mount)."""
+    os.access and the mode, not a trial write, so that nothing is left behind in a folder that is
+    refused. root passes os.access on a folder without write bits, so a folder without any write
+    bit counts as read-only for root too."""
     path = os.path.abspath(folder)
     if os.path.exists(path):
         if not os.path.isdir(path):
             return f"{what} {folder} is a file, not a folder"
-        if not os.access(path, os.W_OK | os.X_OK):
+        if read_only(path):
             return f"{what} {folder} is read-only"
         return None
     parent = os.path.dirname(path)
@@ -60,6 +61,10 @@ def folder_problem(folder, what="output folder"):
         parent = os.path.dirname(parent)
     if not os.path.isdir(parent):
         return f"{what} {folder} cannot be made, because {parent} is a file"
-    if not os.access(parent, os.W_OK | os.X_OK):
+    if read_only(parent):
         return f"{what} {folder} cannot be made, because {parent} is read-only"
     return None
+
+
+def read_only(folder):
+    return not os.access(folder, os.W_OK | os.X_OK) or not os.stat(folder).st_mode & 0o222

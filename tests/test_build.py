@@ -182,17 +182,8 @@ def test_out_is_a_file_refused(tmp_path):
     assert f"output folder {blocker} is a file, not a folder" in r.stderr
 
 
-def mode_access(real):
-    """os.access as a user who is not root sees it: the write bits count."""
-    def access(path, mode):
-        if mode & os.W_OK and not os.stat(path).st_mode & 0o222:
-            return False
-        return real(path, mode)
-    return access
-
-
 @pytest.mark.parametrize("made", [True, False], ids=["folder", "parent"])
-def test_read_only_out_refused(tmp_path, built, monkeypatch, capsys, made):
+def test_read_only_out_refused(tmp_path, built, capsys, made):
     from kw import build
     parent = tmp_path / "ro"
     out = parent / "gds"
@@ -205,10 +196,6 @@ def test_read_only_out_refused(tmp_path, built, monkeypatch, capsys, made):
     before = contents(parent)
     target.chmod(0o555)
     try:
-        # root writes into a folder without write bits and os.access says so, so for root the
-        # test reads the bits as any other user's os.access would
-        if os.access(target, os.W_OK):
-            monkeypatch.setattr(os, "access", mode_access(os.access))
         rc = build.main(["--cells", "kw_inv_1", "--out", str(out)])
     finally:
         target.chmod(0o755)

@@ -66,19 +66,10 @@ def contents(folder):
             for p in folder.rglob("*")}
 
 
-def mode_access(real):
-    """os.access as a user who is not root sees it: the write bits count."""
-    def access(path, mode):
-        if mode & os.W_OK and not os.stat(path).st_mode & 0o222:
-            return False
-        return real(path, mode)
-    return access
-
-
 @pytest.mark.parametrize("option, what, made", [
     ("--out", "output folder", True), ("--out", "output folder", False),
     ("--work", "work folder", True), ("--work", "work folder", False)])
-def test_read_only_folder_refused_before_anything_is_written(tmp_path, monkeypatch, capsys, option,
+def test_read_only_folder_refused_before_anything_is_written(tmp_path, capsys, option,
                                                             what, made):
     parent = tmp_path / "ro"
     parent.mkdir()
@@ -91,10 +82,6 @@ def test_read_only_folder_refused_before_anything_is_written(tmp_path, monkeypat
     before = contents(tmp_path)
     target.chmod(0o555)
     try:
-        # root writes into a folder without write bits and os.access says so, so for root the
-        # test reads the bits as any other user's os.access would
-        if os.access(target, os.W_OK):
-            monkeypatch.setattr(os, "access", mode_access(os.access))
         rc = char.main([option, str(folder), "--out" if option == "--work" else "--work", str(other),
                         "--jobs", "1", "kw_inv_1"])
     finally:

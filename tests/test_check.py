@@ -496,7 +496,7 @@ def test_out_under_a_read_only_folder_refused(built, tmp_path):
     try:
         r, lines = kw_check(build, "--skip-kit-drc", "--out", locked / "a" / "reports")
         assert r.returncode == 1
-        assert any("cannot be made" in ln and f"{locked} is read-only" in ln for ln in lines)
+        assert any(f"cannot be made, because {locked} is read-only" in ln for ln in lines)
         assert os.listdir(locked) == []
     finally:
         locked.chmod(0o755)
@@ -508,7 +508,7 @@ def test_read_only_build_refused_for_the_default_out(built, tmp_path):
     try:
         r, lines = kw_check(build, "--skip-kit-drc")
         assert r.returncode == 1
-        assert any("cannot be made" in ln and f"{build} is read-only" in ln for ln in lines)
+        assert any(f"cannot be made, because {build} is read-only" in ln for ln in lines)
         assert sorted(os.listdir(build)) == ["gds"]
     finally:
         build.chmod(0o755)
