@@ -275,3 +275,26 @@ high where sign-off or the silicon fails, medium where a check could miss a faul
        label to lie inside an isolated p-well.
      - tests/test_decks.py (nmos_at_wall, nmos_into_wall, nmos_outside, nmos_outside_own_cell,
        nmos_outside_label_in_child, nmos_off_nbulay) and the planted fault nmos_on_substrate.
+   * - 22.3. Lone PCell instances failed the kit's DRC: kw_iso_nmos with ``ring = "full"`` drew
+       only its two side walls (NBL.a, NBL.c, NBL.e, NW.d1, NW.f1) and every kw_hv_pmos lacked an
+       N+ tie (LU.a, NW.c1).
+     - medium
+     - The full ring of the PCell is a closed kw_iso_ring tied to VDD, and kw_hv_pmos draws its
+       own N+ tie (``tie``, default true). The partial rings and the PMOS without its tie say in
+       their descriptions and in the README what a lone instance needs (doc/pcells.md).
+     - tests/test_pcells_drc.py (every clean configuration alone at its defaults and least lengths,
+       and a full ring inside row cells among the batches' runs, in the kit's DRC).
+   * - 22.4. kw.char and kw.check ended some bad inputs in a traceback or wrote into a folder that
+       was given wrongly.
+     - low
+     - Both check every folder they will write before they start (kw.files.folder_problem) and
+       refuse a file, a read-only folder, and for kw.check a report folder on what it reads. kw.char
+       with cells named reads only their layouts and writes only their views.
+     - tests/test_char.py, tests/test_build.py and tests/test_check.py (a case for each refusal,
+       each showing that nothing was written).
+   * - 22.5. Yosys warned on every specify delay of the timed Verilog (a real number replaced by a
+       string).
+     - low
+     - The specify delays are whole picoseconds under a timescale of 1 ps.
+     - tests/test_char.py reads every committed Verilog with ``read_verilog -specify`` and fails on
+       any warning.
