@@ -80,8 +80,13 @@ views: deps kpex cells
 study: deps
 	$(PYTHON) -m kw.sketch --out build/study
 
+# pytest on every core of the CPU affinity, one xdist worker a core. loadgroup keeps the tests of
+# one xdist_group, which read one run, on one worker.
+PYTEST_CORES := $(shell $(PYTHON) -c "import os; print(len(os.sched_getaffinity(0)))")
+PYTEST = $(PYTHON) -m pytest -q -n $(PYTEST_CORES) --dist loadgroup --durations=15 tests
+
 pytest: deps kpex
-	$(PYTHON) -m pytest -q tests
+	$(PYTEST)
 
 # the same views made afresh, which signoff's rebuilt check compares with the committed ones
 build/views: deps kpex cells
@@ -99,8 +104,8 @@ test: deps kpex cells
 	echo "make block $$(( $$(date +%s) - t )) s" >> build/test_times.txt; \
 	t=$$(date +%s); $(PYTHON) -m kw.report block --out build/block/block.md || status=1; \
 	echo "kw.report block $$(( $$(date +%s) - t )) s" >> build/test_times.txt; \
-	t=$$(date +%s); $(PYTHON) -m pytest -q tests || status=1; \
-	echo "pytest $$(( $$(date +%s) - t )) s" >> build/test_times.txt; \
+	t=$$(date +%s); $(PYTEST) || status=1; \
+	echo "pytest on $(PYTEST_CORES) cores $$(( $$(date +%s) - t )) s" >> build/test_times.txt; \
 	t=$$(date +%s); $(PYTHON) -m kw.check build --skip-kit-drc || status=1; \
 	echo "kw.check --skip-kit-drc $$(( $$(date +%s) - t )) s" >> build/test_times.txt; \
 	t=$$(date +%s); signoff run signoff/kw.toml || status=1; \

@@ -9,6 +9,14 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
+# THREADS
+# A test that runs tools side by side (deck runs, signoff's ngspice runs, the kit's DRC) runs
+# THREADS of them. Under pytest-xdist that is the worker's share of the CPU affinity's cores, at
+# least two, because the few such tests are the longest.
+XDIST = "PYTEST_XDIST_WORKER" in os.environ
+CORES = len(os.sched_getaffinity(0))
+THREADS = min(CORES, max(2, CORES // int(os.environ.get("PYTEST_XDIST_WORKER_COUNT", "1"))))
+
 
 def run(args, **kw):
     return subprocess.run(args, cwd=ROOT, capture_output=True, text=True, encoding="utf-8", **kw)
@@ -16,7 +24,8 @@ def run(args, **kw):
 
 @pytest.fixture(scope="session")
 def built(tmp_path_factory):
-    """build/gds of every cell, made afresh in a temporary folder."""
+    """build/gds of every cell, made afresh in a temporary folder (once in each xdist worker,
+    because the build takes well under a second)."""
     out = tmp_path_factory.mktemp("gds")
     r = run([sys.executable, "-m", "kw.build", "--cells", "all", "--out", str(out)])
     assert r.returncode == 0, r.stderr

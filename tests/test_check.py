@@ -5,7 +5,7 @@ import klayout.db as db
 import klayout.rdb as rdb
 import pytest
 
-from conftest import run
+from conftest import THREADS, run
 from kw import cells, check, kit, kit_drc, sketch
 
 RING = check.DECKS["iso_ring"]
@@ -41,14 +41,19 @@ def snapshot(folder):
 
 # END TO END
 
+# the tests that read the run share one xdist worker, so that the run is made once
+SAME_RUN = pytest.mark.xdist_group("kw_check")
+
+
 @pytest.fixture(scope="module")
 def checked(built, tmp_path_factory):
     build = make_build(tmp_path_factory.mktemp("check"), built)
     before = snapshot(built)
-    r, lines = kw_check(build, "--skip-kit-drc")
+    r, lines = kw_check(build, "--skip-kit-drc", "--jobs", THREADS)
     return build, r, lines, before
 
 
+@SAME_RUN
 def test_fresh_build_passes(checked, built):
     build, r, lines, before = checked
     assert r.returncode == 0, r.stdout + r.stderr
@@ -60,6 +65,7 @@ def test_fresh_build_passes(checked, built):
     assert snapshot(built) == before
 
 
+@SAME_RUN
 def test_summary_lists_every_batch_and_cell(checked, built):
     _, r, lines, _ = checked
     rows = {tuple(ln.split()[:3]) for ln in lines}
@@ -75,6 +81,7 @@ def test_summary_lists_every_batch_and_cell(checked, built):
         assert ("kit_lvs", cell, "PASS") in rows
 
 
+@SAME_RUN
 @pytest.mark.parametrize("cell", [cells.TAP, cells.FILL])
 def test_deviceless_cell_judged_by_ports(checked, cell):
     _, r, lines, _ = checked

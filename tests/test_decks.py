@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 import klayout.rdb as rdb
 import pytest
 
-from conftest import ROOT, run
+from conftest import ROOT, THREADS, XDIST, run
 
 sys.path.insert(0, os.path.join(ROOT, "tests", "cases"))
 
@@ -19,7 +19,6 @@ import wells  # noqa: E402
 from kw import cells, geom, kit, template  # noqa: E402
 
 KLAYOUT = shutil.which("klayout")
-WORKERS = min(8, os.cpu_count() or 1)
 
 # A case that the decks get wrong stays, listed here by its id with the reason. It runs as
 # xfail(strict=True), so a fix of the deck shows up as a failure to clear.
@@ -28,8 +27,8 @@ KNOWN_MISSES = {}
 
 def known_miss(name):
     if name in KNOWN_MISSES:
-        return pytest.mark.xfail(reason=KNOWN_MISSES[name], strict=True)
-    return ()
+        return [pytest.mark.xfail(reason=KNOWN_MISSES[name], strict=True)]
+    return []
 
 
 RULES = {
@@ -194,6 +193,18 @@ def deck_run(deck, report, rd):
     return run(args, timeout=600)
 
 
+class FirstAsked:
+    """A deck run that starts when a test first asks for its result."""
+
+    def __init__(self, *args):
+        self.args, self.done = args, None
+
+    def result(self):
+        if self.done is None:
+            self.done = deck_run(*self.args)
+        return self.done
+
+
 def counts(report):
     db = rdb.ReportDatabase("")
     db.load(str(report))
@@ -202,8 +213,9 @@ def counts(report):
 
 @pytest.fixture(scope="module")
 def runs(built, tmp_path_factory):
-    """Every deck run of this file, started together on a thread pool: id -> (report, the word
-    its error message must name, future)."""
+    """Every deck run of this file: id -> (report, the word its error message must name, future).
+    Alone they start together on a thread pool. Under pytest-xdist each starts in the first test
+    that asks for it, so that the workers share the runs out."""
     assert KLAYOUT is not None, "klayout is not on PATH"
     folder = tmp_path_factory.mktemp("decks")
     reports = folder / "reports"
@@ -229,7 +241,12 @@ def runs(built, tmp_path_factory):
         jobs[f"{deck}-{kind}"] = (deck, *bad_input(kind, deck, built, str(own)))
 
     out = {}
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    if XDIST:
+        for job, (deck, rd, word) in jobs.items():
+            report = reports / f"{job}.lyrdb"
+            out[job] = (report, word, FirstAsked(deck, report, rd))
+        return out
+    with ThreadPoolExecutor(max_workers=THREADS) as pool:
         for job, (deck, rd, word) in jobs.items():
             report = reports / f"{job}.lyrdb"
             out[job] = (report, word, pool.submit(deck_run, deck, report, rd))
@@ -287,7 +304,12 @@ def test_unchanged_pin_lands_exactly_on_grid():
 BAD_IDS = [f"{deck}-{kind}" for deck, kind in BAD]
 
 
-@pytest.mark.parametrize("job", BAD_IDS)
+def same_worker(job):
+    # both tests of a bad input read one run
+    return pytest.mark.xdist_group(f"decks-{job}")
+
+
+@pytest.mark.parametrize("job", [pytest.param(j, id=j, marks=same_worker(j)) for j in BAD_IDS])
 def test_bad_input_refused(runs, job):
     deck = job.split("-")[0]
     _, word, future = runs[job]
@@ -299,7 +321,8 @@ def test_bad_input_refused(runs, job):
     assert word in errors[0], f"{job}: {errors[0]!r} does not name {word!r}"
 
 
-@pytest.mark.parametrize("job", [pytest.param(j, id=j, marks=known_miss(j)) for j in BAD_IDS])
+@pytest.mark.parametrize("job", [pytest.param(j, id=j, marks=[same_worker(j)] + known_miss(j))
+                                 for j in BAD_IDS])
 def test_bad_input_writes_no_report(runs, job):
     report, _, future = runs[job]
     future.result()

@@ -5,7 +5,7 @@ import time
 
 import pytest
 
-from conftest import ROOT, run
+from conftest import ROOT, THREADS, run
 
 CORNERS = ("typ", "slow")
 LINES = ("_all", "_each")
@@ -57,8 +57,14 @@ VFB = CARD["vfbo"]
 LOV = CARD["lov"]
 
 
-def folder(bench, corner):
-    return os.path.join(ROOT, "build", "signoff", f"kw.sim.{bench}", "spec", bench, corner)
+def folder(out, bench, corner):
+    return os.path.join(out, "spec", bench, corner)
+
+
+def signoff_sim(out, benches, *options):
+    """One `signoff sim` of the benches into out, its runs THREADS at a time."""
+    return run(["signoff", "sim", "signoff/kw.toml", *benches, "--samples", "0", "-j", str(THREADS),
+                "--out", str(out), *options])
 
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=(.*)$")
@@ -146,8 +152,12 @@ def cin_depleted(area, width, wires):
 
 # RUNS
 
+# the tests that read the runs share one xdist worker, so that the runs are made once
+SAME_RUN = pytest.mark.xdist_group("icmp3_hand")
+
+
 @pytest.fixture(scope="module")
-def runs():
+def runs(tmp_path_factory):
     """Figures of both benches at each corner, from one run of each through signoff, and the
     wiring on IIN of the netlist they ran on."""
     names = {
@@ -155,15 +165,16 @@ def runs():
         + [f"delay_{c}{line}_ns" for c in ("0_1", "worst") for line in ("",) + LINES],
         "icmp3_rate": [f"level_hold{line}_ns" for line in ("",) + LINES],
     }
+    out = tmp_path_factory.mktemp("signoff")
     since = time.time() - 1  # file times can be coarser than the clock
+    r = signoff_sim(out, names)
     found = {corner: {} for corner in CORNERS}
     for bench in names:
-        r = run(["signoff", "sim", "signoff/kw.toml", bench, "--samples", "0"])
         for corner in CORNERS:
-            path = os.path.join(folder(bench, corner), "run.log")
+            path = os.path.join(folder(out, bench, corner), "run.log")
             assert os.path.exists(path), r.stdout + r.stderr
             found[corner].update(read_figures(path, since, names[bench]))
-    return found, wiring(os.path.join(folder("icmp3", "typ"), "cells.spice"), since)
+    return found, wiring(os.path.join(folder(out, "icmp3", "typ"), "cells.spice"), since)
 
 
 @pytest.fixture(scope="module")
@@ -179,6 +190,7 @@ def wires(runs):
 # SLOWEST EDGE
 # Behind either line the 0 to I edge is the slowest, and it lies within 35 % of the hand figure.
 
+@SAME_RUN
 @pytest.mark.parametrize("line", LINES)
 @pytest.mark.parametrize("corner", CORNERS)
 def test_slowest_edge_against_hand(figures, corner, line):
@@ -191,6 +203,7 @@ def test_slowest_edge_against_hand(figures, corner, line):
 
 # RATE
 # A level must settle before the next change, so the shortest hold is near the worst delay.
+@SAME_RUN
 @pytest.mark.parametrize("line", ("",) + LINES)
 @pytest.mark.parametrize("corner", CORNERS)
 def test_rate_against_worst_delay(figures, corner, line):
@@ -200,6 +213,7 @@ def test_rate_against_worst_delay(figures, corner, line):
 
 # INPUT CAPACITANCE
 # both corners against the hand figures from the typical model card, within 30 %
+@SAME_RUN
 @pytest.mark.parametrize("corner", CORNERS)
 def test_capacitance_against_gate_area(figures, wires, corner):
     area, width = gates(SCHEMATIC)

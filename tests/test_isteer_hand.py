@@ -5,8 +5,9 @@ import time
 
 import pytest
 
-from conftest import ROOT, run
-from test_icmp3_hand import EPS0, MODELS, corner_factors, folder, model_values, read_figures, write
+from conftest import ROOT
+from test_icmp3_hand import (EPS0, MODELS, corner_factors, folder, model_values, read_figures, signoff_sim,
+                             write)
 
 CORNERS = ("typ", "slow")
 UNIT = 40e-6
@@ -177,8 +178,12 @@ def headroom(vdss_source, vdss_switch):
 
 # RUNS
 
+# the tests that read the runs share one xdist worker, so that the runs are made once
+SAME_RUN = pytest.mark.xdist_group("isteer_hand")
+
+
 @pytest.fixture(scope="module")
-def figures():
+def figures(tmp_path_factory):
     """Figures of the table, rate, output and kw_icmp3 benches at each corner, from one run of
     each through signoff, and the wiring on Q0N and Q1N (fF) in the table bench's netlist."""
     changes = tuple(CONDUCTANCE_LEVEL) + CHARGED
@@ -195,16 +200,17 @@ def figures():
         + [f"{figure}_{level}_v" for figure in ("vdss_source", "vdss_switch") for level in LEVELS]
         + [f"compliance_{level}" for level in LEVELS],
     }
+    out = tmp_path_factory.mktemp("signoff")
     since = time.time() - 1  # file times can be coarser than the clock
+    r = signoff_sim(out, names, *VIEW_ARGS)
     found = {corner: {} for corner in CORNERS}
     for bench in names:
-        r = run(["signoff", "sim", "signoff/kw.toml", bench, "--samples", "0", "-j", "3"] + VIEW_ARGS)
         for corner in CORNERS:
-            path = os.path.join(folder(bench, corner), "run.log")
+            path = os.path.join(folder(out, bench, corner), "run.log")
             assert os.path.exists(path), r.stdout + r.stderr
             found[corner].update(read_figures(path, since, names[bench]))
     for corner in CORNERS:
-        cells = os.path.join(folder("isteer_table", corner), "cells.spice")
+        cells = os.path.join(folder(out, "isteer_table", corner), "cells.spice")
         for bit in "01":
             found[corner][f"wiring_{bit}_ff"] = wiring(cells, since, f"Q{bit}N", VIEW == "extracted") * 1e15
     return found
@@ -214,6 +220,7 @@ def figures():
 # From the output switch's gate crossing, and apart from the current's half-step at the decoder
 # input, to IIN passing the voltage at which the diode carries half the step: within 35 % of the
 # node's hand time, which a factor of 2 misses. The gate drive is in neither figure.
+@SAME_RUN
 @pytest.mark.parametrize("start, change, corner", cases(("gate", "current")))
 def test_node_against_hand(figures, start, change, corner):
     found = figures[corner]
@@ -229,6 +236,7 @@ def test_node_against_hand(figures, start, change, corner):
 # second inverter) and the wiring, moved through half the supply by the mean current of the first
 # inverter's NMOS (Q rising) or PMOS (Q falling) over that half swing, within 35 %. The term leaves
 # out the driver's own drain junctions and its gate-drain overlap, about a tenth of the load.
+@SAME_RUN
 @pytest.mark.parametrize("change, corner", listed("drive", BITS))
 def test_gate_drive_against_hand(figures, change, corner):
     found = figures[corner]
@@ -239,6 +247,7 @@ def test_gate_drive_against_hand(figures, change, corner):
 
 # The two senses differ by the ratio of the two drive currents, so a swapped edge or sense fails
 # here even where the hand times are too rough to tell the senses apart.
+@SAME_RUN
 @pytest.mark.parametrize("pair, corner", listed("senses", SENSES))
 def test_gate_senses_against_drive_ratio(figures, pair, corner):
     found = figures[corner]
@@ -252,6 +261,7 @@ def test_gate_senses_against_drive_ratio(figures, pair, corner):
 # COMPLIANCE
 # VDD less the compliance at each level against the saturation voltages of the unit source and
 # its output switch, each taken from a copy biased as the cell is with OUT at 0 V, within 35 %.
+@SAME_RUN
 @pytest.mark.parametrize("level, corner", listed("compliance", LEVELS))
 def test_compliance_against_hand(figures, level, corner):
     found = figures[corner]
@@ -263,6 +273,7 @@ def test_compliance_against_hand(figures, level, corner):
 # SUPPLY AND SWING
 # Both unit sources run in every state and only their path changes, so the encoder draws 3 I from
 # VDD in all four states.
+@SAME_RUN
 @pytest.mark.parametrize("corner", CORNERS)
 def test_supply_against_hand(figures, corner):
     for state in ("0", "1", "2", "unused"):
@@ -271,6 +282,7 @@ def test_supply_against_hand(figures, corner):
 
 # OUT at I is the decoder's input at I, from kw_icmp3's own bench with an ideal source, plus the
 # line's drop.
+@SAME_RUN
 @pytest.mark.parametrize("corner", CORNERS)
 def test_swing_against_decoder_bench(figures, corner):
     found = figures[corner]
@@ -280,6 +292,7 @@ def test_swing_against_decoder_bench(figures, corner):
 # RATE
 # A level must settle before the next change, so the shortest hold is near the slowest settling
 # time from the Q edge, plus the half edge before it.
+@SAME_RUN
 @pytest.mark.parametrize("corner", CORNERS)
 def test_rate_against_settling(figures, corner):
     found = figures[corner]

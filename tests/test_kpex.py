@@ -374,6 +374,10 @@ def test_make_keeps_working_venv():
 
 # THE REAL KPEX
 
+# the tests that read the runs share one xdist worker, so that the runs are made once
+SAME_RUN = pytest.mark.xdist_group("kpex")
+
+
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
     """kpex netlists of the row cells and the tap from build/gds, one run folder each; a missing
@@ -400,6 +404,7 @@ def csv_capacitance(folder, ports):
     return total, count
 
 
+@SAME_RUN
 @pytest.mark.parametrize("cell", REAL_CELLS)
 def test_real_kpex_matches_schematic(extracted, cell):
     # DR-1: netlist() refuses devices or an LVS verdict that differ from the schematic
@@ -416,6 +421,7 @@ def test_real_kpex_matches_schematic(extracted, cell):
     assert kpex.wiring_capacitance(path) == pytest.approx(total, abs=0.0005 * count + 1e-9)
 
 
+@SAME_RUN
 def test_real_kpex_inverter_in_ngspice(extracted, tmp_path):
     low, high, log = inverter_levels(tmp_path, extracted["kw_inv_1"][0], "kw_inv_1")
     assert low == pytest.approx(3.3, abs=1e-3) and high == pytest.approx(0, abs=1e-3)

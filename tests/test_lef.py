@@ -21,11 +21,8 @@ def run(*args):
 
 
 @pytest.fixture(scope="module")
-def gds_dir(tmp_path_factory):
-    out = tmp_path_factory.mktemp("gds")
-    r = run("kw.build", "--cells", "all", "--out", str(out))
-    assert r.returncode == 0, r.stderr
-    return str(out)
+def gds_dir(built):
+    return str(built)
 
 
 @pytest.fixture(scope="module")

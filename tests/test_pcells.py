@@ -12,6 +12,7 @@ if ROOT not in sys.path:
 
 import klayout.db as db  # a missing KLayout module fails the tests, never skips them
 
+from conftest import THREADS  # noqa: E402
 from kw import kit, pcells, template  # noqa: E402
 from kw.pcells import ParamError, PCellError, check, create  # noqa: E402
 
@@ -606,7 +607,7 @@ def test_limits_case_clean_in_kit_drc(tmp_path):
     from kw import kit_drc
     out = limits_gds(tmp_path)
     run_dir = tmp_path / "drc"
-    code, log = kit_drc.run(str(out), "TOP", str(run_dir), 4)
+    code, log = kit_drc.run(str(out), "TOP", str(run_dir), THREADS)
     found = kit_drc.markers(str(run_dir))
     assert not kit_drc.dropped(log), log
     assert code == 0 and found == [], sorted({rule for rule, _, _ in found})

@@ -4,13 +4,12 @@ import time
 
 import pytest
 
-from conftest import ROOT, run
+from test_icmp3_hand import signoff_sim
 
 # "layout" runs on the extracted netlist (build/gds/kw_icmp3.gds, which make test builds first);
 # "schematic" adds --schematic and can stand in while the layout is missing
 NETLIST = "layout"
 
-VALUES = os.path.join(ROOT, "build", "signoff", "kw.sim.table3", "spec", "values.csv")
 HEADER = ["row", "where", "value", "unit", "netlist"]
 CORNERS = ("typ", "slow")
 
@@ -34,19 +33,23 @@ def read_values(path, since):
     return found
 
 
+# the tests that read the run share one xdist worker, so that the run is made once
+SAME_RUN = pytest.mark.xdist_group("table3_hand")
+
+
 @pytest.fixture(scope="module")
-def figures():
-    args = ["signoff", "sim", "signoff/kw.toml", "table3", "--samples", "0"]
-    if NETLIST == "schematic":
-        args.append("--schematic")
+def figures(tmp_path_factory):
+    out = tmp_path_factory.mktemp("signoff")
+    values = os.path.join(out, "spec", "values.csv")
     since = time.time() - 1  # file times can be coarser than the clock
-    r = run(args)
-    assert os.path.exists(VALUES), r.stdout + r.stderr
-    return read_values(VALUES, since), r.stdout + r.stderr
+    r = signoff_sim(out, ["table3"], *(["--schematic"] if NETLIST == "schematic" else []))
+    assert os.path.exists(values), r.stdout + r.stderr
+    return read_values(values, since), r.stdout + r.stderr
 
 
 # HAND CHECK
 
+@SAME_RUN
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("row", sorted(HAND))
 def test_against_hand(figures, row, corner):

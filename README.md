@@ -26,6 +26,13 @@ primitive parameter, an unset `PDK_ROOT` and an output folder that cannot be wri
 with a message that names them and exit 1. Files already in build/gds/ are kept, because a build
 writes to temporary files and moves them into place only when every cell has passed.
 
+pytest (`make pytest`, or within `make test`) runs under pytest-xdist with one worker for each core
+of the CPU affinity (`os.sched_getaffinity`). Every test writes into run folders of its own, and
+the tests that read one run (a signoff simulation, a kw.check or kpex run) share a worker, so that
+the run is made once. A test that runs tools side by side takes its worker's share of the cores,
+at least two. pytest then prints its 15 slowest tests. `make pytest PYTEST_CORES=2` runs it on two
+cores.
+
 ### Second extraction
 
 klayout-pex needs Python 3.12, so `make kpex` (which `make test` runs first) installs klayout-pex
@@ -161,7 +168,8 @@ kw_iso_nmos's body tie grows along y to meet Act.d.
 `make deps` (the Python packages of `requirements.txt`, which every target that runs Python
 installs first), `make kpex` (the klayout-pex venv), `make cells`, `make check`, `make lef`,
 `make area`, `make views` (`kw.char`, then the area and compare reports, into the committed
-views, then `make block` and the block report), `make block` (the demonstrator), `make study` (the template
+views, then `make block` and the block report), `make block` (the demonstrator), `make pytest` (the
+tests alone, on every core), `make study` (the template
 study's sketch batches), `make mutants` (the planted faults alone, `signoff run signoff/kw.toml
 --only faults`), `make test`. CI (`.ci/run`) installs make and git where they are missing, checks that the chip image's tools
 and `$FLOW_HOME` are there, makes the klayout-pex venv, runs `make test`, prints each stage's time and, last, `signoff/pending`.
