@@ -18,6 +18,17 @@ CORES = len(os.sched_getaffinity(0))
 THREADS = min(CORES, max(2, CORES // int(os.environ.get("PYTEST_XDIST_WORKER_COUNT", "1"))))
 
 
+# LONG TESTS FIRST
+# pytest-xdist hands out single tests in collection order, so a test marked long is moved to the
+# front, to avoid one long test running alone at the end.
+def pytest_configure(config):
+    config.addinivalue_line("markers", "long: a test of many seconds, started first")
+
+
+def pytest_collection_modifyitems(items):
+    items.sort(key=lambda item: item.get_closest_marker("long") is None)
+
+
 def run(args, **kw):
     return subprocess.run(args, cwd=ROOT, capture_output=True, text=True, encoding="utf-8", **kw)
 

@@ -602,6 +602,7 @@ def test_script_limits_case(tmp_path):
     assert names.count("kw_iso_ring") == 8 and names.count("kw_tap") == 7
 
 
+@pytest.mark.long
 def test_limits_case_clean_in_kit_drc(tmp_path):
     # the devices at their limits, the narrow NMOS's grown tie among them, through the kit's DRC
     from kw import kit_drc
