@@ -1,10 +1,10 @@
 import concurrent.futures
 import math
-import os
 
 import klayout.db as db
 import pytest
 
+from conftest import CORES, XDIST
 from kw import batch, cells, geom, kit, kit_drc, limits, prims, template
 from kw.geom import snap
 from kw.pcells import create
@@ -107,54 +107,71 @@ def lone_gds(path, name, params):
     layout.write(str(path))
 
 
-def workers():
-    return max(1, min(2, len(os.sched_getaffinity(0))))
+class Run:
+    """One run of the kit's DRC on one layout, made when a test first asks for its result."""
+
+    def __init__(self, key, name, params, draw, folder):
+        self.key, self.name, self.params, self.draw, self.folder = key, name, params, draw, folder
+        self.done = None
+
+    def result(self):
+        if self.done is None:
+            gds, run_dir = self.folder / "lone.gds", self.folder / "drc"
+            self.draw(gds)
+            code, log = kit_drc.run(str(gds), "TOP", str(run_dir), 1)
+            self.done = (self.name, self.params, verdict(code, log, str(run_dir)),
+                         kit_drc.command(str(gds), "TOP", str(run_dir), 1))
+        return self.done
 
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    """Every run's (pcell, params, problems, command), by id. The layouts are written first, one
-    after the other (KLayout's PCells are not thread-safe), then the kit's DRC runs on each in a
-    folder of its own, one KLayout thread a run."""
+    """Every run (pcell, params, problems, command) by id, each in a folder of its own with one
+    KLayout thread. Under pytest-xdist each run is made in the first test that asks for it, so that
+    the workers share them out. Alone, the layouts are written first, one after the other
+    (KLayout's PCells are not thread-safe), and the runs then go two at a time."""
     t = template.load()
     base = tmp_path_factory.mktemp("pcells_drc")
-    jobs = []
+    out = {}
     for i, (key, name, params) in enumerate(lone_cases(t) + [("partial", *PARTIAL[:2])]):
         folder = base / f"run{i:02d}"
         folder.mkdir()
-        lone_gds(folder / "lone.gds", name, params)
-        jobs.append((key, name, params, folder / "lone.gds", folder / "drc"))
+        out[key] = Run(key, name, params, lambda gds, n=name, p=params: lone_gds(gds, n, p), folder)
     folder = base / "row"
     folder.mkdir()
-    row_batch(folder / "row.gds", t)
-    jobs.append(("row", "kw_iso_nmos", {"ring": "full"}, folder / "row.gds", folder / "drc"))
-
-    def one(job):
-        key, name, params, gds, run_dir = job
-        code, log = kit_drc.run(str(gds), "TOP", str(run_dir), 1)
-        return key, (name, params, verdict(code, log, str(run_dir)),
-                     kit_drc.command(str(gds), "TOP", str(run_dir), 1))
-
-    with concurrent.futures.ThreadPoolExecutor(workers()) as pool:
-        return dict(pool.map(one, jobs))
+    out["row"] = Run("row", "kw_iso_nmos", {"ring": "full"}, lambda gds: row_batch(gds, t), folder)
+    if not XDIST:
+        for run in out.values():
+            gds = run.folder / "lone.gds"
+            run.draw(gds)
+            run.draw = lambda path: None
+        with concurrent.futures.ThreadPoolExecutor(max(1, min(2, CORES))) as pool:
+            list(pool.map(lambda r: r.result(), out.values()))
+    return {key: run.result for key, run in out.items()}
 
 
 CASE_IDS = [key for key, _, _ in lone_cases(template.load())]
 
 
-@pytest.mark.parametrize("key", CASE_IDS)
+def own_group(key):
+    # each run's test on the worker that makes it
+    return pytest.mark.xdist_group(f"pcells_drc-{key}")
+
+
+@pytest.mark.parametrize("key", [pytest.param(k, id=k, marks=own_group(k)) for k in CASE_IDS])
 def test_clean_alone(runs, key):
-    name, params, problems, _ = runs[key]
+    name, params, problems, _ = runs[key]()
     assert problems == [], f"{name} {params}: {problems}"
 
 
+@pytest.mark.long
 def test_full_ring_clean_in_a_row(runs):
-    _, _, problems, _ = runs["row"]
+    _, _, problems, _ = runs["row"]()
     assert problems == [], problems
 
 
 def test_pmos_without_tie_needs_its_row(runs):
-    _, _, problems, _ = runs["partial"]
+    _, _, problems, _ = runs["partial"]()
     assert problems[0] == "run_drc.py exited 1" and set(problems[1:]) == PARTIAL[2]
 
 
