@@ -354,6 +354,10 @@ def out_problem(out, build):
         if inside(out, folder) or inside(folder, out):
             return (f"report folder {out} holds or lies inside {folder}, which kw.check reads: "
                     f"give a folder of its own (default {os.path.join(build, 'check')})")
+    # the gds folder can be a link to elsewhere, so the build folder itself is asked for too
+    if inside(build, out):
+        return (f"report folder {out} holds the build folder {build}, which kw.check reads: "
+                f"give a folder of its own (default {os.path.join(build, 'check')})")
     return files.folder_problem(out, "report folder")
 
 
