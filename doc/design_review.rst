@@ -271,10 +271,11 @@ high where sign-off or the silicon fails, medium where a check could miss a faul
        matched kw_inv_1 with its nBuLay cut back to the NWell band, and in a run between two taps
        no ring rule fires, because only the slivers outside the taps' walls lie beside it.
      - medium
-     - iso_ring.drc's KW.body.c asks every NMOS gate within the outline of a cell that holds a body
+     - iso_ring.drc's KW.body.c asks every NMOS gate within the extent of a cell that holds a body
        label to lie inside an isolated p-well.
      - tests/test_decks.py (nmos_at_wall, nmos_into_wall, nmos_outside, nmos_outside_own_cell,
-       nmos_outside_label_in_child, nmos_off_nbulay) and the planted fault nmos_on_substrate.
+       nmos_outside_label_in_child, nmos_past_outline, nmos_off_nbulay) and the planted fault
+       nmos_on_substrate.
    * - 22.3. Lone PCell instances failed the kit's DRC: kw_iso_nmos with ``ring = "full"`` drew
        only its two side walls (NBL.a, NBL.c, NBL.e, NW.d1, NW.f1) and every kw_hv_pmos lacked an
        N+ tie (LU.a, NW.c1).

@@ -120,8 +120,8 @@ bodies.output("KW.body.a", "KW.body.a : Isolated p-well not on exactly one body 
 
 # BODY PINS
 # Every body label (VPW, or VPW_x for a body net of its own) and the cell placed in the top cell
-# that holds it, however deep. That cell's outline, its prBoundary or else its extent, is where its
-# NMOS must lie in a p-well, and a label of the top cell itself takes in the whole layout.
+# that holds it, however deep. That cell's extent, not only its prBoundary, is where its NMOS must
+# lie in a p-well, and a label of the top cell itself takes in the whole layout.
 is_body = lambda { |s| s == body || s.start_with?(body + "_") }
 pins = []
 scope = polygon_layer
@@ -136,10 +136,8 @@ text_names.each_with_index do |name, i|
     if is_body.call(text)
       cell = ly.cell(it.cell_index)
       placed = it.path.empty? ? source.cell_obj : it.path[0].inst.cell
-      own = boundary_li ? RBA::Region::new(placed.shapes(boundary_li)).bbox : RBA::Box::new
-      own = placed.bbox if own.empty?
       where = it.path.empty? ? RBA::ICplxTrans::new : it.path[0].specific_cplx_trans
-      scope.data.insert(RBA::Polygon::new(own).transformed(where))
+      scope.data.insert(RBA::Polygon::new(placed.bbox).transformed(where))
       pins << [text, cell.name, it.trans * (RBA::Point::new + it.shape.text_pos), i]
     end
     it.next

@@ -85,6 +85,7 @@ DRAWINGS = {
     "nmos_outside": lambda p: wells.nmos_outside(p, WALL),
     "nmos_outside_own_cell": lambda p: wells.nmos_outside(p, WALL, own_cell=True),
     "nmos_outside_label_in_child": lambda p: wells.nmos_outside(p, WALL, label_in_child=True),
+    "nmos_past_outline": lambda p: wells.nmos_outside(p, WALL, outline=True),
     "nmos_off_nbulay": lambda p: rows.inverter_row(p, rows.inverter_off_nbulay),
 
     # row ends
@@ -145,6 +146,7 @@ RUNS = [
     ("iso_ring", "nmos_outside", ("KW.body.c",)),
     ("iso_ring", "nmos_outside_own_cell", ()),
     ("iso_ring", "nmos_outside_label_in_child", ("KW.body.c",)),
+    ("iso_ring", "nmos_past_outline", ("KW.body.c",)),
     ("iso_ring", "nmos_off_nbulay", ("KW.body.b", "KW.body.c")),
     ("iso_ring", "row_end", ()),
     ("body_pin", "row_end", ()),

@@ -74,11 +74,18 @@ def nmos_in_well(path, step, wall):
     return iso_wells(path, ["VPW"], wall, extra=add)
 
 
-def nmos_outside(path, wall, own_cell=False, label_in_child=False):
+def nmos_outside(path, wall, own_cell=False, label_in_child=False, outline=False):
     """One tied well and an NMOS on the substrate to its right, in the same cell as the well's
     VPW label or (own_cell) in a cell of its own without a body pin beside it. With label_in_child
-    the VPW label moves into a small cell placed inside the well's cell, which sits in a top cell."""
+    the VPW label moves into a small cell placed inside the well's cell, which sits in a top cell.
+    With outline the well's cell gets a prBoundary around its ring alone, which leaves the NMOS
+    outside it."""
     def add(layout, cell, width):
+        if outline:
+            d = geom.Drawer(layout, cell)
+            d.box("prBoundary", 0, 0, width, wall + WELL_Y + TOP_WALL)
+            nmos(d, width + 2.0, wall + 0.1)
+            return
         if label_in_child:
             nmos(geom.Drawer(layout, cell), width + 2.0, wall + 0.1)
             texts = cell.shapes(layout.layer(*kit.layer("Metal1.text")))

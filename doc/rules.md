@@ -53,7 +53,7 @@ tap, kw_fill_1, tap) are not wells and are not judged (design review, DR-17).
 | KW.ring.d | no isolated p-well enters the NWell band of a row cell, from bands.nwell_bottom up to the cell's VDD edge in its own coordinates | the band is the top wall of every well in the row. A well through a gap in it is closed only by what lies beyond the VDD edge (the mirror row, another cell, or nothing at a block's edge) |
 | KW.body.a | each isolated p-well, traced through its P+ ties, contacts, Metal1 to Metal5 and vias, reaches exactly one net, and that net is not a rail (VDD, VSS) | a gap between two wells of different body nets shorts them, a well without a tie floats, and a well tied only to a rail has no body pin (design review, DR-6) |
 | KW.body.b | the net of every body label (VPW, or VPW_x), traced the same way, reaches a P+ tie inside an isolated p-well | a body pin that ties nothing leaves its cell's well to its neighbours' ties, or floating in a cell alone. The tap is judged too |
-| KW.body.c | every NMOS gate (GatPoly over Activ, outside pSD) within the outline of a cell that holds a body label lies inside an isolated p-well | an NMOS left on the global substrate (by a missing or cut nBuLay) has no body pin at all |
+| KW.body.c | every NMOS gate (GatPoly over Activ, outside pSD) within the extent of a cell that holds a body label lies inside an isolated p-well | an NMOS left on the global substrate (by a missing or cut nBuLay) has no body pin at all |
 
 The trace joins the labels of each net as KLayout's netlist extraction does (texts on MetalN.text).
 Two labels of one name on separate wires count as one body net, so the VPW pins of all cells of a
@@ -66,8 +66,9 @@ cell without devices) nor the port check sees that, so KW.body.b asks every body
 its own net.
 
 KW.body.c takes its scope from each body label's cell as placed in the top cell (the row cell, also
-when the label lies deeper, in a cell placed inside it), its prBoundary or else its extent. A layout
-whose top cell holds the label (a routed block) is judged whole. An NMOS in a cell without a body pin is not judged, because such a cell would tie its NMOS to
+when the label lies deeper, in a cell placed inside it), over the cell's whole extent, so that an
+NMOS drawn past the prBoundary is judged too. A layout whose top cell holds the label (a routed
+block) is judged whole. An NMOS in a cell without a body pin is not judged, because such a cell would tie its NMOS to
 the substrate on purpose. The kit's LVS matched kw_inv_1 with its nBuLay cut back to the NWell band
 (design review, 22.2), so the cell's own LVS does not see a misplaced NMOS either.
 
@@ -83,6 +84,7 @@ tests/test_decks.py holds the cases of both rules:
 | nmos_outside | an NMOS on the substrate beside the ring, in the cell that holds VPW | KW.body.c |
 | nmos_outside_own_cell | the same NMOS in a cell of its own without a body pin | none |
 | nmos_outside_label_in_child | the NMOS of nmos_outside, the VPW label moved into a small cell inside the well's cell | KW.body.c |
+| nmos_past_outline | the NMOS of nmos_outside, outside a prBoundary drawn around the ring | KW.body.c |
 | nmos_off_nbulay | kw_inv_1 between taps, its nBuLay cut back to the NWell band | KW.body.b, KW.body.c |
 
 In nmos_off_nbulay no ring rule fires, because beside the inverter lie only the slivers outside the
