@@ -31,8 +31,8 @@ of the CPU affinity (`os.sched_getaffinity`). Every test writes into run folders
 the tests that read one run (a signoff simulation, a kw.check or kpex run) share a worker, so that
 the run is made once. A test that runs tools side by side takes its worker's share of the cores,
 at least two. pytest then prints its 15 slowest tests. `make pytest PYTEST_CORES=2` runs it on two
-cores. `make test` took 491 s on 8 cores in the clean-clone CI run of 977de74 (kw.char 12 s, make
-block 91 s, kw.report block 2 s, pytest 195 s, kw.check 7 s, signoff 180 s).
+cores. `make test` took 384 s on 8 cores in the clean-clone CI run of dccffbc (kw.char 14 s, make
+block 77 s, kw.report block 2 s, pytest 137 s, kw.check 7 s, signoff 142 s).
 
 ### Second extraction
 
