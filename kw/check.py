@@ -10,7 +10,7 @@ import sys
 
 import klayout.db as db
 
-from kw import cells, files, kit, kit_drc
+from kw import cells, cores, files, kit, kit_drc
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -361,11 +361,6 @@ def out_problem(out, build):
     return files.folder_problem(out, "report folder")
 
 
-def core_count():
-    """The CPUs this process may run on."""
-    return len(os.sched_getaffinity(0))
-
-
 # SUMMARY
 
 def summary(rows):
@@ -415,7 +410,7 @@ def parse_args(argv=None):
     ap.add_argument("build", metavar="BUILD", help="build folder holding gds/ (normally build/)")
     ap.add_argument("--skip-kit-drc", action="store_true", help="leave out the kit's DRC")
     ap.add_argument("--out", metavar="DIR", help="report folder (default BUILD/check)")
-    ap.add_argument("--jobs", metavar="N", type=jobs_count, default=core_count(),
+    ap.add_argument("--jobs", metavar="N", type=jobs_count, default=cores(),
                     help="steps run at once (default the CPUs this process may run on)")
     ap.add_argument("--template", metavar="FILE", help="template for the own decks")
     ap.add_argument("--layers", metavar="FILE",

@@ -5,7 +5,7 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from kw import cells, kit, kpex
+from kw import cells, cores, kit, kpex
 from kw.char.liberty import library, liberty_text
 from kw.char.sessions import GDS, corners, extract, leakage, pick_corners, simulate, subckt_ports
 from kw.char.timing import COMMAND, POINT, ROOT, CharError, arcs, capacitances, entry, logic, plan, tables
@@ -186,12 +186,6 @@ def folders(out, work, chosen, every):
         written += [("work folder", os.path.join(work, n)) for n in ("kpex", "kpex-arcs")]
     written.append(("extraction folder", os.path.join(ROOT, "build", "extracted")))
     return written
-
-
-def cores():
-    """The cores that this process may run on, which a container or taskset can make fewer than the
-    machine's."""
-    return len(os.sched_getaffinity(0))
 
 
 def parser():

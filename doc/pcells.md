@@ -67,5 +67,5 @@ The table below was made at commit f0bf0cf with the test's own functions, two ru
 | full ring in a row (two cells among kw_inv_1, kw_nand2_1 and kw_tap_iso) | l=0.6u w=0.68u nf=1 ring=full | 0 | clean |
 | kw_hv_pmos without its tie, alone | l=0.5u w=1.02u nf=1 stack=parallel tie=false | 4 | LU.a, NW.c1 (as it must) |
 
-Each run took 10 to 14 s, and the row 18 s. The whole test takes about 105 s on two cores of a
-loaded machine.
+In the clean-clone CI run of dccffbc (pytest on 8 cores), the lone runs among pytest's 15 slowest
+tests took 10 to 13 s each and the row 29 s.
