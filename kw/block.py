@@ -5,6 +5,7 @@ import shutil
 import sys
 
 from kw import cells, kit, template
+from kw.char.timing import LATCHES
 from kw.files import write_texts
 from kw.report import KIT_EQUIVALENT
 
@@ -45,51 +46,91 @@ def check_cells(names):
     return list(names)
 
 
+# CELLS BESIDE THE CHAIN
+# A latch's arcs start only from an input's fall (preset and clear), so it cannot pass the chain's
+# edges in both senses, and OpenSTA does not time preset and clear arcs by default: each copy places
+# it beside the chain, its inputs on input ports and its outputs on output ports of their own.
+BESIDE = set(LATCHES)
+# The kit has no SR latch, and Yosys's check (in the flow's synthesis) refuses the loop of two
+# cross-coupled NAND2. So the kit's netlist holds two sg13g2_nand2_1 per latch with the loop opened:
+# the set gate's second input takes the clear port where the latch closes it on Q_N.
+KIT_STAND_IN = {"kw_srlatch": [("sg13g2_nand2_1", "s", {"A": "S_N", "B": "R_N", "Y": "Q"}),
+                               ("sg13g2_nand2_1", "r", {"A": "R_N", "B": "Q", "Y": "Q_N"})]}
+
+
 def design(names, copies=COPIES, kit_cells=False, name=DESIGN):
     """Verilog of the demonstrator: the row cells chained copies times, each cell's first input
     on the previous stage's first output, its other inputs on ports of their own and its other
     outputs on ports, so that every input is driven and every output read. The last stage's
-    first output is the port out. With kit_cells the same netlist on the kit's cells of the same
-    functions."""
+    first output is the port out. A latch sits beside the chain in each copy, on ports of its own.
+    With kit_cells the same netlist on the kit's cells of the same functions (a latch on its
+    stand-in, KIT_STAND_IN)."""
     names = check_cells(names)
     if copies < 1:
         raise BlockError(f"copies = {copies}: at least one chain is needed")
+    chained = [n for n in names if n not in BESIDE]
+    if not chained:
+        raise BlockError("the cell list holds no cell for the chain, only " + ", ".join(names))
     masters = {}
     for n in names:
-        masters[n] = KIT_EQUIVALENT.get(n) if kit_cells else n
-        if masters[n] is None:
-            raise BlockError(f"cell {n} has no kit cell of the same function")
+        if not kit_cells:
+            masters[n] = n
+        elif n in KIT_STAND_IN:
+            masters[n] = KIT_STAND_IN[n]
+        else:
+            masters[n] = KIT_EQUIVALENT.get(n)
+            if masters[n] is None:
+                raise BlockError(f"cell {n} has no kit cell of the same function")
     pins = {n: pin_directions(n) for n in names}
 
-    stages = names * copies
     inputs, outputs, wires, body = ["in0"], [], [], []
     prev = "in0"
-    for stage, n in enumerate(stages):
-        ins, outs = pins[n]
-        conns = []
-        for i, p in enumerate(ins):
-            if i > 0:
-                inputs.append(f"in{len(inputs)}")
-            conns.append((p, prev if i == 0 else inputs[-1]))
-        for i, p in enumerate(outs):
-            last = stage == len(stages) - 1 and i == 0
-            net = "out" if last else f"n{stage}_{p.lower()}"
-            conns.append((p, net))
-            if i == 0:
-                prev = net
-                if not last:
-                    wires.append(net)
+    last_stage = len(names) * (copies - 1) + max(names.index(n) for n in chained)
+    stage = -1
+    for _ in range(copies):
+        for n in names:
+            stage += 1
+            ins, outs = pins[n]
+            conns = []
+            if n in BESIDE:
+                for p in ins:
+                    inputs.append(f"in{len(inputs)}")
+                    conns.append((p, inputs[-1]))
+                for p in outs:
+                    outputs.append(f"n{stage}_{p.lower()}")
+                    conns.append((p, outputs[-1]))
             else:
-                outputs.append(net)
-        body.append(f"  (* keep *) {masters[n]} u{stage}_{n} "
-                    f"({', '.join(f'.{p}({net})' for p, net in conns)});")
+                for i, p in enumerate(ins):
+                    if i > 0:
+                        inputs.append(f"in{len(inputs)}")
+                    conns.append((p, prev if i == 0 else inputs[-1]))
+                for i, p in enumerate(outs):
+                    last = stage == last_stage and i == 0
+                    net = "out" if last else f"n{stage}_{p.lower()}"
+                    conns.append((p, net))
+                    if i == 0:
+                        prev = net
+                        if not last:
+                            wires.append(net)
+                    else:
+                        outputs.append(net)
+            if isinstance(masters[n], list):
+                nets = dict(conns)
+                for master, suffix, pin_map in masters[n]:
+                    body.append(f"  (* keep *) {master} u{stage}_{n}_{suffix} "
+                                f"({', '.join(f'.{p}({nets[ours]})' for p, ours in pin_map.items())});")
+            else:
+                body.append(f"  (* keep *) {masters[n]} u{stage}_{n} "
+                            f"({', '.join(f'.{p}({net})' for p, net in conns)});")
     outputs.insert(0, "out")
 
     lines = ["// Generated by `python3 -m kw.block design` from the row-cell list (kw.cells.ROW_CELLS).",
-             f"// Cells: {', '.join(names)}; {copies} chained copies.",
-             f"module {name} ({', '.join(inputs + outputs)});",
-             f"  input {', '.join(inputs)};",
-             f"  output {', '.join(outputs)};"]
+             f"// Cells: {', '.join(names)}; {copies} chained copies."]
+    if any(n in BESIDE for n in names):
+        lines.append(f"// Beside the chain: {', '.join(n for n in names if n in BESIDE)}.")
+    lines += [f"module {name} ({', '.join(inputs + outputs)});",
+              f"  input {', '.join(inputs)};",
+              f"  output {', '.join(outputs)};"]
     if wires:
         lines.append(f"  wire {', '.join(wires)};")
     lines += [""] + body + ["endmodule"]

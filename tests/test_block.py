@@ -58,10 +58,56 @@ def test_every_input_driven_and_every_output_read():
 
 
 def test_kit_design_is_the_same_netlist():
+    """The kit's netlist is ours with each cell on the kit's cell of the same function, and each
+    latch on its two-NAND stand-in, on the same nets."""
     ours = instances(block.design(cells.ROW_CELLS))
     kits = instances(block.design(cells.ROW_CELLS, kit_cells=True, name="kw_demo_kit"))
-    assert [(n, c) for _, n, c in ours] == [(n, c) for _, n, c in kits]
-    assert {m for m, _, _ in kits} == {report.KIT_EQUIVALENT[c] for c in cells.ROW_CELLS}
+    expected = []
+    for master, name, conns in ours:
+        if master in block.KIT_STAND_IN:
+            expected += [(kit, f"{name}_{suffix}", {p: conns[o] for p, o in pins.items()})
+                         for kit, suffix, pins in block.KIT_STAND_IN[master]]
+        else:
+            expected.append((report.KIT_EQUIVALENT[master], name, conns))
+    assert kits == expected
+
+
+LATCH_ROW = ["kw_inv_1", "kw_nand2_1", "kw_srlatch"]
+
+
+def test_latch_sits_beside_the_chain_on_ports_of_its_own(monkeypatch):
+    monkeypatch.setattr(cells, "ROW_CELLS", LATCH_ROW)
+    v = block.design(LATCH_ROW, copies=2)
+    insts = instances(v)
+    inputs, outputs = set(ports(v, "input")), set(ports(v, "output"))
+    latches = [(n, c) for m, n, c in insts if m == "kw_srlatch"]
+    assert len(latches) == 2
+    for _, conns in latches:
+        assert {conns["S_N"], conns["R_N"]} <= inputs and {conns["Q"], conns["Q_N"]} <= outputs
+    # the chain from in0 to out runs through every other cell
+    chain = [n for m, n, _ in insts if m != "kw_srlatch"]
+    net, seen = "in0", []
+    while net != "out":
+        nxt = [(n, c) for m, n, c in insts if m != "kw_srlatch" and list(c.values())[0] == net]
+        assert len(nxt) == 1, net
+        seen.append(nxt[0][0])
+        net = list(nxt[0][1].values())[-1]
+    assert seen == chain
+
+
+def test_kit_stand_in_has_no_loop(monkeypatch):
+    monkeypatch.setattr(cells, "ROW_CELLS", LATCH_ROW)
+    kits = instances(block.design(LATCH_ROW, copies=1, kit_cells=True, name="kw_demo_kit"))
+    pair = {n: c for m, n, c in kits if "kw_srlatch" in n}
+    assert set(pair) == {"u2_kw_srlatch_s", "u2_kw_srlatch_r"}
+    assert pair["u2_kw_srlatch_r"]["B"] == pair["u2_kw_srlatch_s"]["Y"]
+    assert pair["u2_kw_srlatch_s"]["B"] != pair["u2_kw_srlatch_r"]["Y"]
+
+
+def test_a_list_of_latches_alone_is_refused(monkeypatch):
+    monkeypatch.setattr(cells, "ROW_CELLS", LATCH_ROW)
+    with pytest.raises(block.BlockError, match="no cell for the chain"):
+        block.design(["kw_srlatch"])
 
 
 def test_unknown_cell_refused():
@@ -189,7 +235,7 @@ def chain_delay(run_name, fig):
     """The generated chain's path by hand: each stage's delay from its typ Liberty at the slew of
     the stage before and at the next input's capacitance plus an average net's wire, both input
     edges, the slower."""
-    names = cells.ROW_CELLS
+    names = [n for n in cells.ROW_CELLS if n not in block.BESIDE]
     libs = {}
     for n in names:
         master = n if run_name == "kw" else report.KIT_EQUIVALENT[n]

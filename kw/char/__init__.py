@@ -8,14 +8,17 @@ from concurrent.futures import ThreadPoolExecutor
 from kw import cells, cores, kit, kpex
 from kw.char.liberty import library, liberty_text
 from kw.char.sessions import GDS, corners, extract, leakage, pick_corners, simulate, subckt_ports
-from kw.char.timing import COMMAND, POINT, ROOT, CharError, arcs, capacitances, entry, logic, plan, tables
+from kw.char.latch import boundary, stated_width
+from kw.char.timing import (COMMAND, LATCHES, POINT, ROOT, CharError, arcs, capacitances, entry, is_latch,
+                            latch_capacitances, latch_leak_states, latch_logic, latch_tables, logic, plan,
+                            plan_latch, release_energy, tables)
 from kw.char.verilog import verilog_text
 from kw.files import folder_problem, write_texts
 
 # the names that the tests and the other modules use
 from kw.char.liberty import liberty_function, table_value
 from kw.char.sessions import SETTLE_TRIES, crossing, measure, read_figures, read_table, settled
-from kw.char.timing import LOADS_PF, SLEWS_NS, parse_expr, states, worst
+from kw.char.timing import LOADS_PF, SLEWS_NS, LatchInfo, latch_arcs, parse_expr, states, worst
 
 # COMMAND
 
@@ -44,14 +47,45 @@ def lef_area(path, cell):
     return float(m.group(1)) * float(m.group(2))
 
 
+def cell_logic(name):
+    """A cell's info for kw.char: a LatchInfo for a latch, (inputs, outputs, trees, arcs) for a
+    combinational cell, None for a cell without logic."""
+    if name in LATCHES:
+        return latch_logic(name)
+    inputs, outputs, trees = logic(name)
+    return (inputs, outputs, trees, arcs(inputs, trees)) if outputs else None
+
+
+def plan_cell(corner, name, netlist, ports, info, workdir, only=None):
+    if is_latch(info):
+        return plan_latch(corner, name, netlist, ports, info, workdir, only=only)
+    return plan(corner, name, netlist, ports, info, workdir, only=only)
+
+
+def pulse_widths(chosen, names, infos, netlists, ports, jobs, work):
+    """{(corner, cell, pin): (found boundary, stated width)} in ns for each latch input."""
+    searches = [(corner, n, pin) for corner in chosen for n in names if is_latch(infos[n])
+                for pin in infos[n].inputs]
+
+    def one(job):
+        corner, n, pin = job
+        found = boundary(corner, n, netlists[n], ports[n], infos[n].latch, pin, os.path.join(work, "pulse"))
+        return found, stated_width(found)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(one, searches))
+    return {(c["name"], n, pin): r for (c, n, pin), r in zip(searches, results)}
+
+
 def characterise(names, chosen, jobs, work, lef_dir):
     """({corner: {cell: library group}}, the cells' logic, {(corner, cell): seconds of ngspice's
-    transient runs}, every measurement, {cell: netlist}) for every cell at every chosen corner."""
+    transient runs}, every measurement, {cell: netlist}, the latches' pulse widths) for every cell
+    at every chosen corner."""
     netlists = extract(names, os.path.join(ROOT, "build", "extracted"), os.path.join(work, "extract"), jobs)
     infos, ports = {}, {}
     for n in names:
-        inputs, outputs, trees = logic(n)
-        infos[n] = (inputs, outputs, trees, arcs(inputs, trees)) if outputs else None
+        infos[n] = cell_logic(n)
+        inputs, outputs = (infos[n][0], infos[n][1]) if infos[n] else ([], [])
         ports[n] = subckt_ports(netlists[n], n)
         for p in inputs + outputs:
             if p not in ports[n]:
@@ -61,15 +95,22 @@ def characterise(names, chosen, jobs, work, lef_dir):
         for n in names:
             if infos[n] is None:
                 continue
-            sessions += plan(corner, n, netlists[n], ports[n], infos[n], work)
+            sessions += plan_cell(corner, n, netlists[n], ports[n], infos[n], work)
             leak_jobs.append((corner, n))
     leak_keys = [(corner["name"], n) for corner, n in leak_jobs]
     seconds = {}
     found = simulate(sessions, jobs, seconds)
+    pulses = pulse_widths(chosen, names, infos, netlists, ports, jobs, work)
+
+    def leak(job):
+        corner, n = job
+        info = infos[n]
+        return leakage(corner, n, netlists[n], ports[n], info[0],
+                       os.path.join(work, corner["name"], n, "leakage"),
+                       latch_leak_states(info) if is_latch(info) else None)
+
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        leaks = dict(zip(leak_keys, pool.map(
-            lambda job: leakage(job[0], job[1], netlists[job[1]], ports[job[1]], infos[job[1]][0],
-                                os.path.join(work, job[0]["name"], job[1], "leakage")), leak_jobs)))
+        leaks = dict(zip(leak_keys, pool.map(leak, leak_jobs)))
     out = {}
     for corner in chosen:
         out[corner["name"]] = {}
@@ -80,9 +121,16 @@ def characterise(names, chosen, jobs, work, lef_dir):
                 out[corner["name"]][n] = library(corner, n, area)
                 continue
             mine = {k[1:]: v for k, v in found.items() if k[0] == (corner["name"], n)}
+            if is_latch(info):
+                latch = {"release": release_energy(info, mine),
+                         "pulse": {pin: pulses[(corner["name"], n, pin)][1] for pin in info.inputs}}
+                out[corner["name"]][n] = library(corner, n, area, info, latch_tables(info, mine),
+                                                latch_capacitances(info, mine), leaks[(corner["name"], n)],
+                                                latch)
+                continue
             out[corner["name"]][n] = library(corner, n, area, info, tables(info, mine),
                                             capacitances(info, mine), leaks[(corner["name"], n)])
-    return out, infos, seconds, found, netlists
+    return out, infos, seconds, found, netlists, pulses
 
 
 # SECOND EXTRACTION
@@ -106,8 +154,8 @@ def second_extraction(names, chosen, jobs, work, infos, found, netlists):
     for corner in chosen:
         for n in names:
             if infos[n] is not None:
-                sessions += plan(corner, n, paths[n], subckt_ports(paths[n], n), infos[n],
-                                 os.path.join(work, "kpex-arcs"), only=[POINT])
+                sessions += plan_cell(corner, n, paths[n], subckt_ports(paths[n], n), infos[n],
+                                      os.path.join(work, "kpex-arcs"), only=[POINT])
     second = simulate(sessions, jobs)
     rows = []
     for corner in chosen:
@@ -117,6 +165,11 @@ def second_extraction(names, chosen, jobs, work, infos, found, netlists):
             key = (corner["name"], n)
             magic = {k[1:]: v for k, v in found.items() if k[0] == key}
             other = {k[1:]: v for k, v in second.items() if k[0] == key}
+            if is_latch(infos[n]):
+                for pin, y, _, _, rising, _ in infos[n].arcs:
+                    k = (pin, y, 0, False, *POINT)
+                    rows.append((corner["name"], n, pin, y, rising, magic[k]["delay"], other[k]["delay"]))
+                continue
             for arc in infos[n][3]:
                 for rising in (True, False):
                     rows.append((corner["name"], n, arc[0], arc[1], rising,
@@ -231,7 +284,7 @@ def main(argv=None):
         if not every:
             lef_paths = [p for p in lef_paths if os.path.basename(p)[:-len(".lef")] in names]
         start = time.monotonic()
-        libs, infos, seconds, found, netlists = characterise(names, chosen, a.jobs, a.work, lef_dir)
+        libs, infos, seconds, found, netlists, pulses = characterise(names, chosen, a.jobs, a.work, lef_dir)
         extraction = None
         if every:
             rows, wiring = second_extraction(names, chosen, a.jobs, a.work, infos, found, netlists)
@@ -250,6 +303,9 @@ def main(argv=None):
         print(f"wrote {os.path.relpath(p)}")
     for (corner, n), spent in sorted(seconds.items()):
         print(f"{n} at {corner}: {spent:.1f} s of ngspice")
+    for (corner, n, pin), (found_ns, width) in sorted(pulses.items()):
+        print(f"{n} at {corner}: a low pulse on {pin} flips it from {found_ns * 1000:.1f} ps; "
+              f"min_pulse_width_low {width * 1000:.0f} ps")
     if not every:
         print("only a run on every cell writes reports/extraction.md and lef/kw_site.lef")
     print(f"characterised in {time.monotonic() - start:.1f} s on {a.jobs} workers")

@@ -1,6 +1,6 @@
 from kw import cells
-from kw.char.timing import (COMMAND, DELAY_PCT, LOADS_PF, POINT, SLEW_HIGH_PCT, SLEW_LOW_PCT,
-                            SLEWS_NS, CharError, when)
+from kw.char.timing import (COMMAND, DELAY_PCT, LATCH_TABLES, LOADS_PF, POINT, SLEW_HIGH_PCT,
+                            SLEW_LOW_PCT, SLEWS_NS, CharError, is_latch, when)
 
 
 def liberty_function(tree, top=True):
@@ -39,8 +39,14 @@ DELAY_TEMPLATE = "delay_7x7"
 ENERGY_TEMPLATE = "energy_7x7"
 
 
-def library(corner, cell, area, info=None, tabs=None, caps=None, leaks=None):
-    """The Liberty library of one cell at one corner, as a liberty-parser group."""
+def _scalar(kind, value):
+    from liberty.types import Attribute, Group
+    return Group(kind, ["scalar"], attributes=[Attribute("values", [_q(f"{value:.6g}")])])
+
+
+def library(corner, cell, area, info=None, tabs=None, caps=None, leaks=None, latch=None):
+    """The Liberty library of one cell at one corner, as a liberty-parser group. A latch also needs
+    latch = {"release": {pin: pJ}, "pulse": {pin: ns}}."""
     from liberty.types import Attribute as A, Group as G
     vdd = corner["vdd"]
     # the fill ties no body, so it has no VPW pin to name
@@ -79,7 +85,9 @@ def library(corner, cell, area, info=None, tabs=None, caps=None, leaks=None):
     if body_pin:
         body.groups.append(G("pg_pin", ["VPW"], attributes=[
             A("voltage_name", "VPW"), A("pg_type", "pwell"), A("physical_connection", "device_layer")]))
-    if info is not None:
+    if info is not None and is_latch(info):
+        _latch_groups(body, info, tabs, caps, leaks, latch)
+    elif info is not None:
         inputs, outputs, trees, cell_arcs = info
         mean = sum(w for _, w in leaks) / len(leaks)
         body.attributes.append(A("cell_leakage_power", float(f"{mean * 1e12:.6g}")))
@@ -112,6 +120,61 @@ def library(corner, cell, area, info=None, tabs=None, caps=None, leaks=None):
     return lib
 
 
+def _leakage(body, leaks):
+    from liberty.types import Attribute as A, Group as G
+    mean = sum(w for _, w in leaks) / len(leaks)
+    body.attributes.append(A("cell_leakage_power", float(f"{mean * 1e12:.6g}")))
+    for state, watts in leaks:
+        body.groups.append(G("leakage_power", [], attributes=[
+            A("value", float(f"{watts * 1e12:.6g}")), A("when", _q(when(state)))]))
+
+
+def _latch_groups(body, info, tabs, caps, leaks, latch):
+    """A set-reset latch: the latch group with preset and clear (both clear_preset_var H), and
+    enable and data_in beside them so that Yosys's read_liberty -wb takes it (design review DR-25);
+    preset and clear arcs from each input to both outputs; each input's low pulse width as a
+    min_pulse_width constraint; the release energy of each input on the input."""
+    from liberty.types import Attribute as A, Group as G
+    if not latch or set(latch.get("release", {})) != set(info.inputs) or \
+            set(latch.get("pulse", {})) != set(info.inputs):
+        raise CharError(f"latch {body.args[0]}: release energy and pulse width of every input are needed")
+    p, c = info.latch["preset"], info.latch["clear"]
+    q, qn = info.latch["q"], info.latch["qn"]
+    _leakage(body, leaks)
+    body.groups.append(G("latch", ["IQ", "IQN"], attributes=[
+        A("enable", _q(f"!{p} | !{c}")), A("data_in", _q(f"!{p}")),
+        A("preset", _q(f"!{p}")), A("clear", _q(f"!{c}")),
+        A("clear_preset_var1", "H"), A("clear_preset_var2", "H")]))
+    for pin in info.inputs:
+        rise, fall = caps[pin]
+        width = latch["pulse"][pin]
+        body.groups.append(G("pin", [pin], attributes=[
+            A("direction", "input"), A("related_power_pin", "VDD"), A("related_ground_pin", "VSS"),
+            A("capacitance", float(f"{0.5 * (rise + fall):.6g}")),
+            A("rise_capacitance", float(f"{rise:.6g}")), A("fall_capacitance", float(f"{fall:.6g}")),
+            A("max_transition", SLEWS_NS[-1]), A("min_pulse_width_low", float(f"{width:.6g}"))],
+            groups=[G("timing", [], attributes=[A("related_pin", _q(pin)),
+                                                A("timing_type", "min_pulse_width")],
+                      groups=[_scalar("fall_constraint", width)]),
+                    G("internal_power", [], groups=[_scalar("rise_power", latch["release"][pin])])]))
+    for y, state in ((q, "IQ"), (qn, "IQN")):
+        pin = G("pin", [y], attributes=[
+            A("direction", "output"), A("related_power_pin", "VDD"), A("related_ground_pin", "VSS"),
+            A("function", _q(state)), A("max_capacitance", LOADS_PF[-1])])
+        for a, out, sense, kind, rising, direct in info.arcs:
+            if out != y:
+                continue
+            names = LATCH_TABLES[rising]
+            t = tabs[(a, y)]
+            pin.groups.append(G("timing", [], attributes=[
+                A("related_pin", _q(a)), A("timing_sense", sense), A("timing_type", kind)],
+                groups=[_table(k, DELAY_TEMPLATE, t[k]) for k in names[:2]]))
+            if direct:
+                pin.groups.append(G("internal_power", [], attributes=[A("related_pin", _q(a))],
+                                    groups=[_table(names[2], ENERGY_TEMPLATE, t[names[2]])]))
+        body.groups.append(pin)
+
+
 def liberty_text(corner, cell, lib):
     return (f"/* Liberty of {cell} at corner {corner['name']} ({corner['process']}, {corner['vdd']:g} V, "
             f"{corner['temp']:g} C), generated by `{COMMAND}` from signoff's extraction of its layout. */\n"
@@ -126,3 +189,25 @@ def table_value(lib, cell, pin, related, kind, point=POINT):
             rows = [[float(x) for x in str(r).strip('"').split(",")] for r in timing.get_group(kind)["values"]]
             return rows[SLEWS_NS.index(point[0])][LOADS_PF.index(point[1])]
     raise CharError(f"{cell}: no {kind} from {related} to {pin}")
+
+
+def power_value(lib, cell, pin, related, kind, point=POINT):
+    """One entry of an internal_power table that library() wrote, at a grid point."""
+    body = lib.get_group("cell", cell)
+    for group in body.get_group("pin", pin).get_groups("internal_power"):
+        if str(group["related_pin"]).strip('"') == related:
+            tables = group.get_groups(kind)
+            if len(tables) != 1:
+                raise CharError(f"{cell}: {len(tables)} {kind} tables from {related} to {pin}")
+            rows = [[float(x) for x in str(r).strip('"').split(",")] for r in tables[0]["values"]]
+            return rows[SLEWS_NS.index(point[0])][LOADS_PF.index(point[1])]
+    raise CharError(f"{cell}: no internal_power from {related} to {pin}")
+
+
+def input_power(lib, cell, pin):
+    """The scalar rise_power of an input's own internal_power (a latch input's release)."""
+    groups = lib.get_group("cell", cell).get_group("pin", pin).get_groups("internal_power")
+    if len(groups) != 1 or len(groups[0].get_groups("rise_power")) != 1:
+        raise CharError(f"{cell}: input {pin} has no one internal_power with a rise_power")
+    values = groups[0].get_group("rise_power")["values"]
+    return float(str(values[0]).strip('"'))

@@ -177,6 +177,16 @@ def measure(cols, vdd, load_f, in_rising, out_rising, what):
     return {"delay": t_out - t_in, "slew": hi - lo, "energy": energy, "cap": charge / vdd}
 
 
+def measure_release(cols, vdd, what):
+    """Internal energy (J) and input charge over swing (F) of an input edge that moves no output."""
+    t = cols["time"]
+    crossing(t, cols["v(in)"], vdd * DELAY_PCT / 100, True, f"{what}: input")
+    power = [-vdd * i for i in cols["i(vvdd)"]]
+    leak = 0.5 * (power[0] + power[-1]) * (t[-1] - t[0])
+    charge = abs(integral(t, [-i for i in cols["i(vin)"]]))
+    return {"energy": integral(t, power) - leak, "cap": charge / vdd}
+
+
 def settled(cols, vdd, out_rising):
     end = cols["v(out)"][-1]
     target = vdd if out_rising else 0.0
@@ -218,16 +228,15 @@ def subckt_ports(path, cell):
 
 # SESSIONS
 
-def session_deck(corner, cell, netlist, ports, pin, output, side, runs):
+def node(port, pin, output):
+    return "in" if port == pin else "out" if port == output else port.lower()
+
+
+def session_deck(corner, cell, netlist, ports, pin, output, side, runs, start=None):
+    """One ngspice session of runs of pin to output, the other inputs held at side; start, a
+    latch's {output: level}, sets its outputs where each run begins."""
     vdd = corner["vdd"]
-    nodes = []
-    for p in ports:
-        if p == pin:
-            nodes.append("in")
-        elif p == output:
-            nodes.append("out")
-        else:
-            nodes.append(p.lower())
+    nodes = [node(p, pin, output) for p in ports]
     lines = [f"* {COMMAND}: {cell} at {corner['name']}, {pin} to {output}, "
              f"{when(side) or 'no side input'}", *model_lines(corner),
              f".temp {corner['temp']:g}", f".param vdd={vdd:g}", f'.include "{netlist}"',
@@ -235,6 +244,9 @@ def session_deck(corner, cell, netlist, ports, pin, output, side, runs):
              f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0", "vvpw vpw 0 0"]
     for name, level in side.items():
         lines.append(f"v{name.lower()} {name.lower()} 0 {vdd if level else 0:g}")
+    if start:
+        lines.append(".ic " + " ".join(f"v({node(p, pin, output)})={vdd if level else 0:g}"
+                                       for p, level in start.items()))
     lines += ["vin in 0 pwl(0 0 1 0)", "cload out 0 1f",
               ".option klu method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-12",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
@@ -275,9 +287,10 @@ def ngspice(folder, deck, name):
 def run_session(job):
     """(measurements, seconds) of one session; a measurement is None where the output had not
     settled by the end of its window."""
-    corner, cell, netlist, ports, pin, output, side, runs, folder = job
+    corner, cell, netlist, ports, pin, output, side, runs, folder = job[:9]
+    start_state = job[9] if len(job) > 9 else None
     start = time.monotonic()
-    ngspice(folder, session_deck(corner, cell, netlist, ports, pin, output, side, runs), "arcs")
+    ngspice(folder, session_deck(corner, cell, netlist, ports, pin, output, side, runs, start_state), "arcs")
     seconds = time.monotonic() - start
     results = []
     for k, run in enumerate(runs):
@@ -287,12 +300,17 @@ def run_session(job):
         if not settled(cols, corner["vdd"], run["out_rising"]):
             results.append(None)
             continue
+        if run.get("release"):
+            results.append(measure_release(cols, corner["vdd"], what))
+            continue
         results.append(measure(cols, corner["vdd"], run["load"] * 1e-12, run["in_rising"],
                                run["out_rising"], what))
     return results, seconds
 
 
 def leakage_deck(corner, cell, netlist, ports, inputs, vectors):
+    """One operating point per state; a state may also give outputs, which a latch holds, as
+    nodesets."""
     vdd = corner["vdd"]
     lines = [f"* {COMMAND}: leakage of {cell} at {corner['name']}", *model_lines(corner),
              f".temp {corner['temp']:g}", f".param vdd={vdd:g}", f'.include "{netlist}"']
@@ -302,6 +320,13 @@ def leakage_deck(corner, cell, netlist, ports, inputs, vectors):
         lines.append(f"vvdd_{k} vdd_{k} 0 {vdd:g}")
         for p in inputs:
             lines.append(f"v{p.lower()}_{k} {p.lower()}_{k} 0 {vdd if state[p] else 0:g}")
+        held = [p for p in state if p not in inputs]
+        for p in held:
+            if p not in ports:
+                raise CharError(f"leakage of {cell}: state {when(state)} names {p}, not a port")
+        if held:
+            lines.append(".nodeset " + " ".join(f"v({p.lower()}_{k})={vdd if state[p] else 0:g}"
+                                                for p in held))
     lines += [".option klu", ".control", "op"]
     for k, state in enumerate(vectors):
         terms = [f"-{vdd:g}*i(vvdd_{k})"] + [f"-{vdd if state[p] else 0:g}*i(v{p.lower()}_{k})"
@@ -312,8 +337,8 @@ def leakage_deck(corner, cell, netlist, ports, inputs, vectors):
     return "\n".join(lines)
 
 
-def leakage(corner, cell, netlist, ports, inputs, folder):
-    vectors = states(inputs)
+def leakage(corner, cell, netlist, ports, inputs, folder, vectors=None):
+    vectors = vectors or states(inputs)
     log = ngspice(folder, leakage_deck(corner, cell, netlist, ports, inputs, vectors), "leakage")
     figs = read_figures(log, [f"leak{k}" for k in range(len(vectors))], f"leakage of {cell}")
     return [(state, figs[f"leak{k}"]) for k, state in enumerate(vectors)]
@@ -342,7 +367,7 @@ def simulate(sessions, jobs, seconds=None):
             if late:
                 runs = [{**run, "settle": run["settle"] * 2} for _, run in late]
                 folder = f"{job[8]}-retry{attempt + 1}"
-                again.append(((*job[:7], runs, folder), [key for key, _ in late]))
+                again.append(((*job[:7], runs, folder, *job[9:]), [key for key, _ in late]))
         sessions = again
     if sessions:
         key = sessions[0][1][0]

@@ -272,3 +272,161 @@ def capacitances(info, found):
         if pin not in caps:
             raise CharError(f"input {pin} drives no output, so it has no measured capacitance")
     return {p: tuple(v) for p, v in caps.items()}
+
+
+# SEQUENTIAL CELLS
+# A set-reset latch: the preset and clear inputs, each active low, flip it on their falling edge. q
+# follows the preset and qn the clear; both inputs low give q = qn = 1 (clear_preset_var H in
+# Liberty), a state that the decoder never drives and that signoff's legal keeps out.
+LATCHES = {"kw_srlatch": {"preset": "S_N", "clear": "R_N", "q": "Q", "qn": "Q_N"}}
+
+
+class LatchInfo(tuple):
+    """(inputs, outputs, latch, arcs) of a latch; arcs are (pin, output, sense, timing type, output
+    rising, direct), direct being the output that the pin drives in one gate."""
+    __slots__ = ()
+
+    def __new__(cls, inputs, outputs, latch, cell_arcs):
+        return super().__new__(cls, (inputs, outputs, latch, cell_arcs))
+
+    inputs = property(lambda self: self[0])
+    outputs = property(lambda self: self[1])
+    latch = property(lambda self: self[2])
+    arcs = property(lambda self: self[3])
+
+
+def is_latch(info):
+    return isinstance(info, LatchInfo)
+
+
+def latch_logic(cell, path=None):
+    """The latch's LatchInfo, from LATCHES and the pins that its functional model declares, which
+    must be the same."""
+    if cell not in LATCHES:
+        raise CharError(f"cell {cell} is not a latch of kw.char ({', '.join(LATCHES)})")
+    path = path or os.path.join(ROOT, "cells", cell, f"{cell}.v")
+    try:
+        text = open(path, encoding="utf-8").read()
+    except OSError as e:
+        raise CharError(f"cell {cell}: functional model {path} cannot be read: {e}") from None
+    body = re.sub(r"//[^\n]*", "", text)
+    inputs, outputs = [], []
+    for kind, names in re.findall(r"\b(input|output)\s+([^;]+);", body):
+        (inputs if kind == "input" else outputs).extend(n.strip() for n in names.split(","))
+    latch = LATCHES[cell]
+    if sorted(inputs) != sorted([latch["preset"], latch["clear"]]) or \
+            sorted(outputs) != sorted([latch["q"], latch["qn"]]):
+        raise CharError(f"cell {cell}: {path} declares inputs {', '.join(inputs) or 'none'} and "
+                        f"outputs {', '.join(outputs) or 'none'}; the latch has inputs "
+                        f"{latch['preset']}, {latch['clear']} and outputs {latch['q']}, {latch['qn']}")
+    return LatchInfo(inputs, outputs, latch, latch_arcs(latch))
+
+
+def latch_arcs(latch):
+    """Each input falling flips both outputs: the output that it drives directly in one gate, the
+    other through the second gate."""
+    p, c, q, qn = latch["preset"], latch["clear"], latch["q"], latch["qn"]
+    return [(p, q, "negative_unate", "preset", True, True),
+            (p, qn, "positive_unate", "clear", False, False),
+            (c, qn, "negative_unate", "preset", True, True),
+            (c, q, "positive_unate", "clear", False, False)]
+
+
+def latch_state(latch, low):
+    """The outputs once the input low has fallen (the other input high): {output: level}."""
+    q = 1 if low == latch["preset"] else 0
+    return {latch["q"]: q, latch["qn"]: 1 - q}
+
+
+def other_input(latch, pin):
+    return latch["clear"] if pin == latch["preset"] else latch["preset"]
+
+
+def plan_latch(corner, cell, netlist, ports, info, workdir, settle=1.0, only=None):
+    """The sessions of a latch at one corner. Each arc's runs start from the state that its input's
+    fall flips, the other input high, and load only the arc's output; a release run per input (the
+    input rising at POINT, no output moving) gives its rising capacitance and energy. Keys as
+    plan()'s, the release run's output being None."""
+    points = only or [(s, c) for s in SLEWS_NS for c in LOADS_PF]
+    latch = info.latch
+    sessions = []
+    for pin, y, _, _, out_rising, _ in info.arcs:
+        other = other_input(latch, pin)
+        start = latch_state(latch, other)
+        runs = [{"slew": s, "load": c, "in_rising": False, "out_rising": out_rising, "settle": settle}
+                for s, c in points]
+        keys = [((corner["name"], cell), pin, y, 0, False, s, c) for s, c in points]
+        for part in range(0, len(runs), POINTS_PER_SESSION):
+            folder = os.path.join(workdir, corner["name"], cell, f"{pin}-{y}-{part // POINTS_PER_SESSION}")
+            sessions.append(((corner, cell, netlist, ports, pin, y, {other: 1},
+                              runs[part:part + POINTS_PER_SESSION], folder, start),
+                             keys[part:part + POINTS_PER_SESSION]))
+    for pin in info.inputs:
+        other = other_input(latch, pin)
+        direct = next(a[1] for a in info.arcs if a[0] == pin and a[5])
+        start = latch_state(latch, pin)
+        run = {"slew": POINT[0], "load": POINT[1], "in_rising": True, "out_rising": bool(start[direct]),
+               "settle": settle, "release": True}
+        folder = os.path.join(workdir, corner["name"], cell, f"{pin}-release")
+        sessions.append(((corner, cell, netlist, ports, pin, direct, {other: 1}, [run], folder, start),
+                         [((corner["name"], cell), pin, None, 0, True, *POINT)]))
+    return sessions
+
+
+LATCH_TABLES = {True: ("cell_rise", "rise_transition", "rise_power"),
+                False: ("cell_fall", "fall_transition", "fall_power")}
+
+
+def latch_tables(info, found):
+    """{(pin, output): {table name: rows}} in ns and pJ: the delay and transition of each arc, and
+    the energy of the whole flip in the table of the output that the input drives directly, so that
+    a flip is counted once."""
+    out = {}
+    for pin, y, _, _, rising, direct in info.arcs:
+        names = LATCH_TABLES[rising]
+        fields = (("delay", 1e9), ("slew", 1e9)) + ((("energy", 1e12),) if direct else ())
+        tabs = {}
+        for name, (field, scale) in zip(names, fields):
+            rows = []
+            for slew in SLEWS_NS:
+                row = []
+                for load in LOADS_PF:
+                    res = found.get((pin, y, 0, False, slew, load))
+                    if res is None or not isinstance(res.get(field), (int, float)) or \
+                            not math.isfinite(res[field]):
+                        raise CharError(f"{field} of {pin} to {y} at {slew} ns, {load} pF: no value")
+                    row.append(res[field] * scale)
+                rows.append(row)
+            tabs[name] = rows
+        out[(pin, y)] = tabs
+    return out
+
+
+def latch_capacitances(info, found):
+    """{pin: (rise, fall)} in pF at POINT: the fall the larger of its two arcs' runs, the rise from
+    the release run."""
+    caps = {}
+    for pin in info.inputs:
+        falls = [found.get((pin, y, 0, False, *POINT)) for p, y, *_ in info.arcs if p == pin]
+        fall = worst([None if f is None else f["cap"] * 1e12 for f in falls], f"falling capacitance of {pin}")
+        rel = found.get((pin, None, 0, True, *POINT))
+        rise = worst([None if rel is None else rel["cap"] * 1e12], f"rising capacitance of {pin}")
+        caps[pin] = (rise, fall)
+    return caps
+
+
+def release_energy(info, found):
+    """{pin: energy in pJ} of each input's rising edge, which moves no output."""
+    out = {}
+    for pin in info.inputs:
+        rel = found.get((pin, None, 0, True, *POINT))
+        if rel is None or not math.isfinite(rel.get("energy", float("nan"))):
+            raise CharError(f"release energy of {pin}: no value")
+        out[pin] = rel["energy"] * 1e12
+    return out
+
+
+def latch_leak_states(info):
+    """The latch's leakage states: both inputs high with each stored value, then each input low."""
+    p, c, q = info.latch["preset"], info.latch["clear"], info.latch["q"]
+    return [{p: 1, c: 1, q: 1}, {p: 1, c: 1, q: 0}, {p: 0, c: 1}, {p: 1, c: 0}]

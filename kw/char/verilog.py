@@ -2,7 +2,7 @@ import os
 import re
 
 from kw.char.liberty import table_value
-from kw.char.timing import COMMAND, POINT, ROOT, CharError
+from kw.char.timing import COMMAND, LATCH_TABLES, POINT, ROOT, CharError, is_latch
 
 # Yosys turns a real specify delay into a string with a warning, so the delays are written as
 # whole picoseconds under a picosecond time unit.
@@ -27,9 +27,14 @@ def verilog_text(cell, info, typ_lib, source=None):
     body = "\n".join(lines) + "\n"
     if info is not None and info[3]:
         specify = ["  specify"]
-        for pin, y, _, _ in info[3]:
-            rise = table_value(typ_lib, cell, y, pin, "cell_rise")
-            fall = table_value(typ_lib, cell, y, pin, "cell_fall")
+        for arc in info[3]:
+            pin, y = arc[:2]
+            if is_latch(info):
+                # a latch's arc moves its output one way: that delay for both edges
+                rise = fall = table_value(typ_lib, cell, y, pin, LATCH_TABLES[arc[4]][0])
+            else:
+                rise = table_value(typ_lib, cell, y, pin, "cell_rise")
+                fall = table_value(typ_lib, cell, y, pin, "cell_fall")
             specify.append(f"    ({pin} => {y}) = ({picoseconds(rise)}, {picoseconds(fall)});")
         specify.append("  endspecify")
         if body.count("endmodule") != 1:
