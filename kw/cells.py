@@ -9,7 +9,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELLS_DIR = os.path.join(ROOT, "cells")
 
 # Row cells built so far, in the order the batches place them; the tap closes every run.
-ROW_CELLS = ["kw_inv_1", "kw_nand2_1"]
+ROW_CELLS = ["kw_inv_1", "kw_nand2_1", "kw_srlatch"]
 TAP = "kw_tap_iso"
 # The block's only filler: one site of the row's frame, so that a run stays one p-well across a gap.
 FILL = "kw_fill_1"

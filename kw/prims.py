@@ -111,11 +111,12 @@ def via_landing(xc, yc):
     return xc - hx, yc - hy, xc + hx, yc + hy
 
 
-def gate_pin(d, t, net, xc):
-    """The pin on a gate contact's pad, reaching left over the pin grid's x far enough for a Via1."""
+def gate_pin(d, t, net, xc, side="left"):
+    """The pin on a gate contact's pad, reaching over the pin grid's x at or left of the pad's
+    centre (side 'left') or at or right of it ('right') far enough for a Via1."""
     pad = gate_pad(t, xc)
-    land = via_landing(grid_x(t, xc, "left"), (pad[1] + pad[3]) / 2)
-    d.pin("Metal1", net, min(pad[0], land[0]), pad[1], pad[2], pad[3])
+    land = via_landing(grid_x(t, xc, side), (pad[1] + pad[3]) / 2)
+    d.pin("Metal1", net, min(pad[0], land[0]), pad[1], max(pad[2], land[2]), pad[3])
     return pad
 
 
@@ -144,12 +145,13 @@ def gate_contact(d, t, xc, y=None, pad=True):
 
 
 def iso_nmos(d, t, x0, l, w, nf, ring="shared_both", stack="parallel", tie=True, series_gap=None,
-             gate_to="contact"):
+             gate_to="contact", joints=None, pitch=None, spans=None):
     """hv NMOS fingers in the isolated p-well, with the body tie and walls as `ring` says. The
     side walls close into a ring only with the row's frame (kw.pcells draws a lone full ring).
 
     Activ top at the template's nmos_top (the gate side); gates run up to gate_y and end in a
-    contact unless gate_to is 'none' (the cell wires them). Returns a dict of positions."""
+    contact unless gate_to is 'none' (the cell wires them). joints (in place of stack), pitch and
+    spans place a mixed stack (see pitched_row). Returns a dict of positions."""
     limits.check("kw_iso_nmos", {"l": f"{l}u", "w": f"{w}u", "nf": str(nf), "ring": ring,
                                  "stack": stack}, t)
     wall, gap = wall_room(t)
@@ -170,12 +172,15 @@ def iso_nmos(d, t, x0, l, w, nf, ring="shared_both", stack="parallel", tie=True,
         info["tie_x"] = tx
         info["tie_m1"] = span
         x += n0
-    gates = _gate_list(l, nf, stack)
-    if stack == "series" and series_gap:
-        gl = [(l, False) for _ in range(nf)]
+    if joints is None and pitch is None and not spans:
+        gates = _gate_list(l, nf, stack)
+        if stack == "series" and series_gap:
+            gl = [(l, False) for _ in range(nf)]
+        else:
+            gl = gates
+        row = _finger_row(d, x, yb, w, gl, series_gap)
     else:
-        gl = gates
-    row = _finger_row(d, x, yb, w, gl, series_gap)
+        row = pitched_row(d, x, yb, w, l, _joints(nf, stack, joints), pitch, spans)
     info.update(row)
     info["y0"], info["y1"] = yb, yt
     endcap = kit.rule("Gat_c")
@@ -185,7 +190,7 @@ def iso_nmos(d, t, x0, l, w, nf, ring="shared_both", stack="parallel", tie=True,
         d.box("GatPoly", gx0, yb - endcap, gx1, max(ytop, yt + endcap))
         if gate_to == "contact":
             gate_contact(d, t, (gx0 + gx1) / 2)
-    info["m1"] = [sd_metal(d, xc, yb, yt) if xc is not None else None for xc in row["diff"]]
+    info["m1"] = _row_metal(d, row["diff"], yb, yt, spans)
     x = row["x1"]
     if ring in ("full", "shared_right"):
         x += gap
@@ -227,14 +232,95 @@ def _finger_row(d, x, y0, w, gl, series_gap):
     return {"diff": diffs, "gates": spans, "x1": x}
 
 
-def hv_pmos(d, t, x0, l, w, nf, stack="parallel", gate_to="contact"):
-    """hv PMOS fingers in the top NWell band, Activ bottom at pmos_bottom (the gate side)."""
+def _joints(nf, stack, joints):
+    if joints is None:
+        return [stack != "series"] * (nf - 1)
+    if len(joints) != nf - 1:
+        raise ValueError(f"{nf} fingers have {nf - 1} joints, not {len(joints)}")
+    return list(joints)
+
+
+def pitched_row(d, x, y0, w, l, joints, pitch=None, spans=None):
+    """A row of len(joints) + 1 gates on one Activ strip from x, of width w from y0, a mixed stack.
+
+    joints[i] says whether the diffusion between gates i and i + 1 is contacted (diff_shared) or
+    not (diff_series). pitch, if given, is the gates' centre pitch, each joint widened to it.
+    spans maps a diffusion's index to (y0, y1), the extent its contact column and Metal1 must
+    keep to (the cell straps that column to a rail, which gives it its Metal1 area).
+    Returns what finger_row returns."""
+    ce = geom.diff_end()
+    a = geom.cont_size()
+    diffs = [x + kit.rule("Cnt_c") + a / 2]
+    gate_spans = []
+    g = x + ce
+    for i in range(len(joints) + 1):
+        gate_spans.append((g, g + l))
+        if i == len(joints):
+            break
+        need = geom.diff_shared() if joints[i] else geom.diff_series()
+        gap = need if pitch is None else snap(pitch - l)
+        if gap < need - 1e-9:
+            raise ValueError(f"gate pitch {pitch} um leaves a joint of {gap} um, under {need} um")
+        diffs.append(snap(g + l + gap / 2) if joints[i] else None)
+        g += l + gap
+    diffs.append(g + l + kit.rule("Cnt_f") + a / 2)
+    x1 = g + l + ce
+    d.box("Activ", x, y0, x1, y0 + w)
+    for i, xc in enumerate(diffs):
+        if xc is None:
+            continue
+        lo, hi = _contact_range(y0, y0 + w, (spans or {}).get(i))
+        cont_column(d, xc, lo, hi, enclosure=0)
+    return {"diff": diffs, "gates": gate_spans, "x1": x1}
+
+
+def _contact_range(y0, y1, span):
+    """Where a contact column may lie on an Activ strip from y0 to y1, within span's Metal1."""
+    lo, hi = y0 + kit.rule("Cnt_c"), y1 - kit.rule("Cnt_c")
+    if span is not None:
+        m = kit.rule("M1_c1")
+        lo, hi = max(lo, span[0] + m), min(hi, span[1] - m)
+    if hi - lo < geom.cont_size() - 1e-9:
+        raise ValueError(f"no room for a contact between {lo} and {hi} um")
+    return lo, hi
+
+
+def _row_metal(d, diffs, y0, y1, spans):
+    """Metal1 over each contact column; a column held to a span gets Metal1 over its contacts
+    only."""
+    out = []
+    for i, xc in enumerate(diffs):
+        if xc is None:
+            out.append(None)
+        elif spans and i in spans:
+            lo, hi = _contact_range(y0, y1, spans[i])
+            c0, c1 = _cont_span_within(lo, hi)
+            m = kit.rule("M1_c1")
+            a = geom.cont_size() / 2
+            d.box("Metal1", xc - a, c0 - m, xc + a, c1 + m)
+            out.append((c0 - m, c1 + m))
+        else:
+            out.append(sd_metal(d, xc, y0, y1))
+    return out
+
+
+def _cont_span_within(lo, hi):
+    ys, _, span = geom.cont_span(lo, hi, 0)
+    return ys, ys + span
+
+
+def hv_pmos(d, t, x0, l, w, nf, stack="parallel", gate_to="contact", joints=None, pitch=None,
+            spans=None):
+    """hv PMOS fingers in the top NWell band, Activ bottom at pmos_bottom (the gate side).
+    joints (in place of stack), pitch and spans place a mixed stack (see pitched_row)."""
     limits.check("kw_hv_pmos", {"l": f"{l}u", "w": f"{w}u", "nf": str(nf), "stack": stack,
                                 "tie": "false"}, t)
     yb = t.bands.pmos_bottom
     yt = snap(yb + w)
-    gl = _gate_list(l, nf, stack)
-    row = finger_row(d, x0, yb, w, gl, "p")
+    if joints is None and pitch is None and not spans:
+        row = finger_row(d, x0, yb, w, _gate_list(l, nf, stack), "p")
+    else:
+        row = pitched_row(d, x0, yb, w, l, _joints(nf, stack, joints), pitch, spans)
     endcap = kit.rule("Gat_c")
     gy = t.bands.gate_y
     for (gx0, gx1) in row["gates"]:
@@ -242,7 +328,7 @@ def hv_pmos(d, t, x0, l, w, nf, stack="parallel", gate_to="contact"):
         d.box("GatPoly", gx0, min(ybot, yb - endcap), gx1, yt + endcap)
         if gate_to == "contact":
             gate_contact(d, t, (gx0 + gx1) / 2)
-    row["m1"] = [sd_metal(d, xc, yb, yt) if xc is not None else None for xc in row["diff"]]
+    row["m1"] = _row_metal(d, row["diff"], yb, yt, spans)
     # NWell band and pSD over the PMOS (the cell frame draws them across the whole cell too);
     # NWell past the Activ's ends by NW.c1 (or its DigiBnd value, by the template)
     ps = kit.rule("pSD_i1")

@@ -16,7 +16,12 @@ from kw.files import Staged, write_texts
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # The kit's cell of the same function; None where the kit has none.
-KIT_EQUIVALENT = {"kw_inv_1": "sg13g2_inv_1", "kw_nand2_1": "sg13g2_nand2_1", "kw_tap_iso": None}
+KIT_EQUIVALENT = {"kw_inv_1": "sg13g2_inv_1", "kw_nand2_1": "sg13g2_nand2_1", "kw_srlatch": None,
+                  "kw_tap_iso": None}
+# Where the kit has no cell of the same function, the kit cells it would take instead, (count,
+# cell), for the area report only. The kit has no SR latch.
+KIT_AREA_STAND_IN = {"kw_srlatch": (2, "sg13g2_nand2_1")}
+COUNT_WORDS = {2: "two", 3: "three", 4: "four"}
 
 
 class ReportError(RuntimeError):
@@ -70,10 +75,14 @@ def area(gds_dir, t):
     for name in cells.ALL:
         w, h = boundary(os.path.join(gds_dir, f"{name}.gds"), name)
         sites = None if name in cells.BLOCKS else round(w / t.grid.site, 3)
-        eq = KIT_EQUIVALENT.get(name)
+        eq, count = KIT_EQUIVALENT.get(name), 1
+        if eq is None and name in KIT_AREA_STAND_IN:
+            count, eq = KIT_AREA_STAND_IN[name]
         if eq is not None and eq not in ks:
             raise ReportError(f"kit cell {eq} not found in the kit's LEF")
-        ka = round(ks[eq][0] * ks[eq][1], 2) if eq else None
+        ka = round(count * ks[eq][0] * ks[eq][1], 2) if eq else None
+        if eq and count > 1:
+            eq = f"{COUNT_WORDS.get(count, count)} {eq}"
         rows.append((name, sites, w, h, round(w * h, 2), eq, ka))
     return rows
 
@@ -114,6 +123,10 @@ def write_area(gds_dir, out):
         ratio = f"{ar / ka:.2f}" if ka else "-"
         lines.append(f"| {name} | {sites:g} | {w:.2f} | {h:.2f} | {ar:.2f} | {eq or '-'} | "
                      f"{ka if ka else '-'} | {ratio} |")
+    for name, sites, w, h, ar, eq, ka in rows:
+        if name in KIT_AREA_STAND_IN and ka:
+            lines += ["", f"The kit has no cell of {name}'s function, so its kit area is that of "
+                          f"{eq} ({ka:.2f} um2), the kit cells it would take."]
     lines += [
         "",
         "The kit's cells are 1.2 V thin-oxide cells; these are 3.3 V thick-oxide cells with isolated",
