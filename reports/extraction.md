@@ -10,6 +10,7 @@ The Liberty of lib/ is characterised on the netlist of `signoff extract` (Magic,
 |---|---|---|---|
 | kw_inv_1 | 1.327 | 1.096 | 0.826 |
 | kw_nand2_1 | 2.003 | 1.644 | 0.821 |
+| kw_srlatch | 3.751 | 2.987 | 0.796 |
 | kw_tap_iso | 0.613 | 0.603 | 0.984 |
 | kw_fill_1 | 0.135 | 0.135 | 1.000 |
 
@@ -23,11 +24,19 @@ The Liberty of lib/ is characterised on the netlist of `signoff extract` (Magic,
 | kw_nand2_1 | A to Y | typ | fall | 293.7 | 291.9 | 0.994 |
 | kw_nand2_1 | B to Y | typ | rise | 294.8 | 292.9 | 0.994 |
 | kw_nand2_1 | B to Y | typ | fall | 298.9 | 296.8 | 0.993 |
+| kw_srlatch | S_N to Q | typ | rise | 332.5 | 328.4 | 0.988 |
+| kw_srlatch | S_N to Q_N | typ | fall | 454.6 | 443.4 | 0.975 |
+| kw_srlatch | R_N to Q_N | typ | rise | 332.7 | 328.5 | 0.987 |
+| kw_srlatch | R_N to Q | typ | fall | 454.9 | 443.6 | 0.975 |
 | kw_inv_1 | A to Y | slow | rise | 419.4 | 418.1 | 0.997 |
 | kw_inv_1 | A to Y | slow | fall | 295.4 | 294.5 | 0.997 |
 | kw_nand2_1 | A to Y | slow | rise | 450.0 | 447.4 | 0.994 |
 | kw_nand2_1 | A to Y | slow | fall | 469.3 | 466.3 | 0.994 |
 | kw_nand2_1 | B to Y | slow | rise | 430.7 | 427.6 | 0.993 |
 | kw_nand2_1 | B to Y | slow | fall | 466.1 | 462.6 | 0.992 |
+| kw_srlatch | S_N to Q | slow | rise | 487.3 | 480.8 | 0.987 |
+| kw_srlatch | S_N to Q_N | slow | fall | 703.1 | 685.3 | 0.975 |
+| kw_srlatch | R_N to Q_N | slow | rise | 487.8 | 481.1 | 0.986 |
+| kw_srlatch | R_N to Q | slow | fall | 703.7 | 685.6 | 0.974 |
 
 The ratio is klayout-pex's over Magic's. Corners: typ (tt, 3.3 V, 25 C); slow (ss, 3 V, 125 C).
