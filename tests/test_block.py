@@ -222,6 +222,11 @@ def test_within_limit():
     assert not within(1.0, 1.2501, 0.25) and not within(1.0, 0.7499, 0.25)
 
 
+# The tests that read the runs share one worker: figures.tcl writes its wire-length table beside
+# the run's SPEF, so two workers reading the same run at once would race on that file.
+SAME_RUN = pytest.mark.xdist_group("block_runs")
+
+
 @pytest.fixture(scope="module")
 def runs():
     """The typ figures of both runs of make block, which make test runs before pytest."""
@@ -258,12 +263,14 @@ def chain_delay(run_name, fig):
     return worst
 
 
+@SAME_RUN
 @pytest.mark.parametrize("run_name", ["kw", "kit"])
 def test_path_delay_against_hand(runs, run_name):
     hand = chain_delay(run_name, runs[run_name])
     assert within(hand, runs[run_name]["worst_arrival_ns"], 0.25), (hand, runs[run_name]["worst_arrival_ns"])
 
 
+@SAME_RUN
 @pytest.mark.parametrize("run_name", ["kw", "kit"])
 def test_wire_length_against_half_perimeter(runs, run_name):
     f = runs[run_name]
@@ -276,6 +283,7 @@ def liberty_area(name):
     return lib.number(cell, "area")
 
 
+@SAME_RUN
 def test_utilisation_against_cell_areas(runs):
     # by hand from the Liberty areas: every logic cell once per copy, a tap at each row end
     f = runs["kw"]
@@ -285,6 +293,7 @@ def test_utilisation_against_cell_areas(runs):
     assert report.utilisation(f) == pytest.approx(hand, rel=0.01)
 
 
+@SAME_RUN
 def test_every_body_pin_on_a_strap(runs):
     f = runs["kw"]
     placed = sum(n for kind, n, _ in f["cells"].values() if kind != "CORE_SPACER")
@@ -319,6 +328,7 @@ def test_platform_with_a_missing_layout_refused(tmp_path):
     assert not (tmp_path / "platform").exists()
 
 
+@SAME_RUN
 def test_core_area_against_cells(runs):
     # by hand: fill closes every gap, so the cells' areas add up to the core, and each row holds a
     # whole number of sites of the template's height

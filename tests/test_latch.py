@@ -98,6 +98,19 @@ def test_worse_width_in_both_orders(widths, worse):
     assert latch.worse_width(widths) == worse
 
 
+@pytest.mark.parametrize("boundaries", [{"S_N": 0.144, "R_N": 0.150}, {"R_N": 0.150, "S_N": 0.144},
+                                        {"S_N": 0.150, "R_N": 0.144}, {"R_N": 0.144, "S_N": 0.150}])
+def test_both_inputs_state_the_worse_width_in_both_orders(boundaries):
+    assert latch.latch_width(boundaries) == pytest.approx(0.18)
+
+
+def test_worse_width_that_the_shorter_input_would_flip_at_is_refused():
+    # 1.2 times 0.150 rounds up to 0.18 ns, and 0.7 times that is 0.126 ns
+    assert latch.latch_width({"S_N": 0.1261, "R_N": 0.150}) == pytest.approx(0.18)
+    with pytest.raises(char.CharError, match="not under S_N's boundary"):
+        latch.latch_width({"S_N": 0.126, "R_N": 0.150})
+
+
 @pytest.mark.parametrize("widths", [{}, {"S_N": 0.16, "R_N": None}, {"S_N": float("nan")}])
 def test_worse_width_of_a_missing_width_is_refused(widths):
     with pytest.raises(char.CharError):
@@ -142,13 +155,13 @@ def test_found_boundary_against_the_two_nand_delays(tmp_path, corner):
     c = char.corners()[corner]
     nand = report.Liberty(os.path.join(ROOT, "lib", corner, "kw_nand2_1.lib"), {"kw_nand2_1"})
     hand, first, second = latch.hand_boundary(nand)
-    lib = committed(corner)
-    body = lib.get_group("cell", CELL)
-    for pin in ("S_N", "R_N"):
-        found = latch.boundary(c, CELL, extracted(), PORTS, info().latch, pin, str(tmp_path))
-        assert latch.hand_problem(found, hand) is None, (pin, found, hand, first, second)
+    body = committed(corner).get_group("cell", CELL)
+    found = {pin: latch.boundary(c, CELL, extracted(), PORTS, info().latch, pin, str(tmp_path))
+             for pin in ("S_N", "R_N")}
+    for pin, edge in found.items():
+        assert latch.hand_problem(edge, hand) is None, (pin, edge, hand, first, second)
         stated = float(body.get_group("pin", pin)["min_pulse_width_low"])
-        assert stated == pytest.approx(latch.stated_width(found)), pin
+        assert stated == pytest.approx(latch.latch_width(found)), pin
 
 
 @pytest.mark.parametrize("found, ok", [(1.349, True), (1.351, False), (0.651, True), (0.649, False),

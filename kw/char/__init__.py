@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from kw import cells, cores, kit, kpex
 from kw.char.liberty import library, liberty_text
 from kw.char.sessions import GDS, corners, extract, leakage, pick_corners, simulate, subckt_ports
-from kw.char.latch import boundary, stated_width
+from kw.char.latch import boundary, latch_width
 from kw.char.timing import (COMMAND, LATCHES, POINT, ROOT, CharError, arcs, capacitances, entry, is_latch,
                             latch_capacitances, latch_leak_states, latch_logic, latch_tables, logic, plan,
                             plan_latch, release_energy, tables)
@@ -63,18 +63,26 @@ def plan_cell(corner, name, netlist, ports, info, workdir, only=None):
 
 
 def pulse_widths(chosen, names, infos, netlists, ports, jobs, work):
-    """{(corner, cell, pin): (found boundary, stated width)} in ns for each latch input."""
+    """{(corner, cell, pin): (found boundary, stated width)} in ns for each latch input; every input
+    of a latch states the width of the worse one."""
     searches = [(corner, n, pin) for corner in chosen for n in names if is_latch(infos[n])
                 for pin in infos[n].inputs]
 
     def one(job):
         corner, n, pin = job
-        found = boundary(corner, n, netlists[n], ports[n], infos[n].latch, pin, os.path.join(work, "pulse"))
-        return found, stated_width(found)
+        return boundary(corner, n, netlists[n], ports[n], infos[n].latch, pin, os.path.join(work, "pulse"))
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(one, searches))
-    return {(c["name"], n, pin): r for (c, n, pin), r in zip(searches, results)}
+        found = dict(zip([(c["name"], n, pin) for c, n, pin in searches], pool.map(one, searches)))
+    out = {}
+    for corner in chosen:
+        for n in names:
+            if not is_latch(infos[n]):
+                continue
+            mine = {pin: found[(corner["name"], n, pin)] for pin in infos[n].inputs}
+            width = latch_width(mine)
+            out.update({(corner["name"], n, pin): (b, width) for pin, b in mine.items()})
+    return out
 
 
 def characterise(names, chosen, jobs, work, lef_dir):
@@ -246,7 +254,8 @@ def parser():
         prog="python -m kw.char",
         description="Characterises the row cells and the tap on signoff's extraction of their layout "
                     "and writes OUT/lib/CORNER/CELL.lib (NLDM delay, transition and energy tables on "
-                    "the kit's 7 x 7 grid, pin capacitance, leakage per input state), OUT/verilog/CELL.v "
+                    "the kit's 7 x 7 grid, pin capacitance, leakage per input state; a latch's preset and clear "
+                    "arcs and its low pulse width), OUT/verilog/CELL.v "
                     "(the functional model with specify delays from the typ Liberty), through kw.lef "
                     "OUT/lef, and OUT/reports/extraction.md (the arcs at one grid point on klayout-pex's "
                     "netlists beside Magic's; klayout-pex from `make kpex`). Corners and their models "

@@ -132,6 +132,19 @@ def stated_width(found_ns):
     return width
 
 
+def latch_width(boundaries):
+    """The width that every input of the latch states: stated_width of the worse (longer) found
+    boundary, which must also keep the disturbed pulse under the shorter one."""
+    pin, worse = worse_width(boundaries)
+    width = stated_width(worse)
+    least_pin = min(boundaries, key=boundaries.get)
+    if round(width * DISTURB, 9) >= round(boundaries[least_pin], 9):
+        raise CharError(f"stated pulse width {width:g} ns (from {pin}) is {DISTURB:g} times "
+                        f"{width * DISTURB:.4g} ns, not under {least_pin}'s boundary "
+                        f"{boundaries[least_pin]:.4g} ns")
+    return width
+
+
 def worse_width(widths):
     """The worse (longer) of the inputs' pulse widths: (pin, width)."""
     if not widths:
