@@ -138,8 +138,12 @@ high where sign-off or the silicon fails, medium where a check could miss a faul
        synthesis once kw_srlatch is in.
      - high
      - The latch group also carries ``enable : "!S_N | !R_N"`` and ``data_in : "!S_N"``.
-     - Later (brief:latch:liberty_reads). Yosys, OpenSTA and signoff's liberty on kw_srlatch, and
-       make block with it.
+     - tests/test_latch.py reads both committed Liberty files of kw_srlatch with Yosys's
+       ``read_liberty -wb -ignore_miss_func -ignore_buses`` and with OpenSTA and fails on any error
+       or warning, and refuses a copy without enable and data_in (also the planted fault
+       latch_no_enable). signoff's liberty passed on them at commit ae78860, and make block at the
+       same commit synthesised and routed the demonstrator with six kw_srlatch (signoff's routed
+       check passed).
    * - DR-26. D0 cannot both hide the A-to-B skew and stay out of the latency, and the skew grows
        about 2.6 times at the ratio limits.
      - high
@@ -159,8 +163,14 @@ high where sign-off or the silicon fails, medium where a check could miss a faul
      - Later (brief:link:decoder_reset). The link bench from every encoder power-up state.
    * - DR-29. A pulse width stated at the flip boundary fails signoff's arcs check.
      - medium
-     - State about 1.2 times the found boundary, rounded up and under the boundary over 0.7.
-     - Later (brief:latch:pulse_width). signoff's arcs on kw_srlatch at typ and slow.
+     - kw.char finds the boundary with signoff's pulse (50 ps ramp, 50 % crossings, 1 fF on each
+       output) and states 1.2 times the worse input's, rounded up to 5 ps, and refuses a width
+       whose 0.7 times reaches either input's boundary.
+     - signoff's arcs on kw_srlatch at typ and slow (``python3 -m kw.char`` and ``signoff run
+       --only liberty,logic,arcs`` at commit ae78860: boundary 144.0 and 217.3 ps, stated 175 and
+       265 ps, every pulse item passed), the planted fault latch_pulse_short (stated at 0.9 times),
+       and tests/test_latch.py (the found boundary within 35 % of the two NAND delays, the search's
+       refusals, the worse input picked in both orders). doc/kw_srlatch.md.
    * - 6.1. req_out can toggle before data_out is valid.
      - high
      - req_out toggles only after D0, longer than the worst A-to-B skew plus the latch delay.

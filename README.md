@@ -53,13 +53,16 @@ the target with a message that names it, and a failed flow keeps the last good `
 
 ## Views
 
-`python -m kw.char` characterises kw_inv_1, kw_nand2_1, the tap kw_tap_iso and the fill kw_fill_1 at the
-specification's corners typ and slow and writes, from one run, `lib/CORNER/CELL.lib` (Liberty),
+`python -m kw.char` characterises kw_inv_1, kw_nand2_1, the set-reset latch kw_srlatch, the tap
+kw_tap_iso and the fill kw_fill_1 at the specification's corners typ and slow and writes, from one run, `lib/CORNER/CELL.lib` (Liberty),
 `verilog/CELL.v` (the functional model with `specify` delays from the typ Liberty) and `lef/`
 (through `kw.lef`). The Liberty is characterised on Magic's netlist from `signoff extract`, not on
 klayout-pex's, because Magic's is the netlist that signoff's arcs check simulates again.
 klayout-pex is the second extraction: the same arcs at one grid point on its netlists are in
-`reports/extraction.md`. The method and the figures are in `doc/char.md`.
+`reports/extraction.md`. The method and the figures are in `doc/char.md`. kw_srlatch's Liberty is a `latch`
+group with preset and clear arcs and a low pulse width on each input (`doc/kw_srlatch.md`);
+OpenSTA times a path through its preset and clear arcs only with `sta_preset_clear_arcs_enabled`
+set.
 
 ## Sign-off
 
@@ -77,6 +80,7 @@ and is never edited here.
 | `kw/kit.py` | the kit's layer numbers and rule values, read from the kit's own tables |
 | `kw/prims.py`, `kw/pcells/`, `kw/limits.py` | the primitives (kw_iso_nmos, kw_hv_pmos, kw_iso_ring, kw_tap) and the PCell library `KW`, whose parameters, defaults and limits are one table (`kw.limits.TABLE`, also `kw.pcells.TABLE`), which the primitives check too; `kw.pcells.create(layout, name, params)` checks and places a PCell |
 | `cells/CELL/` | per cell: `CELL.spice` (schematic, the source of truth), `CELL.py` (layout from the primitives), `CELL.v` (functional model of a row cell) |
+| `cells/kw_srlatch/` | the decoder's data latch, two cross-coupled NAND2 set by S_N and reset by R_N (both active low), a row cell of 11 sites, described in `doc/kw_srlatch.md` |
 | `cells/kw_fill_1/` | the fill, one site of the row's frame with no device, so that a run stays one p-well across a gap (LEF CLASS CORE SPACER, pins VDD and VSS), described in `doc/kw_fill_1.md` |
 | `cells/kw_icmp3/` | the decoder front end, a block (LEF CLASS BLOCK, its own ring, no DigiBnd), described in `doc/kw_icmp3.md` |
 | `cells/kw_isteer/` | the encoder output stage, a block of the same kind, which sources 0, I or 2I into the line from (Q1, Q0), described in `doc/kw_isteer.md` |

@@ -15,8 +15,12 @@ chain:
 - its other inputs get block input ports of their own (`in1` to `in6` today);
 - its other outputs become block output ports, and the last stage's output is port `out`.
 
-So every input is driven and every output is read, and a cell added to `ROW_CELLS` (with its
-functional model `cells/CELL/CELL.v`) appears in the next block without further work. Every
+A latch (kw_srlatch) sits beside the chain instead, once a copy, each of its inputs on an input
+port and each output on an output port of its own. Its arcs start only from an input's fall
+(preset and clear), so in the chain it would pass a rising edge nowhere, and OpenSTA times preset
+and clear arcs only with `sta_preset_clear_arcs_enabled` set. So every input is driven and every
+output is read, and a cell added to `ROW_CELLS` (with its functional model `cells/CELL/CELL.v`)
+appears in the next block without further work. Every
 instance carries `(* keep *)`, which Yosys keeps. OpenROAD marks every instance dont_touch before
 global placement (`block/dont_touch.tcl`). This cannot be done earlier, because `global_connect`
 in the power-grid step skips an instance that is dont_touch, and its VDD, VSS and VPW pins would
@@ -24,7 +28,11 @@ stay unconnected. The Verilog attribute `dont_touch` is not used, since OpenROAD
 stops on a string value and takes an integer one as dont_touch before the power grid.
 
 `build/block/kw_demo_kit.v` is the same netlist with sg13g2_inv_1 and sg13g2_nand2_1 (the kit's
-cells named in `reports/compare.md`).
+cells named in `reports/compare.md`). The kit has no SR latch, and the flow's synthesis ends in
+Yosys's `check -assert`, which refuses the loop of two cross-coupled NAND2. So each kw_srlatch
+becomes two sg13g2_nand2_1 with the loop opened: the set gate's second input takes the R_N port
+where the latch closes it on Q_N (`KIT_STAND_IN` in kw/block.py). The pair has the latch's ports
+and the area that reports/area.md compares it with, not its function.
 
 ## Platform
 
@@ -81,18 +89,19 @@ failed only on the kit's M3.d at the orphaned Via2 landings). The planted fault
 
 ## Figures
 
-At commit b8dedf1 (`make block`, then `python -m kw.report block`, reports/block.md) the
-demonstrator on our cells has four rows of 37 sites in a core of 268.5 um2 (die 992.9 um2), with
-twelve logic cells (130.6 um2), eight kw_tap_iso (101.6 um2) and twenty kw_fill_1. The placed
-share of the core is 86.5 %, because the taps come on top of the 40 % that sized the core. On the
-kit's cells the same netlist needs three rows in 152.4 um2 with 50 % placed. The worst path, in0
-to out through all twelve stages, takes 1.371 ns at typ and 2.145 ns at slow (slack 8.629 and
-7.855 ns against the 10 ns clock), against 0.625 and 0.971 ns on the kit's cells at their own
-1.2 V and 1.08 V. The routed wire length is 148.7 um on ours and 149.4 um on the kit's. Two runs
-of `make block` on the same sources gave the same report.
+At commit ae78860 (`make block`, then `python -m kw.report block`, reports/block.md) the
+demonstrator on our cells has six rows in a core of 566.1 um2 (die 1479.2 um2), with eighteen
+logic cells (250.4 um2: six each of kw_inv_1, kw_nand2_1 and kw_srlatch), twelve kw_tap_iso
+(152.4 um2) and ninety kw_fill_1. The placed share of the core is 71.2 %, because the taps come on
+top of the 40 % that sized the core. On the kit's cells the same netlist, with the six latches as
+twelve sg13g2_nand2_1, needs five rows in 381.0 um2 with 42.9 % placed. The worst path, in0 to
+out through the twelve chained stages, takes 1.365 ns at typ and 2.134 ns at slow (slack 8.635
+and 7.866 ns against the 10 ns clock), against 0.615 and 0.954 ns on the kit's cells at their own
+1.2 V and 1.08 V. The routed wire length is 433.8 um on ours and 371.3 um on the kit's. signoff's
+routed check passed on that block (`signoff run signoff/kw.toml --only routed`, 7 of 7 items).
 
-In rows this short the taps cost as much as the logic: two taps of seven sites close every row
-of 37. A wider block, or rows that hold more cells, spreads that cost.
+In rows this short the taps cost more than half as much as the logic: two taps of seven sites
+close every row of 52. A wider block, or rows that hold more cells, spreads that cost.
 
 `reports/block.md` gives the die and core area, rows, utilisation, cell area by cell, wire length
 beside the half-perimeter of each net's pins, and the worst slack and path delay at typ and slow

@@ -47,9 +47,13 @@ Otherwise the run stops with one line that names the folder, and nothing is writ
 The tap has no signal pin, so its Liberty gives area and the three pg_pins only, marked
 `dont_use` and `dont_touch`.
 
-Not characterised yet: internal energy of an input whose output does not switch, setup, hold and
-pulse width (no sequential cell yet), a measured `max_capacitance` (the grid's largest load stands
-in) and current-source models.
+The latch, kw_srlatch, is characterised in the same runs with preset and clear arcs, the energy
+of an input's rise that moves no output, leakage in each held state and the low pulse width found
+by a search; doc/kw_srlatch.md gives the method and its figures.
+
+Not characterised yet: internal energy of a combinational cell's input whose output does not
+switch, setup and hold (no clocked cell yet), a measured `max_capacitance` (the grid's largest load
+stands in) and current-source models.
 
 ## Results at the comparison point
 
