@@ -230,8 +230,10 @@ def sta_read(path, tmp_path):
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 def test_committed_latch_liberty_reads_in_yosys_and_opensta(tmp_path, corner):
     path = os.path.join(ROOT, "lib", corner, f"{CELL}.lib")
-    assert yosys_wb(path) == (0, [])
-    assert sta_read(path, tmp_path) == (0, [])
+    code, lines = yosys_wb(path)
+    assert (code, lines) == (0, []), "Yosys: " + " | ".join(lines)
+    code, lines = sta_read(path, tmp_path)
+    assert (code, lines) == (0, []), "OpenSTA: " + " | ".join(lines)
 
 
 def test_latch_group_without_enable_and_data_in_is_refused_by_yosys(tmp_path):
