@@ -196,6 +196,11 @@ def test_energy_check_just_inside_and_past_its_limit(lib, ok):
     assert (latch.energy_problem(1.0, lib) is None) == ok
 
 
+@pytest.mark.parametrize("bench, lib", [(None, 1.0), (1.0, float("nan")), (0.0, 1.0), (1.0, -1.0)])
+def test_energy_check_of_a_garbled_figure_fails(bench, lib):
+    assert "not a positive energy" in latch.energy_problem(bench, lib)
+
+
 def test_energy_bench_refuses_a_latch_that_did_not_flip():
     ph = latch.CYCLE_PHASE_NS * 1e-9
     t = [0.0, ph, 2 * ph, 3 * ph, 4 * ph]

@@ -170,16 +170,23 @@ def hand_boundary(nand, slew_ns=PULSE_SLEW_NS, load_pf=PULSE_LOAD_PF):
     return first["cell_rise"] + second["cell_fall"], first["cell_rise"], second["cell_fall"]
 
 
+def ratio_problem(value, reference, limit, names, unit, scale, digits):
+    """None where value lies within limit of reference, else the reason; names and unit word it,
+    scale and digits print it. A missing or garbled figure is a problem too."""
+    for name, v in zip(names, (value, reference)):
+        if not (isinstance(v, (int, float)) and math.isfinite(v) and v > 0):
+            return f"{name} {v!r} is not a positive {unit[1]}"
+    err = value / reference - 1
+    if abs(err) > limit:
+        return (f"{names[0]} {value * scale:.{digits}f} {unit[0]} is {err:+.0%} from {names[1]} "
+                f"{reference * scale:.{digits}f} {unit[0]} (limit {limit:.0%})")
+    return None
+
+
 def hand_problem(found_ns, hand_ns, limit=HAND_LIMIT):
     """None where the found boundary lies within limit of the hand figure, else the reason."""
-    for name, v in (("found boundary", found_ns), ("hand figure", hand_ns)):
-        if not (isinstance(v, (int, float)) and math.isfinite(v) and v > 0):
-            return f"{name} {v!r} is not a positive width"
-    err = found_ns / hand_ns - 1
-    if abs(err) > limit:
-        return (f"found boundary {found_ns * 1000:.1f} ps is {err:+.0%} from the hand figure "
-                f"{hand_ns * 1000:.1f} ps (limit {limit:.0%})")
-    return None
+    return ratio_problem(found_ns, hand_ns, limit, ("found boundary", "the hand figure"),
+                         ("ps", "width"), 1000, 1)
 
 
 # ENERGY, A SECOND SIMULATION
@@ -238,15 +245,9 @@ def cycle_energy(cols, vdd, load_pf, latch):
 
 
 def energy_problem(bench_pj, liberty_pj, limit=ENERGY_LIMIT):
-    """None where the bench's energy lies within limit of the Liberty's, else the reason."""
-    for name, v in (("bench energy", bench_pj), ("Liberty energy", liberty_pj)):
-        if not (isinstance(v, (int, float)) and math.isfinite(v) and v > 0):
-            return f"{name} {v!r} is not a positive energy"
-    err = liberty_pj / bench_pj - 1
-    if abs(err) > limit:
-        return (f"Liberty's {liberty_pj * 1000:.2f} fJ is {err:+.0%} from the bench's "
-                f"{bench_pj * 1000:.2f} fJ (limit {limit:.0%})")
-    return None
+    """None where the Liberty's energy lies within limit of the bench's, else the reason."""
+    return ratio_problem(liberty_pj, bench_pj, limit, ("Liberty energy", "the bench's"),
+                         ("fJ", "energy"), 1000, 2)
 
 
 def liberty_cycle_energy(lib, cell, latch, point):

@@ -109,8 +109,8 @@ def evaluate(tree, values):
     return {"and": a & b, "or": a | b, "xor": a ^ b}[kind]
 
 
-def logic(cell, path=None):
-    """(inputs, outputs, {output: tree}) from the functional model cells/CELL/CELL.v."""
+def model(cell, path=None):
+    """(inputs, outputs, text without comments, path) of the functional model cells/CELL/CELL.v."""
     path = path or os.path.join(ROOT, "cells", cell, f"{cell}.v")
     try:
         text = open(path, encoding="utf-8").read()
@@ -120,6 +120,12 @@ def logic(cell, path=None):
     inputs, outputs = [], []
     for kind, names in re.findall(r"\b(input|output)\s+([^;]+);", body):
         (inputs if kind == "input" else outputs).extend(n.strip() for n in names.split(","))
+    return inputs, outputs, body, path
+
+
+def logic(cell, path=None):
+    """(inputs, outputs, {output: tree}) from the functional model cells/CELL/CELL.v."""
+    inputs, outputs, body, path = model(cell, path)
     trees = {}
     for name, expr in re.findall(r"\bassign\s+(\w+)\s*=\s*([^;]+);", body):
         try:
@@ -304,15 +310,7 @@ def latch_logic(cell, path=None):
     must be the same."""
     if cell not in LATCHES:
         raise CharError(f"cell {cell} is not a latch of kw.char ({', '.join(LATCHES)})")
-    path = path or os.path.join(ROOT, "cells", cell, f"{cell}.v")
-    try:
-        text = open(path, encoding="utf-8").read()
-    except OSError as e:
-        raise CharError(f"cell {cell}: functional model {path} cannot be read: {e}") from None
-    body = re.sub(r"//[^\n]*", "", text)
-    inputs, outputs = [], []
-    for kind, names in re.findall(r"\b(input|output)\s+([^;]+);", body):
-        (inputs if kind == "input" else outputs).extend(n.strip() for n in names.split(","))
+    inputs, outputs, _, path = model(cell, path)
     latch = LATCHES[cell]
     if sorted(inputs) != sorted([latch["preset"], latch["clear"]]) or \
             sorted(outputs) != sorted([latch["q"], latch["qn"]]):
