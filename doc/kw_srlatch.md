@@ -36,12 +36,14 @@ pad to Q_N's gate pad. So the VSS joint keeps its one contact under the low wire
 VDD joint keeps its contacts above the high wire. The ring is shared_both, the body tie sits
 beside the NMOS with VPW on the body track, and every pin holds a Via1 landing on the pin grid.
 
-The cell is 11 sites, 5.28 by 3.78 um, 19.96 um2. The kit has no SR latch, so reports/area.md
-sets it beside two sg13g2_nand2_1 (14.52 um2): 1.37 times. Ten sites (4.80 um) are out of reach
-with each NMOS gate on the column of its PMOS gate: the narrowest drawing is 4.82 um. The PMOS
-contacted joints fix a 0.88 um pitch (Cnt.f, Cnt.a, Cnt.f and the 0.5 um gate), and the NMOS
-joint contacted to VSS needs 0.98 um, which sets the one pitch of all four columns. The NMOS ends
-take 0.34 um each, the body tie beside the NMOS 0.695 um and half of Act.b 0.105 um.
+The cell is 11 sites, 5.28 by 3.78 um, 19.96 um2 (reports/area.md, `python -m kw.report area` at
+commit a485c9b). The kit has no SR latch, so the report sets it beside two sg13g2_nand2_1
+(14.52 um2): 1.37 times. Ten sites (4.80 um) are out of reach with each NMOS gate on the column of
+its PMOS gate. Summed from the rules, not drawn: the NMOS joint contacted to VSS needs a
+0.98 um gate pitch, and the PMOS contacted joints 0.88 um (Cnt.f, Cnt.a, Cnt.f and the 0.5 um
+gate). With 0.88, 0.98 and 0.88 um between the four columns, 0.34 um for each NMOS end, 0.695 um for
+the body tie beside the NMOS and half of Act.b (0.105 um), the cell would be 4.82 um, still over ten
+sites. The drawn cell puts all four columns on the 0.98 um pitch (5.02 um of drawing in 11 sites).
 
 ## Liberty
 
