@@ -54,19 +54,30 @@ def pulse_deck(corner, cell, netlist, ports, latch, pin, width_ns):
     start = latch_state(latch, other_input(latch, pin))
     nodes = ["in" if p == pin else p.lower() for p in ports]
     q, qn = latch["q"].lower(), latch["qn"].lower()
+    other = other_input(latch, pin).lower()
+    return latch_deck(
+        f"{cell} at {corner['name']}, low pulse of {width_ns:.6g} ns on {pin}", corner, cell, netlist,
+        nodes, latch, [f"v{other} {other} 0 {vdd:g}", f"vin in 0 pwl({wave})"], PULSE_LOAD_PF, start,
+        stop, 4000, f"wrdata pulse.txt v({q}) v({qn})")
+
+
+def latch_deck(title, corner, cell, netlist, nodes, latch, sources, load_pf, start, stop_ns, steps,
+               wrdata):
+    """A transient deck of the latch alone: its supplies, the given input sources, both outputs
+    loaded with load_pf and set to start, steps time steps to stop_ns, and the wrdata line."""
+    vdd = corner["vdd"]
+    q, qn = latch["q"].lower(), latch["qn"].lower()
     return "\n".join([
-        f"* {COMMAND}: {cell} at {corner['name']}, low pulse of {width_ns:.6g} ns on {pin}",
+        f"* {COMMAND}: {title}",
         *model_lines(corner), f".temp {corner['temp']:g}", f".param vdd={vdd:g}",
         f'.include "{netlist}"', f"xdut {' '.join(nodes)} {cell}",
-        f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0", "vvpw vpw 0 0",
-        f"v{other_input(latch, pin).lower()} {other_input(latch, pin).lower()} 0 {vdd:g}",
-        f"vin in 0 pwl({wave})",
-        f"cq {q} 0 {PULSE_LOAD_PF * 1e-12:.6g}", f"cqn {qn} 0 {PULSE_LOAD_PF * 1e-12:.6g}",
+        f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0", "vvpw vpw 0 0", *sources,
+        f"cq {q} 0 {load_pf * 1e-12:.6g}", f"cqn {qn} 0 {load_pf * 1e-12:.6g}",
         ".ic " + " ".join(f"v({p.lower()})={vdd if level else 0:g}" for p, level in start.items()),
         ".option klu method=gear reltol=1e-4 abstol=1e-12",
         ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-        f"tran {stop / 4000:.4g}n {stop:.6g}n 0 {stop / 400:.4g}n",
-        f"wrdata pulse.txt v({q}) v({qn})", "quit", ".endc", ".end", ""])
+        f"tran {stop_ns / steps:.4g}n {stop_ns:.6g}n 0 {stop_ns * 10 / steps:.4g}n",
+        wrdata, "quit", ".endc", ".end", ""])
 
 
 def flipped(cols, vdd, latch, pin):
@@ -211,18 +222,10 @@ def cycle_deck(corner, cell, netlist, ports, latch, slew_ns, load_pf):
     nodes = [p_.lower() for p_ in ports]
     start = latch_state(latch, latch["clear"])
     stop = 4 * ph
-    return "\n".join([
-        f"* {COMMAND}: {cell} at {corner['name']}, a set and a reset, energy from the supply",
-        *model_lines(corner), f".temp {corner['temp']:g}", f".param vdd={vdd:g}",
-        f'.include "{netlist}"', f"xdut {' '.join(nodes)} {cell}",
-        f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0", "vvpw vpw 0 0",
-        f"v{p} {p} 0 {low(0.5)}", f"v{c} {c} 0 {low(0.5 + 2 * ph)}",
-        f"cq {q} 0 {load_pf * 1e-12:.6g}", f"cqn {qn} 0 {load_pf * 1e-12:.6g}",
-        ".ic " + " ".join(f"v({k.lower()})={vdd if v else 0:g}" for k, v in start.items()),
-        ".option klu method=gear reltol=1e-4 abstol=1e-12",
-        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-        f"tran {stop / 8000:.4g}n {stop:.6g}n 0 {stop / 800:.4g}n",
-        f"wrdata cycle.txt v({q}) v({qn}) i(vvdd)", "quit", ".endc", ".end", ""])
+    return latch_deck(
+        f"{cell} at {corner['name']}, a set and a reset, energy from the supply", corner, cell, netlist,
+        nodes, latch, [f"v{p} {p} 0 {low(0.5)}", f"v{c} {c} 0 {low(0.5 + 2 * ph)}"], load_pf, start,
+        stop, 8000, f"wrdata cycle.txt v({q}) v({qn}) i(vvdd)")
 
 
 def cycle_energy(cols, vdd, load_pf, latch):
