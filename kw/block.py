@@ -85,7 +85,7 @@ def design(names, copies=COPIES, kit_cells=False, name=DESIGN):
 
     inputs, outputs, wires, body = ["in0"], [], [], []
     prev = "in0"
-    last_stage = len(names) * (copies - 1) + max(names.index(n) for n in chained)
+    last_stage = len(names) * (copies - 1) + max(k for k, n in enumerate(names) if n not in BESIDE)
     stage = -1
     for _ in range(copies):
         for n in names:

@@ -104,6 +104,14 @@ def test_kit_stand_in_has_no_loop(monkeypatch):
     assert pair["u2_kw_srlatch_s"]["B"] != pair["u2_kw_srlatch_r"]["Y"]
 
 
+def test_a_cell_named_twice_ends_the_chain_at_its_last_stage(monkeypatch):
+    monkeypatch.setattr(cells, "ROW_CELLS", LATCH_ROW)
+    v = block.design(["kw_inv_1", "kw_srlatch", "kw_inv_1"], copies=1)
+    insts = instances(v)
+    assert [n for _, n, c in insts if "out" in c.values()] == ["u2_kw_inv_1"]
+    assert insts[2][2]["A"] == insts[0][2]["Y"]
+
+
 def test_a_list_of_latches_alone_is_refused(monkeypatch):
     monkeypatch.setattr(cells, "ROW_CELLS", LATCH_ROW)
     with pytest.raises(block.BlockError, match="no cell for the chain"):

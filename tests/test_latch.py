@@ -137,6 +137,19 @@ def test_pulse_wave_is_width_apart_at_half_the_supply(width):
         assert low == pytest.approx(3.3 * (latch.ramp_ns() - width) / (2 * latch.ramp_ns()))
 
 
+def test_negative_pulse_width_is_refused():
+    with pytest.raises(char.CharError, match="is negative"):
+        latch.pulse_wave(3.3, -0.01)
+
+
+@pytest.mark.parametrize("end_q, end_qn, flips", [(3.3 * 0.901, 3.3 * 0.099, True),
+                                                  (3.3 * 0.899, 0.0, False), (3.3, 3.3 * 0.101, False),
+                                                  (0.0, 3.3, False)])
+def test_flipped_just_inside_and_past_a_tenth_of_the_supply(end_q, end_qn, flips):
+    cols = {"v(q)": [0.0, end_q], "v(q_n)": [3.3, end_qn]}
+    assert latch.flipped(cols, 3.3, info().latch, "S_N") == flips
+
+
 def test_pulse_ramp_is_signoffs_20_to_80_percent_time():
     assert latch.ramp_ns() * 0.6 == pytest.approx(latch.PULSE_SLEW_NS)
 
@@ -308,6 +321,21 @@ def test_latch_tables_refuse_a_missing_run():
     del found[("S_N", None, 0, True, *char.POINT)]
     with pytest.raises(char.CharError, match="rising capacitance of S_N"):
         char.latch_capacitances(info(), found)
+
+
+def test_release_energy_of_a_missing_run_is_refused():
+    found = _found()
+    assert char.timing.release_energy(info(), found) == {"S_N": pytest.approx(2e-3), "R_N": pytest.approx(2e-3)}
+    del found[("R_N", None, 0, True, *char.POINT)]
+    with pytest.raises(char.CharError, match="release energy of R_N"):
+        char.timing.release_energy(info(), found)
+
+
+def test_release_run_whose_input_never_rises_is_a_failed_measure():
+    cols = {"time": [0.0, 1e-10, 2e-10], "v(in)": [0.0, 0.5, 1.0], "i(vvdd)": [0.0] * 3,
+            "i(vin)": [0.0] * 3}
+    with pytest.raises(char.CharError, match="never rises"):
+        sessions.measure_release(cols, 3.3, "case")
 
 
 def test_leakage_deck_holds_each_stored_value_by_nodesets():

@@ -1,3 +1,4 @@
+import collections
 import math
 import os
 import re
@@ -287,18 +288,9 @@ def capacitances(info, found):
 LATCHES = {"kw_srlatch": {"preset": "S_N", "clear": "R_N", "q": "Q", "qn": "Q_N"}}
 
 
-class LatchInfo(tuple):
-    """(inputs, outputs, latch, arcs) of a latch; arcs are (pin, output, sense, timing type, output
-    rising, direct), direct being the output that the pin drives in one gate."""
-    __slots__ = ()
-
-    def __new__(cls, inputs, outputs, latch, cell_arcs):
-        return super().__new__(cls, (inputs, outputs, latch, cell_arcs))
-
-    inputs = property(lambda self: self[0])
-    outputs = property(lambda self: self[1])
-    latch = property(lambda self: self[2])
-    arcs = property(lambda self: self[3])
+# (inputs, outputs, latch, arcs) of a latch; arcs are (pin, output, sense, timing type, output
+# rising, direct), direct being the output that the pin drives in one gate.
+LatchInfo = collections.namedtuple("LatchInfo", "inputs outputs latch arcs")
 
 
 def is_latch(info):
