@@ -327,24 +327,22 @@ class Liberty:
             self.fail(f"{where}: index_{n} does not rise")
         return index
 
-    def at_point(self, table, where, transition=POINT_TRANSITION, load=POINT_LOAD):
-        """The table's value at the point (ns, pF), in the file's own unit."""
-        if not table.args:
-            self.fail(f"{where}: the table names no template")
+    def rows(self, table, where):
         values = self.attribute(table, "values")
         if not isinstance(values, list) or not values:
             self.fail(f"{where}: no values")
-        rows = [numbers(v, f"{self.path}: {where}: values") for v in values]
-        name = text(table.args[0])
-        if name == "scalar":
-            if len(rows) != 1 or len(rows[0]) != 1:
-                self.fail(f"{where}: a scalar table holds more than one value")
-            return rows[0][0]
+        return [numbers(v, f"{self.path}: {where}: values") for v in values]
 
+    def axes(self, table, where):
+        """[(axis, index)] of a table that names a template, axis being transition (index in ns) or
+        load (pF), in the table's own order."""
+        if not table.args:
+            self.fail(f"{where}: the table names no template")
+        name = text(table.args[0])
         template = self.template(name, where)
         if "variable_3" in template:
             self.fail(f"{where}: template {name} has three variables")
-        axes, indexes = [], []
+        axes = []
         for n in (1, 2):
             variable = self.attribute(template, f"variable_{n}")
             if variable is None:
@@ -354,12 +352,25 @@ class Liberty:
             if text(variable) not in AXES:
                 self.fail(f"{where}: template {name} variable_{n} {text(variable)} is neither an "
                           "input transition nor an output load")
-            axes.append(AXES[text(variable)])
-            scale = self.time if axes[-1] == "transition" else self.capacitance
-            indexes.append([x * scale for x in self.table_index(table, template, n, where)])
-        if len(set(axes)) != len(axes):
+            axis = AXES[text(variable)]
+            scale = self.time if axis == "transition" else self.capacitance
+            axes.append((axis, [x * scale for x in self.table_index(table, template, n, where)]))
+        if len({a for a, _ in axes}) != len(axes):
             self.fail(f"{where}: template {name} has the same variable twice")
+        return axes
 
+    def at_point(self, table, where, transition=POINT_TRANSITION, load=POINT_LOAD):
+        """The table's value at the point (ns, pF), in the file's own unit."""
+        if not table.args:
+            self.fail(f"{where}: the table names no template")
+        rows = self.rows(table, where)
+        if text(table.args[0]) == "scalar":
+            if len(rows) != 1 or len(rows[0]) != 1:
+                self.fail(f"{where}: a scalar table holds more than one value")
+            return rows[0][0]
+
+        axes = self.axes(table, where)
+        indexes = [index for _, index in axes]
         if len(indexes) == 2:
             shape_ok = len(rows) == len(indexes[0]) and all(len(r) == len(indexes[1]) for r in rows)
         else:
@@ -369,7 +380,7 @@ class Liberty:
                       f"for an index of {' x '.join(str(len(i)) for i in indexes)}")
         point = {"transition": transition, "load": load}
         return interpolate(indexes[0], indexes[1] if len(indexes) == 2 else None, rows,
-                           point[axes[0]], point[axes[1]] if len(axes) == 2 else None,
+                           point[axes[0][0]], point[axes[1][0]] if len(axes) == 2 else None,
                            f"{self.path}: {where}")
 
     # CELLS
@@ -386,13 +397,39 @@ class Liberty:
             self.fail(f"{where}: {len(found)} {kind} groups with related_pin {pin}, not one")
         return found[0]
 
+    def cell(self, name):
+        found = [g for g in self.group.get_groups("cell") if g.args and text(g.args[0]) == name]
+        if len(found) != 1:
+            self.fail(f"{len(found)} cells named {name}, not one")
+        return found[0]
+
+    def arc_table(self, name, output, related, kind):
+        """(table, where) of the table kind (cell_rise, fall_transition ...) in the one timing group
+        of output whose related_pin is related, in cell name."""
+        where = f"cell {name} arc {related} to {output}"
+        pins = [p for p in self.cell(name).get_groups("pin") if p.args and text(p.args[0]) == output]
+        if len(pins) != 1:
+            self.fail(f"{where}: {len(pins)} pins named {output}, not one")
+        timing = self.related(pins[0], "timing", related, where)
+        return self.one(timing, kind, where), f"{where} {kind}"
+
+    def arc_index(self, name, output, related, kind):
+        """(transitions in ns, loads in pF) of an arc's table."""
+        table, where = self.arc_table(name, output, related, kind)
+        axes = dict(self.axes(table, where))
+        if set(axes) != {"transition", "load"}:
+            self.fail(f"{where}: the table is not over input transition and output load")
+        return axes["transition"], axes["load"]
+
+    def arc_value(self, name, output, related, kind, transition, load):
+        """An arc's table at (transition ns, load pF), bilinear between its nodes, in ns."""
+        table, where = self.arc_table(name, output, related, kind)
+        return self.at_point(table, where, transition, load) * self.time
+
     def figures(self, name, transition=POINT_TRANSITION, load=POINT_LOAD):
         """Area (um2), per input its arc to the output (ns, pJ) and capacitance (pF), and leakage
         (pW) with its least and greatest state, of one cell."""
-        cells_found = [g for g in self.group.get_groups("cell") if g.args and text(g.args[0]) == name]
-        if len(cells_found) != 1:
-            self.fail(f"{len(cells_found)} cells named {name}, not one")
-        cell = cells_found[0]
+        cell = self.cell(name)
         pins = {text(p.args[0]): p for p in cell.get_groups("pin") if p.args}
         direction = {pin: text(self.attribute(p, "direction", "")) for pin, p in pins.items()}
         outputs = [pin for pin, d in direction.items() if d == "output"]

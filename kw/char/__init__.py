@@ -9,7 +9,7 @@ from kw import cells, cores, kit, kpex
 from kw.char.liberty import library, liberty_text
 from kw.char.sessions import GDS, corners, extract, leakage, pick_corners, simulate, subckt_ports
 from kw.char.latch import boundary, latch_width
-from kw.char.timing import (COMMAND, LATCHES, POINT, ROOT, CharError, arcs, capacitances, entry, is_latch,
+from kw.char.timing import (COMMAND, LATCHES, POINT, ROOT, CharError, arc_values, arcs, capacitances, is_latch,
                             latch_capacitances, latch_leak_states, latch_logic, latch_tables, logic, plan,
                             plan_latch, release_energy, tables)
 from kw.char.verilog import verilog_text
@@ -18,7 +18,8 @@ from kw.files import folder_problem, write_texts
 # the names that the tests and the other modules use
 from kw.char.liberty import liberty_function, table_value
 from kw.char.sessions import SETTLE_TRIES, crossing, measure, read_figures, read_table, settled
-from kw.char.timing import LOADS_PF, SLEWS_NS, LatchInfo, latch_arcs, parse_expr, states, worst
+from kw.char.timing import (LOADS_PF, SLEWS_NS, TABLE_PCT, TABLE_PS, LatchInfo, latch_arcs, midpoints,
+                            parse_expr, states, table_problem, worst)
 
 # COMMAND
 
@@ -171,19 +172,36 @@ def second_extraction(names, chosen, jobs, work, infos, found, netlists):
             if infos[n] is None:
                 continue
             key = (corner["name"], n)
-            magic = {k[1:]: v for k, v in found.items() if k[0] == key}
-            other = {k[1:]: v for k, v in second.items() if k[0] == key}
-            if is_latch(infos[n]):
-                for pin, y, _, _, rising, _ in infos[n].arcs:
-                    k = (pin, y, 0, False, *POINT)
-                    rows.append((corner["name"], n, pin, y, rising, magic[k]["delay"], other[k]["delay"]))
-                continue
-            for arc in infos[n][3]:
-                for rising in (True, False):
-                    rows.append((corner["name"], n, arc[0], arc[1], rising,
-                                 entry(infos[n][2], arc, magic, "delay", rising, *POINT),
-                                 entry(infos[n][2], arc, other, "delay", rising, *POINT)))
+            magic = arc_values(infos[n], {k[1:]: v for k, v in found.items() if k[0] == key}, "delay", POINT)
+            other = arc_values(infos[n], {k[1:]: v for k, v in second.items() if k[0] == key}, "delay", POINT)
+            rows += [(corner["name"], n, *arc, delay, other[arc]) for arc, delay in magic.items()]
     return rows, wiring
+
+
+# FIGURES BETWEEN THE NODES
+
+def arc_figures(chosen, name, points, jobs, work):
+    """{(corner, pin, output, output rising, slew, load): (delay, output slew)} in ns of every arc of
+    a cell at the given (slew ns, load pF) points, with kw.char's own stimulus on the netlist that
+    it characterised (build/extracted)."""
+    info = cell_logic(name)
+    if info is None:
+        raise CharError(f"cell {name} has no arc")
+    netlist = os.path.join(ROOT, "build", "extracted", f"{name}.spice")
+    if not os.path.isfile(netlist):
+        raise CharError(f"cell {name}: {netlist} is missing (python3 -m kw.char writes it)")
+    ports = subckt_ports(netlist, name)
+    sessions = [s for corner in chosen for s in plan_cell(corner, name, netlist, ports, info, work, only=points)]
+    found = simulate(sessions, jobs)
+    out = {}
+    for corner in chosen:
+        mine = {k[1:]: v for k, v in found.items() if k[0] == (corner["name"], name)}
+        for point in points:
+            delays = arc_values(info, mine, "delay", point)
+            slews = arc_values(info, mine, "slew", point)
+            for arc, delay in delays.items():
+                out[(corner["name"], *arc, *point)] = (delay * 1e9, slews[arc] * 1e9)
+    return out
 
 
 def extraction_text(rows, wiring, chosen):

@@ -262,6 +262,50 @@ def tables(info, found):
     return out
 
 
+def arc_values(info, found, field, point):
+    """{(pin, output, output rising): value} of one field of every arc at point (slew, load): the
+    worst side state of a combinational arc, the one run of a latch's."""
+    if not is_latch(info):
+        trees, cell_arcs = info[2], info[3]
+        return {(arc[0], arc[1], rising): entry(trees, arc, found, field, rising, *point)
+                for arc in cell_arcs for rising in (True, False)}
+    out = {}
+    for pin, y, _, _, rising, _ in info.arcs:
+        res = found.get((pin, y, 0, False, *point))
+        value = None if res is None else res.get(field)
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise CharError(f"{field} of {pin} to {y} at {point[0]} ns, {point[1]} pF: no value")
+        out[(pin, y, rising)] = value
+    return out
+
+
+# TABLES BETWEEN THEIR NODES
+# OpenSTA reads a table bilinearly between its nodes, so the specification's "within 5 % or 2 ps"
+# must hold there too, not only at the nodes that signoff simulates again.
+TABLE_PCT = 5
+TABLE_PS = 2
+
+
+def midpoints(index):
+    """The point halfway along each interval of an index."""
+    return [0.5 * (a + b) for a, b in zip(index, index[1:])]
+
+
+def table_problem(simulated_ns, table_ns, what):
+    """None where the table's figure lies within TABLE_PCT of ngspice's or TABLE_PS of it, else the
+    reason. A missing or garbled figure is a problem too."""
+    for name, v in (("ngspice", simulated_ns), ("the table", table_ns)):
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+            return f"{what}: {name} gave {v!r}, not a time"
+    # rounded to 1e-9 ns, so that a figure on a limit is not lost to the binary fraction
+    miss = round(abs(table_ns - simulated_ns), 9)
+    if miss <= TABLE_PS / 1e3 or miss <= round(abs(simulated_ns) * TABLE_PCT / 100, 9):
+        return None
+    share = f"{table_ns / simulated_ns - 1:+.1%}" if simulated_ns else "from 0"
+    return (f"{what}: table {table_ns * 1e3:.1f} ps, ngspice {simulated_ns * 1e3:.1f} ps ({share}; "
+            f"limit {TABLE_PCT} % or {TABLE_PS} ps)")
+
+
 def capacitances(info, found):
     """{pin: (rise, fall)} in pF at POINT, the charge that the input's source gives over the swing,
     the larger over side states."""
