@@ -272,8 +272,8 @@ def parser():
         prog="python -m kw.char",
         description="Characterises the row cells and the tap on signoff's extraction of their layout "
                     "and writes OUT/lib/CORNER/CELL.lib (NLDM delay, transition and energy tables on "
-                    "the kit's 7 x 7 grid, pin capacitance, leakage per input state; a latch's preset and clear "
-                    "arcs and its low pulse width), OUT/verilog/CELL.v "
+                    "a 10 x 12 grid that holds the kit's 7 x 7, pin capacitance, leakage per input "
+                    "state; a latch's preset and clear arcs and its low pulse width), OUT/verilog/CELL.v "
                     "(the functional model with specify delays from the typ Liberty), through kw.lef "
                     "OUT/lef, and OUT/reports/extraction.md (the arcs at one grid point on klayout-pex's "
                     "netlists beside Magic's; klayout-pex from `make kpex`). Corners and their models "

@@ -34,9 +34,8 @@ def _table(kind, template, rows):
         Attribute("values", [_row(r) for r in rows])])
 
 
-DELAY_TEMPLATE = "delay_7x7"
-
-ENERGY_TEMPLATE = "energy_7x7"
+DELAY_TEMPLATE = f"delay_{len(SLEWS_NS)}x{len(LOADS_PF)}"
+ENERGY_TEMPLATE = f"energy_{len(SLEWS_NS)}x{len(LOADS_PF)}"
 
 
 def _scalar(kind, value):

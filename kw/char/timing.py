@@ -14,9 +14,15 @@ class CharError(RuntimeError):
 
 
 # INDEX GRID
-# The kit's own 7 x 7 grid, so that our tables and the kit's meet at the same points.
-SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
-LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+# The kit's own 7 x 7 points, so that our tables and the kit's meet there, and more between them.
+# Under about 23 fF these cells' delay bends sharply with the load (at a slow input the output
+# first follows the input), so straight lines between the kit's loads ran up to a third short.
+# The added points keep every figure between two nodes within 5 % or 2 ps of ngspice
+# (tests/test_interpolation.py).
+KIT_SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+KIT_LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+SLEWS_NS = tuple(sorted(KIT_SLEWS_NS + (0.05, 0.95, 1.9)))
+LOADS_PF = tuple(sorted(KIT_LOADS_PF + (0.002, 0.003, 0.005, 0.01, 0.014)))
 # the point of the Verilog specify delays, the pin capacitance and reports/extraction.md, which is
 # also reports/compare.md's
 POINT = (POINT_TRANSITION, POINT_LOAD)
