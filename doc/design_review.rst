@@ -309,3 +309,7 @@ high where sign-off or the silicon fails, medium where a check could miss a faul
      - The specify delays are whole picoseconds under a timescale of 1 ps.
      - tests/test_char.py reads every committed Verilog with ``read_verilog -specify`` and fails on
        any warning.
+   * - 32. Tables on the kit's 7 x 7 grid read far short between 1 and 23.4 fF.
+     - high
+     - kw.char adds 0.05, 0.95 and 1.9 ns and 2, 3, 5, 10 and 14 fF.
+     - tests/test_interpolation.py and the planted fault char_kit_grid.

@@ -89,16 +89,16 @@ failed only on the kit's M3.d at the orphaned Via2 landings). The planted fault
 
 ## Figures
 
-At commit ae78860 (`make block`, then `python -m kw.report block`, reports/block.md) the
+At commit c3f2955 (`make block`, then `python -m kw.report block`, reports/block.md) the
 demonstrator on our cells has six rows in a core of 566.1 um2 (die 1479.2 um2), with eighteen
 logic cells (250.4 um2: six each of kw_inv_1, kw_nand2_1 and kw_srlatch), twelve kw_tap_iso
 (152.4 um2) and ninety kw_fill_1. The placed share of the core is 71.2 %, because the taps come on
 top of the 40 % that sized the core. On the kit's cells the same netlist, with the six latches as
 twelve sg13g2_nand2_1, needs five rows in 381.0 um2 with 42.9 % placed. The worst path, in0 to
-out through the twelve chained stages, takes 1.365 ns at typ and 2.134 ns at slow (slack 8.635
-and 7.866 ns against the 10 ns clock), against 0.615 and 0.954 ns on the kit's cells at their own
+out through the twelve chained stages, takes 1.406 ns at typ and 2.165 ns at slow (slack 8.594
+and 7.835 ns against the 10 ns clock), against 0.615 and 0.954 ns on the kit's cells at their own
 1.2 V and 1.08 V. The routed wire length is 433.8 um on ours and 371.3 um on the kit's. signoff's
-routed check passed on that block (`signoff run signoff/kw.toml --only routed`, 7 of 7 items).
+routed check passed on that block (`signoff run signoff/kw.toml` at the same commit, 7 of 7 items).
 
 In rows this short the taps cost more than half as much as the logic: two taps of seven sites
 close every row of 52. A wider block, or rows that hold more cells, spreads that cost.

@@ -15,7 +15,7 @@ the kit's ngspice model files. VPW and VSS are at 0 V, VDD at the corner's suppl
 
 | item | how |
 |---|---|
-| index grid | the kit's own 7 x 7: input transition 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF, so that our tables and the kit's meet at the same points |
+| index grid | 10 input transitions by 12 loads, from 0.0186 to 2.5074 ns and 0.001 to 0.3 pF: the kit's own 7 x 7 points, so that our tables and the kit's meet there, and between them the transitions 0.05, 0.95 and 1.9 ns and the loads 2, 3, 5, 10 and 14 fF (below) |
 | thresholds | delay at 50 %, transition from 20 % to 80 % of the supply, as in the kit's Liberty |
 | input | a straight ramp whose 20 to 80 % time is the index value (the full swing takes the index over 0.6), from an operating point at the start level |
 | load | an ideal capacitor on the output |
@@ -55,9 +55,31 @@ Not characterised yet: internal energy of a combinational cell's input whose out
 switch, setup and hold (no clocked cell yet), a measured `max_capacitance` (the grid's largest load
 stands in) and current-source models.
 
+## Between the index points
+
+OpenSTA reads a table bilinearly between its nodes, so the tables must hold within 5 % or 2 ps of
+ngspice there too, not only at the nodes that signoff's arcs check simulates again. On the kit's
+grid alone they did not. Under about 23 fF the delay of these thick-oxide cells bends sharply with
+the load, because at a slow input the output first follows the input. The straight line between
+the kit's first two loads (1 and 23.4 fF) then lies far under the curve, just where a fanout of
+one or two row cells (about 4 fF each) sits. Near the fastest and slowest transitions the output
+transition bends the same way along the other axis.
+
+The added points were picked from a sweep of every arc of kw_inv_1, kw_nand2_1 and kw_srlatch at
+both corners over 13 transitions and 24 loads, run once with kw.char's own sessions, so that every
+figure of the sweep, read between them, held within the limit. The sweep is not committed.
+
+tests/test_interpolation.py holds the committed tables to the limit. For each arc of those cells at
+typ and slow, it runs kw.char's stimulus on Magic's netlist at the midpoint of every interval of the
+Liberty's own index, and at 0.0966 and 0.6408 ns and 4 and 8 fF, crossed, and compares each delay
+and output transition with the table read as OpenSTA reads it. Most of these points lie off the
+sweep's. In `python3 -m pytest tests/test_interpolation.py` at commit c3f2955 it passed on all 5280
+figures. The planted fault char_kit_grid puts the grid back to the kit's points alone, and the test
+must then fail.
+
 ## Results at the comparison point
 
-Run: `python3 -m kw.char` at commit 7bd1515, both corners, 0.174 ns input transition, 0.0234 pF
+Run: `python3 -m kw.char` at commit c3f2955, both corners, 0.174 ns input transition, 0.0234 pF
 load. Delays and transitions in ns, capacitance in fF, leakage in pW.
 
 | cell, arc | corner | rise delay | fall delay | rise transition | fall transition | input capacitance | leakage (mean) |
@@ -69,15 +91,13 @@ load. Delays and transitions in ns, capacitance in fF, leakage in pW.
 | kw_nand2_1, B to Y | typ | 0.295 | 0.299 | 0.307 | 0.331 | 4.28 | 0.21 |
 | kw_nand2_1, B to Y | slow | 0.431 | 0.466 | 0.488 | 0.545 | 4.11 | 31.0 |
 
-The Liberty files have not changed since that commit (the later ones gave the same bytes).
-
 signoff's arcs check simulates one grid point of each table again, with its own decks, and the
-capacitance, leakage and energy of each pin. In `signoff run signoff/kw.toml --only
-liberty,arcs,logic` at the same commit every item passed (48 arcs items, 36 liberty items). For
-instance kw_inv_1's fall delay at typ, 0.3294 ns and 39 fF, is 340.4 ps in the table and 340.4 ps
-in signoff's run, and its input capacitance 4.144 fF against 4.142 fF. The largest difference
-among the delay and transition items of that run was 0.9 % (kw_nand2_1's B to Y rise transition at
-typ, 3709 ps against 3742 ps), within the check's 5 %.
+capacitance, leakage and energy of each pin. In `signoff run signoff/kw.toml` at commit c3f2955
+every item passed (80 arcs items, 53 liberty items). For instance kw_inv_1's fall delay at typ,
+1.263 ns and 14 fF, is 248.3 ps in the table and 247.1 ps in signoff's run, and its input
+capacitance 4.144 fF against 4.142 fF. The largest difference among the delay and transition
+items of that run was 3.1 % (kw_srlatch's R_N to Q_N rise transition at typ, 50 ps and 5 fF,
+144.1 ps against 139.7 ps), within the check's 5 %.
 
 `reports/compare.md` sets these figures beside the kit's sg13g2_inv_1 and sg13g2_nand2_1 at the
 same point. Our cells are 1.67 and 1.75 times the kit's area, their delays 1.35 to 1.88 times and
@@ -102,15 +122,17 @@ ground.
 
 ## Run time
 
-ngspice time per cell and corner, summed over the sessions, from `python3 -m kw.char` at commit
-ff3c799 on 8 workers (the whole run, both extractions and both corners, took 14.4 s):
+ngspice time per cell and corner, summed over the sessions, from `python3 -m kw.char --out
+build/views` at commit c3f2955 on 8 workers (the whole run, both extractions, both corners and the
+latch's pulse searches, took 58.5 s):
 
 | cell | typ | slow |
 |---|---|---|
-| kw_inv_1 (1 arc, 98 runs) | 3.7 s | 5.0 s |
-| kw_nand2_1 (2 arcs, 196 runs) | 12.3 s | 17.3 s |
+| kw_inv_1 (1 arc, 240 runs) | 11.6 s | 16.1 s |
+| kw_nand2_1 (2 arcs, 480 runs) | 34.8 s | 51.5 s |
+| kw_srlatch (4 arcs, 482 runs) | 62.1 s | 82.1 s |
 
-The time grows with the number of arcs and side states, about 4 to 9 s per arc and corner, and
+The time grows with the number of arcs and side states, about 12 to 26 s per arc and corner, and
 the sessions spread over every core. The slow corner retries a few runs at the largest loads whose
 first window was too short.
 
@@ -121,8 +143,8 @@ will go into `timing.py` with their stimuli and tables, and their Liberty groups
 
 | module | contents |
 |---|---|
-| `timing.py` | the index grid and thresholds, the arcs read from the functional model, the runs of each arc and the tables made from their measurements |
+| `timing.py` | the index grid and thresholds, the arcs read from the functional model, the runs of each arc, the tables made from their measurements and the judge of a table's figure against ngspice (within 5 % or 2 ps) |
 | `sessions.py` | the corners and their model sections, the extraction, the ngspice decks and sessions, the reading of their output and the retries of an output that has not settled |
 | `liberty.py` | the Liberty library of a cell at a corner |
 | `verilog.py` | the functional model with its `specify` block |
-| `__init__.py` | the command (`python3 -m kw.char`), the second extraction and its report |
+| `__init__.py` | the command (`python3 -m kw.char`), the second extraction and its report, and the arcs of a cell at any points (`arc_figures`, for tests/test_interpolation.py) |

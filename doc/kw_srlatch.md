@@ -57,7 +57,7 @@ planted fault, latch_no_enable).
 
 | what | how |
 |---|---|
-| arcs | each input's fall flips both outputs: S_N to Q (preset, cell_rise) and to Q_N (clear, cell_fall), R_N to Q_N (preset) and to Q (clear), on the kit's 7 x 7 grid. Each arc's runs start from the state that the fall flips, the other input high, and load only the arc's output |
+| arcs | each input's fall flips both outputs: S_N to Q (preset, cell_rise) and to Q_N (clear, cell_fall), R_N to Q_N (preset) and to Q (clear), on kw.char's 10 x 12 grid. Each arc's runs start from the state that the fall flips, the other input high, and load only the arc's output |
 | energy | the whole flip's energy stands in the table of the output that the input drives directly (S_N to Q, R_N to Q_N), so a flip is counted once; each input's rise, which moves no output, is a scalar rise_power on the input |
 | pulse width | `min_pulse_width_low` on S_N and R_N, and the same value as a `min_pulse_width` timing group (fall_constraint), the form that signoff's arcs check simulates |
 | capacitance | the input's charge over one swing at 0.174 ns and 0.0234 pF: falling the larger of its two arcs' runs, rising from the release run |
