@@ -184,7 +184,7 @@ THRESHOLDS = {"input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0
               "slew_derate_from_library": 1.0}
 
 AXES = {"input_net_transition": "transition", "input_transition_time": "transition",
-        "total_output_net_capacitance": "load"}
+        "constrained_pin_transition": "transition", "total_output_net_capacitance": "load"}
 ARC_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
@@ -425,6 +425,23 @@ class Liberty:
         """An arc's table at (transition ns, load pF), bilinear between its nodes, in ns."""
         table, where = self.arc_table(name, output, related, kind)
         return self.at_point(table, where, transition, load) * self.time
+
+    def pulse_width(self, name, pin, transition):
+        """The low pulse width (ns) that OpenSTA asks of pin at its input transition (ns): the pin's
+        min_pulse_width_low where it has one, because OpenSTA takes that over a table, else the
+        fall_constraint of its min_pulse_width timing group."""
+        where = f"cell {name} pin {pin}"
+        pins = [p for p in self.cell(name).get_groups("pin") if p.args and text(p.args[0]) == pin]
+        if len(pins) != 1:
+            self.fail(f"{where}: {len(pins)} pins named {pin}, not one")
+        if self.attribute(pins[0], "min_pulse_width_low") is not None:
+            return self.number(pins[0], "min_pulse_width_low") * self.time
+        groups = [g for g in pins[0].get_groups("timing")
+                  if text(self.attribute(g, "timing_type", "")) == "min_pulse_width"]
+        if len(groups) != 1:
+            self.fail(f"{where}: no min_pulse_width_low and {len(groups)} min_pulse_width groups, not one")
+        table = self.one(groups[0], "fall_constraint", f"{where} min_pulse_width")
+        return self.at_point(table, f"{where} min_pulse_width fall_constraint", transition, None) * self.time
 
     def figures(self, name, transition=POINT_TRANSITION, load=POINT_LOAD):
         """Area (um2), per input its arc to the output (ns, pJ) and capacitance (pF), and leakage

@@ -160,6 +160,41 @@ def test_a_bench_in_which_q_never_flips_is_refused(tmp_path):
         latch.boundary(corner, CELL, case("srlatch_stuck.spice"), PORTS, info().latch, "S_N", str(tmp_path))
 
 
+# THE STATED WIDTH OVER THE ALLOWED TRANSITIONS
+# A pulse of the width that OpenSTA reads for the pin's transition must flip the latch, with
+# edges of that transition, at every index point of kw.char's grid and midway between them, up
+# to the pin's max_transition.
+
+def allowed_transitions(lib, pin):
+    body = [p for p in lib.cell(CELL).get_groups("pin") if str(p.args[0]) == pin][0]
+    top = lib.number(body, "max_transition") * lib.time
+    points = sorted(set(char.SLEWS_NS) | set(char.midpoints(char.SLEWS_NS)))
+    return [round(t, 6) for t in points if t <= top * (1 + 1e-9)]
+
+
+@pytest.mark.long
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_stated_width_flips_the_latch_at_every_allowed_transition(tmp_path, corner):
+    from concurrent.futures import ThreadPoolExecutor
+    from conftest import THREADS
+    c = char.corners()[corner]
+    lib = report.Liberty(os.path.join(ROOT, "lib", corner, f"{CELL}.lib"), {CELL})
+    jobs = [(pin, t, lib.pulse_width(CELL, pin, t)) for pin in ("S_N", "R_N")
+            for t in allowed_transitions(lib, pin)]
+    assert {t for _, t, _ in jobs} >= {0.174, 0.3294, 2.5074}
+
+    def flips(job):
+        pin, t, width = job
+        return latch.run_pulse(c, CELL, extracted(), PORTS, info().latch, pin, width,
+                               str(tmp_path / f"{pin}-{t:g}"), t)
+
+    with ThreadPoolExecutor(max_workers=THREADS) as pool:
+        results = list(pool.map(flips, jobs))
+    missed = [f"{pin} at {t:g} ns: a pulse of the stated {width * 1e3:.1f} ps does not flip it"
+              for (pin, t, width), ok in zip(jobs, results) if not ok]
+    assert not missed, f"{len(missed)} of {len(jobs)} pulses at {corner}:\n" + "\n".join(missed)
+
+
 # THE FOUND WIDTH BESIDE THE HAND FIGURE
 
 @pytest.mark.long

@@ -29,11 +29,11 @@ def ramp_ns(slew_ns=PULSE_SLEW_NS):
     return slew_ns * 100 / (SLEW_HIGH_PCT - SLEW_LOW_PCT)
 
 
-def pulse_wave(vdd, width_ns, t0=0.1):
+def pulse_wave(vdd, width_ns, slew_ns=PULSE_SLEW_NS, t0=0.1):
     """The PWL points of a low pulse whose 50 % crossings lie width_ns apart, each edge a ramp of
-    ramp_ns(); a pulse shorter than the ramp is a triangle that turns before reaching 0 V. Returns
-    (points, the time the pulse ends) in ns."""
-    r = ramp_ns()
+    ramp_ns(slew_ns); a pulse shorter than the ramp is a triangle that turns before reaching 0 V.
+    Returns (points, the time the pulse ends) in ns."""
+    r = ramp_ns(slew_ns)
     if width_ns < 0:
         raise CharError(f"pulse width {width_ns:g} ns is negative")
     if width_ns >= r:
@@ -45,18 +45,19 @@ def pulse_wave(vdd, width_ns, t0=0.1):
     return points, times[-1][0]
 
 
-def pulse_deck(corner, cell, netlist, ports, latch, pin, width_ns):
-    """A low pulse of width_ns (50 % to 50 %) on pin from the state that its fall flips, the other
-    input high, each output loaded with PULSE_LOAD_PF."""
+def pulse_deck(corner, cell, netlist, ports, latch, pin, width_ns, slew_ns=PULSE_SLEW_NS):
+    """A low pulse of width_ns (50 % to 50 %), edges of slew_ns, on pin from the state that its fall
+    flips, the other input high, each output loaded with PULSE_LOAD_PF."""
     vdd = corner["vdd"]
-    wave, end = pulse_wave(vdd, width_ns)
+    wave, end = pulse_wave(vdd, width_ns, slew_ns)
     stop = end + HOLD_NS + HOLD_PER_NS * width_ns
     start = latch_state(latch, other_input(latch, pin))
     nodes = ["in" if p == pin else p.lower() for p in ports]
     q, qn = latch["q"].lower(), latch["qn"].lower()
     other = other_input(latch, pin).lower()
     return latch_deck(
-        f"{cell} at {corner['name']}, low pulse of {width_ns:.6g} ns on {pin}", corner, cell, netlist,
+        f"{cell} at {corner['name']}, low pulse of {width_ns:.6g} ns on {pin}, edges of {slew_ns:g} ns",
+        corner, cell, netlist,
         nodes, latch, [f"v{other} {other} 0 {vdd:g}", f"vin in 0 pwl({wave})"], PULSE_LOAD_PF, start,
         stop, 4000, f"wrdata pulse.txt v({q}) v({qn})")
 
@@ -92,8 +93,8 @@ def flipped(cols, vdd, latch, pin):
     return True
 
 
-def run_pulse(corner, cell, netlist, ports, latch, pin, width_ns, folder):
-    deck = pulse_deck(corner, cell, netlist, ports, latch, pin, width_ns)
+def run_pulse(corner, cell, netlist, ports, latch, pin, width_ns, folder, slew_ns=PULSE_SLEW_NS):
+    deck = pulse_deck(corner, cell, netlist, ports, latch, pin, width_ns, slew_ns)
     ngspice(folder, deck, "pulse")
     cols = read_table(os.path.join(folder, "pulse.txt"),
                       [f"v({latch['q'].lower()})", f"v({latch['qn'].lower()})"])
@@ -118,16 +119,16 @@ def search(flips, what, top=SEARCH_MAX_NS, steps=SEARCH_STEPS):
     return hi
 
 
-def boundary(corner, cell, netlist, ports, latch, pin, workdir):
-    """The found flip boundary (ns) of a low pulse on pin at corner."""
+def boundary(corner, cell, netlist, ports, latch, pin, workdir, slew_ns=PULSE_SLEW_NS):
+    """The found flip boundary (ns) of a low pulse on pin at corner, its edges of slew_ns."""
     count = [0]
 
     def flips(width):
         count[0] += 1
-        folder = os.path.join(workdir, corner["name"], cell, f"{pin}-pulse-{count[0]}")
-        return run_pulse(corner, cell, netlist, ports, latch, pin, width, folder)
+        folder = os.path.join(workdir, corner["name"], cell, f"{pin}-{slew_ns:g}-pulse-{count[0]}")
+        return run_pulse(corner, cell, netlist, ports, latch, pin, width, folder, slew_ns)
 
-    return search(flips, f"{cell} at {corner['name']}, pulse on {pin}")
+    return search(flips, f"{cell} at {corner['name']}, pulse on {pin} with edges of {slew_ns:g} ns")
 
 
 def stated_width(found_ns):
