@@ -126,15 +126,20 @@ def _crossings(points, level):
     return out, min(v for _, v in pts)
 
 
-@pytest.mark.parametrize("width", [0.3, 0.0834, 0.05, 0.01])
-def test_pulse_wave_is_width_apart_at_half_the_supply(width):
-    points, _ = latch.pulse_wave(3.3, width)
+@pytest.mark.parametrize("slew", [latch.PULSE_SLEW_NS, 0.6408])
+@pytest.mark.parametrize("width", [0.3, 0.0834, 0.05, 0.01, 1.5])
+def test_pulse_wave_is_width_apart_at_half_the_supply(width, slew):
+    points, _ = latch.pulse_wave(3.3, width, slew)
     (fall, rise), low = _crossings(points, 1.65)
     assert rise - fall == pytest.approx(width, abs=1e-6)
-    if width >= latch.ramp_ns():
+    ramp = latch.ramp_ns(slew)
+    if width >= ramp:
         assert low == 0.0
     else:
-        assert low == pytest.approx(3.3 * (latch.ramp_ns() - width) / (2 * latch.ramp_ns()))
+        assert low == pytest.approx(3.3 * (ramp - width) / (2 * ramp))
+    if low < 3.3 * 0.2:
+        assert _crossings(points, 3.3 * 0.2)[0][0] - _crossings(points, 3.3 * 0.8)[0][0] == \
+            pytest.approx(slew, abs=1e-6)
 
 
 def test_negative_pulse_width_is_refused():
@@ -203,12 +208,12 @@ def test_found_boundary_against_the_two_nand_delays(tmp_path, corner):
     c = char.corners()[corner]
     nand = report.Liberty(os.path.join(ROOT, "lib", corner, "kw_nand2_1.lib"), {"kw_nand2_1"})
     hand, first, second = latch.hand_boundary(nand)
-    body = committed(corner).get_group("cell", CELL)
+    lib = report.Liberty(os.path.join(ROOT, "lib", corner, f"{CELL}.lib"), {CELL})
     found = {pin: latch.boundary(c, CELL, extracted(), PORTS, info().latch, pin, str(tmp_path))
              for pin in ("S_N", "R_N")}
     for pin, edge in found.items():
         assert latch.hand_problem(edge, hand) is None, (pin, edge, hand, first, second)
-        stated = float(body.get_group("pin", pin)["min_pulse_width_low"])
+        stated = lib.pulse_width(CELL, pin, latch.PULSE_SLEW_NS)
         assert stated == pytest.approx(latch.latch_width(found)), pin
 
 
@@ -308,14 +313,65 @@ def test_garbled_liberty_fails_both_reads(tmp_path):
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])
-def test_pulse_attribute_and_constraint_agree(corner):
-    body = committed(corner).get_group("cell", CELL)
+def test_pulse_width_is_a_rising_table_over_the_pins_own_transition(corner):
+    lib = report.Liberty(os.path.join(ROOT, "lib", corner, f"{CELL}.lib"), {CELL})
+    body = lib.cell(CELL)
     for pin in ("S_N", "R_N"):
-        group = body.get_group("pin", pin)
+        group = [p for p in body.get_groups("pin") if str(p.args[0]) == pin][0]
+        assert lib.attribute(group, "min_pulse_width_low") is None
         timing = [t for t in group.get_groups("timing") if str(t["timing_type"]) == "min_pulse_width"]
         assert len(timing) == 1
-        value = float(str(timing[0].get_group("fall_constraint")["values"][0]).strip('"'))
-        assert value == float(group["min_pulse_width_low"]) > 0
+        table = lib.one(timing[0], "fall_constraint", pin)
+        assert lib.axes(table, pin) == [("transition", pytest.approx(list(char.SLEWS_NS)))]
+        widths = [lib.pulse_width(CELL, pin, t) for t in char.SLEWS_NS]
+        assert all(0 < a < b for a, b in zip(widths, widths[1:])), widths
+
+
+# OpenSTA's reading of a pulse width: the pin's min_pulse_width_low where it has one, else the
+# min_pulse_width group's table at the pin's transition. The stand-in is in ps.
+PULSE_CASE = """library (case) {
+  time_unit : "1ps"; voltage_unit : "1V"; leakage_power_unit : "1pW";
+  capacitive_load_unit (1, ff); nom_voltage : 3.3; nom_temperature : 25;
+  lu_table_template (width_2) { variable_1 : constrained_pin_transition; index_1 ("100, 300"); }
+  cell (kw_srlatch) {
+    pin (S_N) { direction : input;
+      timing () { related_pin : "S_N"; timing_type : min_pulse_width;
+        fall_constraint (width_2) { values ("200, 400"); } } }
+    pin (R_N) { direction : input; min_pulse_width_low : 250;
+      timing () { related_pin : "R_N"; timing_type : min_pulse_width;
+        fall_constraint (width_2) { values ("200, 400"); } } }
+    pin (Q) { direction : output; function : "IQ"; }
+  }
+}
+"""
+
+
+def pulse_case(tmp_path, old=None, new=None):
+    text = PULSE_CASE if old is None else PULSE_CASE.replace(old, new)
+    path = tmp_path / "pulse.lib"
+    path.write_text(text, encoding="utf-8")
+    return report.Liberty(str(path), {CELL})
+
+
+@pytest.mark.parametrize("transition, width", [(0.1, 0.2), (0.2, 0.3), (0.3, 0.4)])
+def test_pulse_width_read_from_the_table_in_ns(tmp_path, transition, width):
+    assert pulse_case(tmp_path).pulse_width(CELL, "S_N", transition) == pytest.approx(width)
+
+
+def test_pulse_width_attribute_is_taken_over_the_table(tmp_path):
+    assert pulse_case(tmp_path).pulse_width(CELL, "R_N", 0.3) == pytest.approx(0.25)
+
+
+def test_pulse_width_missing_or_garbled_is_refused(tmp_path):
+    lib = pulse_case(tmp_path)
+    with pytest.raises(report.ReportError, match="0 min_pulse_width groups"):
+        lib.pulse_width(CELL, "Q", 0.1)
+    with pytest.raises(report.ReportError, match="0 pins named D"):
+        lib.pulse_width(CELL, "D", 0.1)
+    with pytest.raises(report.ReportError, match="outside the index"):
+        lib.pulse_width(CELL, "S_N", 0.5)
+    with pytest.raises(report.ReportError, match="not a list of numbers"):
+        pulse_case(tmp_path, '"200, 400"', '"200, x"').pulse_width(CELL, "S_N", 0.1)
 
 
 # TABLES, CAPACITANCE AND LEAKAGE

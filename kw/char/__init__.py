@@ -64,25 +64,29 @@ def plan_cell(corner, name, netlist, ports, info, workdir, only=None):
 
 
 def pulse_widths(chosen, names, infos, netlists, ports, jobs, work):
-    """{(corner, cell, pin): (found boundary, stated width)} in ns for each latch input; every input
-    of a latch states the width of the worse one."""
-    searches = [(corner, n, pin) for corner in chosen for n in names if is_latch(infos[n])
-                for pin in infos[n].inputs]
+    """{(corner, cell, pin): (found boundaries, stated widths)} in ns for each latch input, one of
+    each per input transition of SLEWS_NS; at each transition every input of a latch states the
+    width of the worse one."""
+    searches = [(corner, n, pin, slew) for corner in chosen for n in names if is_latch(infos[n])
+                for pin in infos[n].inputs for slew in SLEWS_NS]
 
     def one(job):
-        corner, n, pin = job
-        return boundary(corner, n, netlists[n], ports[n], infos[n].latch, pin, os.path.join(work, "pulse"))
+        corner, n, pin, slew = job
+        return boundary(corner, n, netlists[n], ports[n], infos[n].latch, pin, os.path.join(work, "pulse"),
+                        slew)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        found = dict(zip([(c["name"], n, pin) for c, n, pin in searches], pool.map(one, searches)))
+        found = dict(zip([(c["name"], n, pin, slew) for c, n, pin, slew in searches], pool.map(one, searches)))
     out = {}
     for corner in chosen:
         for n in names:
             if not is_latch(infos[n]):
                 continue
-            mine = {pin: found[(corner["name"], n, pin)] for pin in infos[n].inputs}
-            width = latch_width(mine)
-            out.update({(corner["name"], n, pin): (b, width) for pin, b in mine.items()})
+            widths = [latch_width({pin: found[(corner["name"], n, pin, slew)] for pin in infos[n].inputs})
+                      for slew in SLEWS_NS]
+            for pin in infos[n].inputs:
+                out[(corner["name"], n, pin)] = ([found[(corner["name"], n, pin, slew)] for slew in SLEWS_NS],
+                                                 widths)
     return out
 
 
@@ -330,9 +334,10 @@ def main(argv=None):
         print(f"wrote {os.path.relpath(p)}")
     for (corner, n), spent in sorted(seconds.items()):
         print(f"{n} at {corner}: {spent:.1f} s of ngspice")
-    for (corner, n, pin), (found_ns, width) in sorted(pulses.items()):
-        print(f"{n} at {corner}: a low pulse on {pin} flips it from {found_ns * 1000:.1f} ps; "
-              f"min_pulse_width_low {width * 1000:.0f} ps")
+    for (corner, n, pin), (found, widths) in sorted(pulses.items()):
+        print(f"{n} at {corner}: a low pulse on {pin} flips it from {found[0] * 1000:.1f} ps at "
+              f"{SLEWS_NS[0]} ns edges to {found[-1] * 1000:.1f} ps at {SLEWS_NS[-1]} ns; stated "
+              f"{widths[0] * 1000:.0f} to {widths[-1] * 1000:.0f} ps")
     if not every:
         print("only a run on every cell writes reports/extraction.md and lef/kw_site.lef")
     print(f"characterised in {time.monotonic() - start:.1f} s on {a.jobs} workers")

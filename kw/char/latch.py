@@ -41,7 +41,7 @@ def pulse_wave(vdd, width_ns, slew_ns=PULSE_SLEW_NS, t0=0.1):
     else:
         turn = t0 + (r + width_ns) / 2
         times = [(0, vdd), (t0, vdd), (turn, vdd * (r - width_ns) / (2 * r)), (t0 + r + width_ns, vdd)]
-    points = " ".join(f"{t:.6g}n {v:.6g}" for t, v in times)
+    points = " ".join(f"{t:.9g}n {v:.9g}" for t, v in times)
     return points, times[-1][0]
 
 

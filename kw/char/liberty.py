@@ -36,6 +36,8 @@ def _table(kind, template, rows):
 
 DELAY_TEMPLATE = f"delay_{len(SLEWS_NS)}x{len(LOADS_PF)}"
 ENERGY_TEMPLATE = f"energy_{len(SLEWS_NS)}x{len(LOADS_PF)}"
+# a latch's pulse width over the constrained pin's own transition, as in the kit's Liberty
+WIDTH_TEMPLATE = f"width_{len(SLEWS_NS)}"
 
 
 def _scalar(kind, value):
@@ -71,6 +73,9 @@ def library(corner, cell, area, info=None, tabs=None, caps=None, leaks=None, lat
             A("variable_1", "input_transition_time" if kind == "power_lut_template" else "input_net_transition"),
             A("variable_2", "total_output_net_capacitance"),
             A("index_1", [_row(SLEWS_NS)]), A("index_2", [_row(LOADS_PF)])]))
+    if info is not None and is_latch(info):
+        lib.groups.append(G("lu_table_template", [WIDTH_TEMPLATE], attributes=[
+            A("variable_1", "constrained_pin_transition"), A("index_1", [_row(SLEWS_NS)])]))
 
     body = G("cell", [cell], attributes=[A("area", round(area, 4))])
     if info is None:
@@ -132,11 +137,14 @@ def _latch_groups(body, info, tabs, caps, leaks, latch):
     """A set-reset latch: the latch group with preset and clear (both clear_preset_var H), and
     enable and data_in beside them so that Yosys's read_liberty -wb takes it (design review DR-25);
     preset and clear arcs from each input to both outputs; each input's low pulse width as a
-    min_pulse_width constraint; the release energy of each input on the input."""
+    min_pulse_width table over its own transition; the release energy of each input on the input.
+    No min_pulse_width_low attribute, because OpenSTA would take it over the table."""
     from liberty.types import Attribute as A, Group as G
     if not latch or set(latch.get("release", {})) != set(info.inputs) or \
-            set(latch.get("pulse", {})) != set(info.inputs):
-        raise CharError(f"latch {body.args[0]}: release energy and pulse width of every input are needed")
+            set(latch.get("pulse", {})) != set(info.inputs) or \
+            any(len(w) != len(SLEWS_NS) for w in latch["pulse"].values()):
+        raise CharError(f"latch {body.args[0]}: release energy of every input and its pulse width at "
+                        f"each of the {len(SLEWS_NS)} input transitions are needed")
     p, c = info.latch["preset"], info.latch["clear"]
     q, qn = info.latch["q"], info.latch["qn"]
     _leakage(body, leaks)
@@ -146,15 +154,15 @@ def _latch_groups(body, info, tabs, caps, leaks, latch):
         A("clear_preset_var1", "H"), A("clear_preset_var2", "H")]))
     for pin in info.inputs:
         rise, fall = caps[pin]
-        width = latch["pulse"][pin]
         body.groups.append(G("pin", [pin], attributes=[
             A("direction", "input"), A("related_power_pin", "VDD"), A("related_ground_pin", "VSS"),
             A("capacitance", float(f"{0.5 * (rise + fall):.6g}")),
             A("rise_capacitance", float(f"{rise:.6g}")), A("fall_capacitance", float(f"{fall:.6g}")),
-            A("max_transition", SLEWS_NS[-1]), A("min_pulse_width_low", float(f"{width:.6g}"))],
+            A("max_transition", SLEWS_NS[-1])],
             groups=[G("timing", [], attributes=[A("related_pin", _q(pin)),
                                                 A("timing_type", "min_pulse_width")],
-                      groups=[_scalar("fall_constraint", width)]),
+                      groups=[G("fall_constraint", [WIDTH_TEMPLATE], attributes=[
+                          A("index_1", [_row(SLEWS_NS)]), A("values", [_row(latch["pulse"][pin])])])]),
                     G("internal_power", [], groups=[_scalar("rise_power", latch["release"][pin])])]))
     for y, state in ((q, "IQ"), (qn, "IQN")):
         pin = G("pin", [y], attributes=[
