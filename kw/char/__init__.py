@@ -335,9 +335,9 @@ def main(argv=None):
     for (corner, n), spent in sorted(seconds.items()):
         print(f"{n} at {corner}: {spent:.1f} s of ngspice")
     for (corner, n, pin), (found, widths) in sorted(pulses.items()):
-        print(f"{n} at {corner}: a low pulse on {pin} flips it from {found[0] * 1000:.1f} ps at "
-              f"{SLEWS_NS[0]} ns edges to {found[-1] * 1000:.1f} ps at {SLEWS_NS[-1]} ns; stated "
-              f"{widths[0] * 1000:.0f} to {widths[-1] * 1000:.0f} ps")
+        print(f"{n} at {corner}: the shortest low pulse on {pin} that flips it, at edges of "
+              f"{', '.join(f'{t:g}' for t in SLEWS_NS)} ns: {', '.join(f'{b * 1000:.1f}' for b in found)} ps; "
+              f"stated {', '.join(f'{w * 1000:.0f}' for w in widths)} ps")
     if not every:
         print("only a run on every cell writes reports/extraction.md and lef/kw_site.lef")
     print(f"characterised in {time.monotonic() - start:.1f} s on {a.jobs} workers")
