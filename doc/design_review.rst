@@ -163,14 +163,15 @@ high where sign-off or the silicon fails, medium where a check could miss a faul
      - Later (brief:link:decoder_reset). The link bench from every encoder power-up state.
    * - DR-29. A pulse width stated at the flip boundary fails signoff's arcs check.
      - medium
-     - kw.char finds the boundary with signoff's pulse (50 ps ramp, 50 % crossings, 1 fF on each
-       output) and states 1.2 times the worse input's, rounded up to 5 ps, and refuses a width
-       whose 0.7 times reaches either input's boundary.
-     - signoff's arcs on kw_srlatch at typ and slow (``python3 -m kw.char`` and ``signoff run
-       --only liberty,logic,arcs`` at commit ae78860: boundary 144.0 and 217.3 ps, stated 175 and
-       265 ps, every pulse item passed), the planted fault latch_pulse_short (stated at 0.9 times),
-       and tests/test_latch.py (the found boundary within 35 % of the two NAND delays, the search's
-       refusals, the worse input picked in both orders). doc/kw_srlatch.md.
+     - kw.char finds the boundary at each input transition of its index with signoff's pulse
+       (straight ramps, 50 % crossings, 1 fF on each output) and states 1.2 times the worse
+       input's, rounded up to 5 ps, and refuses a width whose 0.7 times reaches either input's
+       boundary.
+     - signoff's arcs on kw_srlatch at typ and slow (``signoff run signoff/kw.toml`` at commit
+       776b38e: at 18.6 ps boundary 135.5 and 210.9 ps, stated 165 and 255 ps, every pulse item
+       passed), the planted fault latch_pulse_short (stated at 0.9 times), and tests/test_latch.py
+       (the found boundary within 35 % of the two NAND delays, the search's refusals, the worse
+       input picked in both orders). doc/kw_srlatch.md.
    * - 6.1. req_out can toggle before data_out is valid.
      - high
      - req_out toggles only after D0, longer than the worst A-to-B skew plus the latch delay.
@@ -313,3 +314,7 @@ high where sign-off or the silicon fails, medium where a check could miss a faul
      - high
      - kw.char adds 0.05, 0.95 and 1.9 ns and 2, 3, 5, 10 and 14 fF.
      - tests/test_interpolation.py and the planted fault char_kit_grid.
+   * - 33. A width stated at 50 ps edges did not flip the latch at 0.174 ns edges.
+     - high
+     - A min_pulse_width table over the pin's own transition.
+     - tests/test_latch.py, a pulse of each stated width up to max_transition.
