@@ -318,3 +318,8 @@ high where sign-off or the silicon fails, medium where a check could miss a faul
      - high
      - A min_pulse_width table over the pin's own transition.
      - tests/test_latch.py, a pulse of each stated width up to max_transition.
+   * - 34. The latch's fall arcs hold only with the other output unloaded, and kw_icmp3 reads 2I
+       without a reference.
+     - medium
+     - Documented. The decoder's reset lasts until its reference has settled.
+     - Later (brief:link:decoder_reset).

@@ -80,7 +80,7 @@ and is never edited here.
 | `kw/kit.py` | the kit's layer numbers and rule values, read from the kit's own tables |
 | `kw/prims.py`, `kw/pcells/`, `kw/limits.py` | the primitives (kw_iso_nmos, kw_hv_pmos, kw_iso_ring, kw_tap) and the PCell library `KW`, whose parameters, defaults and limits are one table (`kw.limits.TABLE`, also `kw.pcells.TABLE`), which the primitives check too; `kw.pcells.create(layout, name, params)` checks and places a PCell |
 | `cells/CELL/` | per cell: `CELL.spice` (schematic, the source of truth), `CELL.py` (layout from the primitives), `CELL.v` (functional model of a row cell) |
-| `cells/kw_srlatch/` | the decoder's data latch, two cross-coupled NAND2 set by S_N and reset by R_N (both active low), a row cell of 11 sites, described in `doc/kw_srlatch.md` |
+| `cells/kw_srlatch/` | the decoder's data latch, two cross-coupled NAND2 set by S_N and reset by R_N (both active low), a row cell of 11 sites (use one output), described in `doc/kw_srlatch.md` |
 | `cells/kw_fill_1/` | the fill, one site of the row's frame with no device, so that a run stays one p-well across a gap (LEF CLASS CORE SPACER, pins VDD and VSS), described in `doc/kw_fill_1.md` |
 | `cells/kw_icmp3/` | the decoder front end, a block (LEF CLASS BLOCK, its own ring, no DigiBnd), described in `doc/kw_icmp3.md` |
 | `cells/kw_isteer/` | the encoder output stage, a block of the same kind, which sources 0, I or 2I into the line from (Q1, Q0), described in `doc/kw_isteer.md` |

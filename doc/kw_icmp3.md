@@ -24,7 +24,7 @@ device sizes.
 | pin | direction | what |
 |---|---|---|
 | IIN | input, analog | the line current (0, I, 2I), sunk to VSS through MN1 |
-| IREF | input, analog | the reference: a current I drawn out of this pin sets the thresholds |
+| IREF | input, analog | the reference: a current I drawn out of this pin sets the thresholds. With no current drawn from IREF the block reads (A, B) = (0, 0), as at 2I |
 | A, B | outputs | full-swing logic levels of nodes NA and NB |
 | VDD, VSS | supply | Metal1 rails |
 | VPW | body | the isolated p-well of every NMOS, on Metal2, apart from VSS |

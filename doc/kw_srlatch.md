@@ -57,7 +57,7 @@ planted fault, latch_no_enable).
 
 | what | how |
 |---|---|
-| arcs | each input's fall flips both outputs: S_N to Q (preset, cell_rise) and to Q_N (clear, cell_fall), R_N to Q_N (preset) and to Q (clear), on kw.char's 10 x 12 grid. Each arc's runs start from the state that the fall flips, the other input high, and load only the arc's output |
+| arcs | each input's fall flips both outputs: S_N to Q (preset, cell_rise) and to Q_N (clear, cell_fall), R_N to Q_N (preset) and to Q (clear), on kw.char's 10 x 12 grid. Each arc's runs start from the state that the fall flips, the other input high, and load only the arc's output. Q and Q_N are not buffered, so each fall arc passes through the other output and holds only with that output unloaded (Delays at the comparison point) |
 | energy | the whole flip's energy stands in the table of the output that the input drives directly (S_N to Q, R_N to Q_N), so a flip is counted once; each input's rise, which moves no output, is a scalar rise_power on the input |
 | pulse width | a `min_pulse_width` timing group on S_N and R_N whose fall_constraint is a table over the pin's own transition (`constrained_pin_transition`, the ten transitions of kw.char's index), as in the kit's Liberty. The pins carry no `min_pulse_width_low`, because OpenSTA takes that attribute over the table |
 | capacitance | the input's charge over one swing at 0.174 ns and 0.0234 pF: falling the larger of its two arcs' runs, rising from the release run |
@@ -163,7 +163,10 @@ Run `python3 -m kw.char` at commit ae78860, 0.174 ns input transition and 0.0234
 | S_N to Q_N, fall | 454.6 | 703.1 |
 | R_N to Q, fall | 454.9 | 703.7 |
 
-The falls pass through both gates. Input capacitance at typ is 3.52 fF (S_N) and 3.58 fF (R_N).
+The falls pass through both gates. Q and Q_N are not buffered: each fall arc passes through the
+other output and is characterised with it unloaded. A load on Q lengthens S_N to Q_N, and a load
+on Q_N lengthens R_N to Q, which the Liberty does not show, so a design should use one output or
+buffer the other. Input capacitance at typ is 3.52 fF (S_N) and 3.58 fF (R_N).
 Leakage is 0.72 to 0.75 pW at typ and 109 to 113 pW at slow.
 
 ## In the block
