@@ -6,10 +6,10 @@ from kw.char.timing import (COMMAND, LOADS_PF, SLEW_HIGH_PCT, SLEW_LOW_PCT, Char
                             other_input, worst)
 
 # THE PULSE
-# signoff's arcs check drives a pulse-width constraint with this input transition (20 to 80 %), a
-# straight ramp, the width between the 50 % crossings and each output loaded with the grid's least
-# load (read from its decks); the latch must flip at the stated width and stay put 30 % short of it
-# (design review DR-29).
+# As signoff's arcs check drives a pulse-width constraint (read from its decks): both edges straight
+# ramps whose 20 to 80 % time is the input transition, the width between the 50 % crossings and each
+# output loaded with the grid's least load. The latch must flip at the stated width and stay put
+# 30 % short of it (design review DR-29). The hand figure is taken at PULSE_SLEW_NS.
 PULSE_SLEW_NS = 0.05
 PULSE_LOAD_PF = LOADS_PF[0]
 MARGIN = 1.2             # the stated width over the found boundary

@@ -16,7 +16,7 @@ class CharError(RuntimeError):
 # INDEX GRID
 # The kit's own 7 x 7 points, so that our tables and the kit's meet there, and more between them.
 # Under about 23 fF these cells' delay bends sharply with the load (at a slow input the output
-# first follows the input), so straight lines between the kit's loads ran up to a third short.
+# first follows the input), so straight lines between the kit's loads ran far short of it.
 # The added points keep every figure between two nodes within 5 % or 2 ps of ngspice
 # (tests/test_interpolation.py).
 KIT_SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
