@@ -7,7 +7,8 @@ from conftest import ROOT, THREADS
 from kw import char, report
 
 CASES = os.path.join(ROOT, "tests", "cases", "compare")
-CELLS = ["kw_inv_1", "kw_nand2_1", "kw_srlatch"]
+# every characterised cell with an arc
+CELLS = [c for c in char.CHARACTERISED if char.cell_logic(c)]
 
 # POINTS BETWEEN THE NODES
 # A fanout of one and two row cells (about 4 fF each) at a fast and a slow input, besides the
@@ -29,6 +30,10 @@ def points(lib, cell, arcs):
             along = [c for c in char.midpoints(loads) + list(FIXED_LOADS) if loads[0] < c < loads[-1]]
             found.update((round(s, 6), round(c, 6)) for s in across for c in along)
     return sorted(found)
+
+
+def test_every_row_cell_with_arcs_is_judged():
+    assert CELLS == ["kw_inv_1", "kw_nand2_1", "kw_srlatch"]
 
 
 def arcs_of(cell):

@@ -31,8 +31,8 @@ of the CPU affinity (`os.sched_getaffinity`). Every test writes into run folders
 the tests that read one run (a signoff simulation, a kw.check or kpex run) share a worker, so that
 the run is made once. A test that runs tools side by side takes its worker's share of the cores,
 at least two. pytest then prints its 15 slowest tests. `make pytest PYTEST_CORES=2` runs it on two
-cores. `make test` took 384 s on 8 cores in the clean-clone CI run of dccffbc (kw.char 14 s, make
-block 77 s, kw.report block 2 s, pytest 137 s, kw.check 7 s, signoff 142 s).
+cores. `make test` took 1168 s on 8 cores in the clean-clone CI run of 7ff6fc5 (kw.char 96 s, make
+block 151 s, kw.report block 2 s, pytest 365 s, kw.check 15 s, signoff 531 s).
 
 ### Second extraction
 
@@ -112,7 +112,7 @@ Each prints its options with `--help`.
 | `python -m kw.check build [--skip-kit-drc] [--out DIR] [--jobs N]` | given the build folder (`build`, not `build/gds`, which it refuses), the kit's DRC (`run_drc.py --no_density --density_thr=1`, one KLayout thread per deck) and the own decks `iso_ring.drc` and `body_pin.drc` on every DRC batch, the kit's KLayout LVS on every cell and `template.drc` on every row cell, the tap and the fill; reports in `build/check/`, a summary table, exit 1 on any marker, mismatch or missing report (`make check`; CI runs it with `--skip-kit-drc`, because signoff runs the kit's DRC). `--jobs` defaults to the CPUs the process may run on (its affinity). A BUILD or `--out` that is a file, a read-only report folder and a report folder on what it reads (the build, its gds folder, cells/, rules/, template/) are refused, and nothing is written |
 | `python -m kw.lef [--gds DIR] [--out DIR] [CELL ...]` | LEF views from the built GDS (default into `lef/`) and the site `kw_site` |
 | `python -m kw.report area [--gds DIR] [--out FILE]` | the area report (default `reports/area.md`) |
-| `python -m kw.char [--corners typ,slow] [--jobs N] [--out DIR] [--work DIR] [CELL ...]` | characterises the row cells, the tap and the fill (default all, at typ and slow, one ngspice thread each on every core that the process may run on, `len(os.sched_getaffinity(0))`, so that a container or `taskset` limit is kept) from build/gds and writes `lib/`, `verilog/`, `lef/` and `reports/extraction.md` under OUT (default the repository). It needs klayout-pex (`make kpex`). With cells named it reads only their layouts and writes only their Liberty, Verilog and LEF (`reports/extraction.md` and `lef/kw_site.lef` come from a run on every cell). Every folder that it will write is checked before anything runs, and a read-only folder or a file in a folder's place is refused in one line that names it. An unknown corner or cell, a block, a specification for another kit and a failed measure are refused with a message that names them, and nothing is written. It took 15 s on 8 cores in the clean-clone CI run of b5b3627 |
+| `python -m kw.char [--corners typ,slow] [--jobs N] [--out DIR] [--work DIR] [CELL ...]` | characterises the row cells, the tap and the fill (default all, at typ and slow, one ngspice thread each on every core that the process may run on, `len(os.sched_getaffinity(0))`, so that a container or `taskset` limit is kept) from build/gds and writes `lib/`, `verilog/`, `lef/` and `reports/extraction.md` under OUT (default the repository). It needs klayout-pex (`make kpex`). With cells named it reads only their layouts and writes only their Liberty, Verilog and LEF (`reports/extraction.md` and `lef/kw_site.lef` come from a run on every cell). Every folder that it will write is checked before anything runs, and a read-only folder or a file in a folder's place is refused in one line that names it. An unknown corner or cell, a block, a specification for another kit and a failed measure are refused with a message that names them, and nothing is written. It took 96 s on 8 cores in the clean-clone CI run of 7ff6fc5 |
 | `python -m kw.kpex CELL ... [--gds DIR] [--out DIR]`, `python -m kw.kpex --capacitance NETLIST ...` | klayout-pex alone: each cell's netlist (`kpex --pdk ihp-sg13g2 --2.5D --mode CC`, one thread) with the schematic's ports, checked against the schematic; or the wiring capacitance of any netlist |
 | `python -m kw.block design --out DIR [--cells LIST] [--copies N]`, `python -m kw.block platform --out DIR [--gds DIR]` | the demonstrator's Verilog on our cells and on the kit's (an unknown cell and an empty list are refused), and the platform copy that `make block` runs on |
 | `python -m kw.report block [--block DIR] [--out FILE]` | the block report (defaults `build/block`, `reports/block.md`). It runs `block/figures.tcl` in OpenROAD on each run at typ and slow, and refuses a block with a VPW pin off its strap |

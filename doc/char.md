@@ -122,19 +122,20 @@ ground.
 
 ## Run time
 
-ngspice time per cell and corner, summed over the sessions, from `python3 -m kw.char --out
-build/views` at commit c3f2955 on 8 workers (the whole run, both extractions, both corners and the
-latch's pulse searches, took 58.5 s):
+ngspice time per cell and corner, summed over the arc sessions, from `python3 -m kw.char --out
+build/views` in the clean-clone CI run of commit 7ff6fc5 on 8 workers (the whole run, both
+extractions, both corners and the latch's 40 pulse searches, took 93.9 s):
 
 | cell | typ | slow |
 |---|---|---|
-| kw_inv_1 (1 arc, 240 runs) | 11.6 s | 16.1 s |
-| kw_nand2_1 (2 arcs, 480 runs) | 34.8 s | 51.5 s |
-| kw_srlatch (4 arcs, 482 runs) | 62.1 s | 82.1 s |
+| kw_inv_1 (1 arc, 240 runs) | 12.8 s | 17.0 s |
+| kw_nand2_1 (2 arcs, 480 runs) | 41.4 s | 50.4 s |
+| kw_srlatch (4 arcs, 482 runs) | 70.2 s | 81.6 s |
 
-The time grows with the number of arcs and side states, about 12 to 26 s per arc and corner, and
+The time grows with the number of arcs and side states, about 13 to 25 s per arc and corner, and
 the sessions spread over every core. The slow corner retries a few runs at the largest loads whose
-first window was too short.
+first window was too short. The pulse searches, ten transitions on each latch input at each
+corner, run after the arc sessions on the same workers.
 
 ## Code
 
