@@ -403,14 +403,17 @@ class Liberty:
             self.fail(f"{len(found)} cells named {name}, not one")
         return found[0]
 
+    def pin(self, name, pin, where):
+        found = [p for p in self.cell(name).get_groups("pin") if p.args and text(p.args[0]) == pin]
+        if len(found) != 1:
+            self.fail(f"{where}: {len(found)} pins named {pin}, not one")
+        return found[0]
+
     def arc_table(self, name, output, related, kind):
         """(table, where) of the table kind (cell_rise, fall_transition ...) in the one timing group
         of output whose related_pin is related, in cell name."""
         where = f"cell {name} arc {related} to {output}"
-        pins = [p for p in self.cell(name).get_groups("pin") if p.args and text(p.args[0]) == output]
-        if len(pins) != 1:
-            self.fail(f"{where}: {len(pins)} pins named {output}, not one")
-        timing = self.related(pins[0], "timing", related, where)
+        timing = self.related(self.pin(name, output, where), "timing", related, where)
         return self.one(timing, kind, where), f"{where} {kind}"
 
     def arc_index(self, name, output, related, kind):
@@ -431,17 +434,18 @@ class Liberty:
         min_pulse_width_low where it has one, because OpenSTA takes that over a table, else the
         fall_constraint of its min_pulse_width timing group."""
         where = f"cell {name} pin {pin}"
-        pins = [p for p in self.cell(name).get_groups("pin") if p.args and text(p.args[0]) == pin]
-        if len(pins) != 1:
-            self.fail(f"{where}: {len(pins)} pins named {pin}, not one")
-        if self.attribute(pins[0], "min_pulse_width_low") is not None:
-            return self.number(pins[0], "min_pulse_width_low") * self.time
-        groups = [g for g in pins[0].get_groups("timing")
+        group = self.pin(name, pin, where)
+        if self.attribute(group, "min_pulse_width_low") is not None:
+            return self.number(group, "min_pulse_width_low") * self.time
+        groups = [g for g in group.get_groups("timing")
                   if text(self.attribute(g, "timing_type", "")) == "min_pulse_width"]
         if len(groups) != 1:
             self.fail(f"{where}: no min_pulse_width_low and {len(groups)} min_pulse_width groups, not one")
-        table = self.one(groups[0], "fall_constraint", f"{where} min_pulse_width")
-        return self.at_point(table, f"{where} min_pulse_width fall_constraint", transition, None) * self.time
+        where = f"{where} min_pulse_width fall_constraint"
+        table = self.one(groups[0], "fall_constraint", where)
+        if table.args and text(table.args[0]) != "scalar" and [a for a, _ in self.axes(table, where)] != ["transition"]:
+            self.fail(f"{where}: the table is not over the pin's transition alone")
+        return self.at_point(table, where, transition, None) * self.time
 
     def figures(self, name, transition=POINT_TRANSITION, load=POINT_LOAD):
         """Area (um2), per input its arc to the output (ns, pJ) and capacitance (pF), and leakage

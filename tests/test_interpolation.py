@@ -37,10 +37,7 @@ def test_every_row_cell_with_arcs_is_judged():
 
 
 def arcs_of(cell):
-    info = char.cell_logic(cell)
-    if char.is_latch(info):
-        return [(pin, y, rising) for pin, y, _, _, rising, _ in info.arcs]
-    return [(arc[0], arc[1], rising) for arc in info[3] for rising in (True, False)]
+    return char.arc_keys(char.cell_logic(cell))
 
 
 # THE COMMITTED TABLES AGAINST NGSPICE
@@ -121,6 +118,16 @@ def test_missing_arc_or_table_is_refused():
         lib.arc_value("kw_inv_1", "Y", "A", "cell_rse", 0.1, 0.01)
     with pytest.raises(report.ReportError, match="outside the index"):
         lib.arc_value("kw_inv_1", "Y", "A", "cell_rise", 0.5, 0.01)
+
+
+def test_table_of_one_variable_is_refused_as_an_arc(tmp_path):
+    path = tmp_path / "kw_inv_1.lib"
+    text = open(UNITS, encoding="utf-8").read()
+    text = text.replace("    variable_2 : input_net_transition;\n", "", 1)
+    text = text.replace('    index_2 ("100.0, 200.0, 400.0");\n', "", 1)
+    path.write_text(text, encoding="utf-8")
+    with pytest.raises(report.ReportError, match="not over input transition and output load"):
+        report.Liberty(str(path), ["kw_inv_1"]).arc_index("kw_inv_1", "Y", "A", "cell_rise")
 
 
 def test_garbled_index_is_refused(tmp_path):

@@ -372,6 +372,10 @@ def test_pulse_width_missing_or_garbled_is_refused(tmp_path):
         lib.pulse_width(CELL, "S_N", 0.5)
     with pytest.raises(report.ReportError, match="not a list of numbers"):
         pulse_case(tmp_path, '"200, 400"', '"200, x"').pulse_width(CELL, "S_N", 0.1)
+    over_load = pulse_case(tmp_path, "variable_1 : constrained_pin_transition",
+                           "variable_1 : total_output_net_capacitance")
+    with pytest.raises(report.ReportError, match="not over the pin's transition alone"):
+        over_load.pulse_width(CELL, "S_N", 0.1)
 
 
 # TABLES, CAPACITANCE AND LEAKAGE

@@ -18,8 +18,8 @@ from kw.files import folder_problem, write_texts
 # the names that the tests and the other modules use
 from kw.char.liberty import liberty_function, table_value
 from kw.char.sessions import SETTLE_TRIES, crossing, measure, read_figures, read_table, settled
-from kw.char.timing import (LOADS_PF, SLEWS_NS, LatchInfo, latch_arcs, midpoints, parse_expr, states,
-                            table_problem, worst)
+from kw.char.timing import (LOADS_PF, SLEWS_NS, LatchInfo, arc_keys, latch_arcs, midpoints, parse_expr,
+                            states, table_problem, worst)
 
 # COMMAND
 

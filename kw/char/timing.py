@@ -268,6 +268,13 @@ def tables(info, found):
     return out
 
 
+def arc_keys(info):
+    """(pin, output, output rising) of every arc of a cell, a latch's too."""
+    if is_latch(info):
+        return [(pin, y, rising) for pin, y, _, _, rising, _ in info.arcs]
+    return [(arc[0], arc[1], rising) for arc in info[3] for rising in (True, False)]
+
+
 def arc_values(info, found, field, point):
     """{(pin, output, output rising): value} of one field of every arc at point (slew, load): the
     worst side state of a combinational arc, the one run of a latch's."""
@@ -276,7 +283,7 @@ def arc_values(info, found, field, point):
         return {(arc[0], arc[1], rising): entry(trees, arc, found, field, rising, *point)
                 for arc in cell_arcs for rising in (True, False)}
     out = {}
-    for pin, y, _, _, rising, _ in info.arcs:
+    for pin, y, rising in arc_keys(info):
         res = found.get((pin, y, 0, False, *point))
         value = None if res is None else res.get(field)
         if not isinstance(value, (int, float)) or not math.isfinite(value):
